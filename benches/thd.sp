@@ -1,0 +1,28 @@
+baffle-wake thd: output distortion at 200 mVpp differential and 30 MHz, trimmed code
+.param amp=0 ftone=30meg b0=0 b1=0 b2=0 b3=0
+.include benches/fixture.inc
+Ven ens 0 {vdd}
+.include benches/code_search.inc
+
+.control
+* drive for 200 mVpp at the output, from the gain at the chosen code
+let drive = 0.2/10^(best_gain/20)
+alterparam amp = $&drive
+reset
+save v(outp) v(outn) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
++ v(xf.xq2.x2p) v(xf.xq2.x2n) v(inp) v(inn)
+tran 0.05n 700n 0 0.05n
+let vout = v(outp) - v(outn)
+wrdata thd_out.txt vout
+echo "drive_mvpp = $&drive"
+
+* peak-to-peak swing of every node pair over the last ten periods
+foreach node m1 xq1.x2 m2 xq2.x2
+  let swing = v(xf.{$node}p) - v(xf.{$node}n)
+  meas tran top max swing from=366.67n to=700n
+  meas tran bottom min swing from=366.67n to=700n
+  let swing_mvpp = (top - bottom)*1e3
+  echo "swing of $node: $&swing_mvpp mVpp"
+end
+.endc
+.end

@@ -1,0 +1,14 @@
+baffle-wake trim: best code per corner, from an AC search over the 16 codes
+.param amp=0 ftone=30meg b0=0 b1=0 b2=0 b3=0
+.include benches/fixture.inc
+Ven ens 0 {vdd}
+.include benches/code_search.inc
+
+.control
+let fc_mhz = best_fc/1e6
+let fc_untrimmed_mhz = fc_nominal/1e6
+echo "fc_mhz = $&fc_mhz"
+echo "fc_untrimmed_mhz = $&fc_untrimmed_mhz"
+echo "gain_db = $&best_gain"
+.endc
+.end

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan.
+Each finding below was recomputed from the plan's own figures before it was accepted. A second
+reading of the plan added the cases R1 to R3, which were then run on the first-cut circuit. No limit
+of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - Biquad2's second node swings Gm/(ωC4) = 2.4 times its first node at 30 MHz, so 200 mVpp at
+       the output puts 555 mVpp on the feedback cells' gates and drives the forward cell's loads out
+       of saturation at slow, 1.08 V, -40 C.
+     - serious
+     - Node scaling. The forward cell of biquad2 is ``gm_half`` (0.5 mS) and its feedback path is
+       two ``gm_cell`` in parallel, so that node swings 1.2 times the first node with the same
+       capacitors.
+     - ``thd`` bench prints the peak-to-peak swing of every node pair.
+   * - DR2
+     - Cell outputs and sense resistors load every node. With Gm/go = 40 the two biquads lose about
+       1.4 dB at 30 MHz at typical and 2.9 dB at slow, which the trim cannot restore.
+     - serious
+     - The losses are carried in the design code: each damping cell is Gm - G1 - (C1/C2) G2 and
+       the input cells are sized for 0 dB at 30 MHz with the losses and the buffer gain.
+     - ``tests/cases/test_filter_design.py`` (loss correction); ``trim`` bench ``gain_db`` at every
+       corner.
+   * - DR3
+     - One CMFB design on all four nodes leaves the first node of biquad2 (most load gates, 5.6 pF at
+       code 0) with 25 to 36 degrees of phase margin.
+     - serious
+     - The CMFB output stage is scaled with the gate load of its node (``cmfb_node1`` for the first
+       nodes, ``cmfb_node2`` for the second), designed at biquad2's first node, code 0, fast.
+     - ``cmfb`` bench prints the phase margin of all four loops at codes 0 and 15.
+   * - DR4
+     - The bias block drew 0.2 mA from vdd that could not be switched, so power-down read about
+       200 uA at fast, 1.32 V, 125 C.
+     - fatal
+     - Every bias line is a gate line of the one reference diode, RC-isolated, and the bias block
+       has no vdd connection.
+     - ``powerdown`` bench ``idd_ua`` at fast.
+   * - DR5
+     - A free-running controller clock on dvdd adds 3 to 6 uA in power-down, outside a row that
+       excludes only the reference current.
+     - serious
+     - dvdd counts in ``idd_ua``, and a clock gate opened by en stops every flop in power-down.
+     - Not built yet: the controller is on the pending list, and the ``powerdown`` bench will carry
+       it in its netlist.
+   * - DR6
+     - A fixed divider tap cannot follow the PMOS load gate voltage over corners, so every wake
+       would start with the loads about 0.13 V off, and vcm would move if it shared that string.
+     - serious
+     - ``vcmfb_hold`` comes from a diode-connected replica of a load at the loads' current density,
+       vcm has its own high-value string, and the holds open a few nanoseconds after run.
+     - ``powerdown`` bench ``vcmfb_hold_error_mv``; ``wake`` bench at every corner.
+   * - DR7
+     - With a constant reference current, Gm drifts -19% at 125 C and +21% at -40 C, so the trim
+       cannot reach 30 MHz at slow and hot with wcs capacitors, or at fast and cold with bcs.
+     - serious
+     - The bench reference current is PTAT, 20 uA at 27 C, which the datasheet states as a
+       requirement on the chip's bias.
+     - ``trim`` bench ``fc_untrimmed_mhz`` at every corner, and the crossing runs before the corners
+       close.
+   * - DR8
+     - The follower sits 30 to 40 mV higher in Vgs than planned (body effect), so a footer under
+       the sink would push the sink into triode at the output trough at slow.
+     - minor
+     - Followers at about 2 uA/um and L = 0.5 um, with the power-down switch in the follower's
+       drain.
+     - ``thd`` bench at slow.
+   * - DR9
+     - The tail headroom was taken at Vsb = 0 with no signal. With body effect and the signal
+       trough it falls to about Vdsat.
+     - serious
+     - Headroom restated at the signal peaks with body effect. The footer sits between the tail's
+       drain and the pair's source, so its drop never shifts the mirror's Vgs, and the tails are
+       sized for low Vdsat.
+     - ``thd`` bench at slow.
