@@ -149,11 +149,29 @@ def design_with_loads(loads, gm=GM, passes=20):
     return design, g, c
 
 
-def write_values(loads_file, out_dir):
+def calibrate(design, calibration):
+    """Input cell and capacitor scale corrected by the whole filter's run at typical.
+
+    The trim run gives the centre frequency at the nominal code and the gain at the best code.
+    The capacitors scale so that the nominal code lands on 30 MHz, and both input cells scale
+    by half the gain error in dB, because the gain goes with the square of gm_in.
+    """
+    reference = calibration["reference"]
+    target_fc = F_CENTRE / math.sqrt(trim_scale(NOMINAL_CODE))
+    cap_scale = reference["cap_scale"] * calibration["fc_nominal_mhz"] * 1e6 / target_fc
+    g_in_scale = (reference["gm_in"] * GM / design["biquads"][0]["g_in"]
+                  * 10 ** (-calibration["gain_db"] / 40))
+    return cap_scale, g_in_scale
+
+
+def write_values(loads_file, out_dir, calibration_file=None):
     loads = json.loads(Path(loads_file).read_text())
     design, g, c = design_with_loads(loads)
+    cap_scale, g_in_scale = 1.0, 1.0
+    if calibration_file is not None and Path(calibration_file).exists():
+        cap_scale, g_in_scale = calibrate(design, json.loads(Path(calibration_file).read_text()))
     b1, b2 = design["biquads"]
-    targets = {"gm_in": round(b1["g_in"] / GM, 3),
+    targets = {"gm_in": round(b1["g_in"] * g_in_scale / GM, 3),
                "gm_half": 0.5,
                "gm_damp1": round(b1["g_damp"] / GM, 3),
                "gm_damp2": round(b2["g_damp"] / GM, 3)}
@@ -161,8 +179,8 @@ def write_values(loads_file, out_dir):
     banks = {}
     for name, c_nominal in zip(("b1n1", "b1n2", "b2n1", "b2n2"),
                                (caps[0][0], caps[0][1], caps[1][0], caps[1][1])):
-        fixed, units = capacitor_bank(c_nominal, c[name])
-        banks[name] = {"nominal_pf": c_nominal * 1e12, "parasitic_pf": c[name] * 1e12,
+        fixed, units = capacitor_bank(c_nominal * cap_scale, c[name])
+        banks[name] = {"nominal_pf": c_nominal * cap_scale * 1e12, "parasitic_pf": c[name] * 1e12,
                        "fixed_pf": fixed * 1e12, "unit_pf": [u * 1e12 for u in units],
                        "g_node_us": g[name] * 1e6}
     out = Path(out_dir)
@@ -173,5 +191,6 @@ def write_values(loads_file, out_dir):
 
 if __name__ == "__main__":
     here = Path(__file__).parent
-    print(json.dumps(write_values(here / "node_loads.json", here), indent=1))
+    print(json.dumps(write_values(here / "node_loads.json", here, here / "calibration.json"),
+                     indent=1))
     sys.exit(0)
