@@ -8,7 +8,7 @@
 Vdd vdd 0 {vdd}
 
 * reference current, PTAT, 20 uA at 27 C
-Bref 0 iref i=20u*(temper+273.15)/300.15
+Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 
 * source at the filter's own common mode, 25 ohm a side
 Ecm cm 0 vcm 0 1

@@ -11,7 +11,7 @@ alterparam amp = $&drive
 reset
 save v(outp) v(outn) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
 + v(xf.xq2.x2p) v(xf.xq2.x2n) v(inp) v(inn)
-tran 0.05n 700n 0 0.05n
+tran 0.1n 700n 0 0.1n
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout
 echo "drive_mvpp = $&drive"
