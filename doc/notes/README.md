@@ -1,0 +1,9 @@
+# Design notes
+
+One note a design failure met on the way, with its cause and fix.
+
+| Note | Block |
+|---|---|
+| drivers-thick-oxide-logic.md | drivers |
+| buffer-follower-length.md | buffer |
+| slow-operating-point.md | testbench fixture, whole filter |
