@@ -83,3 +83,33 @@ of the specification was eased for any of them.
        drain and the pair's source, so its drop never shifts the mirror's Vgs, and the tails are
        sized for low Vdsat.
      - ``thd`` bench at slow.
+   * - R1
+     - The PMOS loads were budgeted only at slow, 1.08 V, -40 C. At 125 C and 1.08 V the PTAT
+       current rises 1.7 times and mobility falls, so the loads' overdrive nearly doubles while
+       only 0.36 V is left at rest.
+     - serious
+     - The case held in part. In the gm_cell testbench at slow process, 1.08 V, 125 C the loads keep
+       61 mV above Vdsat at the signal peaks, but the tails sit 17 mV inside triode at rest and
+       51 mV at the peaks, and Gm compresses 1.4% over 400 mVpp. The whole filter still meets the
+       gain row there (-1.08 dB at code 2). The THD bench finds no operating point at that crossing
+       yet, so that row is a listed miss.
+     - Own rows ``gain_slow_hot`` (met) and ``thd_slow_hot`` (listed miss) at slow, 1.08 V, 125 C.
+   * - R2
+     - The capacitor hold switches were planned as NMOS without a vdd port. At slow, 1.08 V, -40 C
+       an NMOS from a 0.70 V node has 0.38 V of gate drive and would leave the nodes floating in
+       power-down.
+     - serious
+     - The capacitor banks have a vdd port and thin-oxide transmission gates (NMOS 2 um and PMOS
+       4 um). They conduct in power-down, where they are needed, and their off leakage
+       in active mode is a few nA against milliamps.
+     - Own row ``hold_error_slow``, 43 mV at slow against 50 mV.
+   * - R3
+     - The wake bench started from the power-down operating point, which is an infinitely long
+       sleep. A wake after a short sleep, with nodes still disturbed by the sleep transition, was
+       never tested.
+     - serious
+     - The drivers close the holds about 4 ns before they open the footers and headers on sleep,
+       and open the holds 2 to 3 ns after the footers close on wake. ``run`` and ``run_b`` switch
+       within 0.3 ns of each other, so little unbalanced charge reaches the nodes.
+     - The ``wake`` bench wakes from the power-down operating point and after sleeps of 0.1 and 2 us,
+       and reports the worst. A 20 us sleep is not run yet and is on the pending list.
