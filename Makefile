@@ -10,13 +10,13 @@ GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capba
 
 all: cells test
 
-design/cell_targets.json design/capbank.json: design/filter_design.py design/node_loads.json
+design/cell_targets.json design/capbank.json &: design/filter_design.py design/node_loads.json design/calibration.json
 	$(PYTHON) design/filter_design.py > /dev/null
 
-$(GENERATED_GM): cells/gen_gm.py cells/gm_cell.spice design/cell_targets.json
+$(GENERATED_GM) &: cells/gen_gm.py cells/gm_cell.spice design/cell_targets.json
 	$(PYTHON) cells/gen_gm.py
 
-$(GENERATED_BANKS): cells/gen_capbank.py design/capbank.json
+$(GENERATED_BANKS) &: cells/gen_capbank.py design/capbank.json
 	$(PYTHON) cells/gen_capbank.py
 
 cells: $(GENERATED_GM) $(GENERATED_BANKS)

@@ -9,6 +9,10 @@ Ven ens 0 {vdd}
 let drive = 0.2/10^(best_gain/20)
 alterparam amp = $&drive
 reset
+
+* Where the operating point needs ngspice's transient fallback, it runs with the tone on, so it
+* must take steps short enough for 30 MHz and ramp the supply.
+optran 1 1 1 0.1n 2u 1u
 save v(outp) v(outn) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
 + v(xf.xq2.x2p) v(xf.xq2.x2n) v(inp) v(inn)
 tran 0.1n 700n 0 0.1n

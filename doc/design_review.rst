@@ -91,8 +91,8 @@ of the specification was eased for any of them.
      - The case held in part. In the gm_cell testbench at slow process, 1.08 V, 125 C the loads keep
        61 mV above Vdsat at the signal peaks, but the tails sit 17 mV inside triode at rest and
        51 mV at the peaks, and Gm compresses 1.4% over 400 mVpp. The whole filter still meets the
-       gain row there (-1.08 dB at code 2). The THD bench finds no operating point at that crossing
-       yet, so that row is a listed miss.
+       gain row there (-1.08 dB at code 2), but its THD at 200 mVpp is 4.3% against 2%, a listed
+       miss until the cells are resized for that crossing.
      - Own rows ``gain_slow_hot`` (met) and ``thd_slow_hot`` (listed miss) at slow, 1.08 V, 125 C.
    * - R2
      - The capacitor hold switches were planned as NMOS without a vdd port. At slow, 1.08 V, -40 C

@@ -54,10 +54,13 @@ Rows that the project adds for crossings that the corners above miss, from the s
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -1.08 dB (code 2) | met |
-| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | no operating point found | listed miss |
+| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 4.30% (see below) | listed miss |
 | Held level, slow | 50 mV max | 43.3 mV | met |
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+In the full run the THD bench found no operating point at that crossing. The 4.30% comes from
+the same deck run once more outside CI, with ngspice's transient fallback stepping fine enough
+for the tone; the deck now carries that setting. Everything not met or not built yet is listed in
+`signoff/pending`, which CI prints.
 
 ![Response at typical](doc/response_typical.png)
 
