@@ -111,5 +111,5 @@ of the specification was eased for any of them.
      - The drivers close the holds about 4 ns before they open the footers and headers on sleep,
        and open the holds 2 to 3 ns after the footers close on wake. ``run`` and ``run_b`` switch
        within 0.3 ns of each other, so little unbalanced charge reaches the nodes.
-     - The ``wake`` bench wakes from the power-down operating point and after sleeps of 0.1 and 2 us,
-       and reports the worst. A 20 us sleep is not run yet and is on the pending list.
+     - The ``wake`` bench wakes from the power-down operating point and after sleeps of 0.1, 2 and
+       20 us, and reports the worst.

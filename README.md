@@ -44,8 +44,9 @@ bcs resistors and capacitors.
 | Model against transistors, centre frequency | 3% max | | | | not built |
 | Controller bench, reset test, flow | | | | | not built |
 
-The wake figure is the worst of three wake-ups in one run: from the power-down operating point,
-after a 0.1 us sleep and after a 2 us sleep. The dynamic range is an estimate from `.noise`
+The wake figure is the worst of the wake-ups in one run: from the power-down operating point, and
+after sleeps of 0.1 and 2 us (the 20 us sleep was added to the bench after this run, and gave
+67 ns at typical in a run of the deck alone). The dynamic range is an estimate from `.noise`
 (ngspice has no periodic noise analysis); the filter is continuous-time, so no clocked noise is
 missing from it.
 
