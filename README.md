@@ -22,10 +22,13 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/baffle_wake.toml` on 2026-12-23, on
-the schematic (no block is drawn yet), with estimated wire loads. Corners: typical is tt, 1.2 V,
-27 C; slow is ss, 1.08 V, -40 C with wcs resistors and capacitors; fast is ff, 1.32 V, 125 C with
-bcs resistors and capacitors.
+The figures below come from `signoff run signoff/baffle_wake.toml` on 2026-12-24 (the run before
+the last change to the THD bench), on the schematic (no block is drawn yet), with estimated wire
+loads. THD at slow, its mismatch samples and the crossing row come from `signoff sim
+signoff/baffle_wake.toml thd --corner slow` after that change, which fixed how the THD bench starts
+where ngspice needs its transient fallback (doc/notes/thd-unsettled-fallback.md). Corners: typical
+is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs resistors and capacitors; fast is ff,
+1.32 V, 125 C with bcs resistors and capacitors.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -34,7 +37,7 @@ bcs resistors and capacitors.
 | Centre frequency at code 7 | printed | 30.06 MHz | 27.38 MHz | 30.50 MHz | printed |
 | Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | -0.27 dB | +0.35 dB | -1.31 dB | met |
 | THD at 200 mVpp, 30 MHz | 2% max | 0.072% | 0.163% | 0.057% | met |
-| THD, 8 mismatch samples at typical | 2% max | 0.074 to 0.107% | | | met |
+| THD, 8 mismatch samples | 2% max | 0.074 to 0.107% | 0.150 to 0.226% | | met |
 | Wake-up to 1 dB of final envelope | 1000 ns max | 67 ns | 67 ns | 100 ns | met |
 | CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 61.8 deg | 66.1 deg | 60.5 deg | met |
 | Active power | 16 mW max | 6.05 mW | | | met |
@@ -44,24 +47,20 @@ bcs resistors and capacitors.
 | Model against transistors, centre frequency | 3% max | | | | not built |
 | Controller bench, reset test, flow | | | | | not built |
 
-The wake figure is the worst of the wake-ups in one run: from the power-down operating point, and
-after sleeps of 0.1 and 2 us (the 20 us sleep was added to the bench after this run, and gave
-67 ns at typical in a run of the deck alone). The dynamic range is an estimate from `.noise`
-(ngspice has no periodic noise analysis); the filter is continuous-time, so no clocked noise is
-missing from it.
+The wake figure is the worst of four wake-ups in one run: from the power-down operating point,
+and after sleeps of 0.1, 2 and 20 us. The dynamic range is an estimate from `.noise`, as ngspice
+has no periodic noise analysis; the filter is continuous-time, so no clocked noise is missing
+from it.
 
-Rows that the project adds for crossings that the corners above miss, from the same run:
+Rows that the project adds for crossings that the corners above miss:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -1.08 dB (code 2) | met |
-| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 4.30% (see below) | listed miss |
+| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.209% | met |
 | Held level, slow | 50 mV max | 43.3 mV | met |
 
-In the full run the THD bench found no operating point at that crossing. The 4.30% comes from
-the same deck run once more outside CI, with ngspice's transient fallback stepping fine enough
-for the tone; the deck now carries that setting. Everything not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ![Response at typical](doc/response_typical.png)
 

@@ -7,3 +7,4 @@ One note a design failure met on the way, with its cause and fix.
 | drivers-thick-oxide-logic.md | drivers |
 | buffer-follower-length.md | buffer |
 | slow-operating-point.md | testbench fixture, whole filter |
+| thd-unsettled-fallback.md | thd testbench |
