@@ -22,13 +22,12 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 
 ## Results
 
-The figures below come from `signoff run signoff/baffle_wake.toml` on 2026-12-24 (the run before
-the last change to the THD bench), on the schematic (no block is drawn yet), with estimated wire
-loads. THD at slow, its mismatch samples and the crossing row come from `signoff sim
-signoff/baffle_wake.toml thd --corner slow` after that change, which fixed how the THD bench starts
-where ngspice needs its transient fallback (doc/notes/thd-unsettled-fallback.md). Corners: typical
-is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs resistors and capacitors; fast is ff,
-1.32 V, 125 C with bcs resistors and capacitors.
+The figures below come from the `signoff run signoff/baffle_wake.toml` inside `.ci/run`, on a
+clean clone on 2026-12-24, on the schematic (no block is drawn yet) with estimated wire loads. The
+mismatch samples at slow come from `signoff sim signoff/baffle_wake.toml thd --corner slow` on the
+same day; CI runs its mismatch samples at typical only. Corners: typical is tt, 1.2 V, 27 C; slow
+is ss, 1.08 V, -40 C with wcs resistors and capacitors; fast is ff, 1.32 V, 125 C with bcs
+resistors and capacitors.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -52,7 +51,7 @@ and after sleeps of 0.1, 2 and 20 us. The dynamic range is an estimate from `.no
 has no periodic noise analysis; the filter is continuous-time, so no clocked noise is missing
 from it.
 
-Rows that the project adds for crossings that the corners above miss:
+Rows that the project adds for crossings that the corners above miss, from the same CI run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
