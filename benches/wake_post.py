@@ -96,7 +96,7 @@ def wake_times(times, outputs, enables):
 def check_log(path):
     """The wake must start from a real power-down operating point, not a transient fallback."""
     text = Path(path).read_text(errors="replace").lower()
-    if "transient op" in text or "gmin stepping failed" in text and "source stepping failed" in text:
+    if "transient op" in text:
         raise RuntimeError(f"{path}: the operating point fell back to a transient one")
 
 

@@ -3,7 +3,6 @@
 import cmath
 import json
 import math
-import sys
 from pathlib import Path
 
 F_CENTRE = 30e6
@@ -67,7 +66,7 @@ def biquad_response(s, c1, c2, g_in, g_damp, g1, g2, g_forward=GM, g_feedback=GM
 
 def filter_response(f, design):
     s = 2j * math.pi * f
-    h = BUFFER_GAIN if design.get("buffer_gain") is None else design["buffer_gain"]
+    h = design.get("buffer_gain", BUFFER_GAIN)
     for stage in design["biquads"]:
         h *= biquad_response(s, **stage)
     return h
@@ -83,7 +82,6 @@ def design_filter(node_g, gm=GM, buffer_gain=BUFFER_GAIN):
     scaling = [(gm, gm), (gm / 2, 2 * gm)]
     stages = []
     for (c1, c2), (g1, g2), (g_forward, g_feedback) in zip(caps, node_g, scaling):
-        # the s^0 term of node 2 depends on the forward and feedback product only
         stages.append(dict(c1=c1, c2=c2, g_in=1.0, g_damp=damping_conductance(c1, c2, g1, g2, gm),
                            g1=g1, g2=g2, g_forward=g_forward, g_feedback=g_feedback))
     design = {"biquads": stages, "buffer_gain": buffer_gain}
@@ -193,4 +191,3 @@ if __name__ == "__main__":
     here = Path(__file__).parent
     print(json.dumps(write_values(here / "node_loads.json", here, here / "calibration.json"),
                      indent=1))
-    sys.exit(0)

@@ -88,7 +88,8 @@ of the specification was eased for any of them.
        current rises 1.7 times and mobility falls, so the loads' overdrive nearly doubles while
        only 0.36 V is left at rest.
      - serious
-     - The case held in part. In the gm_cell testbench at slow process, 1.08 V, 125 C the loads keep
+     - The case held in part. In the gm_cell testbench (schematic, run once outside CI) at slow
+       process, 1.08 V, 125 C the loads keep
        61 mV above Vdsat at the signal peaks, but the tails sit 17 mV inside triode at rest and
        51 mV at the peaks, and Gm compresses 1.4% over 400 mVpp. The whole filter still meets both
        rows there: gain -1.08 dB at code 2 and THD 0.21% at 200 mVpp. The tails' headroom stays
@@ -102,7 +103,8 @@ of the specification was eased for any of them.
      - The capacitor banks have a vdd port and thin-oxide transmission gates (NMOS 2 um and PMOS
        4 um). They conduct in power-down, where they are needed, and their off leakage
        in active mode is a few nA against milliamps.
-     - Own row ``hold_error_slow``, 43 mV at slow against 50 mV.
+     - Own row ``hold_error_slow``, 43 mV at slow against 50 mV (the signoff run in CI,
+       schematic).
    * - R3
      - The wake bench started from the power-down operating point, which is an infinitely long
        sleep. A wake after a short sleep, with nodes still disturbed by the sleep transition, was
@@ -110,6 +112,7 @@ of the specification was eased for any of them.
      - serious
      - The drivers close the holds about 4 ns before they open the footers and headers on sleep,
        and open the holds 2 to 3 ns after the footers close on wake. ``run`` and ``run_b`` switch
-       within 0.3 ns of each other, so little unbalanced charge reaches the nodes.
+       within 0.3 ns of each other, so little unbalanced charge reaches the nodes. These times come
+       from the drivers testbench with 4 pF loads (schematic, outside CI).
      - The ``wake`` bench wakes from the power-down operating point and after sleeps of 0.1, 2 and
        20 us, and reports the worst.

@@ -121,7 +121,8 @@ In power-down, thick-oxide footers and headers in series with the current source
 branch, while the bias lines stay at their level because they are gate lines of the reference
 diode. The CMFB gate lines are held at the level of a replica load, and every capacitor node at the
 output of a follower on vcm. On wake the footers and headers close first and the holds open 2 to
-3 ns later. On sleep the holds close about 4 ns before the footers open.
+3 ns later. On sleep the holds close about 4 ns before the footers open. These times come from
+the drivers testbench with 4 pF loads (schematic, run outside CI).
 
 Further reading: `doc/design_review.rst` (the review of the plan and the tests that cover each
 finding) and `doc/notes/` (design failures met, with cause and fix).
