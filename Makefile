@@ -6,7 +6,7 @@ CORNER ?= typical
 GENERATED_GM := cells/gm_in.spice cells/gm_half.spice cells/gm_damp1.spice cells/gm_damp2.spice
 GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capbank_b2n1.spice cells/capbank_b2n2.spice
 
-.PHONY: all cells test response signoff sim clean
+.PHONY: all cells test response signoff sim kit-rules clean
 
 all: cells test
 
@@ -34,6 +34,13 @@ sim: cells
 
 signoff: cells
 	signoff run $(CONFIG)
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn biquad1
+BIQUAD1_GDS := build/gds/biquad1.gds
+
+kit-rules: layout
+	@test -s $(BIQUAD1_GDS) || { echo "kit-rules: $(BIQUAD1_GDS) is missing, so no rule was measured" >&2; exit 1; }
+	$(PYTHON) layout/kit_rules.py $(BIQUAD1_GDS) --expect LU.b --expect M5.e
 
 clean:
 	rm -rf build
