@@ -1,27 +1,36 @@
 # baffle-wake: design values, generated cells, tests and runs
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/baffle_wake.toml
 CORNER ?= typical
 
 GENERATED_GM := cells/gm_in.spice cells/gm_half.spice cells/gm_damp1.spice cells/gm_damp2.spice
 GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capbank_b2n1.spice cells/capbank_b2n2.spice
 
-.PHONY: all cells test response signoff sim clean
+.PHONY: all venv cells test response signoff sim clean
 
 all: cells test
 
-design/cell_targets.json design/capbank.json &: design/filter_design.py design/node_loads.json design/calibration.json
+# pip refuses a system interpreter on a fresh Debian, so everything runs from a venv
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+design/cell_targets.json design/capbank.json &: design/filter_design.py design/node_loads.json design/calibration.json | $(PYTHON)
 	$(PYTHON) design/filter_design.py > /dev/null
 
-$(GENERATED_GM) &: cells/gen_gm.py cells/gm_cell.spice design/cell_targets.json
+$(GENERATED_GM) &: cells/gen_gm.py cells/gm_cell.spice design/cell_targets.json | $(PYTHON)
 	$(PYTHON) cells/gen_gm.py
 
-$(GENERATED_BANKS) &: cells/gen_capbank.py design/capbank.json
+$(GENERATED_BANKS) &: cells/gen_capbank.py design/capbank.json | $(PYTHON)
 	$(PYTHON) cells/gen_capbank.py
 
 cells: $(GENERATED_GM) $(GENERATED_BANKS)
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests/cases
 
 # the filter's response at typical, and its plot
