@@ -10,8 +10,10 @@ baffle-wake cmfb: loop gain of each CMFB loop, broken in place, at codes 0 and 1
 Vdd vdd 0 {vdd}
 Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 Ecm cm 0 vcm 0 1
-Rsp cm inp 25
-Rsn cm inn 25
+.param cm_offset=0
+Voffset cmo cm {cm_offset}
+Rsp cmo inp 25
+Rsn cmo inn 25
 Ven en 0 {vdd}
 Vt0 tr0 0 {b0*vdd}
 Vt1 tr1 0 {b1*vdd}

@@ -12,8 +12,10 @@ Vdd vdd 0 {vdd}
 * B-source in its transient fallback, and the slow corner finds no operating point without it.
 Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 
-* source at the filter's own common mode, 25 ohm a side
-Ecm cm 0 vcm 0 1
+* source at the filter's own common mode, 25 ohm a side, shifted by cm_offset
+.param cm_offset=0
+Ecm cm0 0 vcm 0 1
+Voffset cm cm0 {cm_offset}
 Vsp sp cm dc 0 ac 0.5 sin(0 {amp/4} {ftone})
 Vsn sn cm dc 0 ac -0.5 sin(0 {-amp/4} {ftone})
 Rsp sp inp 25
