@@ -1,0 +1,71 @@
+# Crossings and mismatch
+
+The locked corners pair slow transistors with a low supply, -40 C and wcs passives, and fast transistors with a high supply, 125 C and bcs passives. The supply and temperature ranges (1.08 to 1.32 V, -40 to 125 C) and the passive corners also allow other pairings, and users may drive the input common mode up to 30 mV from `vcm`. We ran each block's shortest bench once at these crossings, outside CI, on the schematic with estimated wire loads (no block is drawn yet).
+
+| Block | Bench |
+|---|---|
+| gm cells, capacitor banks | trim, thd |
+| cmfb | cmfb |
+| hold, bias | powerdown |
+| drivers, buffer | wake, thd |
+
+## Crossings
+
+Every run below used the cells and benches of commit ae8ab5d, with one ngspice thread (`-j 1`) and `--samples 0`. Each command starts with `signoff sim` and ends with `-j 1 --out /tmp/rules/NAME`, and all five benches ran in one command. The passive crossings use `doc/crossings/crossings.toml`, which includes the filter's configuration and adds the corners `slow_bcs` (ss, 1.08 V, -40 C, bcs resistors, capacitors and HBTs) and `fast_wcs` (ff, 1.32 V, 125 C, wcs). It lives outside `signoff/`, so CI does not run it. The run decks were read to check the process, `.temp`, `.param vdd`, the `res_*` and `cap_*` libraries and, for the common-mode runs, that `cm_offset` is set after the fixture's default.
+
+| Crossing | Command |
+|---|---|
+| ss, 1.08 V, 125 C | `signoff/baffle_wake.toml trim thd cmfb powerdown wake --corner slow --at temp=125` |
+| ff, 1.08 V, 125 C | `signoff/baffle_wake.toml trim thd cmfb powerdown wake --corner fast --at vdd=1.08` |
+| ff, 1.32 V, -40 C | `signoff/baffle_wake.toml trim thd cmfb powerdown wake --corner fast --at temp=-40` |
+| ss, bcs, 1.08 V, -40 C | `doc/crossings/crossings.toml trim thd cmfb powerdown wake --corner slow_bcs` |
+| ff, wcs, 1.32 V, 125 C | `doc/crossings/crossings.toml trim thd powerdown cmfb wake --corner fast_wcs` (one bench a command) |
+| tt, 1.2 V, 27 C, vcm + 30 mV | `signoff/baffle_wake.toml BENCH --corner typical --at temp=27 --at cm_offset=0.03` (one bench a command) |
+| tt, 1.2 V, 27 C, vcm - 30 mV | the same with `cm_offset=-0.03` |
+| ss, 1.08 V, -40 C, vcm + 30 mV | `signoff/baffle_wake.toml BENCH --corner slow --at temp=-40 --at cm_offset=0.03` for trim, thd, powerdown and cmfb |
+| ss, 1.08 V, -40 C, vcm - 30 mV | the same with `cm_offset=-0.03` |
+
+The digital supply `dvdd` stays at the corner's value in the low-supply run, because no bench uses it and signoff refuses a parameter that no deck reads.
+
+### Results
+
+The code is the one that the trim search chose. The phase margin is the worst of the four loops at codes 0 and 15. The hold errors are those of the powerdown bench (capacitor nodes against the active common mode, and CMFB gate lines against the replica). Figures that miss a row are in bold.
+
+| Crossing | fc after trim (code) | fc at code 7 | Gain at 30 MHz | THD | CMFB phase margin | Power-down current | Hold error | CMFB hold error | Wake |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 125 C | 30.17 MHz (2) | 25.78 MHz | -1.08 dB | 0.209% | 59.1 deg | 1.10 uA | **87.6 mV** | 101.6 mV | 467 ns |
+| ff, 1.08 V, 125 C | 29.93 MHz (7) | 29.93 MHz | **-1.91 dB** | 0.091% | **no operating point** | 2.33 uA | 19.8 mV | 21.1 mV | 100 ns |
+| ff, 1.32 V, -40 C | 29.98 MHz (15) | 36.71 MHz | +0.48 dB | 0.129% | 58.4 deg | 0.74 uA | 31.1 mV | 13.9 mV | 300 ns |
+| ss, bcs, 1.08 V, -40 C | 30.12 MHz (10) | 32.67 MHz | +0.52 dB | 0.159% | 65.0 deg | 0.52 uA | **54.5 mV** | 2.4 mV | 133 ns |
+| ff, wcs, 1.32 V, 125 C | 29.92 MHz (2) | 25.60 MHz | -1.47 dB | 0.059% | 62.2 deg | 2.24 uA | 23.7 mV | 11.8 mV | 67 ns |
+| tt, vcm + 30 mV | 30.08 MHz (7) | 30.08 MHz | -0.23 dB | 0.073% | 61.8 deg | 0.76 uA | 19.2 mV | 6.8 mV | 67 ns |
+| tt, vcm - 30 mV | 30.05 MHz (7) | 30.05 MHz | -0.33 dB | 0.072% | 61.8 deg | 0.77 uA | 16.6 mV | 8.3 mV | 67 ns |
+| ss, -40 C, vcm + 30 mV | 30.01 MHz (4) | 27.38 MHz | +0.39 dB | 0.165% | 66.1 deg | 0.40 uA | 43.7 mV | 10.7 mV | not run |
+| ss, -40 C, vcm - 30 mV | 29.99 MHz (4) | 27.37 MHz | +0.28 dB | 0.162% | 66.2 deg | **no operating point** | | | not run |
+
+The passive crossing at slow also ran trim and thd at 125 C, because the own rows at slow and 125 C carry their temperature into any corner. It gave 29.89 MHz with code 8, -0.97 dB and 0.195%.
+
+### What failed and what we kept
+
+- At ss, 1.08 V and 125 C the held level misses by 37.6 mV. The hold itself sits at 0.710 V, close to vcm (0.70 V), but the active common mode of biquad1's first node is 0.623 V and the CMFB gate lines are at 0.540 V against the replica's 0.642 V, so the CMFB runs out of range in the whole filter. The operating point came from ngspice's transient fallback. The wake-up there is the longest we saw (467 ns). Listed in `signoff/pending` as `crossing_hold_error_slow_hot`, and the wake-up is kept as the own row `wake_slow_hot`.
+- At ff, 1.08 V and 125 C the gain at 30 MHz is -1.91 dB with code 7, outside the ±1.5 dB row. Listed as `crossing_gain_fast_low_supply`.
+- At ff, 1.08 V and 125 C the cmfb bench finds no operating point. Gmin and source stepping fail with a singular matrix at the hold divider nodes (xho.div5, xho.div28), and the transient fallback stops with "timestep too small". The run was stopped after 11 minutes, with its log still filling with warnings from the resistor model. The other benches converged at this crossing, trim and thd through the transient fallback. The thd run, whose fallback ramps the supply, confirms the low gain: 197 mVpp out for 249 mVpp in, or -2.0 dB. Listed as `crossing_cmfb_fast_low_supply`.
+- At ss with bcs passives the held level misses by 4.5 mV (held 0.749 V against 0.695 V active). Listed as `crossing_hold_error_slow_bcs`.
+- At ff, 1.32 V and -40 C everything passes, but the trim needs its last code (15) and fc at code 7 is 36.7 MHz, at the edge of the trim's reach. It is kept as the own row `fc_trimmed_fast_cold`.
+- At ff with wcs passives the gain is -1.47 dB, within 0.04 dB of the row. No row can hold a passive corner through `at`, so this case is recorded here only.
+- At ss, 1.08 V and -40 C with the input common mode 30 mV below vcm, the powerdown bench finds no operating point (gmin and source stepping fail, and the transient fallback stops with "timestep too small"), so neither the power-down current nor the held level has a figure there. The same bench converges 30 mV above vcm. Listed as `crossing_powerdown_slow_low_common_mode`.
+- Otherwise the two offsets differ by at most 0.10 dB, 0.03 MHz and 2.7 mV at typical, and by 0.11 dB, 0.02 MHz and 0.003% at slow, and every figure passes. The wake bench was not run at slow with the offset, for lack of time.
+
+## Mismatch
+
+Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where matching decides a figure. They were run once with `--samples 8` on the cells and benches of commit ae8ab5d, with the rows as committed in 3ed2afe, and all pass. CPU time is for the nominal run and its 8 samples together, on one thread.
+
+| Row | Corner | Command | Figures of 8 samples | Worst | CPU time |
+|---|---|---|---|---|---|
+| hold_error_mismatch | fast | `signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8 -j 1` | 29.0 to 46.9 mV (sigma 6.0 mV) | 46.9 mV (limit 50) | 140 s |
+| gain_mismatch | typical | `signoff sim signoff/baffle_wake.toml trim --corner typical --at temp=27 --samples 8 -j 1` | -0.43 to -0.19 dB | -0.43 dB | 168 s, shared with the next row |
+| fc_trimmed_mismatch | typical | the same run | 29.87 to 30.42 MHz (sigma 0.19 MHz), codes 6 and 7 | 30.42 MHz | (above) |
+
+The worst held level leaves only 3.1 mV of margin.
+
+The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run.
