@@ -47,7 +47,7 @@ The passive crossing at slow also ran trim and thd at 125 C, because the own row
 
 ### What failed and what we kept
 
-- At ss, 1.08 V and 125 C the held level misses by 37.6 mV. The hold itself sits at 0.710 V, close to vcm (0.70 V), but the active common mode of biquad1's first node is 0.623 V and the CMFB gate lines are at 0.540 V against the replica's 0.642 V, so the CMFB runs out of range in the whole filter. The operating point came from ngspice's transient fallback. The wake-up there is the longest we saw (467 ns). Listed in `signoff/pending` as `crossing_hold_error_slow_hot`, and the wake-up is kept as the own row `wake_slow_hot`.
+- At ss, 1.08 V and 125 C the held level misses by 37.6 mV. The hold itself sits at 0.710 V, close to vcm (0.70 V), but the active common mode of biquad1's first node is 0.623 V and the CMFB gate lines are at 0.540 V against the replica's 0.642 V, so the CMFB runs out of range in the whole filter. The operating point came from ngspice's transient fallback, so we reran a copy of the run's deck with a 10 us supply-ramped fallback (`optran 1 1 1 0.5n 10u 1u`, as in the thd bench). It read the same levels (0.622 V from 100 ns on, vcm 0.700 V, 87.7 mV) in 121 s. The wake-up there is the longest we saw (467 ns). Listed in `signoff/pending` as `crossing_hold_error_slow_hot`, and the wake-up is kept as the own row `wake_slow_hot`.
 - At ff, 1.08 V and 125 C the gain at 30 MHz is -1.91 dB with code 7, outside the ±1.5 dB row. Listed as `crossing_gain_fast_low_supply`.
 - At ff, 1.08 V and 125 C the cmfb bench finds no operating point. Gmin and source stepping fail with a singular matrix at the hold divider nodes (xho.div5, xho.div28), and the transient fallback stops with "timestep too small". The run was stopped after 11 minutes, with its log still filling with warnings from the resistor model. The other benches converged at this crossing, trim and thd through the transient fallback. The thd run, whose fallback ramps the supply, confirms the low gain: 197 mVpp out for 249 mVpp in, or -2.0 dB. Listed as `crossing_cmfb_fast_low_supply`.
 - At ss with bcs passives the held level misses by 4.5 mV (held 0.749 V against 0.695 V active). Listed as `crossing_hold_error_slow_bcs`.
