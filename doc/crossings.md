@@ -56,6 +56,15 @@ The passive crossing at slow also ran trim and thd at 125 C, because the own row
 - At ss, 1.08 V and -40 C with the input common mode 30 mV below vcm, the powerdown bench finds no operating point (gmin and source stepping fail, and the transient fallback stops with "timestep too small"), so neither the power-down current nor the held level has a figure there. The same bench converges 30 mV above vcm. Listed as `crossing_powerdown_slow_low_common_mode`.
 - Otherwise the two offsets differ by at most 0.10 dB, 0.03 MHz and 2.7 mV at typical, and by 0.11 dB, 0.02 MHz and 0.003% at slow, and every figure passes. The wake bench was not run at slow with the offset, for lack of time.
 
+### Own rows kept
+
+Two passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
+
+| Row | Case | Figure | CPU time |
+|---|---|---|---|
+| fc_trimmed_fast_cold | ff, 1.32 V, -40 C, trim bench | 29.98 MHz with code 15 | 23 s |
+| wake_slow_hot | ss, 1.08 V, 125 C, wake bench | 467 ns | 428 s |
+
 ## Mismatch
 
 Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where matching decides a figure. They were run once with `--samples 8` on the cells and benches of commit ae8ab5d, with the rows as committed in 3ed2afe, and all pass. CPU time is for the nominal run and its 8 samples together, on one thread.
