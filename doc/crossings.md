@@ -22,7 +22,7 @@ Every run below used the cells and benches of commit ae8ab5d, with one ngspice t
 | ff, wcs, 1.32 V, 125 C | `doc/crossings/crossings.toml trim thd powerdown cmfb wake --corner fast_wcs` (one bench a command) |
 | tt, 1.2 V, 27 C, vcm + 30 mV | `signoff/baffle_wake.toml BENCH --corner typical --at temp=27 --at cm_offset=0.03` (one bench a command) |
 | tt, 1.2 V, 27 C, vcm - 30 mV | the same with `cm_offset=-0.03` |
-| ss, 1.08 V, -40 C, vcm + 30 mV | `signoff/baffle_wake.toml BENCH --corner slow --at temp=-40 --at cm_offset=0.03` for trim, thd, powerdown and cmfb |
+| ss, 1.08 V, -40 C, vcm + 30 mV | `signoff/baffle_wake.toml BENCH --corner slow --at temp=-40 --at cm_offset=0.03` (one bench a command) |
 | ss, 1.08 V, -40 C, vcm - 30 mV | the same with `cm_offset=-0.03` |
 
 The digital supply `dvdd` stays at the corner's value in the low-supply run, because no bench uses it and signoff refuses a parameter that no deck reads.
@@ -40,8 +40,8 @@ The code is the one that the trim search chose. The phase margin is the worst of
 | ff, wcs, 1.32 V, 125 C | 29.92 MHz (2) | 25.60 MHz | -1.47 dB | 0.059% | 62.2 deg | 2.24 uA | 23.7 mV | 11.8 mV | 67 ns |
 | tt, vcm + 30 mV | 30.08 MHz (7) | 30.08 MHz | -0.23 dB | 0.073% | 61.8 deg | 0.76 uA | 19.2 mV | 6.8 mV | 67 ns |
 | tt, vcm - 30 mV | 30.05 MHz (7) | 30.05 MHz | -0.33 dB | 0.072% | 61.8 deg | 0.77 uA | 16.6 mV | 8.3 mV | 67 ns |
-| ss, -40 C, vcm + 30 mV | 30.01 MHz (4) | 27.38 MHz | +0.39 dB | 0.165% | 66.1 deg | 0.40 uA | 43.7 mV | 10.7 mV | not run |
-| ss, -40 C, vcm - 30 mV | 29.99 MHz (4) | 27.37 MHz | +0.28 dB | 0.162% | 66.2 deg | **no operating point** | | | not run |
+| ss, -40 C, vcm + 30 mV | 30.01 MHz (4) | 27.38 MHz | +0.39 dB | 0.165% | 66.1 deg | 0.40 uA | 43.7 mV | 10.7 mV | 67 ns |
+| ss, -40 C, vcm - 30 mV | 29.99 MHz (4) | 27.37 MHz | +0.28 dB | 0.162% | 66.2 deg | **no operating point** | | | 67 ns |
 
 The passive crossing at slow also ran trim and thd at 125 C, because the own rows at slow and 125 C carry their temperature into any corner. It gave 29.89 MHz with code 8, -0.97 dB and 0.195%.
 
@@ -54,7 +54,7 @@ The passive crossing at slow also ran trim and thd at 125 C, because the own row
 - At ff, 1.32 V and -40 C everything passes, but the trim needs its last code (15) and fc at code 7 is 36.7 MHz, at the edge of the trim's reach. It is kept as the own row `fc_trimmed_fast_cold`.
 - At ff with wcs passives the gain is -1.47 dB, within 0.04 dB of the row. No row can hold a passive corner through `at`, so this case is recorded here only.
 - At ss, 1.08 V and -40 C with the input common mode 30 mV below vcm, the powerdown bench finds no operating point (gmin and source stepping fail, and the transient fallback stops with "timestep too small"), so neither the power-down current nor the held level has a figure there. The same bench converges 30 mV above vcm. Listed as `crossing_powerdown_slow_low_common_mode`.
-- Otherwise the two offsets differ by at most 0.10 dB, 0.03 MHz and 2.7 mV at typical, and by 0.11 dB, 0.02 MHz and 0.003% at slow, and every figure passes. The wake bench was not run at slow with the offset, for lack of time.
+- Otherwise the two offsets differ by at most 0.10 dB, 0.03 MHz and 2.7 mV at typical, and by 0.11 dB, 0.02 MHz and 0.003% at slow, and every figure passes.
 
 ### Own rows kept
 
