@@ -10,5 +10,16 @@ let fc_untrimmed_mhz = fc_nominal/1e6
 echo "fc_mhz = $&fc_mhz"
 echo "fc_untrimmed_mhz = $&fc_untrimmed_mhz"
 echo "gain_db = $&best_gain"
+
+* -3 dB edges at the chosen code
+ac dec 200 8meg 110meg
+let gain = db(v(outp) - v(outn))
+let level = vecmax(gain) - 3
+meas ac edge_low when gain=$&level rise=1
+meas ac edge_high when gain=$&level fall=last
+let edge_low_mhz = edge_low/1e6
+let edge_high_mhz = edge_high/1e6
+echo "edge_low_mhz = $&edge_low_mhz"
+echo "edge_high_mhz = $&edge_high_mhz"
 .endc
 .end
