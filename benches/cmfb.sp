@@ -20,7 +20,7 @@ Vt3 tr3 0 {b3*vdd}
 
 * the filter of bpf, with its four loops through probes
 XBI iref vbn vbn_cm vbn_buf 0 bias
-XHO vcm vcm_hold vcmfb_hold vbn_cm run hold vdd 0 hold
+XHO vcm vcm_hold vcm_hold vcmfb_hold vbn_cm run hold vdd 0 hold
 XDR en tr0 tr1 tr2 tr3 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers
 XQ1 inp inn m1p m1n vcm vcm_hold vcmfb_hold vbn vbn_cm run run_b hold hold_b t0 t1 t2 t3
 + d1 g1 d2 g2 vdd 0 biquad1

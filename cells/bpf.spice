@@ -3,7 +3,7 @@
 
 * bias and holds
 XBI iref vbn vbn_cm vbn_buf vss bias
-XHO vcm vcm_hold vcmfb_hold vbn_cm run hold vdd vss hold
+XHO vcm vcm_hold vcm_hold vcmfb_hold vbn_cm run hold vdd vss hold
 XDR en trim0 trim1 trim2 trim3 run run_b hold hold_b t0 t1 t2 t3 vdd vss drivers
 
 * filter

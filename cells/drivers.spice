@@ -36,10 +36,13 @@ XPPG run_x vss run_x_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 XNI8 run_p run_x_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPI8 run_p run_x_p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * footer and header gates, about 4 pF each
+* On sleep the footers and headers must cut at the same instant, because each nanosecond that
+* one stage conducts alone moves every held node by about 50 mV. XPO2 at 100u makes run_b cross
+* the headers' threshold as run crosses the footers', which leaves a kick of -27 to +25 mV.
 XNO1 run run_b_p vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XPO1 run run_b_p vdd vdd sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.7u pd=160.7u
 XNO2 run_b run_p vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XPO2 run_b run_p vdd vdd sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+XPO2 run_b run_p vdd vdd sg13_hv_pmos w=100u l=0.4u as=34p ad=34p ps=200.7u pd=200.7u
 
 * hold = not (en and en_d), so hold opens after run on wake
 XNH1 hold_x en_a hold_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

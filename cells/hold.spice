@@ -1,5 +1,5 @@
 * hold: vcm divider, vcm_hold follower and vcmfb_hold replica load
-.subckt hold vcm vcm_hold vcmfb_hold vbn run hold vdd vss
+.subckt hold vcm vcm_hold sense vcmfb_hold vbn run hold vdd vss
 
 * vcm divider
 * Equal units set the ratio at 24/37 = 0.6486. The 37 units of 42 um add up to about 3 Mohm
@@ -46,8 +46,9 @@ XCM vcm vss cap_cmim w=25u l=25u
 
 * follower input pair
 * 2u/2u keeps the pair's threshold mismatch near 2.5 mV per device at 50 nA a side.
-* The diode side senses vcm_hold so that the loop is negative.
-XM1 fd vcm_hold ft vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The diode side senses vcm_hold so that the loop is negative. sense is the feedback input,
+* tied to vcm_hold in bpf and kept a port of its own so that the holdloop testbench can break it.
+XM1 fd sense ft vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2 fo vcm ft vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail, enabled by hold
@@ -82,17 +83,15 @@ XM4 fo fd vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRF fd fo vss rhigh w=0.5u l=127u b=15
 
 * output stage
-* XM5 at 2.5u/0.5u carries the sink current with fo at the diode level, which removes the
-* systematic offset. It sources far more than its bias when fo falls, so a low kick recovers
-* in about 2 us. Sinking is class A and set by the six-unit stack (0.5 uA at fast, 125 C).
-XM5 vcm_hold fo vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* XM5 carries the sink current with fo at the diode level, which removes the systematic offset.
+* It sources far more than its bias when fo falls, so a low kick recovers in about 2 us. Sinking
+* is class A and set by the three-unit stack (1 uA at fast, 125 C), twice the leakage that the
+* held nodes draw there, so XM5 keeps its gm and the follower stays within 8 mV of vcm.
+XM5 vcm_hold fo vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMSE vcm_hold hold sink0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSINK0 sink0 vbn sink1 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSINK1 sink1 vbn sink2 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSINK2 sink2 vbn sink3 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSINK3 sink3 vbn sink4 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSINK4 sink4 vbn sink5 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSINK5 sink5 vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSINK2 sink2 vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica load
 * Header replica at the density of a 300u/0.4u header at 250 uA, always on.
