@@ -47,14 +47,31 @@ The passive crossing at slow also ran trim and thd at 125 C, because the own row
 
 ### What failed and what we kept
 
-- At ss, 1.08 V and 125 C the held level misses by 37.6 mV. The hold itself sits at 0.710 V, close to vcm (0.70 V), but the active common mode of biquad1's first node is 0.623 V and the CMFB gate lines are at 0.540 V against the replica's 0.642 V, so the CMFB runs out of range in the whole filter. The operating point came from ngspice's transient fallback, so we reran a copy of the run's deck with a 10 us supply-ramped fallback (`optran 1 1 1 0.5n 10u 1u`, as in the thd bench). It read the same levels (0.622 V from 100 ns on, vcm 0.700 V, 87.7 mV) in 121 s. The wake-up there is the longest we saw (467 ns). Listed in `signoff/pending` as `crossing_hold_error_slow_hot`, and the wake-up is kept as the own row `wake_slow_hot`.
+- At ss, 1.08 V and 125 C the held level misses by 37.6 mV. The hold itself sits at 0.710 V, close to vcm (0.70 V), but the active common mode of biquad1's first node is 0.623 V and the CMFB gate lines are at 0.540 V against the replica's 0.642 V, so the CMFB runs out of range in the whole filter. The operating point came from ngspice's transient fallback, so we reran a copy of the run's deck with a 10 us supply-ramped fallback (`optran 1 1 1 0.5n 10u 1u`, as in the thd bench). It read the same levels (0.622 V from 100 ns on, vcm 0.700 V, 87.7 mV) in 121 s. The wake-up there is the longest we saw (467 ns). Listed in `signoff/pending` as `crossing_hold_error_slow_hot`, and the wake-up is kept as the own row `wake_slow_hot`. The repair below did not mend it.
 - At ff, 1.08 V and 125 C the gain at 30 MHz is -1.91 dB with code 7, outside the ±1.5 dB row. Listed as `crossing_gain_fast_low_supply`.
-- At ff, 1.08 V and 125 C the cmfb bench finds no operating point. Gmin and source stepping fail with a singular matrix at the hold divider nodes (xho.div5, xho.div28), and the transient fallback stops with "timestep too small". The run was stopped after 11 minutes, with its log still filling with warnings from the resistor model. The other benches converged at this crossing, trim and thd through the transient fallback. The thd run, whose fallback ramps the supply, confirms the low gain: 197 mVpp out for 249 mVpp in, or -2.0 dB. Listed as `crossing_cmfb_fast_low_supply`.
-- At ss with bcs passives the held level misses by 4.5 mV (held 0.749 V against 0.695 V active). Listed as `crossing_hold_error_slow_bcs`.
+- At ff, 1.08 V and 125 C the cmfb bench finds no operating point. Gmin and source stepping fail with a singular matrix at the hold divider nodes (xho.div5, xho.div28), and the transient fallback stops with "timestep too small". The run was stopped after 11 minutes, with its log still filling with warnings from the resistor model. The other benches converged at this crossing, trim and thd through the transient fallback. The thd run, whose fallback ramps the supply, confirms the low gain: 197 mVpp out for 249 mVpp in, or -2.0 dB. After the hold repair the bench converges there (see below).
+- At ss with bcs passives the held level misses by 4.5 mV (held 0.749 V against 0.695 V active). After the hold repair it is within the row (see below).
 - At ff, 1.32 V and -40 C everything passes, but the trim needs its last code (15) and fc at code 7 is 36.7 MHz, at the edge of the trim's reach. It is kept as the own row `fc_trimmed_fast_cold`.
 - At ff with wcs passives the gain is -1.47 dB, within 0.04 dB of the row. No row can hold a passive corner through `at`, so this case is recorded here only.
-- At ss, 1.08 V and -40 C with the input common mode 30 mV below vcm, the powerdown bench finds no operating point (gmin and source stepping fail, and the transient fallback stops with "timestep too small"), so neither the power-down current nor the held level has a figure there. The same bench converges 30 mV above vcm. Listed as `crossing_powerdown_slow_low_common_mode`.
+- At ss, 1.08 V and -40 C with the input common mode 30 mV below vcm, the powerdown bench finds no operating point (gmin and source stepping fail, and the transient fallback stops with "timestep too small"), so neither the power-down current nor the held level has a figure there. The same bench converges 30 mV above vcm, and after the hold repair also 30 mV below (see below).
 - Otherwise the two offsets differ by at most 0.10 dB, 0.03 MHz and 2.7 mV at typical, and by 0.11 dB, 0.02 MHz and 0.003% at slow, and every figure passes.
+
+### After the hold and drivers repairs
+
+The hold follower's sink, the drivers' sleep edges and the powerdown bench (now the worst held level over a 40 us sleep) changed in commit ff73e4b, after the runs above. We reran there the cases that had failed or that an own row now judges, with the same commands.
+
+| Crossing | Bench | Result on ff73e4b |
+|---|---|---|
+| ss, 1.08 V, 125 C | powerdown | hold error **288.6 mV** (nodes kicked down to 0.389 V during the sleep, 84.0 mV in the DC power-down state), CMFB hold error 204.6 mV, 1.81 uA, active common mode of biquad1's first node still 0.623 V (125 s) |
+| ss, 1.08 V, 125 C | wake | RESULT_WAKE |
+| ss, bcs, 1.08 V, -40 C | powerdown | hold error 33.3 mV, now within the row, CMFB hold error 57.8 mV, 0.95 uA (104 s) |
+| ss, 1.08 V, -40 C, vcm - 30 mV | powerdown | converges now: hold error 22.0 mV, CMFB hold error 60.2 mV, 0.85 uA (128 s) |
+| ff, 1.08 V, 125 C | cmfb | converges now (8 of its 16 operating points through the transient fallback): 65.3 deg (161 s) |
+| ff, 1.08 V, 125 C | trim | gain **-1.91 dB** with code 7, unchanged, band edges 20.30 and 44.14 MHz |
+| ff, 1.08 V, -40 C | trim | **no operating point** (the transient fallback stops with "timestep too small"). This case ran because the own row at -40 C carried its temperature into the command. |
+| ff, 1.32 V, -40 C | trim | 29.98 MHz with code 15, band edges 20.40 and 44.04 MHz (22 s) |
+
+The cmfb case at ff, 1.08 V and 125 C is kept as the own row `cmfb_fast_low_supply`, because its operating point is fragile there.
 
 ### Own rows kept
 
@@ -71,10 +88,10 @@ Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where mat
 
 | Row | Corner | Command | Figures of 8 samples | Worst | CPU time |
 |---|---|---|---|---|---|
-| hold_error_mismatch | fast | `signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8 -j 1` | 29.0 to 46.9 mV (sigma 6.0 mV) | 46.9 mV (limit 50) | 140 s |
+| hold_error_mismatch | fast | `signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8 -j 1` | 29.0 to 46.9 mV (sigma 6.0 mV) | 46.9 mV (limit 50) | 140 s (872 s after ff73e4b) |
 | gain_mismatch | typical | `signoff sim signoff/baffle_wake.toml trim --corner typical --at temp=27 --samples 8 -j 1` | -0.43 to -0.19 dB | -0.43 dB | 168 s, shared with the next row |
 | fc_trimmed_mismatch | typical | the same run | 29.87 to 30.42 MHz (sigma 0.19 MHz), codes 6 and 7 | 30.42 MHz | (above) |
 
-The worst held level leaves only 3.1 mV of margin.
+The worst held level leaves only 3.1 mV of margin. After the hold repair (commit ff73e4b) the powerdown bench judges the whole 40 us sleep, and the same command gave 24.9 to 46.6 mV (sigma 9.3 mV), worst 46.6 mV in sample 1, in 872 s of CPU time for the nominal run and 8 samples. The CMFB gate lines of the same samples sit 84.7 to 94.0 mV from their active level during the sleep, which no row bounds.
 
 The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run.
