@@ -8,3 +8,4 @@ One note a design failure met on the way, with its cause and fix.
 | buffer-follower-length.md | buffer |
 | slow-operating-point.md | testbench fixture, whole filter |
 | thd-unsettled-fallback.md | thd testbench |
+| crossing-operating-points.md | cmfb, powerdown and trim testbenches |
