@@ -63,15 +63,21 @@ The hold follower's sink, the drivers' sleep edges and the powerdown bench (now 
 | Crossing | Bench | Result on ff73e4b |
 |---|---|---|
 | ss, 1.08 V, 125 C | powerdown | hold error **288.6 mV** (nodes kicked down to 0.389 V during the sleep, 84.0 mV in the DC power-down state), CMFB hold error 204.6 mV, 1.81 uA, active common mode of biquad1's first node still 0.623 V (125 s) |
-| ss, 1.08 V, 125 C | wake | RESULT_WAKE |
+| ss, 1.08 V, 125 C | wake | 467 ns, unchanged (526 s) |
 | ss, bcs, 1.08 V, -40 C | powerdown | hold error 33.3 mV, now within the row, CMFB hold error 57.8 mV, 0.95 uA (104 s) |
 | ss, 1.08 V, -40 C, vcm - 30 mV | powerdown | converges now: hold error 22.0 mV, CMFB hold error 60.2 mV, 0.85 uA (128 s) |
+| ss, 1.08 V, -40 C, vcm + 30 mV | powerdown | hold error 25.3 mV, CMFB hold error 57.6 mV, 0.85 uA |
+| ff, 1.08 V, 125 C | powerdown | hold error **105.9 mV** (nodes kicked down to 0.59 V during the sleep against 0.698 V active, 11.7 mV in the DC power-down state), CMFB hold error 58.4 mV, 2.73 uA |
+| ff, 1.32 V, -40 C | powerdown | hold error 32.2 mV, CMFB hold error 42.9 mV, 1.22 uA |
+| ff, wcs, 1.32 V, 125 C | powerdown | hold error 22.2 mV, CMFB hold error 76.7 mV, 2.79 uA |
+| tt, vcm + 30 mV | powerdown | hold error 9.4 mV, CMFB hold error 33.0 mV, 1.38 uA |
+| tt, vcm - 30 mV | powerdown | hold error 6.9 mV, CMFB hold error 36.0 mV, 1.38 uA |
 | ff, 1.08 V, 125 C | cmfb | converges now (8 of its 16 operating points through the transient fallback): 65.3 deg (161 s) |
 | ff, 1.08 V, 125 C | trim | gain **-1.91 dB** with code 7, unchanged, band edges 20.30 and 44.14 MHz |
 | ff, 1.08 V, -40 C | trim | **no operating point** (the transient fallback stops with "timestep too small"). This case ran because the own row at -40 C carried its temperature into the command. |
 | ff, 1.32 V, -40 C | trim | 29.98 MHz with code 15, band edges 20.40 and 44.04 MHz (22 s) |
 
-The cmfb case at ff, 1.08 V and 125 C is kept as the own row `cmfb_fast_low_supply`, because its operating point is fragile there.
+The powerdown bench was rerun at every crossing, because it now measures the whole sleep. Two cases miss the 50 mV row and are listed in `signoff/pending`: ss, 1.08 V, 125 C (`crossing_hold_error_slow_hot`) and ff, 1.08 V, 125 C (`crossing_hold_error_fast_low_supply`), both through a kick on the integrating nodes during the sleep. The gain at ff, 1.08 V, 125 C stays listed as `crossing_gain_fast_low_supply`, and the trim case at ff, 1.08 V, -40 C is listed as `crossing_trim_fast_low_supply_cold`. The cmfb case at ff, 1.08 V and 125 C is kept as the own row `cmfb_fast_low_supply`, because its operating point is fragile there. The CMFB gate lines move 33 to 205 mV from their active level during the sleep at these crossings, which no row bounds.
 
 ### Own rows kept
 
@@ -80,7 +86,8 @@ Two passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs
 | Row | Case | Figure | CPU time |
 |---|---|---|---|
 | fc_trimmed_fast_cold | ff, 1.32 V, -40 C, trim bench | 29.98 MHz with code 15 | 23 s |
-| wake_slow_hot | ss, 1.08 V, 125 C, wake bench | 467 ns | 428 s |
+| wake_slow_hot | ss, 1.08 V, 125 C, wake bench | 467 ns (also on ff73e4b) | 428 s (526 s on ff73e4b) |
+| cmfb_fast_low_supply | ff, 1.08 V, 125 C, cmfb bench | 65.3 deg on ff73e4b | 161 s |
 
 ## Mismatch
 
