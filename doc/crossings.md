@@ -11,7 +11,7 @@ The locked corners pair slow transistors with a low supply, -40 C and wcs passiv
 
 ## Crossings
 
-Every run below used the cells and benches of commit ae8ab5d, with one ngspice thread (`-j 1`) and `--samples 0`. Each command starts with `signoff sim` and ends with `-j 1 --out /tmp/rules/NAME`, and all five benches ran in one command. The passive crossings use `doc/crossings/crossings.toml`, which includes the filter's configuration and adds the corners `slow_bcs` (ss, 1.08 V, -40 C, bcs resistors, capacitors and HBTs) and `fast_wcs` (ff, 1.32 V, 125 C, wcs). It lives outside `signoff/`, so CI does not run it. The run decks were read to check the process, `.temp`, `.param vdd`, the `res_*` and `cap_*` libraries and, for the common-mode runs, that `cm_offset` is set after the fixture's default.
+Every run below used the cells and benches of commit ae8ab5d, with one ngspice thread (`-j 1`) and `--samples 0`. Each command starts with `signoff sim` and ends with `--samples 0 -j 1 --out /tmp/rules/NAME`, and where a row lists several benches they ran in one command. The passive crossings use `doc/crossings/crossings.toml`, which includes the filter's configuration and adds the corners `slow_bcs` (ss, 1.08 V, -40 C, bcs resistors, capacitors and HBTs) and `fast_wcs` (ff, 1.32 V, 125 C, wcs). It lives outside `signoff/`, so CI does not run it. The run decks were read to check the process, `.temp`, `.param vdd`, the `res_*` and `cap_*` libraries and, for the common-mode runs, that `cm_offset` is set after the fixture's default. In the kit's corner libraries bcs sets the rhigh sheet resistance to 1020 ohm against 1360 at typical and 1700 at wcs, and the MIM capacitance to 0.9 of typical against 1.1 at wcs, and rppd follows the same corner.
 
 | Crossing | Command |
 |---|---|
@@ -81,7 +81,7 @@ The powerdown bench was rerun at every crossing, because it now measures the who
 
 ### Own rows kept
 
-Two passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
+Three passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
 
 | Row | Case | Figure | CPU time |
 |---|---|---|---|
@@ -101,4 +101,4 @@ Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where mat
 
 The worst held level leaves only 3.1 mV of margin. After the hold repair (commit ff73e4b) the powerdown bench judges the whole 40 us sleep, and the same command gave 24.9 to 46.6 mV (sigma 9.3 mV), worst 46.6 mV in sample 1, in 872 s of CPU time for the nominal run and 8 samples. The CMFB gate lines of the same samples sit 84.7 to 94.0 mV from their active level during the sleep, which no row bounds.
 
-The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run.
+The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run. No row judges them, so signoff only prints them. On the cells of commit ae8ab5d every sample woke in 66.7 ns, the same as the nominal run, in 4064 s of CPU time for all nine runs (about 7.5 minutes each). The wake figure steps in periods of the 30 MHz tone, so a spread below 33 ns would not show. At that cost we did not add a wake mismatch row to CI.
