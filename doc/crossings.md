@@ -64,6 +64,9 @@ The hold follower's sink, the drivers' sleep edges and the powerdown bench (now 
 |---|---|---|
 | ss, 1.08 V, 125 C | powerdown | hold error **288.6 mV** (nodes kicked down to 0.389 V during the sleep, 84.0 mV in the DC power-down state), CMFB hold error 204.6 mV, 1.81 uA, active common mode of biquad1's first node still 0.623 V (125 s) |
 | ss, 1.08 V, 125 C | wake | 467 ns, unchanged (526 s) |
+| ff, 1.08 V, 125 C | wake | 100 ns, unchanged (495 s) |
+| ff, 1.32 V, -40 C | wake | 300 ns, unchanged (498 s) |
+| ss, bcs, 1.08 V, -40 C | wake | 133 ns, unchanged (499 s) |
 | ss, bcs, 1.08 V, -40 C | powerdown | hold error 33.3 mV, now within the row, CMFB hold error 57.8 mV, 0.95 uA (104 s) |
 | ss, 1.08 V, -40 C, vcm - 30 mV | powerdown | converges now: hold error 22.0 mV, CMFB hold error 60.2 mV, 0.85 uA (128 s) |
 | ss, 1.08 V, -40 C, vcm + 30 mV | powerdown | hold error 25.3 mV, CMFB hold error 57.6 mV, 0.85 uA |
