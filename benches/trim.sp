@@ -21,5 +21,11 @@ let edge_low_mhz = edge_low/1e6
 let edge_high_mhz = edge_high/1e6
 echo "edge_low_mhz = $&edge_low_mhz"
 echo "edge_high_mhz = $&edge_high_mhz"
+
+* gain split between the filter core and the output buffer
+let core = db(v(xf.m2p) - v(xf.m2n))
+let output_buffer = db((v(outp) - v(outn))/(v(xf.m2p) - v(xf.m2n)))
+meas ac core_db find core at=30meg
+meas ac buffer_db find output_buffer at=30meg
 .endc
 .end

@@ -148,17 +148,17 @@ def design_with_loads(loads, gm=GM, passes=20):
 
 
 def calibrate(design, calibration):
-    """Input cell and capacitor scale corrected by the whole filter's run at typical.
+    """Input cell and capacitor scale corrected by whole-filter runs at typical.
 
-    The trim run gives the centre frequency at the nominal code and the gain at the best code.
-    The capacitors scale so that the nominal code lands on 30 MHz, and both input cells scale
-    by half the gain error in dB, because the gain goes with the square of gm_in.
+    The capacitors scale so that the nominal code lands on 30 MHz. Both input cells scale by half
+    the gain error in dB against the target, because the gain goes with the square of gm_in.
     """
-    reference = calibration["reference"]
+    capacitors = calibration["capacitors"]
     target_fc = F_CENTRE / math.sqrt(trim_scale(NOMINAL_CODE))
-    cap_scale = reference["cap_scale"] * calibration["fc_nominal_mhz"] * 1e6 / target_fc
-    g_in_scale = (reference["gm_in"] * GM / design["biquads"][0]["g_in"]
-                  * 10 ** (-calibration["gain_db"] / 40))
+    cap_scale = capacitors["cap_scale"] * capacitors["fc_nominal_mhz"] * 1e6 / target_fc
+    inputs = calibration["input_cells"]
+    error_db = inputs["target_gain_db"] - inputs["gain_db"]
+    g_in_scale = inputs["gm_in"] * GM / design["biquads"][0]["g_in"] * 10 ** (error_db / 40)
     return cap_scale, g_in_scale
 
 
