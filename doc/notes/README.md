@@ -8,3 +8,6 @@ One note a design failure met on the way, with its cause and fix.
 | buffer-follower-length.md | buffer |
 | slow-operating-point.md | testbench fixture, whole filter |
 | thd-unsettled-fallback.md | thd testbench |
+| hold-kick-on-sleep.md | drivers, hold |
+| gain-spread-over-corners.md | gm_in, design code |
+| dc-operating-point-vcm.md | hold, cmfb, testbench fixture |
