@@ -37,3 +37,8 @@ signoff: cells
 
 clean:
 	rm -rf build
+
+# one cell testbench behind the pending list, never in CI: make cell-bench BENCH=gm_cell_ac CORNER=slow AT=temp=125
+.PHONY: cell-bench
+cell-bench: cells
+	signoff sim benches/cells/cells.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) -j 1
