@@ -103,8 +103,7 @@ of the specification was eased for any of them.
      - The capacitor banks have a vdd port and thin-oxide transmission gates (NMOS 2 um and PMOS
        4 um). They conduct in power-down, where they are needed, and their off leakage
        in active mode is a few nA against milliamps.
-     - Own row ``hold_error_slow``, 43 mV at slow against 50 mV (the signoff run in CI,
-       schematic).
+     - Own row ``hold_error_slow``, now read over the whole sleep (see RV1).
    * - R3
      - The wake bench started from the power-down operating point, which is an infinitely long
        sleep. A wake after a short sleep, with nodes still disturbed by the sleep transition, was
@@ -116,3 +115,71 @@ of the specification was eased for any of them.
        from the drivers testbench with 4 pF loads (schematic, outside CI).
      - The ``wake`` bench wakes from the power-down operating point and after sleeps of 0.1, 2 and
        20 us, and reports the worst.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read once more, with its benches, logs and waveforms, after a full CI
+run. Each finding below was shown by a simulation. The figures in the last column come from
+``signoff sim signoff/baffle_wake.toml BENCH --corner CORNER`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - RV1
+     - The held level was read at one instant, 6 us into the sleep. Over the whole sleep every
+       integrating node was kicked +52 mV (typical), +64 mV (slow) and +42 mV (fast) when the
+       filter went to sleep, and the follower's class-A sink took about 18 us to pull it back. In
+       the DC power-down state at fast the follower sat 21 mV above vcm.
+     - serious
+     - The bench takes the worst of both sides of all four node pairs from 50 ns after en falls
+       to the end of a 40 us sleep, and in the DC power-down state. The kick came from the footers
+       cutting about a nanosecond before the headers on sleep, so the header driver is wider and
+       both cut together. The offset came from node leakage that starved the follower's output
+       stage at fast, so the sink carries twice the current.
+     - ``powerdown`` bench, rows ``hold_error`` and ``hold_error_slow``: 7.4 mV (typical), 24.8 mV (slow) and 28.3 mV (fast), each the worst over the sleep. The 20 mV
+       aim is missed at slow and fast.
+   * - RV2
+     - At slow, and now and then at typical, no DC operating point is found, and the benches run
+       from ngspice's transient fallback.
+     - serious
+     - Open. Gmin stepping holds the 0.7 Mohm vcm node near zero, where the CMFB loops leave
+       their range and the solution is lost. Nodesets do not survive gmin stepping. The cause and
+       the trials are in the design notes, and the fallback stays on the pending list.
+     - Every bench's log. The ``startup`` bench starts from zero supply with no operating point.
+   * - RV3
+     - No run showed that the hold follower, a feedback amplifier driving every held node through
+       the switches, is stable.
+     - serious
+     - The follower's feedback input is a port of its own (``sense``), tied to vcm_hold in the
+       filter, so a bench can break the loop in place.
+     - ``holdloop`` bench, own row ``hold_loop_phase_margin``, Middlebrook's double injection in
+       power-down at codes 0 (lightest load) and 15: 58.8 and 68.2 degrees (typical), 56.4 and 66.3 (slow), 81.4 and 89.6 (fast) at codes 0 and 15.
+   * - RV4
+     - No run showed start-up from power-on, so a second stable state of the CMFB integrators or
+       the hold loop was not excluded.
+     - serious
+     - A bench ramps the supply from zero in 10 us, once with en high and once with en low for
+       50 us. Both runs start from zero (no operating point).
+     - ``startup`` bench, own rows ``startup_settle`` and ``startup_wake``: settled 0.07 us (typical), 0.87 us (slow) and 0.07 us (fast) after the ramp, and woke in 67, 133 and 100 ns.
+   * - RV5
+     - Gain at 30 MHz spanned -1.32 dB (fast) to +0.35 dB (slow) against ±1.5 dB.
+     - serious
+     - The trim bench splits the gain between core and buffer. The buffer varies by 0.05 dB over
+       the corners and the core by 1.7 dB, from the node losses. The input cells are calibrated
+       to +0.2 dB at typical, which centres the span. Narrowing it needs a higher Gm/go.
+     - ``trim`` bench ``gain_db``: +0.19 dB (typical), +0.82 dB (slow), -0.88 dB (fast) and -0.62 dB at slow, 1.08 V, 125 C. The aim of ±0.75 dB is missed by about 0.1 dB.
+   * - RV6
+     - No row checked the passband shape, so a change that narrows the band while keeping fc
+       would pass.
+     - minor
+     - The trim bench prints the -3 dB edges at the chosen code.
+     - Own rows ``band_edge_low`` (19.2 to 20.8 MHz) and ``band_edge_high`` (43.2 to 46.8 MHz):
+       20.36 and 44.34 MHz (typical), 20.21 and 44.49 MHz (slow), 20.15 and 43.66 MHz (fast).
+
