@@ -19,5 +19,14 @@ vdd, which left the follower's XM5 with 0.15 uA of the 0.5 uA sink, a low gm and
 offset there is 7 mV and the power-down current rises from 2.4 to 3.0 uA.
 
 These figures come from `signoff sim signoff/baffle_wake.toml powerdown --corner CORNER` on the
-schematic (hold_error_mv 7.5 mV typical, 24.5 mV slow, 27.2 mV fast). The 20 mV aim is not met at
-slow and fast.
+schematic (hold_error_mv 7.4 mV typical, 24.8 mV slow, 28.3 mV fast, with the recalibrated gm_in).
+The 20 mV aim is not met at slow and fast. Wider and faster output stages on both `run` and `run_b`
+were tried and moved the three corners apart again, the fast corner most, so the spread is set by
+the driver devices and not by their edge rate alone.
+
+The faster `run_b` also deepens the dip of the CMFB gate lines on sleep, which the powerdown bench
+prints as vcmfb_hold_error_mv (34, 58 and 88 mV, no row), and which is on the pending list.
+
+The follower's feedback input is now a port of its own (`sense`), tied to vcm_hold in `bpf`, so
+that the holdloop testbench can break the loop in place. With the larger output stage its phase
+margin is 56 degrees at slow and code 0, the lowest of the three corners.
