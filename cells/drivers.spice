@@ -38,7 +38,7 @@ XPI8 run_p run_x_p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 * footer and header gates, about 4 pF each
 * On sleep the footers and headers must cut at the same instant, because each nanosecond that
 * one stage conducts alone moves every held node by about 50 mV. XPO2 at 100u makes run_b cross
-* the headers' threshold as run crosses the footers', which leaves a kick of -27 to +25 mV.
+* the headers' threshold as run crosses the footers', which leaves a kick of -28 to +25 mV.
 XNO1 run run_b_p vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XPO1 run run_b_p vdd vdd sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.7u pd=160.7u
 XNO2 run_b run_p vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
