@@ -32,3 +32,8 @@ source costs power-down current) or CMFB loops that keep a solution with vcm nea
 is done, so the fallback stays, with the v(vdd)/vdd factor on the reference and the 10 us
 `optran` in the thd bench that it needs. The start-up bench shows from zero supply, with no
 operating point at all, that the filter reaches its normal state at every corner.
+
+One trial points the same way. With the CMFB master MM narrowed from 40 to 36 um, so that the
+slow path stays inside its range at slow process, 1.08 V, 125 C, that crossing found its operating
+point without the fallback; at 38 um it found none at all, not even with the fallback. The master
+is unchanged for now (see cmfb_range_slow_hot on the pending list).
