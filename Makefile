@@ -53,3 +53,8 @@ kit-rules: layout | $(PYTHON)
 
 clean:
 	rm -rf build
+
+# one cell testbench behind the pending list, never in CI: make cell-bench BENCH=gm_cell_ac CORNER=slow AT=temp=125
+.PHONY: cell-bench
+cell-bench: cells
+	signoff sim benches/cells/cells.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) -j 1
