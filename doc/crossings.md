@@ -48,7 +48,7 @@ The passive crossing at slow also ran trim and thd at 125 C, because the own row
 ### What failed and what we kept
 
 - At ss, 1.08 V and 125 C the held level misses by 37.6 mV. The hold itself sits at 0.710 V, close to vcm (0.70 V), but the active common mode of biquad1's first node is 0.623 V and the CMFB gate lines are at 0.540 V against the replica's 0.642 V, so the CMFB runs out of range in the whole filter. The operating point came from ngspice's transient fallback, so we reran a copy of the run's deck with a 10 us supply-ramped fallback (`optran 1 1 1 0.5n 10u 1u`, as in the thd bench). It read the same levels (0.622 V from 100 ns on, vcm 0.700 V, 87.7 mV) in 121 s. The wake-up there is the longest we saw (467 ns). Listed in `signoff/pending` as `crossing_hold_error_slow_hot`, and the wake-up is kept as the own row `wake_slow_hot`. The repair below did not mend it.
-- At ff, 1.08 V and 125 C the gain at 30 MHz is -1.91 dB with code 7, outside the ±1.5 dB row. Listed as `crossing_gain_fast_low_supply`.
+- At ff, 1.08 V and 125 C the gain at 30 MHz is -1.91 dB with code 7, outside the ±1.5 dB row. It was listed in `signoff/pending` until the gain calibration below brought it within the row.
 - At ff, 1.08 V and 125 C the cmfb bench finds no operating point. Gmin and source stepping fail with a singular matrix at the hold divider nodes (xho.div5, xho.div28), and the transient fallback stops with "timestep too small". The run was stopped after 11 minutes, with its log still filling with warnings from the resistor model. The other benches converged at this crossing, trim and thd through the transient fallback. The thd run, whose fallback ramps the supply, confirms the low gain: 197 mVpp out for 249 mVpp in, or -2.0 dB. After the hold repair the bench converges there (see below).
 - At ss with bcs passives the held level misses by 4.5 mV (held 0.749 V against 0.695 V active). After the hold repair it is within the row (see below).
 - At ff, 1.32 V and -40 C everything passes, but the trim needs its last code (15) and fc at code 7 is 36.7 MHz, at the edge of the trim's reach. It is kept as the own row `fc_trimmed_fast_cold`.
@@ -80,17 +80,32 @@ The hold follower's sink, the drivers' sleep edges and the powerdown bench (now 
 | ff, 1.08 V, -40 C | trim | **no operating point** (the transient fallback stops with "timestep too small"). This case ran because the own row at -40 C carried its temperature into the command. |
 | ff, 1.32 V, -40 C | trim | 29.98 MHz with code 15, band edges 20.40 and 44.04 MHz (22 s) |
 
-The powerdown bench was rerun at every crossing, because it now measures the whole sleep. Two cases miss the 50 mV row and are listed in `signoff/pending`: ss, 1.08 V, 125 C (`crossing_hold_error_slow_hot`) and ff, 1.08 V, 125 C (`crossing_hold_error_fast_low_supply`), both through a kick on the integrating nodes during the sleep. The gain at ff, 1.08 V, 125 C stays listed as `crossing_gain_fast_low_supply`, and the trim case at ff, 1.08 V, -40 C is listed as `crossing_trim_fast_low_supply_cold`. The cmfb case at ff, 1.08 V and 125 C is kept as the own row `cmfb_fast_low_supply`, because its operating point is fragile there. The CMFB gate lines move 33 to 205 mV from their active level during the sleep at these crossings, which no row bounds.
+The powerdown bench was rerun at every crossing, because it now measures the whole sleep. Two cases miss the 50 mV row and are listed in `signoff/pending`: ss, 1.08 V, 125 C (`crossing_hold_error_slow_hot`) and ff, 1.08 V, 125 C (`crossing_hold_error_fast_low_supply`), both through a kick on the integrating nodes during the sleep. The gain at ff, 1.08 V, 125 C missed still, and the trim case at ff, 1.08 V, -40 C is listed as `crossing_trim_fast_low_supply_cold`. The cmfb case at ff, 1.08 V and 125 C is kept as the own row `cmfb_fast_low_supply`, because its operating point is fragile there. The CMFB gate lines move 33 to 205 mV from their active level during the sleep at these crossings, which no row bounds.
+
+### After the gain calibration
+
+Commit b49ced8 brought the input cells' new calibration (gm_in 1.721 mS, about 0.5 dB more gain). We reran the trim bench at the crossings there with the same commands.
+
+| Crossing | fc after trim (code) | Gain at 30 MHz | Core and buffer gain | CPU time |
+|---|---|---|---|---|
+| ff, 1.08 V, 125 C | 29.93 MHz (7) | -1.49 dB | +0.09 dB, -1.58 dB | 13 s |
+| ff, 1.32 V, -40 C | 29.97 MHz (15) | +0.95 dB | +2.16 dB, -1.21 dB | 27 s |
+| ss, bcs, 1.08 V, -40 C | 30.11 MHz (10) | +1.00 dB | +2.41 dB, -1.41 dB | 90 s |
+| ff, wcs, 1.32 V, 125 C | 29.91 MHz (2) | -1.02 dB | +0.42 dB, -1.44 dB | 15 s |
+| ss, 1.08 V, 125 C | 30.16 MHz (2) | -0.62 dB | +1.11 dB, -1.73 dB | 226 s for two equal runs (the new own row at 1.08 V carried its supply into the command) |
+
+The gain at ff, 1.08 V and 125 C now meets the row by 0.01 dB, so it is kept as the own row `gain_fast_low_supply` and is off the pending list.
 
 ### Own rows kept
 
-Three passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
+Four passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
 
 | Row | Case | Figure | CPU time |
 |---|---|---|---|
 | fc_trimmed_fast_cold | ff, 1.32 V, -40 C, trim bench | 29.98 MHz with code 15 | 23 s |
 | wake_slow_hot | ss, 1.08 V, 125 C, wake bench | 467 ns (also on ff73e4b) | 428 s (526 s on ff73e4b) |
 | cmfb_fast_low_supply | ff, 1.08 V, 125 C, cmfb bench | 65.3 deg on ff73e4b | 161 s |
+| gain_fast_low_supply | ff, 1.08 V, 125 C, trim bench | -1.49 dB on b49ced8 | 13 s |
 
 ## Mismatch
 
@@ -103,5 +118,7 @@ Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where mat
 | fc_trimmed_mismatch | typical | the same run | 29.87 to 30.42 MHz (sigma 0.19 MHz), codes 6 and 7 | 30.42 MHz | (above) |
 
 The worst held level leaves only 3.1 mV of margin. After the hold repair (commit ff73e4b) the powerdown bench judges the whole 40 us sleep, and the same command gave 24.9 to 46.6 mV (sigma 9.3 mV), worst 46.6 mV in sample 1, in 872 s of CPU time for the nominal run and 8 samples. The CMFB gate lines of the same samples sit 84.7 to 94.0 mV from their active level during the sleep, which no row bounds.
+
+On b49ced8 the same trim command found no operating point in a step of the code search for samples 5 and 8 (the transient fallback stops with "timestep too small"), so `gain_mismatch` and `fc_trimmed_mismatch` have no figure for them and are listed in `signoff/pending`. The other six samples gave 0.13 to 0.39 dB and 29.66 to 30.29 MHz, and the command took 565 s of CPU time.
 
 The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run. No row judges them, so signoff only prints them. On the cells of commit ae8ab5d every sample woke in 66.7 ns, the same as the nominal run, in 4064 s of CPU time for all nine runs (about 7.5 minutes each). The wake figure steps in periods of the 30 MHz tone, so a spread below 33 ns would not show. At that cost we did not add a wake mismatch row to CI.
