@@ -94,7 +94,7 @@ Commit b49ced8 brought the input cells' new calibration (gm_in 1.721 mS, about 0
 | ff, wcs, 1.32 V, 125 C | 29.91 MHz (2) | -1.02 dB | +0.42 dB, -1.44 dB | 15 s |
 | ss, 1.08 V, 125 C | 30.16 MHz (2) | -0.62 dB | +1.11 dB, -1.73 dB | 226 s for two equal runs (the new own row at 1.08 V carried its supply into the command) |
 
-The gain at ff, 1.08 V and 125 C now meets the row by 0.01 dB, so it is kept as the own row `gain_fast_low_supply` and is off the pending list.
+The gain at ff, 1.08 V and 125 C now meets the row by 0.01 dB, so it is kept as the own row `gain_fast_low_supply` and is off the pending list. On the same commit the own rows `cmfb_fast_low_supply` (65.3 deg, 35 s) and `wake_slow_hot` (467 ns, 431 s) were run once more and pass.
 
 ### Own rows kept
 
@@ -113,11 +113,13 @@ Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where mat
 
 | Row | Corner | Command | Figures of 8 samples | Worst | CPU time |
 |---|---|---|---|---|---|
-| hold_error_mismatch | fast | `signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8 -j 1` | 29.0 to 46.9 mV (sigma 6.0 mV) | 46.9 mV (limit 50) | 140 s (872 s after ff73e4b) |
+| hold_error_mismatch | fast | `signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8 -j 1` | 29.0 to 46.9 mV (sigma 6.0 mV) | 46.9 mV (limit 50) | 140 s (872 s on ff73e4b, 913 s on b49ced8) |
 | gain_mismatch | typical | `signoff sim signoff/baffle_wake.toml trim --corner typical --at temp=27 --samples 8 -j 1` | -0.43 to -0.19 dB | -0.43 dB | 168 s, shared with the next row |
 | fc_trimmed_mismatch | typical | the same run | 29.87 to 30.42 MHz (sigma 0.19 MHz), codes 6 and 7 | 30.42 MHz | (above) |
 
 The worst held level leaves only 3.1 mV of margin. After the hold repair (commit ff73e4b) the powerdown bench judges the whole 40 us sleep, and the same command gave 24.9 to 46.6 mV (sigma 9.3 mV), worst 46.6 mV in sample 1, in 872 s of CPU time for the nominal run and 8 samples. The CMFB gate lines of the same samples sit 84.7 to 94.0 mV from their active level during the sleep, which no row bounds.
+
+On b49ced8 (the gain calibration) the same command gave 26.0 to 47.8 mV, worst 47.8 mV in sample 1, in 913 s, so the row still passes with 2.2 mV to spare.
 
 On b49ced8 the same trim command found no operating point in a step of the code search for samples 5 and 8 (the transient fallback stops with "timestep too small"), so `gain_mismatch` and `fc_trimmed_mismatch` have no figure for them and are listed in `signoff/pending`. The other six samples gave 0.13 to 0.39 dB and 29.66 to 30.29 MHz, and the command took 565 s of CPU time.
 
