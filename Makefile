@@ -16,7 +16,7 @@ design/cell_targets.json design/capbank.json &: design/filter_design.py design/n
 $(GENERATED_GM) &: cells/gen_gm.py cells/gm_cell.spice design/cell_targets.json
 	$(PYTHON) cells/gen_gm.py
 
-$(GENERATED_BANKS) &: cells/gen_capbank.py design/capbank.json
+$(GENERATED_BANKS) &: cells/gen_capbank.py cells/gen_gm.py design/capbank.json
 	$(PYTHON) cells/gen_capbank.py
 
 cells: $(GENERATED_GM) $(GENERATED_BANKS)
