@@ -22,11 +22,4 @@ XC2 x2p x2n vcm cmo2 vcmfb_hold vbn_cm run run_b hold hold_b vdd vss cmfb_node2
 XK1 outp outn t0 t1 t2 t3 hold hold_b vcm_hold vdd vss capbank_b1n1
 XK2 x2p x2n t0 t1 t2 t3 hold hold_b vcm_hold vdd vss capbank_b1n2
 
-* estimated wire loads
-XW1P outp vss cparasitic c=30f
-XW1N outn vss cparasitic c=30f
-XW2P x2p vss cparasitic c=20f
-XW2N x2n vss cparasitic c=20f
-XW3 cmi1 vss cparasitic c=40f
-XW4 cmi2 vss cparasitic c=20f
 .ends biquad1
