@@ -269,6 +269,18 @@ class Slice:
         self.tap_lower, self.tap_upper = tap_lower, tap_upper
 
 
+def apart(nets):
+    """Orders tracks so that the two halves of every differential net lie at opposite edges.
+    The p and n tracks would otherwise run side by side, and their coupling counts twice."""
+    def side(net):
+        if re.search(r"(^|\.)(out|x2|in|h|s|t)p$", net):
+            return 0
+        if re.search(r"(^|\.)(out|x2|in|h|s|t)n$", net):
+            return 2
+        return 1
+    return sorted(nets, key=lambda net: (side(net), -nets.index(net) if side(net) == 2 else nets.index(net)))
+
+
 def row_nets(modules):
     nets = []
     for module in modules:
@@ -338,8 +350,8 @@ class Floorplan:
         top = self.top
         lower_height = max((m.box().top for m in slice_.lower), default=0)
         upper_height = max((m.box().top for m in slice_.upper), default=0)
-        lower_nets = row_nets(slice_.lower)
-        upper_nets = row_nets(slice_.upper)
+        lower_nets = apart(row_nets(slice_.lower))
+        upper_nets = apart(row_nets(slice_.upper))
 
         # lower tap row and fingers
         y = self.y
@@ -657,6 +669,7 @@ class Array:
 
 
 COLUMNS = 10
+SHIELDED = ("inp", "vcm", "inn", "x2p", "vdd", "x2n", "outp", "vss", "outn")
 
 
 def build():
@@ -706,7 +719,8 @@ def build():
     spine_nets += sorted(n for n, count in seen.items() if count > 1 and n not in spine_nets
                          and n not in ("vdd", "vss"))
     plan = Floorplan(top)
-    plan.set_spines(["vss", "vdd"] + spine_nets)
+    # each differential pair sits either side of a quiet spine, nearest the blocks
+    plan.set_spines([n for n in spine_nets if n not in SHIELDED] + list(SHIELDED))
 
     for block in blocks:
         if block[0] == "slice":
