@@ -6,7 +6,7 @@ CORNER ?= typical
 GENERATED_GM := cells/gm_in.spice cells/gm_half.spice cells/gm_damp1.spice cells/gm_damp2.spice
 GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capbank_b2n1.spice cells/capbank_b2n2.spice
 
-.PHONY: all cells test response signoff sim clean
+.PHONY: all cells test response signoff sim clean layout layout-png
 
 all: cells test
 
@@ -28,6 +28,14 @@ test:
 response: cells
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	$(PYTHON) scripts/plot_response.py build/signoff/baffle_wake.sim.function/spec/function/$(CORNER)/function_ac.txt doc/response_$(CORNER).png
+
+# biquad1 drawn from the kit's PCells, and its picture
+PYTHON_EXE ?= python3
+layout: cells
+	$(PYTHON_EXE) layout/biquad1.py build/gds/biquad1.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
 
 sim: cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
