@@ -22,8 +22,9 @@ Vsn sn cm dc 0 ac -0.5
 Rsp sp inp 25
 Rsn sn inn 25
 
-* enable with 1 ns edges, code 7 through 1 kohm
-Ven ens 0 dc {vdd} pulse(0 {vdd} 10n 1n 1n 1 2)
+* enable held high for the AC analysis (a pulse would leave the fallback operating point
+* disabled), code 7 through 1 kohm
+Ven ens 0 {vdd}
 Ren ens en 1k
 Vt0 tr0s 0 {b0*vdd}
 Vt1 tr1s 0 {b1*vdd}
