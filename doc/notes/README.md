@@ -8,3 +8,7 @@ One note a design failure met on the way, with its cause and fix.
 | buffer-follower-length.md | buffer |
 | slow-operating-point.md | testbench fixture, whole filter |
 | thd-unsettled-fallback.md | thd testbench |
+| layout-finger-off-grid.md | biquad1 layout |
+| layout-mim-top-plate.md | biquad1 layout |
+| capbank-units-operating-point.md | capacitor banks |
+| biquad1-bench-enable.md | biquad1 testbench |
