@@ -1,10 +1,4 @@
-"""Layout of biquad1 with its cells and both capacitor banks, drawn from the kit's PCells.
-
-Every block is a stack of slices: a PMOS row on top, a routing channel of Metal4 tracks and an
-NMOS row below, each row on its own tap row. Device terminals rise on Metal3 to their net's
-track, and a net that leaves its channel runs on a Metal5 spine at the left edge of the block.
-Device sizes come from the cells' SPICE files.
-"""
+"""biquad1 drawn from the kit's PCells, sizes read from the cells' SPICE (see doc/biquad1_layout.md)."""
 
 import math
 import os
@@ -83,10 +77,14 @@ def stack(cell, x, y, low, high):
 
 
 def pcell(model, **params):
-    key = (model, tuple(sorted(params.items())))
+    return pcell_raw(PCELLS[model], **params)
+
+
+def pcell_raw(name, **params):
+    """One PCell variant, made once; the kit's PCells run one at a time."""
+    key = (name, tuple(sorted(params.items())))
     if key not in _pcells:
-        # the kit's PCells are run one at a time, here and everywhere
-        _pcells[key] = layout.create_cell(PCELLS[model], "SG13_dev", params)
+        _pcells[key] = layout.create_cell(name, "SG13_dev", params)
     return _pcells[key]
 
 
@@ -131,7 +129,7 @@ def read_subckt(name):
 # modules: one device with its terminal wiring, channel side up
 
 class Module:
-    """A cell with ports (net, x, y, layer) that rise towards the channel, in its own frame."""
+    """A device with its own wiring; ports (net, x, y) on Metal3 rise towards the channel (+y)."""
 
     def __init__(self, name):
         self.cell = layout.create_cell(name)
@@ -245,8 +243,7 @@ def small_resistor_module(name, model, w, l, low_net, high_net):
 
 
 def cap_module(name, w, l, top_net, bottom_net):
-    """A cap_cmim whose top plate rises on TopMetal1 and bottom plate on Metal5.
-    Ports on Metal5 carry level 5 (the riser stays on Metal5 and drops to the track by Via4)."""
+    """A cap_cmim whose top plate rises on TopMetal1 and bottom plate on Metal5 (see cap_risers)."""
     module = Module(name)
     c = module.cell
     device = pcell("cap_cmim", w=f"{w:.4f}u", l=f"{l:.4f}u")
@@ -346,7 +343,7 @@ class Floorplan:
         return placed, x
 
     def add_slice(self, slice_):
-        """Draws one slice above the current height and returns nothing; tracks run to the spines."""
+        """Draws one slice above the current height."""
         top = self.top
         lower_height = max((m.box().top for m in slice_.lower), default=0)
         upper_height = max((m.box().top for m in slice_.upper), default=0)
@@ -451,12 +448,6 @@ def pcell_tap(name, length, height):
     length = math.floor(length * 100) / 100
     return pcell_raw(name, w=f"{length:.2f}u", l=f"{height:.2f}u")
 
-
-def pcell_raw(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in _pcells:
-        _pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return _pcells[key]
 
 
 # cells of the block
