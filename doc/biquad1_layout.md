@@ -68,10 +68,16 @@ twice), which leaves 24 and 21 fixed units in the two banks.
 | `trim`, typical, code 7 before the node-load update | extracted | 28.96 (29.68 at code 6) | -1.02 at code 6 | |
 | `trim`, typical | extracted | 29.80 at code 7 | -0.32 | |
 | `trim`, typical | schematic | 29.89 at code 8 | +0.40 | |
+| `trim`, slow | extracted | 29.60 at code 4 | +0.17 | |
+| `trim`, slow at 125 C | extracted | 29.86 at code 2 | -1.14 | |
+| `trim`, fast | extracted | 30.12 at code 7 | -1.44 | |
 | `function`, typical, code 7 | extracted | | -0.32 | 27.6 |
 | `function`, typical, code 7 | schematic | | +0.41 | 28.9 |
 
-The schematic now runs without wire loads, so it sits slightly high in frequency and gain. The
+The schematic now runs without wire loads, so it sits slightly high in frequency and gain. At
+fast the gain keeps only 0.06 dB of margin to its -1.5 dB limit (the schematic of the first cut
+read -1.31 dB at code 8). The CMFB of the whole filter keeps 65 degrees of phase margin at
+typical on the extracted block (`cmfb`, typical). The
 biquad1 testbench (`signoff run signoff/biquad1.toml`) passes DRC, LVS (163 devices after
 merging) and extraction, catches the planted fault, and reads 18.1, 19.0 and 16.2 dB of band
 rejection at typical, slow and fast on the extracted block. Its row stays on the pending list,
