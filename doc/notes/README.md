@@ -12,3 +12,4 @@ One note a design failure met on the way, with its cause and fix.
 | layout-mim-top-plate.md | biquad1 layout |
 | capbank-units-operating-point.md | capacitor banks |
 | biquad1-bench-enable.md | biquad1 testbench |
+| layout-node-wiring.md | biquad1 layout, node loads |
