@@ -11,7 +11,7 @@ Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 
 * bias, holds and drivers of the filter
 XBI iref vbn vbn_cm vbn_buf 0 bias
-XHO vcm vcm_hold vcmfb_hold vbn_cm run hold vdd 0 hold
+XHO vcm vcm_hold vcm_hold vcmfb_hold vbn_cm run hold vdd 0 hold
 XDR en tr0 tr1 tr2 tr3 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers
 Cbuf vbn_buf 0 1p
 
