@@ -82,3 +82,8 @@ biquad1 testbench (`signoff run signoff/biquad1.toml`) passes DRC, LVS (163 devi
 merging) and extraction, catches the planted fault, and reads 18.1, 19.0 and 16.2 dB of band
 rejection at typical, slow and fast on the extracted block. Its row stays on the pending list,
 because bias, hold, drivers and biquad2 in that testbench are schematics.
+
+The extracted block is slower to simulate. One `thd` run at typical took 547 s on the extracted
+biquad1 against 203 s on the schematic, and 244 s when we deleted its 888 coupling capacitors
+from the netlist by hand (a trial with ngspice alone, outside signoff). Most of the cost is the
+coupling between nets where tracks cross the spines.
