@@ -86,4 +86,4 @@ because bias, hold, drivers and biquad2 in that testbench are schematics.
 The extracted block is slower to simulate. One `thd` run at typical took 547 s on the extracted
 biquad1 against 203 s on the schematic, and 244 s when we deleted its 888 coupling capacitors
 from the netlist by hand (a trial with ngspice alone, outside signoff). Most of the cost is the
-coupling between nets where tracks cross the spines.
+coupling capacitors.
