@@ -7,7 +7,7 @@ CORNER ?= typical
 GENERATED_GM := cells/gm_in.spice cells/gm_half.spice cells/gm_damp1.spice cells/gm_damp2.spice
 GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capbank_b2n1.spice cells/capbank_b2n2.spice
 
-.PHONY: all venv cells test response signoff sim clean layout layout-png
+.PHONY: all venv cells test response signoff sim clean layout layout-png extracted
 
 all: cells test
 
@@ -42,6 +42,13 @@ response: cells
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/biquad1.py build/gds/biquad1.gds
+
+# The filter simulates this netlist. Couplings under 2 fF go to ground on both nets, because the
+# full set made the transient benches about 2.7 times slower for a few hundredths of a dB.
+extracted: layout
+	signoff extract signoff/biquad1.toml biquad1
+	$(PYTHON_EXE) layout/lump_couplings.py build/extracted/biquad1.spice build/extracted/biquad1_lumped.spice \
+	  --threshold-ff 2 --keep "outp outn x2p x2n inp inn"
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
