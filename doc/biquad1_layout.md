@@ -83,7 +83,18 @@ merging) and extraction, catches the planted fault, and reads 18.1, 19.0 and 16.
 rejection at typical, slow and fast on the extracted block. Its row stays on the pending list,
 because bias, hold, drivers and biquad2 in that testbench are schematics.
 
-The extracted block is slower to simulate. One `thd` run at typical took 547 s on the extracted
-biquad1 against 203 s on the schematic, and 244 s when we deleted its 888 coupling capacitors
-from the netlist by hand (a trial with ngspice alone, outside signoff). Most of the cost is the
-coupling capacitors.
+The extracted block is slower to simulate. One `thd` run at typical took 547 s on Magic's
+netlist of biquad1 against 203 s on the schematic, and 244 s when we deleted its 888 coupling
+capacitors by hand (a trial with ngspice alone, outside signoff). Most of the cost is the
+coupling capacitors. `make extracted` therefore writes `build/extracted/biquad1_lumped.spice`,
+in which every coupling under 2 fF goes to ground on both of its nets (layout/lump_couplings.py).
+Couplings to the supplies and among outp, outn, x2p, x2n, inp and inn stay as extracted, and the
+total capacitance is unchanged. The filter's configuration simulates that netlist, and
+signoff/biquad1.toml still judges Magic's own.
+
+| Run, typical | Netlist | Time (s) | fc (MHz) | Gain at 30 MHz (dB) |
+|---|---|---|---|---|
+| `thd`, one run | Magic's | 547 | | -0.324 at code 7 |
+| `thd`, one run, couplings under 2 fF lumped (ngspice alone) | lumped | 269 | | -0.317 at code 7 |
+| `trim` | lumped | | 29.80 at code 7 | -0.317 |
+| `function` | lumped | | | -0.318 (rejection 27.6 dB) |
