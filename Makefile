@@ -43,11 +43,12 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/biquad1.py build/gds/biquad1.gds
 
-# The filter simulates this netlist. Couplings under 2 fF go to ground on both nets, because the
-# full set made the transient benches about 2.7 times slower for a few hundredths of a dB.
+# The filter simulates this netlist. Magic writes every finger as its own device and about 900
+# couplings, which made the transient benches several times slower, so the fingers are merged
+# again and couplings under 2 fF go to ground on both nets.
 extracted: layout
 	signoff extract signoff/biquad1.toml biquad1
-	$(PYTHON_EXE) layout/lump_couplings.py build/extracted/biquad1.spice build/extracted/biquad1_lumped.spice \
+	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/biquad1.spice build/extracted/biquad1_reduced.spice \
 	  --threshold-ff 2 --keep "outp outn x2p x2n inp inn"
 
 layout-png: layout
