@@ -83,18 +83,27 @@ merging) and extraction, catches the planted fault, and reads 18.1, 19.0 and 16.
 rejection at typical, slow and fast on the extracted block. Its row stays on the pending list,
 because bias, hold, drivers and biquad2 in that testbench are schematics.
 
-The extracted block is slower to simulate. One `thd` run at typical took 547 s on Magic's
-netlist of biquad1 against 203 s on the schematic, and 244 s when we deleted its 888 coupling
-capacitors by hand (a trial with ngspice alone, outside signoff). Most of the cost is the
-coupling capacitors. `make extracted` therefore writes `build/extracted/biquad1_lumped.spice`,
-in which every coupling under 2 fF goes to ground on both of its nets (layout/lump_couplings.py).
-Couplings to the supplies and among outp, outn, x2p, x2n, inp and inn stay as extracted, and the
-total capacitance is unchanged. The filter's configuration simulates that netlist, and
-signoff/biquad1.toml still judges Magic's own.
+Magic's netlist of the block is slow to simulate, because it holds every finger as its own
+device (about 940 MOS against about 100 in the schematic) and 888 coupling capacitors. The `wake`
+testbench at typical did not finish in 30 minutes on it, against 504 s on the schematic.
+`make extracted` therefore writes `build/extracted/biquad1_reduced.spice` with
+layout/reduce_extracted.py. Fingers in parallel are merged back into one device with ng fingers,
+their widths and junctions summed by net, and every coupling under 2 fF goes to ground on both
+of its nets. Couplings to the supplies and among outp, outn, x2p, x2n, inp and inn stay as
+extracted, and the total capacitance is unchanged. The filter's configuration simulates that
+netlist, and signoff/biquad1.toml still judges Magic's own.
 
-| Run, typical | Netlist | Time (s) | fc (MHz) | Gain at 30 MHz (dB) |
-|---|---|---|---|---|
-| `thd`, one run | Magic's | 547 | | -0.324 at code 7 |
-| `thd`, one run, couplings under 2 fF lumped (ngspice alone) | lumped | 269 | | -0.317 at code 7 |
-| `trim` | lumped | | 29.80 at code 7 | -0.317 |
-| `function` | lumped | | | -0.318 (rejection 27.6 dB) |
+| Run, typical | biquad1 netlist | Time (s) | Result |
+|---|---|---|---|
+| `wake` | schematic | 504 | wake 100 ns |
+| `wake` | Magic's | over 1800 | no value (time-out) |
+| `wake` | reduced | 530 | wake 66.7 ns |
+| `thd`, both runs | schematic | 454 | THD 0.061% |
+| `thd`, both runs | Magic's | 866 | THD 0.094%, gain -0.324 dB at code 7 |
+| `thd`, both runs | reduced | 135 | THD 0.097%, gain -0.364 dB at code 7 |
+| `trim` | reduced | | fc 29.78 MHz at code 7, gain -0.364 dB |
+
+The Magic and reduced runs of `wake` used the testbench before and after a change that landed on
+main meanwhile, so only their run times compare. The reduced netlist reads 0.04 dB lower in gain
+than Magic's. Most of the speed comes from merging the fingers: lumping the couplings alone took a
+`thd` run from 547 to 269 s (a trial with ngspice alone, outside signoff).

@@ -13,3 +13,4 @@ One note a design failure met on the way, with its cause and fix.
 | capbank-units-operating-point.md | capacitor banks |
 | biquad1-bench-enable.md | biquad1 testbench |
 | layout-node-wiring.md | biquad1 layout, node loads |
+| extracted-netlist-runtime.md | biquad1 extraction, testbenches |
