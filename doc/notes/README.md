@@ -8,6 +8,9 @@ One note a design failure met on the way, with its cause and fix.
 | buffer-follower-length.md | buffer |
 | slow-operating-point.md | testbench fixture, whole filter |
 | thd-unsettled-fallback.md | thd testbench |
+| hold-kick-on-sleep.md | drivers, hold |
+| gain-spread-over-corners.md | gm_in, design code |
+| dc-operating-point-vcm.md | hold, cmfb, testbench fixture |
 | layout-finger-off-grid.md | biquad1 layout |
 | layout-mim-top-plate.md | biquad1 layout |
 | capbank-units-operating-point.md | capacitor banks |
