@@ -74,6 +74,12 @@ twice), which leaves 24 and 21 fixed units in the two banks.
 | `function`, typical, code 7 | extracted | | -0.32 | 27.6 |
 | `function`, typical, code 7 | schematic | | +0.41 | 28.9 |
 
+After gm_in was rescaled on main (Gm scale 1.769), the layout followed by itself and stays DRC
+and LVS clean. With the reduced netlist (below) `trim` at typical reads 29.77 MHz at code 7,
++0.10 dB and band edges of 20.16 and 43.95 MHz, and `function` 27.5 dB of rejection. On the
+schematic the same runs read 29.87 MHz at code 8, +0.86 dB, edges of 20.94 and 42.61 MHz, and
+28.8 dB.
+
 The schematic now runs without wire loads, so it sits slightly high in frequency and gain. At
 fast the gain keeps only 0.06 dB of margin to its -1.5 dB limit (the schematic of the first cut
 read -1.31 dB at code 8). The CMFB of the whole filter keeps 65 degrees of phase margin at
