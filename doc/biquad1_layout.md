@@ -85,7 +85,7 @@ fast the gain keeps only 0.06 dB of margin to its -1.5 dB limit (the schematic o
 read -1.31 dB at code 8). The CMFB of the whole filter keeps 65 degrees of phase margin at
 typical on the extracted block (`cmfb`, typical). The
 biquad1 testbench (`signoff run signoff/biquad1.toml`) passes DRC, LVS (163 devices after
-merging) and extraction, catches the planted fault, and reads 18.1, 19.0 and 16.2 dB of band
+merging) and extraction, catches the planted fault, and reads 18.1, 19.0 and 16.1 dB of band
 rejection at typical, slow and fast on the extracted block. Its row stays on the pending list,
 because bias, hold, drivers and biquad2 in that testbench are schematics.
 
