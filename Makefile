@@ -39,20 +39,19 @@ response: cells
 	$(PYTHON) scripts/plot_response.py build/signoff/baffle_wake.sim.function/spec/function/$(CORNER)/function_ac.txt doc/response_$(CORNER).png
 
 # biquad1 drawn from the kit's PCells (from the committed cells), and its picture
-PYTHON_EXE ?= python3
-layout:
-	$(PYTHON_EXE) layout/biquad1.py build/gds/biquad1.gds
+layout: cells | $(PYTHON)
+	$(PYTHON) layout/biquad1.py build/gds/biquad1.gds
 
 # The filter simulates this netlist. Magic writes every finger as its own device and about 900
 # couplings, which made the transient benches several times slower, so the fingers are merged
 # again and couplings under 2 fF go to ground on both nets.
 extracted: layout
 	signoff extract signoff/biquad1.toml biquad1
-	$(PYTHON_EXE) layout/reduce_extracted.py build/extracted/biquad1.spice build/extracted/biquad1_reduced.spice \
+	$(PYTHON) layout/reduce_extracted.py build/extracted/biquad1.spice build/extracted/biquad1_reduced.spice \
 	  --threshold-ff 2 --keep "outp outn x2p x2n inp inn"
 
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
+	$(PYTHON) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
 
 sim: cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
