@@ -7,7 +7,7 @@ CORNER ?= typical
 GENERATED_GM := cells/gm_in.spice cells/gm_half.spice cells/gm_damp1.spice cells/gm_damp2.spice
 GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capbank_b2n1.spice cells/capbank_b2n2.spice
 
-.PHONY: all venv cells test response signoff sim kit-rules clean
+.PHONY: all venv cells test response signoff sim kit-rules clean layout layout-png extracted
 
 all: cells test
 
@@ -25,7 +25,7 @@ design/cell_targets.json design/capbank.json &: design/filter_design.py design/n
 $(GENERATED_GM) &: cells/gen_gm.py cells/gm_cell.spice design/cell_targets.json | $(PYTHON)
 	$(PYTHON) cells/gen_gm.py
 
-$(GENERATED_BANKS) &: cells/gen_capbank.py design/capbank.json | $(PYTHON)
+$(GENERATED_BANKS) &: cells/gen_capbank.py cells/gen_gm.py design/capbank.json | $(PYTHON)
 	$(PYTHON) cells/gen_capbank.py
 
 cells: $(GENERATED_GM) $(GENERATED_BANKS)
@@ -37,6 +37,21 @@ test: $(PYTHON)
 response: cells
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	$(PYTHON) scripts/plot_response.py build/signoff/baffle_wake.sim.function/spec/function/$(CORNER)/function_ac.txt doc/response_$(CORNER).png
+
+# biquad1 drawn from the kit's PCells (from the committed cells), and its picture
+layout: cells | $(PYTHON)
+	$(PYTHON) layout/biquad1.py build/gds/biquad1.gds
+
+# The filter simulates this netlist. Magic writes every finger as its own device and about 900
+# couplings, which made the transient benches several times slower, so the fingers are merged
+# again and couplings under 2 fF go to ground on both nets.
+extracted: layout
+	signoff extract signoff/biquad1.toml biquad1
+	$(PYTHON) layout/reduce_extracted.py build/extracted/biquad1.spice build/extracted/biquad1_reduced.spice \
+	  --threshold-ff 2 --keep "outp outn x2p x2n inp inn"
+
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
 
 sim: cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

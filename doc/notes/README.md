@@ -11,4 +11,10 @@ One note a design failure met on the way, with its cause and fix.
 | hold-kick-on-sleep.md | drivers, hold |
 | gain-spread-over-corners.md | gm_in, design code |
 | dc-operating-point-vcm.md | hold, cmfb, testbench fixture |
+| layout-finger-off-grid.md | biquad1 layout |
+| layout-mim-top-plate.md | biquad1 layout |
+| capbank-units-operating-point.md | capacitor banks |
+| biquad1-bench-enable.md | biquad1 testbench |
+| layout-node-wiring.md | biquad1 layout, node loads |
+| extracted-netlist-runtime.md | biquad1 extraction, testbenches |
 | crossing-operating-points.md | cmfb, powerdown and trim testbenches |
