@@ -26,6 +26,10 @@ Each rule prints one line with its worst margin, for example `M1.e: worst margin
 | 1 | a rule is violated, a needed layer is missing (pSD where N+ Activ exists), or an expected rule found nothing |
 | 2 | the GDS is missing, empty, unreadable, has no shapes, or has no single top cell |
 
+## Result on biquad1
+
+`make kit-rules` on the biquad1 that `make layout` drew at commit 2004045 (360.8 by 841.6 um) passes every rule. LU.b has 8.785 um of margin, at N+ Activ 11.215 um from the nearest substrate tie (154.805, 274.774). M5.f has none to spare: a Metal5 space of exactly 0.600 um beside a plate wider than 10 um (172.600, 13.020), which the rule allows. No other Metal1 to Metal5 space beside a wide line is under twice its limit, and there is no TopMetal2 line wider than 5 um. The run took 4 s with the layout.
+
 ## Checks against the kit's deck
 
 On a trial GDS of kit PCells (two nmos, one ptap1, a pmos with ntap1, two cmim and a Metal1 pair 0.2 um apart), the script and the kit's DRC (`run_drc.py`, tables latchup, metal1 and metaln) both flagged LU.b and M1.e, and nothing else of these rules. Note that the kit's M1.e check did not flag two wide Metal1 lines 0.2 um apart in a second trial, only a wide and a narrow line at the same space. Our script reports both, so it is not a copy of the deck and can catch more than it. These trials were run once on throw-away layouts and are not kept.
