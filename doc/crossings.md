@@ -1,6 +1,6 @@
 # Crossings and mismatch
 
-The locked corners pair slow transistors with a low supply, -40 C and wcs passives, and fast transistors with a high supply, 125 C and bcs passives. The supply and temperature ranges (1.08 to 1.32 V, -40 to 125 C) and the passive corners also allow other pairings, and users may drive the input common mode up to 30 mV from `vcm`. We ran each block's shortest bench once at these crossings, outside CI, on the schematic with estimated wire loads (no block is drawn yet).
+The locked corners pair slow transistors with a low supply, -40 C and wcs passives, and fast transistors with a high supply, 125 C and bcs passives. The supply and temperature ranges (1.08 to 1.32 V, -40 to 125 C) and the passive corners also allow other pairings, and users may drive the input common mode up to 30 mV from `vcm`. We ran each block's shortest bench once at these crossings, outside CI, on the schematic with estimated wire loads, because biquad1 was not drawn yet at the commits named below.
 
 | Block | Bench |
 |---|---|
