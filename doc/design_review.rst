@@ -183,3 +183,20 @@ run. Each finding below was shown by a simulation. The figures in the last colum
      - Own rows ``band_edge_low`` (19.2 to 20.8 MHz) and ``band_edge_high`` (43.2 to 46.8 MHz):
        20.36 and 44.34 MHz (typical), 20.21 and 44.49 MHz (slow), 20.15 and 43.66 MHz (fast).
 
+   * - RV7
+     - CI installed its Python packages into whatever ``python3`` it found, and a fresh Debian
+       refuses pip into its system interpreter.
+     - minor
+     - The Makefile builds a venv under ``build/`` from ``requirements.txt``, and ``.ci/run``
+       installs ``python3-venv`` with apt where the venv module is missing, then puts the venv
+       first on PATH so that the benches' post steps use it too.
+     - ``.ci/run`` from a clean clone with an empty HOME and the system's PATH only
+       (``env -i HOME=$(mktemp -d) PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``).
+   * - RV8
+     - Below 3 MHz the response flattens at -37 to -42 dB, because the second integrator of each
+       biquad is lossy (Gm/go about 12).
+     - minor
+     - None in this step. The output conductance stays on the pending list with its figures
+       (``gm_cell_output_conductance``), and the datasheet will state the rejection at 1 MHz and
+       at DC.
+     - ``function`` bench, and the cell testbench ``gm_cell_ac`` behind the pending row.
