@@ -8,7 +8,7 @@ baffle-wake cmfb: loop gain of each CMFB loop, broken in place, at codes 0 and 1
 .include cells/biquad2.spice
 
 Vdd vdd 0 {vdd}
-Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
+Bref 0 iref i=20u*(temper+273.15)/300.15
 Ecm cm 0 vcm 0 1
 Rsp cm inp 25
 Rsn cm inn 25

@@ -8,9 +8,7 @@
 Vdd vdd 0 {vdd}
 
 * reference current, PTAT, 20 uA at 27 C
-* The v(vdd)/vdd factor is 1 at the operating point. It is there because ngspice does not ramp a
-* B-source in its transient fallback, and the slow corner finds no operating point without it.
-Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
+Bref 0 iref i=20u*(temper+273.15)/300.15
 
 * source at the filter's own common mode, 25 ohm a side
 Ecm cm 0 vcm 0 1

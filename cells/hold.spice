@@ -44,6 +44,58 @@ XRD36 div36 vss vss rhigh w=0.5u l=42u b=0
 * pickup filter, about 1 us with the string's 1 Mohm
 XCM vcm vss cap_cmim w=25u l=25u
 
+* active vcm divider
+* Same 24/37 ratio from 37 rppd units of about 2.1 kohm (18 kohm Thevenin, 15 uA at typical),
+* switched in by run at both ends, so vcm is stiff in active mode and the string draws nothing in
+* power-down. The DC solver needs it: gmin stepping shunts every node, and through the high-value
+* string vcm stays near zero until the CMFB loops have left their range. Units of 5.7 kohm
+* (48 kohm) still failed at slow, because each of the 13 upper nodes carries its own shunt.
+XRS0 stiff_top stiff1 vss rppd w=1u l=8u b=0
+XRS1 stiff1 stiff2 vss rppd w=1u l=8u b=0
+XRS2 stiff2 stiff3 vss rppd w=1u l=8u b=0
+XRS3 stiff3 stiff4 vss rppd w=1u l=8u b=0
+XRS4 stiff4 stiff5 vss rppd w=1u l=8u b=0
+XRS5 stiff5 stiff6 vss rppd w=1u l=8u b=0
+XRS6 stiff6 stiff7 vss rppd w=1u l=8u b=0
+XRS7 stiff7 stiff8 vss rppd w=1u l=8u b=0
+XRS8 stiff8 stiff9 vss rppd w=1u l=8u b=0
+XRS9 stiff9 stiff10 vss rppd w=1u l=8u b=0
+XRS10 stiff10 stiff11 vss rppd w=1u l=8u b=0
+XRS11 stiff11 stiff12 vss rppd w=1u l=8u b=0
+XRS12 stiff12 vcm vss rppd w=1u l=8u b=0
+XRS13 vcm stiff14 vss rppd w=1u l=8u b=0
+XRS14 stiff14 stiff15 vss rppd w=1u l=8u b=0
+XRS15 stiff15 stiff16 vss rppd w=1u l=8u b=0
+XRS16 stiff16 stiff17 vss rppd w=1u l=8u b=0
+XRS17 stiff17 stiff18 vss rppd w=1u l=8u b=0
+XRS18 stiff18 stiff19 vss rppd w=1u l=8u b=0
+XRS19 stiff19 stiff20 vss rppd w=1u l=8u b=0
+XRS20 stiff20 stiff21 vss rppd w=1u l=8u b=0
+XRS21 stiff21 stiff22 vss rppd w=1u l=8u b=0
+XRS22 stiff22 stiff23 vss rppd w=1u l=8u b=0
+XRS23 stiff23 stiff24 vss rppd w=1u l=8u b=0
+XRS24 stiff24 stiff25 vss rppd w=1u l=8u b=0
+XRS25 stiff25 stiff26 vss rppd w=1u l=8u b=0
+XRS26 stiff26 stiff27 vss rppd w=1u l=8u b=0
+XRS27 stiff27 stiff28 vss rppd w=1u l=8u b=0
+XRS28 stiff28 stiff29 vss rppd w=1u l=8u b=0
+XRS29 stiff29 stiff30 vss rppd w=1u l=8u b=0
+XRS30 stiff30 stiff31 vss rppd w=1u l=8u b=0
+XRS31 stiff31 stiff32 vss rppd w=1u l=8u b=0
+XRS32 stiff32 stiff33 vss rppd w=1u l=8u b=0
+XRS33 stiff33 stiff34 vss rppd w=1u l=8u b=0
+XRS34 stiff34 stiff35 vss rppd w=1u l=8u b=0
+XRS35 stiff35 stiff36 vss rppd w=1u l=8u b=0
+XRS36 stiff36 stiff_bottom vss rppd w=1u l=8u b=0
+* The switch drops nearly cancel at the tap, where the top one counts 24/37 and the bottom one 13/37
+* (vcm within 0.4 mV of the high-value string). A wider top switch leaks more into vcm in
+* power-down: 2 mV at fast, 125 C for this size, 4 mV at 80u.
+XMST stiff_top run_local_b vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMSB stiff_bottom run vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* local inverter, so both ends switch together and vcm is not pulled on the edges
+XNRL run_local_b run vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPRL run_local_b run vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 * follower input pair
 * 2u/2u keeps the pair's threshold mismatch near 2.5 mV per device at 50 nA a side.
 * The diode side senses vcm_hold so that the loop is negative. sense is the feedback input,
