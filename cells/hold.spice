@@ -91,10 +91,15 @@ XRS36 stiff36 stiff_bottom vss rppd w=1u l=8u b=0
 * (vcm within 0.4 mV of the high-value string). A wider top switch leaks more into vcm in
 * power-down: 2 mV at fast, 125 C for this size, 4 mV at 80u.
 XMST stiff_top run_local_b vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMSB stiff_bottom run vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* local inverter, so both ends switch together and vcm is not pulled on the edges
-XNRL run_local_b run vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRL run_local_b run vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMSB stiff_bottom run_local vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* local edges
+* Both switches take their gates from one sharp local edge, because while one end conducts alone
+* the string pulls vcm through 27 or 50 kohm. Driven straight from run (15 ns edges at slow, 125 C)
+* that window kicked vcm by +80 mV on every sleep.
+XNRL run_local_b run vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPRL run_local_b run vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNRS run_local run_local_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPRS run_local run_local_b vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * follower input pair
 * 2u/2u keeps the pair's threshold mismatch near 2.5 mV per device at 50 nA a side.
