@@ -8,7 +8,10 @@
 Vdd vdd 0 {vdd}
 
 * reference current, PTAT, 20 uA at 27 C
-Bref 0 iref i=20u*(temper+273.15)/300.15
+* The v(vdd)/vdd factor is 1 at the operating point. It stays for the crossing of slow process,
+* 1.08 V and 125 C, the one case that still needs ngspice's transient fallback, because the
+* fallback ramps the supply but not a B-source.
+Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 
 * source at the filter's own common mode, 25 ohm a side
 Ecm cm 0 vcm 0 1

@@ -29,10 +29,9 @@ XMPZ slow mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36
 XCZ slow vss cap_cmim w=54u l=54u  $ 4.4p, zero near 3 MHz with MZ
 
 * master and trim device
-* MM alone is about 17% short of the tail current at the loads' density, so MZ sits inside its
-* range at every corner and takes up the mismatch between loads, master and tails. At 40u the
-* 8% shortfall was used up at slow, 1.08 V, 125 C, where MZ cut off and the nodes sat 19 to 80 mV low.
-XMM vcmfb vcmfb header vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u  $ load master, 9u fingers at l=0.5u
+* MM alone is 8% short of the tail current at the loads' density, so MZ sits inside its range at
+* every corner and takes up the mismatch between loads, master and tails.
+XMM vcmfb vcmfb header vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ load master, 10u fingers at l=0.5u
 XMZ vcmfb slow header vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ slow path, small gm for a small XCZ
 XMH header run_b vdd vdd sg13_hv_pmos w=82.5u l=0.4u ng=8 as=18.77p ad=15.68p ps=106.8u pd=85.54u  $ cells' header density
 

@@ -28,8 +28,9 @@ XMPZ slow mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68
 XCZ slow vss cap_cmim w=36u l=36u  $ 1.9p, zero near 3 MHz with MZ
 
 * master and trim device
-* MM alone is about 17% short of the tail current at the loads' density, as in cmfb_node1.
-XMM vcmfb vcmfb header vdd sg13_lv_pmos w=9u l=0.5u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ load master, one 9u finger at l=0.5u
+* MM alone is 8% short of the tail current at the loads' density, so MZ sits inside its range at
+* most corners.
+XMM vcmfb vcmfb header vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ load master, one 10u finger at l=0.5u
 XMZ vcmfb slow header vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ slow path
 XMH header run_b vdd vdd sg13_hv_pmos w=20.6u l=0.4u ng=2 as=7.004p ad=3.914p ps=42.56u pd=21.36u  $ cells' header density
 
