@@ -11,9 +11,8 @@ alterparam amp = $&drive
 reset
 
 * At slow process, 1.08 V and 125 C the operating point still needs ngspice's transient fallback.
-* It runs with the tone on, so it
-* must take steps short enough for 30 MHz, ramp the supply, and last long enough for the vcm
-* divider to settle at -40 C (a 2 us fallback left it moving and read 49% THD at slow).
+* It runs with the tone on, so it must take steps short enough for 30 MHz, ramp the supply, and
+* last long enough for the vcm divider to settle (a 2 us fallback read 4.3% THD at that crossing).
 optran 1 1 1 0.5n 10u 1u
 save v(outp) v(outn) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
 + v(xf.xq2.x2p) v(xf.xq2.x2n) v(inp) v(inn)
