@@ -149,10 +149,17 @@ run. Each finding below was shown by a simulation. The figures in the last colum
      - At slow, and now and then at typical, no DC operating point is found, and the benches run
        from ngspice's transient fallback.
      - serious
-     - Open. Gmin stepping holds the 0.7 Mohm vcm node near zero, where the CMFB loops leave
-       their range and the solution is lost. Nodesets do not survive gmin stepping. The cause and
-       the trials are in the design notes, and the fallback stays on the pending list.
-     - Every bench's log. The ``startup`` bench starts from zero supply with no operating point.
+     - Gmin stepping shunts every node to ground, and vcm behind the high-value string (about
+       0.7 Mohm) stays near zero until the CMFB loops have left their range. The hold cell now
+       switches in a second divider of the same 24/37 tap in active mode, 37 rppd units with an
+       18 kohm Thevenin resistance and 15 uA at typical, with thick-oxide switches at both ends
+       driven from one local edge. The unit value, not the Thevenin resistance, decides: a string
+       of 5.7 kohm units (48 kohm) still failed, because each node of the ladder carries its own
+       shunt. Open at the crossing of slow process, 1.08 V and 125 C, where the CMFB's slow path is
+       out of range, so the reference's v(vdd)/vdd factor and the thd bench's ``optran`` stay.
+     - The run.log of every bench at typical, slow and fast on the schematic: no transient
+       fallback and no failed gmin stepping. At the slow, 125 C crossing the ``trim`` bench takes
+       2 of its 10 operating points from the fallback.
    * - RV3
      - No run showed that the hold follower, a feedback amplifier driving every held node through
        the switches, is stable.

@@ -1,39 +1,65 @@
 # Whole filter: no DC operating point where vcm is left to the divider
 
 The review found that at slow every bench took its operating point from ngspice's transient
-fallback. The fallback also appears now and then at typical (one of the six AC runs of the trim
-search) and in the power-down state at slow (holdloop at code 15), so the DC solution is fragile
+fallback. The fallback also appeared now and then at typical (one of the six AC runs of the trim
+search) and in the power-down state at slow (holdloop at code 15), so the DC solution was fragile
 at every corner and not only at slow.
 
-What was tried, each on the slow trim deck with `op` alone:
+## Cause
+
+Gmin stepping starts with every node shunted to ground. vcm, fed from the high-value string
+through about 0.7 Mohm, stays near zero until the shunts are far below the conductance of every
+other node, so the solver has to pass through exactly the states where the CMFB loops are out of
+range, and it loses the solution there. A DC sweep of an ideal vcm from 0.75 V down shows the loops
+leaving their range below about 0.62 V at slow. The floating vcm_hold in active mode is not the
+cause: tying it to vcm or to ground through 1 Gohm changed nothing.
+
+## Fix
+
+The hold cell now has a second vcm divider for active mode: 37 rppd units of about 2.1 kohm with
+the same 24/37 tap, 18 kohm Thevenin, switched in at both ends by thick-oxide switches. It draws
+about 10 uA at slow, 15 uA at typical and 19 uA at fast in active mode and nothing in power-down,
+where the high-value string keeps vcm as before. Both switches take their gates from one sharp
+local edge made from run. With it every bench at the three corners finds its operating point in
+Newton or dynamic gmin stepping (operating points at the three corners with `op` alone).
+
+What the string changes elsewhere, from the operating points and the runs named in the design
+review:
+
+| Effect | Figure |
+|---|---|
+| vcm, active, against the high-value string alone | -0.4 mV (slow), -0.2 mV (typical), +0.2 mV (fast) |
+| vcm in power-down against active, fast, 125 C | +2.0 mV, from the top switch's leakage |
+| vcm on sleep, slow process, 1.08 V, 125 C | +8 / -7 mV for a few tens of nanoseconds |
+| power-down current, fast | unchanged within 0.01 uA |
+
+## What did not work
+
+Each trial ran the whole filter with `op` alone at slow, or the powerdown deck where named.
 
 | Change | Result |
 |---|---|
-| vcm driven by an ideal source, or through 10 kohm or 100 kohm | converges in dynamic gmin stepping |
-| vcm driven through 1 Mohm | fails like the divider |
+| vcm driven by an ideal source through 48 kohm or 300 kohm | converges |
+| vcm driven by an ideal source through a ladder of 24 units of 2 kohm (48 kohm) | fails |
+| switched string of 37 units of 5.7 kohm (48 kohm Thevenin) | fails |
+| switched string of 37 units of 2.9 kohm or less | converges |
 | nodesets on vcm, vcm_hold, the CMFB integrators and the load gate lines | fails |
-| nodesets on every node, from the fallback's solution | Newton converges directly |
-| 1 Gohm from vcm_hold, the follower's tail node or the trim bottom plates to vss | fails |
 | `rshunt`, `gmin`, `pivtol`, `itl1`, `gminsteps`, KLU | fails |
-| constant reference current instead of the v(vdd)/vdd factor | fails |
+| a thin-oxide switch between the string's tap and vcm, to open the tap in power-down | fails, and leaks 3 mV into vcm at fast, 125 C |
+| top switch 80u instead of 40u | vcm 4.4 mV higher in power-down at fast, 125 C |
+| top switch gated through one inverter from run, bottom switch from run | vcm kicked +83 mV on sleep at slow, 125 C, and the follower carried it onto every held node |
 
-A DC sweep of an ideal vcm from 0.75 V down shows the mechanism. Below about 0.62 V the CMFB
-loops leave their range at slow, and with the v(vdd)/vdd factor on the reference the solution is
-lost at 0.55 V; with a constant reference the sweep reaches 0.15 V, and below 0.1 V it fails again.
-Gmin stepping starts with every node shunted to ground, so vcm, whose source resistance is about
-0.7 Mohm, stays near zero until the shunts are far below the conductance of every other node. The
-solver therefore has to pass through exactly the states where the CMFB is out of range, and it
-loses the solution there. The floating vcm_hold in active mode is not the cause: tying it to vcm
-or to ground through 1 Gohm changes nothing.
+The ladder trials show what matters: every node of a ladder carries its own shunt, so a string of
+13 units above the tap attenuates far more under gmin stepping than one resistor of the same
+total. A single 300 kohm converges, the 48 kohm ladder does not. That sets the unit value rather
+than the Thevenin resistance.
 
-A nodeset only helps Newton's first iterations, and gmin stepping discards it, so a few nodesets
-cannot mend this. What would: a vcm reference that the solver sees as stiff (a lower-impedance
-source costs power-down current) or CMFB loops that keep a solution with vcm near zero. Neither
-is done, so the fallback stays, with the v(vdd)/vdd factor on the reference and the 10 us
-`optran` in the thd bench that it needs. The start-up bench shows from zero supply, with no
-operating point at all, that the filter reaches its normal state at every corner.
+## Still open
 
-One trial points the same way. With the CMFB master MM narrowed from 40 to 36 um, so that the
-slow path stays inside its range at slow process, 1.08 V, 125 C, that crossing found its operating
-point without the fallback; at 38 um it found none at all, not even with the fallback. The master
-is unchanged for now (see cmfb_range_slow_hot on the pending list).
+At the crossing of slow process, 1.08 V and 125 C some operating points still need the fallback.
+There the CMFB's slow path is out of range (see cmfb_range_slow_hot on the pending list), and with
+the master MM narrowed from 40 to 36 um that crossing found its operating point in source
+stepping. The narrower master is not taken, because it kicked every held node by +45 mV at
+typical and +42 mV at fast on sleep (7 and 28 mV with 40 um), and the cmfb phase margin fell from
+60.5 to 56.1 degrees at fast. The v(vdd)/vdd factor on the reference and the `optran` line of the
+thd bench stay for that crossing.
