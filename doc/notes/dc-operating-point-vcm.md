@@ -61,5 +61,10 @@ There the CMFB's slow path is out of range (see cmfb_range_slow_hot on the pendi
 the master MM narrowed from 40 to 36 um that crossing found its operating point in source
 stepping. The narrower master is not taken, because it kicked every held node by +45 mV at
 typical and +42 mV at fast on sleep (7 and 28 mV with 40 um), and the cmfb phase margin fell from
-60.5 to 56.1 degrees at fast. The v(vdd)/vdd factor on the reference and the `optran` line of the
-thd bench stay for that crossing.
+60.5 to 56.1 degrees at fast.
+
+The mismatch samples of the thd bench at slow are not all solved either: samples 3 and 5 of 8
+find the first operating point and then lose two and one of the later ones (other trim codes),
+which come from the fallback. The v(vdd)/vdd factor on the reference and the `optran`
+line of the thd bench stay for these cases. They are removed from the cmfb and holdloop benches,
+which run at the three corners only.
