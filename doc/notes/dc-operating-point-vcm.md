@@ -65,6 +65,8 @@ typical and +42 mV at fast on sleep (7 and 28 mV with 40 um), and the cmfb phase
 
 The mismatch samples of the thd bench at slow are not all solved either: samples 3 and 5 of 8
 find the first operating point and then lose two and one of the later ones (other trim codes),
-which come from the fallback. The v(vdd)/vdd factor on the reference and the `optran`
+which come from the fallback. For sample 5 the default fallback (100 ns steps, no supply ramp)
+then stops with "timestep too small"; with the thd bench's ramped `optran` set before the code
+search instead of after it, that operating point was found in one trial. The v(vdd)/vdd factor on the reference and the `optran`
 line of the thd bench stay for these cases. They are removed from the cmfb and holdloop benches,
 which run at the three corners only.
