@@ -68,5 +68,8 @@ find the first operating point and then lose two and one of the later ones (othe
 which come from the fallback. For sample 5 the default fallback (100 ns steps, no supply ramp)
 then stops with "timestep too small"; with the thd bench's ramped `optran` set before the code
 search instead of after it, that operating point was found in one trial. The v(vdd)/vdd factor on the reference and the `optran`
-line of the thd bench stay for these cases. They are removed from the cmfb and holdloop benches,
-which run at the three corners only.
+line of the thd bench stay for these cases.
+
+In power-down the switched string is off and vcm is on the high-value string alone again, so one
+power-down operating point of the holdloop bench at slow still comes from the fallback. The
+v(vdd)/vdd factor stays in that bench too, and is removed from the cmfb bench alone.
