@@ -70,6 +70,7 @@ then stops with "timestep too small"; with the thd bench's ramped `optran` set b
 search instead of after it, that operating point was found in one trial. The v(vdd)/vdd factor on the reference and the `optran`
 line of the thd bench stay for these cases.
 
-In power-down the switched string is off and vcm is on the high-value string alone again, so one
-power-down operating point of the holdloop bench at slow still comes from the fallback. The
-v(vdd)/vdd factor stays in that bench too, and is removed from the cmfb bench alone.
+In power-down the switched string is off and vcm is on the high-value string alone again. With
+the v(vdd)/vdd factor removed, the holdloop bench's power-down state at slow lost its operating
+point and its fallback stopped with "timestep too small"; with the factor kept it converges
+directly. The factor is removed from the cmfb bench alone.
