@@ -155,13 +155,14 @@ run. Each finding below was shown by a simulation. The figures in the last colum
        18 kohm Thevenin resistance and 15 uA at typical, with thick-oxide switches at both ends
        driven from one local edge. The unit value, not the Thevenin resistance, decides: a string
        of 5.7 kohm units (48 kohm) still failed, because each node of the ladder carries its own
-       shunt. Still open where vcm is on the high-value string alone or the CMFB is out of range:
-       two of eight mismatch samples at slow (``thd``) and the crossing of slow process, 1.08 V and 125 C (``trim``, ``thd``). The reference's
-       v(vdd)/vdd factor and the thd bench's ``optran`` stay for these.
+       shunt. Still open: two of eight mismatch samples at slow (``thd``) and the crossing of slow
+       process, 1.08 V and 125 C, where the CMFB is out of range (``trim``, ``thd``). The
+       reference's v(vdd)/vdd factor and the thd bench's ``optran`` stay for these.
      - The run.log of every bench at typical, slow and fast on the schematic: the nominal runs of
-       function, trim, thd, cmfb, power, powerdown, noise, holdloop, startup and wake have no transient fallback and
-       no failed gmin stepping. The fallback remains in ``thd`` mismatch samples 3 and 5 at slow, and 2 of the 10 operating points of ``trim`` and
-       ``thd`` at the slow, 125 C crossing.
+       function, trim, thd, cmfb, power, powerdown, noise, holdloop, startup and wake have no
+       transient fallback and no failed gmin stepping. The fallback remains in ``thd`` mismatch
+       samples 3 and 5 at slow, and in 2 of the 10 operating points of ``trim`` and ``thd`` at
+       the slow, 125 C crossing.
    * - RV3
      - No run showed that the hold follower, a feedback amplifier driving every held node through
        the switches, is stable.
