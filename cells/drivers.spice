@@ -26,23 +26,42 @@ XNR2 run_x en_d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XPR1 run_m en_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPR2 run_x en_d run_m vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* run and run_b edges aligned: an inverter pair against a pass gate and an inverter
+* sleep gates, an inverter pair against a pass gate and an inverter
+* The devices that are off through power-down (XPI6, XNI7, XPI8) are thick-oxide to keep the
+* chain's leakage at fast, 125 C within its share.
 XNI6 run_x_b run_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPI6 run_x_b run_x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNI7 run_b_p run_x_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPI7 run_b_p run_x_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPI6 run_x_b run_x vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNI7 sleep_n run_x_b vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPI7 sleep_n run_x_b vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XNPG run_x vdd run_x_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPPG run_x vss run_x_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNI8 run_p run_x_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPI8 run_p run_x_p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* footer and header gates, about 4 pF each
-* On sleep the footers and headers must cut at the same instant, because each nanosecond that
-* one stage conducts alone moves every held node by about 50 mV. XPO2 at 100u makes run_b cross
-* the headers' threshold as run crosses the footers', which leaves a kick of -28 to +25 mV.
-XNO1 run run_b_p vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XPO1 run run_b_p vdd vdd sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.7u pd=160.7u
-XNO2 run_b run_p vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XPO2 run_b run_p vdd vdd sg13_hv_pmos w=100u l=0.4u as=34p ad=34p ps=200.7u pd=200.7u
+XNI8 sleep_p run_x_p vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPI8 sleep_p run_x_p vdd vdd sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* wake gates, straight from en_a
+* run and run_b float for the few ns between en falling and the sleep edges, on their own
+* 10 pF of footer and header gates.
+XNI12 wake_p en_a vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPI12 wake_p en_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNI13 wake_n wake_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPI13 wake_n wake_p vdd vdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* wake stage, run up and run_b down
+XPO1 run wake_p vdd vdd sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+
+* sleep stage, run down and run_b up through matched poly resistors
+* Each nanosecond that the footers or the headers conduct alone moves every held node by about
+* 50 mV. The footers cut when run has fallen as far as run_b must rise to cut the headers (within
+* 50 mV at every corner), so the two gate lines are given mirror-image RC edges instead of
+* transistor-limited ones. The resistors set the time constants (about 0.6 ns), and the wide
+* thin-oxide switches keep their own on-resistance, which does not track between NMOS and PMOS,
+* to a few percent of them. XRP is shorter than XRN because the headers load run_b less than
+* the footers load run.
+XNO1 run_r sleep_n vss vss sg13_lv_nmos w=200u l=0.13u as=68p ad=68p ps=400.7u pd=400.7u
+XPO2 run_b_r sleep_p vdd vdd sg13_lv_pmos w=400u l=0.13u as=136p ad=136p ps=800.7u pd=800.7u
+XRN run run_r vss rppd w=10u l=3.8u b=0
+XRP run_b run_b_r vss rppd w=10u l=3.6u b=0
 
 * hold = not (en and en_d), so hold opens after run on wake
 XNH1 hold_x en_a hold_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
