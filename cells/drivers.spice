@@ -39,8 +39,7 @@ XNI8 sleep_p run_x_p vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.6
 XPI8 sleep_p run_x_p vdd vdd sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * wake gates, straight from en_a
-* run and run_b float for the few ns between en falling and the sleep edges, on their own
-* 10 pF of footer and header gates.
+* run and run_b float on their gate loads for the few ns between en falling and the sleep edges.
 XNI12 wake_p en_a vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPI12 wake_p en_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNI13 wake_n wake_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -54,10 +53,10 @@ XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u
 * Each nanosecond that the footers or the headers conduct alone moves every held node by about
 * 50 mV. The footers cut when run has fallen as far as run_b must rise to cut the headers (within
 * 50 mV at every corner), so the two gate lines are given mirror-image RC edges instead of
-* transistor-limited ones. The resistors set the time constants (about 0.6 ns), and the wide
-* thin-oxide switches keep their own on-resistance, which does not track between NMOS and PMOS,
-* to a few percent of them. XRP is shorter than XRN because the headers load run_b less than
-* the footers load run.
+* transistor-limited ones. The resistors set the time constants (about 0.7 ns at typical), and
+* the wide thin-oxide switches keep their own on-resistance, which does not track between NMOS
+* and PMOS, below a tenth of them. The length of XRP balances the kick between slow, -40 C,
+* where the headers cut late, and fast, -40 C, where they cut early.
 XNO1 run_r sleep_n vss vss sg13_lv_nmos w=200u l=0.13u as=68p ad=68p ps=400.7u pd=400.7u
 XPO2 run_b_r sleep_p vdd vdd sg13_lv_pmos w=400u l=0.13u as=136p ad=136p ps=800.7u pd=800.7u
 XRN run run_r vss rppd w=10u l=3.8u b=0
