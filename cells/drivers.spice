@@ -52,7 +52,7 @@ XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u
 * sleep stage, run down and run_b up through matched poly resistors
 * Each nanosecond that the footers or the headers conduct alone moves every held node by about
 * 50 mV. The footers cut when run has fallen as far as run_b must rise to cut the headers (within
-* 50 mV at every corner), so the two gate lines are given mirror-image RC edges instead of
+* about 50 mV at every corner), so the two gate lines are given mirror-image RC edges instead of
 * transistor-limited ones. The resistors set the time constants (about 0.7 ns at typical), and
 * the wide thin-oxide switches keep their own on-resistance, which does not track between NMOS
 * and PMOS, below a tenth of them. The length of XRP balances the kick between slow, -40 C,

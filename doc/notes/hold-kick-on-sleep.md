@@ -30,3 +30,51 @@ prints as vcmfb_hold_error_mv (34, 58 and 88 mV, no row), and which is on the pe
 The follower's feedback input is now a port of its own (`sense`), tied to vcm_hold in `bpf`, so
 that the holdloop testbench can break the loop in place. With the larger output stage its phase
 margin is 56 degrees at slow and code 0, the lowest of the three corners.
+
+## Mirror-image sleep edges
+
+The 100 um header driver did not hold at the crossings. At ff, 1.08 V, 125 C the nodes still
+kicked down to 0.59 V against 0.698 V active (110.1 mV on the schematic before this change),
+because the NMOS that pulled `run` down and the PMOS that pulled `run_b` up change their
+relative drive with process, supply and temperature.
+
+The cut itself tracks well. DC runs of one footer (300u/0.45u) and one header (240u/0.4u) show
+that the distance `run` must fall from vdd and the distance `run_b` must rise from ground to bring
+either device to 250 and 25 uA agree within about 50 mV at all seven cases below (for example
+0.76 and 0.74 V to 250 uA at fast, 1.32 V, 125 C, and 0.27 and 0.22 V at slow, 1.08 V, -40 C).
+The largest gap is 66 mV, at 2.5 uA at ss, 1.08 V, 125 C. So the two gate lines only need edges that mirror each other. The sleep stage now pulls
+`run` down and `run_b` up through a wide thin-oxide switch and a poly resistor each (about
+100 ohm, 0.7 ns on the gate load at typical). The resistors track each other over corners and
+the switches' own resistance is below a tenth of them. The wake stage is the old thick-oxide
+pair, driven straight from `en_a`, and it lets go of the lines when en falls, so the lines float
+for the few ns before the sleep switches close.
+
+We tuned the length of the `run_b` resistor with a shortened copy of the powerdown deck (1.6 us
+instead of 40 us), which read within 0.7 mV of the full bench where both ran. Doubling both
+switches from 100u and 200u, with their gate drivers, narrowed the spread between slow, -40 C and fast, -40 C from 54 to
+48 mV in that deck, and lengthening the resistor from 2.0 to 3.6 um moved fast, -40 C from -28 to -12 mV
+while slow, -40 C rose only from 19.6 to 23.5 mV. Fast, 1.32 V, 125 C is the most sensitive
+case (+38 mV at 4.4 um), so 3.6 um was kept.
+
+The thin-oxide switches and their wider gate drivers raised the drivers' power-down current at
+fast, 1.32 V, 125 C (a DC run of the drivers alone) from 0.42 to 0.79 uA, mostly through the off
+devices of the gate drivers and the gate leakage of the switches. The devices that are off in
+power-down in the new chains are now thick-oxide, which brings it to 0.48 uA, inside the 0.5 uA
+share.
+
+Held level after the change, from `signoff sim signoff/baffle_wake.toml powerdown --corner
+CORNER --schematic --samples 0 -j 1` on commit 26ef11f (schematic):
+
+| Case | Corner and `--at` | Hold error | Power-down current |
+|---|---|---|---|
+| typical | `typical` | 7.0 mV | 1.39 uA |
+| ss, 1.08 V, -40 C | `slow` | 20.4 mV | 0.85 uA |
+| ff, 1.32 V, 125 C | `fast` | 18.3 mV | 3.03 uA |
+| ff, 1.08 V, 125 C | `fast --at vdd=1.08` | 17.6 mV | 2.71 uA |
+| ff, 1.32 V, -40 C | `fast --at temp=-40` | 13.7 mV | 1.28 uA |
+| ff, 1.08 V, -40 C | `fast --at vdd=1.08 --at temp=-40` | 3.3 mV | 1.15 uA |
+
+Much of what is left is not the cut. In the shortened deck the nodes drift down by 5 to 17 mV
+over the first microsecond after the edges, together with vcm_hold, which we take to be the hold
+follower starting up (not checked further). At ff, 1.08 V, 125 C the follower also sits 11.8 mV
+off in the DC power-down state. The 25 mV aim is met at these six cases.
