@@ -96,6 +96,19 @@ Commit b49ced8 brought the input cells' new calibration (gm_in 1.721 mS, about 0
 
 The gain at ff, 1.08 V and 125 C now meets the row by 0.01 dB, so it is kept as the own row `gain_fast_low_supply` and is off the pending list. On the same commit the own rows `cmfb_fast_low_supply` (65.3 deg, 35 s) and `wake_slow_hot` (467 ns, 431 s) were run once more and pass.
 
+### After the mirror-image sleep edges
+
+Commit 26ef11f gave the drivers resistor-limited sleep edges on `run` and `run_b`, so that the footers and headers cut together (see the note on the hold kick). We reran the powerdown bench at the crossings there, on the schematic, with `--samples 0 -j 1` added to the commands above.
+
+| Crossing | Hold error | CMFB hold error | Power-down current |
+|---|---|---|---|
+| ff, 1.08 V, 125 C | 17.6 mV, within the row (110.1 mV just before) | 39.7 mV | 2.71 uA |
+| ff, 1.32 V, -40 C | 13.7 mV | 50.6 mV | 1.28 uA |
+| ff, 1.08 V, -40 C (`--corner fast --at vdd=1.08 --at temp=-40`) | 3.3 mV | 30.8 mV | 1.15 uA |
+| ss, 1.08 V, 125 C | **102.3 mV** | 241.9 mV | 1.80 uA |
+
+The case at ff, 1.08 V, 125 C is off the pending list. At ss, 1.08 V, 125 C the kick no longer decides the figure. The nodes span 0.583 to 0.723 V during the sleep, and the miss comes from the active side, where biquad1's first node sits at 0.620 V against vcm 0.70 V because the CMFB runs out of range (86.1 mV in the DC power-down state). It stays listed as `crossing_hold_error_slow_hot`.
+
 ### Own rows kept
 
 Four passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
