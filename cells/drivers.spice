@@ -2,7 +2,9 @@
 .subckt drivers en trim0 trim1 trim2 trim3 run run_b hold hold_b t0 t1 t2 t3 vdd vss
 
 * The logic is small thin-oxide and the output stages are wide thick-oxide, because the chain
-* sits static through power-down and thin oxide leaks about 100 times more at fast, 125 C.
+* sits static through power-down and thin oxide leaks about 100 times more at fast, 125 C. The
+* sleep switches on run and run_b are the exception. They conduct with no voltage across them
+* in power-down, so only their gate leakage counts (about 0.15 uA at fast, 1.32 V, 125 C).
 
 * input buffer
 XNI1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
