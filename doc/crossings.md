@@ -134,6 +134,8 @@ The worst held level leaves only 3.1 mV of margin. After the hold repair (commit
 
 On b49ced8 (the gain calibration) the same command gave 26.0 to 47.8 mV, worst 47.8 mV in sample 1, in 913 s, so the row still passes with 2.2 mV to spare.
 
+With the mirror-image sleep edges of the drivers (commit 26ef11f) the same command, with `--schematic`, gave 19.0 to 37.8 mV (sigma 6.5 mV), worst in sample 5, so the row passes with 12.2 mV to spare.
+
 On b49ced8 the same trim command found no operating point in a step of the code search for samples 5 and 8 (the transient fallback stops with "timestep too small"), so `gain_mismatch` and `fc_trimmed_mismatch` have no figure for them and are listed in `signoff/pending`. The other six samples gave 0.13 to 0.39 dB and 29.66 to 30.29 MHz, and the command took 565 s of CPU time.
 
 The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run. No row judges them, so signoff only prints them. On the cells of commit ae8ab5d every sample woke in 66.7 ns, the same as the nominal run, in 4064 s of CPU time for all nine runs (about 7.5 minutes each). The wake figure steps in periods of the 30 MHz tone, so a spread below 33 ns would not show. At that cost we did not add a wake mismatch row to CI.

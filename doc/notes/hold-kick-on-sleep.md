@@ -78,3 +78,12 @@ Much of what is left is not the cut. In the shortened deck the nodes drift down 
 over the first microsecond after the edges, together with vcm_hold, which we take to be the hold
 follower starting up (not checked further). At ff, 1.08 V, 125 C the follower also sits 11.8 mV
 off in the DC power-down state. The 25 mV aim is met at these six cases.
+
+At ss, 1.08 V, 125 C (`--corner slow --at temp=125`) the figure fell from 288.6 to 102.3 mV.
+The nodes now span 0.583 to 0.723 V during the sleep, and what is left is the active side, where
+the CMFB runs out of range and biquad1's first node sits at 0.620 V against vcm 0.70 V.
+
+With 8 mismatch samples at fast (`--corner fast --samples 8`, the row hold_error_mismatch) the
+held level spans 19.0 to 37.8 mV (sigma 6.5 mV), worst in sample 5, against 26.0 to 47.8 mV
+before. The wake bench (`wake --corner typical` and `--corner fast`, each also run at 125 C for
+the own row) gives 100 ns at typical and 133.3 ns at fast.
