@@ -84,6 +84,6 @@ The nodes now span 0.583 to 0.723 V during the sleep, and what is left is the ac
 the CMFB runs out of range and biquad1's first node sits at 0.620 V against vcm 0.70 V.
 
 With 8 mismatch samples at fast (`--corner fast --samples 8`, the row hold_error_mismatch) the
-held level spans 19.0 to 37.8 mV (sigma 6.5 mV), worst in sample 5, against 26.0 to 47.8 mV
-before. The wake bench (`wake --corner typical` and `--corner fast`, each also run at 125 C for
-the own row) gives 100 ns at typical and 133.3 ns at fast.
+held level spans 19.0 to 37.8 mV (sigma 6.5 mV), worst in sample 5, against 26.0 to 47.8 mV on
+the commit of the gain calibration. The wake bench (`wake --corner typical` and `--corner fast`,
+each also run at 125 C for the own row) gives 100 ns at typical and 133.3 ns at fast.
