@@ -86,4 +86,9 @@ the CMFB runs out of range and biquad1's first node sits at 0.620 V against vcm 
 With 8 mismatch samples at fast (`--corner fast --samples 8`, the row hold_error_mismatch) the
 held level spans 19.0 to 37.8 mV (sigma 6.5 mV), worst in sample 5, against 26.0 to 47.8 mV on
 the commit of the gain calibration. The wake bench (`wake --corner typical` and `--corner fast`,
-each also run at 125 C for the own row) gives 100 ns at typical and 133.3 ns at fast.
+each also run at 125 C for the own row) gives 100 ns at typical and 133.3 ns at fast. The old
+drivers also gave 133.3 ns at fast (`wake --corner fast --at temp=125`), so the change does not
+show at the bench's resolution of one 30 MHz period. In a testbench of the drivers alone with
+6 pF on `run` (outside the project), `run` reached 90% of vdd 1.7 ns later than before at ss,
+1.08 V, -40 C, because the thick-oxide devices that release the sleep switches on wake turn on
+late there.
