@@ -89,6 +89,8 @@ the commit of the gain calibration. The wake bench (`wake --corner typical` and 
 each also run at 125 C for the own row) gives 100 ns at typical and 133.3 ns at fast. The old
 drivers also gave 133.3 ns at fast (`wake --corner fast --at temp=125`), so the change does not
 show at the bench's resolution of one 30 MHz period. In a testbench of the drivers alone with
-6 pF on `run` (outside the project), `run` reached 90% of vdd 1.7 ns later than before at ss,
-1.08 V, -40 C, because the thick-oxide devices that release the sleep switches on wake turn on
-late there.
+6 pF on `run` (outside the project), `run` reached 90% of vdd 4.4 ns later than before at ss,
+1.08 V, -40 C (19.0 against 14.6 ns after en) and 1.9 ns later at typical, because the
+thick-oxide devices that release the sleep switches on wake turn on late there. Four times
+wider release devices brought it to 1.5 ns later in that testbench, but were not run through
+the powerdown bench and are not committed.
