@@ -92,6 +92,5 @@ show at the bench's resolution of one 30 MHz period. In a testbench of the drive
 6 pF on `run` (outside the project), `run` reached 90% of vdd 4.4 ns later than before at ss,
 1.08 V, -40 C (19.0 against 14.6 ns after en) and 1.9 ns later at typical, because the
 thick-oxide devices that release the sleep switches on wake turn on late there. Wider release
-devices (XPI6, XNI7 and XPI8 at 16, 48 and 64 um) brought it to 1.5 ns later in that testbench,
-but were not run through
-the powerdown bench and are not committed.
+devices (XPI6, XNI7 and XPI8 at 16, 48 and 64 um) brought it to 1.5 ns later in that
+testbench, but they were not run through the powerdown bench and are not committed.
