@@ -96,6 +96,19 @@ Commit b49ced8 brought the input cells' new calibration (gm_in 1.721 mS, about 0
 
 The gain at ff, 1.08 V and 125 C now meets the row by 0.01 dB, so it is kept as the own row `gain_fast_low_supply` and is off the pending list. On the same commit the own rows `cmfb_fast_low_supply` (65.3 deg, 35 s) and `wake_slow_hot` (467 ns, 431 s) were run once more and pass.
 
+### After the mirror-image sleep edges
+
+Commit 26ef11f gave the drivers resistor-limited sleep edges on `run` and `run_b`, so that the footers and headers cut together (see the note on the hold kick). We reran the powerdown bench at the crossings there, on the schematic, with `--samples 0 -j 1` added to the commands above.
+
+| Crossing | Hold error | CMFB hold error | Power-down current |
+|---|---|---|---|
+| ff, 1.08 V, 125 C | 17.6 mV, within the row (110.1 mV just before) | 39.7 mV | 2.71 uA |
+| ff, 1.32 V, -40 C | 13.7 mV | 50.6 mV | 1.28 uA |
+| ff, 1.08 V, -40 C (`--corner fast --at vdd=1.08 --at temp=-40`) | 3.3 mV | 30.8 mV | 1.15 uA |
+| ss, 1.08 V, 125 C | **102.3 mV** | 241.9 mV | 1.80 uA |
+
+The case at ff, 1.08 V, 125 C is off the pending list. At ss, 1.08 V, 125 C the kick no longer decides the figure. The nodes span 0.583 to 0.723 V during the sleep, and the miss comes from the active side, where biquad1's first node sits at 0.620 V against vcm 0.70 V because the CMFB runs out of range (86.1 mV in the DC power-down state). It stays listed as `crossing_hold_error_slow_hot`.
+
 ### Own rows kept
 
 Four passing cases are kept as own rows in `signoff/baffle_wake.toml`, so CI runs them at every landing. Each was run once more on its own to time it, on the cells and benches of commit ae8ab5d and one thread (`signoff sim signoff/baffle_wake.toml trim --corner fast --at temp=-40 --samples 0 -j 1`, and `wake --corner slow --at temp=125`).
@@ -120,6 +133,8 @@ Three own rows in `signoff/baffle_wake.toml` take 8 fixed-seed samples where mat
 The worst held level leaves only 3.1 mV of margin. After the hold repair (commit ff73e4b) the powerdown bench judges the whole 40 us sleep, and the same command gave 24.9 to 46.6 mV (sigma 9.3 mV), worst 46.6 mV in sample 1, in 872 s of CPU time for the nominal run and 8 samples. The CMFB gate lines of the same samples sit 84.7 to 94.0 mV from their active level during the sleep, which no row bounds.
 
 On b49ced8 (the gain calibration) the same command gave 26.0 to 47.8 mV, worst 47.8 mV in sample 1, in 913 s, so the row still passes with 2.2 mV to spare.
+
+With the mirror-image sleep edges of the drivers (commit 26ef11f) the same command, with `--schematic`, gave 19.0 to 37.8 mV (sigma 6.5 mV), worst in sample 5, so the row passes with 12.2 mV to spare.
 
 On b49ced8 the same trim command found no operating point in a step of the code search for samples 5 and 8 (the transient fallback stops with "timestep too small"), so `gain_mismatch` and `fc_trimmed_mismatch` have no figure for them and are listed in `signoff/pending`. The other six samples gave 0.13 to 0.39 dB and 29.66 to 30.29 MHz, and the command took 565 s of CPU time.
 
