@@ -101,6 +101,16 @@ XPRL run_local_b run vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68
 XNRS run_local run_local_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPRS run_local run_local_b vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
+* vcm_hold tie in active mode
+* Left floating, vcm_hold sat at 1.03 V on leakage at slow, 125 C, and gmin and source stepping
+* failed on it; its level also shared onto the held nodes when the holds closed. A PMOS switch
+* from the same local edge keeps it at vcm while run is high and opens as the follower takes
+* over. With its gate low it has 0.7 to 0.86 V of source-gate drive at every corner, where an
+* NMOS with its gate at vdd would sit near threshold at slow, -40 C (with both devices, the
+* power-down operating point at slow lost gmin stepping again).
+* Minimum length: its channel charge (about 1 fF) is nothing on the 50 pF of held nodes.
+XTP vcm_hold run_local_b vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * follower input pair
 * 2u/2u keeps the pair's threshold mismatch near 2.5 mV per device at 50 nA a side.
 * The diode side senses vcm_hold so that the loop is negative. sense is the feedback input,
@@ -109,9 +119,8 @@ XM1 fd sense ft vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2 fo vcm ft vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail, enabled by hold
-* The follower only runs in power-down. In active mode vcm_hold is left floating, because
-* nothing reads it there and a follower with no load capacitance would ring. The floating
-* level shares onto 50 to 80 pF when the holds close and moves them by a few millivolts.
+* The follower only runs in power-down. In active mode it is off, because nothing reads
+* vcm_hold there and a follower with no load capacitance would ring; the tie below holds it.
 XMTE ft hold tail0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 16 stacked 1u/1u units give 0.11 uA at typical and 0.19 uA at fast, 125 C. Sub-uA mirrors
 * are stacks because single long devices track the reference diode worse over corners.

@@ -74,3 +74,27 @@ In power-down the switched string is off and vcm is on the high-value string alo
 the v(vdd)/vdd factor removed, the holdloop bench's power-down state at slow lost its operating
 point and its fallback stopped with "timestep too small"; with the factor kept it converges
 directly. The factor is removed from the cmfb bench alone.
+
+## The floating vcm_hold, second look
+
+With the mirror-image sleep edges in the drivers, the trim bench at slow process, 1.08 V, 125 C
+lost its operating point at code 11 and the default fallback stopped with "timestep too small",
+so `thd_slow_hot` and `gain_slow_hot` gave no figure (signoff run in .ci/run on commit de544fe).
+A ramped `optran` before the code search did not help. The operating point of the active state
+showed vcm_hold at 1.03 V: with the follower off it floats, set only by the leakage of the hold
+switches. The hold cell now ties it to vcm in active mode through a PMOS switch (2u/0.13u) gated by
+the local edge that switches the active divider.
+
+Trials, each the whole filter with `op` alone, at nine conditions (typical at 27, 125 and -40 C
+and at 1.08 V; slow at -40 and 125 C; fast at 125 and -40 C and at 1.08 V, 125 C) in power-down
+and at codes 0, 7, 11 and 15:
+
+| Tie | Result |
+|---|---|
+| none | source stepping at slow, 125 C in every active state; the trim bench's code search lost code 11 there |
+| NMOS and PMOS transmission gate | gmin stepping everywhere except the power-down state at slow, -40 C (transient fallback) |
+| NMOS alone, or both at 0.5 um length | one of eight trial cases to the fallback |
+| PMOS alone | dynamic gmin stepping in all 45 cases; taken |
+
+The earlier finding that a 1 Gohm tie changed nothing stands for that resistance: the switch ties
+vcm_hold through a few kilohms, far below the leakage path.
