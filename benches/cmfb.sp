@@ -8,7 +8,9 @@ baffle-wake cmfb: loop gain of each CMFB loop, broken in place, at codes 0 and 1
 .include cells/biquad2.spice
 
 Vdd vdd 0 {vdd}
-Bref 0 iref i=20u*(temper+273.15)/300.15
+* The v(vdd)/vdd factor is 1 at the operating point, as in the shared fixture. Without it, and with
+* vcm_hold tied to vcm in active mode, the operating point at slow, code 0, went to the fallback.
+Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 Ecm cm 0 vcm 0 1
 .param cm_offset=0
 Voffset cmo cm {cm_offset}

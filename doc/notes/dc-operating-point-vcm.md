@@ -98,3 +98,18 @@ and at codes 0, 7, 11 and 15:
 
 The earlier finding that a 1 Gohm tie changed nothing stands for that resistance: the switch ties
 vcm_hold through a few kilohms, far below the leakage path.
+
+With the tie, the cmfb bench at slow, code 0, went to the fallback once (signoff run in .ci/run on
+commit d9be738), where it had converged without the tie. The cmfb bench was the one deck whose
+reference had no v(vdd)/vdd factor; with the factor, as in the shared fixture, it converges in
+gmin stepping at typical, slow and fast (`signoff sim signoff/baffle_wake.toml cmfb --corner
+CORNER`).
+
+One more trial, not taken: a PMOS (0.5u/0.13u) in each capacitor bank parking each trim unit's
+bottom plate at vcm_hold while its switch is off, because at code 0 all 32 plates float at DC. It
+converged everywhere in the op-alone trials, but it costs the filter its gain: each off unit then
+reaches vcm_hold through some tens of kilohms, comparable with its own reactance at 30 MHz, and
+vcm_hold is shared by both sides of every node. The gain at 30 MHz fell from +0.10 to -1.75 dB at
+typical and from -1.04 to -3.05 dB at fast (`signoff sim signoff/baffle_wake.toml trim --corner
+CORNER`, biquad1 drawn with the extra devices). A plate pull weak enough not to load the node
+(some hundreds of megohms) would not help Newton more than the junction leakage does.

@@ -17,3 +17,16 @@ With that, the gain reads +0.19 dB (typical), +0.82 dB (slow), -0.88 dB (fast) a
 (slow-hot), from `signoff sim signoff/baffle_wake.toml trim --corner CORNER` on the schematic. The
 span of 1.7 dB itself is unchanged, so the aim of ±0.75 dB is missed by about 0.1 dB at slow and
 fast. Narrowing it needs a higher Gm/go in the cells.
+
+## Centred again on the drawn biquad1
+
+With biquad1 extracted into the filter, the gain over the rows read +0.10 dB (typical), +0.60 dB
+(slow), -1.04 dB (fast), -0.72 dB (slow, 125 C), +0.93 dB (fast, -40 C) and -1.71 dB at fast
+process, 1.08 V, 125 C, where the row `gain_fast_low_supply` failed (signoff run in .ci/run on
+commit d9be738). The drawn node wiring lowers every corner by a similar amount, so the span stays
+near 2.6 dB and the cure is to centre it again rather than to narrow it. The calibration now
+starts from that extracted typical run (gm_in 1.769, +0.10 dB) and aims at +0.49 dB, which puts
+gm_in at 1.809. Runs after it, `signoff sim signoff/baffle_wake.toml trim --corner CORNER` with
+biquad1 extracted: +0.46 dB (typical), +0.97 dB (slow), -0.69 dB (fast), -0.37 dB (slow, 125 C)
+and -1.36 dB (fast, 1.08 V, 125 C). The margin at the low end is 0.14 dB; the design aim of
+±0.75 dB still needs a higher Gm/go in the cells.
