@@ -34,7 +34,7 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests/cases
 
 # the filter's response at typical, and its plot
-response: cells
+response: extracted
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	$(PYTHON) scripts/plot_response.py build/signoff/baffle_wake.sim.function/spec/function/$(CORNER)/function_ac.txt doc/response_$(CORNER).png
 
@@ -53,10 +53,10 @@ extracted: layout
 layout-png: layout
 	$(PYTHON) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
 
-sim: cells
+sim: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cells
+signoff: extracted
 	signoff run $(CONFIG)
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn biquad1

@@ -121,7 +121,9 @@ Review of the first cut
 
 The landed first cut was read once more, with its benches, logs and waveforms, after a full CI
 run. Each finding below was shown by a simulation. The figures in the last column come from
-``signoff sim signoff/baffle_wake.toml BENCH --corner CORNER`` on the schematic.
+``signoff sim signoff/baffle_wake.toml BENCH --corner CORNER`` on the schematic, and where named
+from the signoff run in .ci/run on commit 03cc706, with biquad1 drawn and extracted and every other
+block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +144,13 @@ run. Each finding below was shown by a simulation. The figures in the last colum
        to the end of a 40 us sleep, and in the DC power-down state. The kick came from the footers
        cutting about a nanosecond before the headers on sleep, so the header driver is wider and
        both cut together. The offset came from node leakage that starved the follower's output
-       stage at fast, so the sink carries twice the current.
+       stage at fast, so the sink carries twice the current. Later the drivers cut run and run_b
+       with mirror-image edges, which removed most of the remaining kick.
      - ``powerdown`` bench, rows ``hold_error`` and ``hold_error_slow``: 7.4 mV (typical), 24.8 mV (slow) and 28.3 mV (fast), each the worst over the sleep. The 20 mV
-       aim is missed at slow and fast.
+       aim is missed at slow and fast. With the mirror-image edges and biquad1 extracted, in the
+       signoff run on 03cc706: 19.9 mV (slow) and 13.3 mV (fast), and 6.7 mV at typical from
+       ``signoff sim`` on d9be738, so the aim is met at the three corners; 12.2 to 32.4 mV over
+       the 8 mismatch samples at fast (own row ``hold_error_mismatch``).
    * - RV2
      - At slow, and now and then at typical, no DC operating point is found, and the benches run
        from ngspice's transient fallback.
@@ -157,12 +163,17 @@ run. Each finding below was shown by a simulation. The figures in the last colum
        of 5.7 kohm units (48 kohm) still failed, because each node of the ladder carries its own
        shunt. Still open: two of eight mismatch samples at slow (``thd``) and the crossing of slow
        process, 1.08 V and 125 C, where the CMFB is out of range (``trim``, ``thd``). The
-       reference's v(vdd)/vdd factor and the thd bench's ``optran`` stay for these.
+       reference's v(vdd)/vdd factor and the thd bench's ``optran`` stay for these. Later the
+       hold cell tied vcm_hold, which floated in active mode, to vcm through a PMOS switch, and
+       the cmfb bench took the fixture's reference; with that the slow, 125 C crossing converges.
      - The run.log of every bench at typical, slow and fast on the schematic: the nominal runs of
        function, trim, thd, cmfb, power, powerdown, noise, holdloop, startup and wake have no
        transient fallback and no failed gmin stepping. The fallback remains in ``thd`` mismatch
        samples 3 and 5 at slow, and in 2 of the 10 operating points of ``trim`` and ``thd`` at
-       the slow, 125 C crossing.
+       the slow, 125 C crossing. In the signoff run on 03cc706 no run.log holds a transient
+       fallback, at any corner, crossing row or mismatch sample. Outside CI, ``thd`` at slow
+       with 8 samples still takes it in samples 1, 3, 5 and 8, and fails in sample 1 (pending
+       row ``dc_operating_point``).
    * - RV3
      - No run showed that the hold follower, a feedback amplifier driving every held node through
        the switches, is stable.
@@ -171,6 +182,7 @@ run. Each finding below was shown by a simulation. The figures in the last colum
        filter, so a bench can break the loop in place.
      - ``holdloop`` bench, own row ``hold_loop_phase_margin``, Middlebrook's double injection in
        power-down at codes 0 (lightest load) and 15: 58.8 and 68.2 degrees (typical), 56.4 and 66.3 (slow), 81.4 and 89.6 (fast) at codes 0 and 15.
+       Signoff run on 03cc706: 58.8 and 67.9 (typical), 56.4 and 66.1 (slow), 81.4 and 87.3 (fast).
    * - RV4
      - No run showed start-up from power-on, so a second stable state of the CMFB integrators or
        the hold loop was not excluded.
@@ -178,13 +190,19 @@ run. Each finding below was shown by a simulation. The figures in the last colum
      - A bench ramps the supply from zero in 10 us, once with en high and once with en low for
        50 us. Both runs start from zero (no operating point).
      - ``startup`` bench, own rows ``startup_settle`` and ``startup_wake``: settled 0.07 us (typical), 0.87 us (slow) and 0.07 us (fast) after the ramp, and woke in 67, 133 and 100 ns.
+       Signoff run on 03cc706: settled 0.067 us at all three corners, woke in 66.7, 166.7 and 100 ns.
    * - RV5
      - Gain at 30 MHz spanned -1.32 dB (fast) to +0.35 dB (slow) against ±1.5 dB.
      - serious
      - The trim bench splits the gain between core and buffer. The buffer varies by 0.05 dB over
        the corners and the core by 1.7 dB, from the node losses. The input cells are calibrated
-       to +0.2 dB at typical, which centres the span. Narrowing it needs a higher Gm/go.
+       to +0.2 dB at typical, which centres the span. Narrowing it needs a higher Gm/go. With
+       biquad1 drawn the span moved down to -1.71 dB at fast, 1.08 V, 125 C, so the calibration
+       now starts from the extracted typical run and aims at +0.49 dB (gm_in 1.809).
      - ``trim`` bench ``gain_db``: +0.19 dB (typical), +0.82 dB (slow), -0.88 dB (fast) and -0.62 dB at slow, 1.08 V, 125 C. The aim of ±0.75 dB is missed by about 0.1 dB.
+       Signoff run on 03cc706: +0.46 dB (typical), +0.97 dB (slow), -0.69 dB (fast), -0.37 dB
+       (slow, 125 C), +1.29 dB (fast, -40 C) and -1.36 dB (fast, 1.08 V), all within ±1.5 dB;
+       the aim of ±0.75 dB is missed at slow and at the two fast crossings.
    * - RV6
      - No row checked the passband shape, so a change that narrows the band while keeping fc
        would pass.
@@ -192,6 +210,8 @@ run. Each finding below was shown by a simulation. The figures in the last colum
      - The trim bench prints the -3 dB edges at the chosen code.
      - Own rows ``band_edge_low`` (19.2 to 20.8 MHz) and ``band_edge_high`` (43.2 to 46.8 MHz):
        20.36 and 44.34 MHz (typical), 20.21 and 44.49 MHz (slow), 20.15 and 43.66 MHz (fast).
+       Signoff run on 03cc706: 20.15 and 43.93 MHz (typical), 19.81 and 44.09 MHz (slow), 20.35
+       and 44.45 MHz (fast).
 
    * - RV7
      - CI installed its Python packages into whatever ``python3`` it found, and a fresh Debian
@@ -202,6 +222,7 @@ run. Each finding below was shown by a simulation. The figures in the last colum
        first on PATH so that the benches' post steps use it too.
      - ``.ci/run`` from a clean clone with an empty HOME and the system's PATH only
        (``env -i HOME=$(mktemp -d) PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``).
+       On 03cc706 it passed in 696 s on 8 cores, with SIGNOFF OPEN on both configurations.
    * - RV8
      - Below 3 MHz the response flattens at -37 to -42 dB, because the second integrator of each
        biquad is lossy (Gm/go about 12).

@@ -10,7 +10,8 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 
 ```
  inp,inn ──► biquad1 ──────────► biquad2 ───────────► buffer ──► outp,outn (2 pF each)
- (50 ohm)    gm_in, gm_damp1,     gm_in, gm_damp2,      source followers
+ (50 ohm)    (drawn)                                    source followers
+             gm_in, gm_damp1,     gm_in, gm_damp2,
              gm_cell x2           gm_cell x2, gm_half
              cmfb x2, capbank x2  cmfb x2, capbank x2
                  ▲       ▲            ▲       ▲           ▲
@@ -23,26 +24,26 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 ## Results
 
 The figures below come from the `signoff run signoff/baffle_wake.toml` inside `.ci/run`, on a
-clean clone on 2026-12-24, on the schematic (no block is drawn yet) with estimated wire loads. The
-mismatch samples at slow come from `signoff sim signoff/baffle_wake.toml thd --corner slow` on the
-same day; CI runs its mismatch samples at typical only. Corners: typical is tt, 1.2 V, 27 C; slow
+clean clone of commit 03cc706 on 2026-12-24. biquad1 is drawn, and every bench simulates its
+extraction (capacitance only, with the fingers merged and couplings under 2 fF lumped to ground,
+`make extracted`); every other block is its schematic. Corners: typical is tt, 1.2 V, 27 C; slow
 is ss, 1.08 V, -40 C with wcs resistors and capacitors; fast is ff, 1.32 V, 125 C with bcs
-resistors and capacitors.
+resistors and capacitors. Mismatch rows take 8 fixed-seed samples.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Rejection at 6 and 150 MHz, code 7 | 20 dB min | 27.7 dB | 27.1 dB | 26.1 dB | met |
-| Centre frequency after trim | 28.8 to 31.2 MHz | 30.06 MHz (code 7) | 30.00 MHz (code 4) | 29.67 MHz (code 8) | met |
-| Centre frequency at code 7 | printed | 30.06 MHz | 27.38 MHz | 30.50 MHz | printed |
-| Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | -0.27 dB | +0.35 dB | -1.31 dB | met |
-| THD at 200 mVpp, 30 MHz | 2% max | 0.072% | 0.163% | 0.057% | met |
-| THD, 8 mismatch samples | 2% max | 0.074 to 0.107% | 0.150 to 0.226% | | met |
-| Wake-up to 1 dB of final envelope | 1000 ns max | 67 ns | 67 ns | 100 ns | met |
-| CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 61.8 deg | 66.1 deg | 60.5 deg | met |
-| Active power | 16 mW max | 6.05 mW | | | met |
-| Power-down current, reference excluded | 5 uA max | | | 2.43 uA | met |
-| Held level against active common mode | 50 mV max | | | 28.7 mV | met |
-| Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.2 dB | 54.3 dB | 51.9 dB | met |
+| Rejection at 6 and 150 MHz, code 7 | 20 dB min | 27.4 dB | 27.0 dB | 25.7 dB | met |
+| Centre frequency after trim | 28.8 to 31.2 MHz | 29.75 MHz (code 7) | 29.55 MHz (code 4) | 30.08 MHz (code 7) | met |
+| Centre frequency at code 7 | printed | 29.75 MHz | 27.19 MHz | 30.08 MHz | printed |
+| Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | +0.46 dB | +0.97 dB | -0.69 dB | met |
+| THD at 200 mVpp, 30 MHz | 2% max | 0.090% | 0.169% | 0.072% | met |
+| THD, 8 mismatch samples | 2% max | 0.074 to 0.142% | | | met |
+| Wake-up to 1 dB of final envelope | 1000 ns max | 67 ns | 167 ns | 100 ns | met |
+| CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 64.1 deg | 69.2 deg | 59.7 deg | met |
+| Active power | 16 mW max | 6.18 mW | | | met |
+| Power-down current, reference excluded | 5 uA max | | | 3.03 uA | met |
+| Held level against active common mode, worst over a 40 us sleep | 50 mV max | | | 13.3 mV | met |
+| Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.1 dB | 54.2 dB | 51.9 dB | met |
 | Model against transistors, centre frequency | 3% max | | | | not built |
 | Controller bench, reset test, flow | | | | | not built |
 
@@ -51,40 +52,82 @@ and after sleeps of 0.1, 2 and 20 us. The dynamic range is an estimate from `.no
 has no periodic noise analysis; the filter is continuous-time, so no clocked noise is missing
 from it.
 
-Rows that the project adds for crossings that the corners above miss, from the same CI run:
+Rows that the project adds, from the same run and on the same netlists: review cases, crossings
+that the corners above miss, and mismatch where matching decides a figure.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -1.08 dB (code 2) | met |
-| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.209% | met |
-| Held level, slow | 50 mV max | 43.3 mV | met |
+| Lower -3 dB edge at the chosen code | 19.2 to 20.8 MHz | 20.15 (typical), 19.81 (slow), 20.35 MHz (fast) | met |
+| Upper -3 dB edge at the chosen code | 43.2 to 46.8 MHz | 43.93 (typical), 44.09 (slow), 44.45 MHz (fast) | met |
+| Hold follower loop phase margin in power-down, codes 0 and 15 | 45 deg min | 58.8 (typical), 56.4 (slow), 81.4 deg (fast) | met |
+| Start-up: settled within 1 dB after a 10 us supply ramp, en high | 50 us max | 0.067 us at each corner | met |
+| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 67 (typical), 167 (slow), 100 ns (fast) | met |
+| Held level, slow | 50 mV max | 19.9 mV | met |
+| Held level, 8 mismatch samples, fast | 50 mV max | 12.2 to 32.4 mV | met |
+| Gain at 30 MHz, 8 mismatch samples, typical | -1.5 to 1.5 dB | +0.19 to +0.57 dB | met |
+| Centre frequency after trim, 8 mismatch samples, typical | 28.8 to 31.2 MHz | 29.81 to 30.20 MHz | met |
+| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.200% | met |
+| Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.37 dB (code 2) | met |
+| Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 400 ns | met |
+| Centre frequency after trim, ff, 1.32 V, -40 C | 28.8 to 31.2 MHz | 29.77 MHz (code 15) | met |
+| Gain at 30 MHz, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -1.36 dB (code 6) | met |
+| CMFB phase margin, ff, 1.08 V, 125 C | 45 deg min | 64.3 deg | met |
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+No bench of that run took its operating point from ngspice's transient fallback. The other
+crossings (the passive corners against the transistors, the input common mode at vcm ±30 mV) were
+run outside CI, mostly on the schematic before biquad1 was drawn; `doc/crossings.md` records every
+run with its command and commit.
+
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. Among it:
+the held level at ss, 1.08 V, 125 C (85.9 mV, where the CMFB runs out of range), the CMFB gate
+lines' held level, the cell figures that miss the plan, and the Verilog-A model, the controller
+and the datasheet.
 
 ![Response at typical](doc/response_typical.png)
 
-The plot comes from `make response` (the function bench at typical, code 7, on the schematic).
+The plot comes from `make response` (the function bench at typical, code 7, with biquad1
+extracted, on the cells of commit 03cc706).
+
+## biquad1 layout
+
+biquad1, the first biquad with its two capacitor banks, is drawn by `layout/biquad1.py` from the
+kit's PCells, 365 by 842 um. `signoff run signoff/biquad1.toml` in the same CI run gave: DRC zero
+errors in the kit's deck, LVS matched, extraction capacitance only with 4961 fF of wiring, and the
+planted layout fault caught. Its band rejection, with the extracted block, reads 18.1 dB
+(typical), 19.0 dB (slow) and 16.1 dB (fast) against 10 dB, but the row stays open, because the
+bias, hold, drivers and biquad2 in its testbench are not drawn yet. Our own measurement of two kit
+rules (`make kit-rules`, in CI) finds every N+ active within 11.2 um of a substrate tie (LU.b,
+20 um) and every wide-metal space within its rule, the closest a Metal5 space of exactly the
+0.600 um that M5.f asks. `doc/biquad1_layout.md` gives the
+floorplan, the matching and the extraction, and `doc/kit_rules.md` the rule script.
+
+![biquad1 layout](doc/biquad1_layout.png)
 
 ## Commands
 
-The main job, the filter's response at typical and its plot in `doc/response_typical.png`:
+The main job, the filter's response at typical and its plot in `doc/response_typical.png` (it
+builds the cells, draws and extracts biquad1 first):
 
     make response
 
-The tests (design code and measurement scripts):
+The tests (design code, layout and measurement scripts):
 
     make test
 
-`.ci/run` builds the generated cells from source, runs `make test`, then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. A single bench at one corner runs with
-`make sim BENCH=thd CORNER=slow`.
+`.ci/run` installs what it needs, builds the generated cells, draws and extracts biquad1, measures
+the two kit rules, runs `make test`, then `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`. A single bench at one corner runs with
+`make sim BENCH=thd CORNER=slow`, and a cell testbench with `make cell-bench BENCH=gm_cell_ac`.
 
 ## Tools
 
-The project needs `signoff`, which judges what the project builds against the specification, and
-ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list. Python 3 with pytest runs the tests, and matplotlib draws the plot.
+The project needs `signoff`, which judges what the project builds against the specification:
+the benches at every corner, and for the drawn biquad1 the kit's DRC, LVS (Magic and netgen) and
+extraction. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45
+with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module for the layout scripts, and
+Python 3 with its venv module: the Makefile makes a venv under `build/` from `requirements.txt`
+(pytest, matplotlib, klayout, psutil).
 
 ## Use
 
@@ -92,7 +135,9 @@ The chip must supply a reference current into `iref` that is proportional to abs
 temperature, 20 uA at 27 C. With a constant current the transconductors' Gm would drift by about
 -19% at 125 C and +21% at -40 C, more than the trim can take out. The reference stays on in
 power-down. The input is DC-coupled, and its common mode must equal the `vcm` pin within 30 mV.
-`vcm` comes from a divider of several megohms and must not be loaded.
+In active mode `vcm` comes from a switched divider of about 18 kohm (15 uA at typical); in
+power-down that divider is off and `vcm` comes from a string of several megohms, so it must not
+be loaded with more than gate leakage.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -111,21 +156,28 @@ and the feedback cell, and the second carries the forward cell. The capacitors f
 band-pass Butterworth pole pairs (Bozomitu and Cehan, "A VLSI implementation of a new low voltage
 4th order differential Gm-C band-pass filters for different approximation in CMOS technology",
 Section II). `design/filter_design.py` computes them, carries the node losses into the damping
-cells, sizes the input cells for 0 dB at 30 MHz, and takes a calibration from the whole filter's
-trim run at typical (`design/calibration.json`). The generated cells (`gm_in`, `gm_half`,
-`gm_damp1`, `gm_damp2` and the four capacitor banks) come from `cells/gen_gm.py` and
+cells, sizes the input cells for the gain, and takes a calibration from the whole filter's trim
+run at typical with biquad1 extracted (`design/calibration.json`). The generated cells (`gm_in`,
+`gm_half`, `gm_damp1`, `gm_damp2` and the four capacitor banks) come from `cells/gen_gm.py` and
 `cells/gen_capbank.py`. Every other cell is hand-written SPICE.
 
 The transconductor is an NMOS pair with split tails and triode degeneration gated by the inputs.
-In power-down, thick-oxide footers and headers in series with the current sources cut every
-branch, while the bias lines stay at their level because they are gate lines of the reference
-diode. The CMFB gate lines are held at the level of a replica load, and every capacitor node at the
-output of a follower on vcm. On wake the footers and headers close first and the holds open 2 to
-3 ns later. On sleep the holds close about 4 ns before the footers open. These times come from
-the drivers testbench with 4 pF loads (schematic, run outside CI).
+Each capacitor bank is built from equal unit MIM capacitors, the trim LSB, with bottom-plate
+switches for the trim bits. In power-down, thick-oxide footers and headers in series with the
+current sources cut every branch, while the bias lines stay at their level because they are gate
+lines of the reference diode. The CMFB gate lines are held at the level of a replica load, and
+every capacitor node at the output of a follower on vcm. The drivers close the holds before they
+cut the branches on sleep, and cut `run` and `run_b` with mirror-image resistor-limited edges so
+that footers and headers turn off together and do not kick the held nodes. On wake the footers
+and headers are meant to turn on before the holds open; at ss, 1.08 V, -40 C the slower `run`
+edge now reaches 90% of vdd about 1.4 ns after `hold` falls (about 16 against 14.6 ns), in a
+testbench of the drivers alone
+(pending row `drivers_wake_order`; the wake rows are met). The hold cell switches in the stiff vcm
+divider in active mode and ties the follower's output to vcm there, so that no node floats.
 
-Further reading: `doc/design_review.rst` (the review of the plan and the tests that cover each
-finding) and `doc/notes/` (design failures met, with cause and fix).
+Further reading: `doc/design_review.rst` (the review of the plan and of the first cut, and the
+run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) and `doc/notes/`
+(design failures met, with cause and fix).
 
 ## Repository
 
@@ -133,8 +185,11 @@ finding) and `doc/notes/` (design failures met, with cause and fix).
 |---|---|
 | cells/ | one SPICE subcircuit a file, and the two generators |
 | benches/ | ngspice testbenches, their shared fixture and code search, and the Python post steps |
+| benches/cells/ | testbenches of single cells, behind the cell figures on the pending list |
 | design/ | design values and their inputs |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/cases/ | tests of the design code and measurement scripts |
+| layout/ | the biquad1 layout script, the extraction reducer, the kit-rule script and the renderer |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| scripts/ | the response plot |
+| tests/cases/ | tests of the design code, layout and measurement scripts |
 | tests/faults/ | planted faults, each a patch applied to a copy |
-| doc/ | design review, notes and plots |
+| doc/ | design review, crossings, layout and kit-rule notes, design notes and plots |

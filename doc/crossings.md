@@ -139,3 +139,29 @@ With the mirror-image sleep edges of the drivers (commit 26ef11f) the same comma
 On b49ced8 the same trim command found no operating point in a step of the code search for samples 5 and 8 (the transient fallback stops with "timestep too small"), so `gain_mismatch` and `fc_trimmed_mismatch` have no figure for them and are listed in `signoff/pending`. The other six samples gave 0.13 to 0.39 dB and 29.66 to 30.29 MHz, and the command took 565 s of CPU time.
 
 The wake bench has no sample rows, but `signoff sim signoff/baffle_wake.toml wake --corner typical --samples 8 -j 1` still runs its 8 samples with the kit's mismatch libraries and seeds 1 to 8, beside the nominal run. No row judges them, so signoff only prints them. On the cells of commit ae8ab5d every sample woke in 66.7 ns, the same as the nominal run, in 4064 s of CPU time for all nine runs (about 7.5 minutes each). The wake figure steps in periods of the 30 MHz tone, so a spread below 33 ns would not show. At that cost we did not add a wake mismatch row to CI.
+
+### With the drawn biquad1 and the vcm_hold tie
+
+Every run above used the schematic of biquad1. Since then biquad1 is drawn and the filter's
+configuration simulates its extraction, the hold cell ties vcm_hold to vcm in active mode, and
+the input cells are calibrated on the extracted filter (gm_in 1.809). The crossings were not all
+run again on that design. What was run, with biquad1 extracted and every other block on its
+schematic:
+
+| Crossing | Bench | Command (`signoff sim signoff/baffle_wake.toml ... --samples 0 -j 1`) | Commit | Result |
+|---|---|---|---|---|
+| ff, 1.08 V, -40 C | trim | `trim --corner fast --at temp=-40 --at vdd=1.08` | d9be738 (gm_in 1.769) | finds its operating point now: 29.74 MHz with code 13, +0.54 dB, band edges 20.18 and 43.82 MHz; off the pending list |
+| ss, 1.08 V, 125 C | powerdown | `powerdown --corner slow --at temp=125` | 03cc706 | hold error **85.9 mV** (85.5 mV in the DC power-down state), CMFB hold error 254.8 mV, 1.79 uA; still `crossing_hold_error_slow_hot` |
+| ss, 1.08 V, 125 C | trim, thd | `trim --corner slow --at temp=125`, `thd --corner slow --at temp=125` | d9be738 (gm_in 1.769) | 29.80 MHz with code 2, -0.72 dB, THD 0.2015%, no transient fallback |
+
+The own rows run in CI at every landing. In the signoff run in .ci/run on commit 03cc706 they read
+(biquad1 extracted, the rest schematic): `thd_slow_hot` 0.200%, `gain_slow_hot` -0.37 dB,
+`wake_slow_hot` 400 ns, `fc_trimmed_fast_cold` 29.77 MHz (code 15), `gain_fast_low_supply`
+-1.36 dB, `cmfb_fast_low_supply` 64.3 deg, `hold_error_slow` 19.9 mV, and over 8 mismatch samples
+`hold_error_mismatch` 12.2 to 32.4 mV (fast), `gain_mismatch` +0.19 to +0.57 dB and
+`fc_trimmed_mismatch` 29.81 to 30.20 MHz (typical). No run.log of that signoff run holds a
+transient fallback.
+
+The passive crossings, the input common-mode offsets and the wake and cmfb benches at the other
+crossings were not run again on the drawn biquad1; their figures above are from the schematic at
+the commits named.
