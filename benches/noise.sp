@@ -7,6 +7,7 @@ Ven ens 0 {vdd}
 .control
 noise v(outp,outn) vsp lin 251 20meg 45meg
 setplot noise1
+wrdata noise_out.txt onoise_spectrum
 * onoise_total comes back nan from the kit's models, so the spectrum is integrated here; the
 * grid is linear, so the mean power density times the band is the integral
 let density = onoise_spectrum*onoise_spectrum

@@ -70,6 +70,25 @@ end
 let hold_error_mv = worst*1e3
 echo "hold_error_mv = $&hold_error_mv"
 
+* held levels against the active common mode of their pair, for the datasheet's plot
+let cm = (v(xf.m1p) + v(xf.m1n))/2
+meas tran cm_m1 avg cm from=300n to=400n
+let cm = (v(xf.xq1.x2p) + v(xf.xq1.x2n))/2
+meas tran cm_x21 avg cm from=300n to=400n
+let cm = (v(xf.m2p) + v(xf.m2n))/2
+meas tran cm_m2 avg cm from=300n to=400n
+let cm = (v(xf.xq2.x2p) + v(xf.xq2.x2n))/2
+meas tran cm_x22 avg cm from=300n to=400n
+let held_m1p = v(xf.m1p) - cm_m1
+let held_m1n = v(xf.m1n) - cm_m1
+let held_x21p = v(xf.xq1.x2p) - cm_x21
+let held_x21n = v(xf.xq1.x2n) - cm_x21
+let held_m2p = v(xf.m2p) - cm_m2
+let held_m2n = v(xf.m2n) - cm_m2
+let held_x22p = v(xf.xq2.x2p) - cm_x22
+let held_x22n = v(xf.xq2.x2n) - cm_x22
+wrdata held_out.txt held_m1p held_m1n held_x21p held_x21n held_m2p held_m2n held_x22p held_x22n
+
 * CMFB gate lines against their active level
 let worst = 0
 let worst_dc = 0

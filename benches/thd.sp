@@ -1,12 +1,14 @@
 baffle-wake thd: output distortion at 200 mVpp differential and 30 MHz, trimmed code
-.param amp=0 ftone=30meg b0=0 b1=0 b2=0 b3=0
+* level is the output swing in Vpp; the datasheet sweeps it, the rows keep 0.2.
+.param amp=0 ftone=30meg b0=0 b1=0 b2=0 b3=0 level=0.2
+.csparam level={level}
 .include benches/fixture.inc
 Ven ens 0 {vdd}
 .include benches/code_search.inc
 
 .control
-* drive for 200 mVpp at the output, from the gain at the chosen code
-let drive = 0.2/10^(best_gain/20)
+* drive for the output level, from the gain at the chosen code
+let drive = level/10^(best_gain/20)
 alterparam amp = $&drive
 reset
 
