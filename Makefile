@@ -73,3 +73,89 @@ clean:
 .PHONY: cell-bench
 cell-bench: cells
 	signoff sim benches/cells/cells.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) -j 1
+
+# Datasheet curves from their own runs, one corner and one thread at a time; biquad1 is extracted
+# as in signoff/baffle_wake.toml. Each run keeps its folder under build/datasheet.
+DATASHEET := benches/datasheet/datasheet.toml
+SHEET := build/datasheet
+EXTRACTED := build/extracted/biquad1_reduced.spice
+SHEET_INPUTS := $(EXTRACTED) $(DATASHEET) benches/fixture.inc $(wildcard cells/*.spice)
+PLOT := $(PYTHON) -m scripts.plot_datasheet
+
+.PHONY: plots conventional-wake
+
+$(EXTRACTED):
+	$(MAKE) extracted
+
+$(SHEET)/response_corners.log: benches/datasheet/response.sp $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) response --corner typical,slow,fast -j 1 --out $(SHEET)/response_corners > $@.part
+	mv $@.part $@
+
+$(SHEET)/response_codes.log: benches/datasheet/response.sp $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) response --corner typical --at code=0,7,15 -j 1 --out $(SHEET)/response_codes > $@.part
+	mv $@.part $@
+
+$(SHEET)/thd_level.log: benches/thd.sp benches/thd_post.py benches/code_search.inc $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1 --out $(SHEET)/thd_level > $@.part
+	mv $@.part $@
+
+$(SHEET)/wake_%.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) wake --corner $* -j 1 --out $(SHEET)/wake_$* > $@.part
+	mv $@.part $@
+
+$(SHEET)/powerdown_%.log: benches/powerdown.sp $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) powerdown --corner $* -j 1 --out $(SHEET)/powerdown_$* > $@.part
+	mv $@.part $@
+
+$(SHEET)/noise_%.log: benches/noise.sp benches/code_search.inc $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) noise --corner $* -j 1 --out $(SHEET)/noise_$* > $@.part
+	mv $@.part $@
+
+doc/response_corners.png: $(SHEET)/response_corners.log scripts/plot_datasheet.py
+	$(PLOT) response $@ --title "Response at code 7" \
+	  $(foreach c,typical slow fast,$(c)=$(SHEET)/response_corners/spec/response/$(c)/response_ac.txt)
+
+doc/response_codes.png: $(SHEET)/response_codes.log scripts/plot_datasheet.py
+	$(PLOT) response $@ --title "Response at typical" \
+	  $(foreach c,0 7 15,code_$(c)=$(SHEET)/response_codes/spec/response/typical_code_$(c).0/response_ac.txt)
+
+doc/thd_level.png: $(SHEET)/thd_level.log scripts/plot_datasheet.py
+	$(PLOT) thd $@ --title "THD at 30 MHz, typical" \
+	  $(foreach l,0.05 0.1 0.2 0.3 0.4,$(SHEET)/thd_level/spec/thd/typical_level_$(l)/run.log)
+
+doc/wake_envelope.png: $(foreach c,typical slow fast,$(SHEET)/wake_$(c).log) scripts/plot_datasheet.py
+	$(PLOT) wake $@ --title "Wake from the power-down state" \
+	  $(foreach c,typical slow fast,$(c)=$(SHEET)/wake_$(c)/spec/wake/$(c)/wake_out.txt)
+
+doc/held_level.png: $(SHEET)/powerdown_fast.log scripts/plot_datasheet.py
+	$(PLOT) held $@ --title "Held levels over a 40 us sleep, fast" \
+	  fast=$(SHEET)/powerdown_fast/spec/powerdown/fast/held_out.txt
+
+doc/noise_density.png: $(foreach c,typical slow fast,$(SHEET)/noise_$(c).log) scripts/plot_datasheet.py
+	$(PLOT) noise $@ --title "Output noise, trimmed code" \
+	  $(foreach c,typical slow fast,$(c)=$(SHEET)/noise_$(c)/spec/noise/$(c)/noise_out.txt)
+
+plots: doc/response_corners.png doc/response_codes.png doc/thd_level.png doc/wake_envelope.png \
+  doc/held_level.png doc/noise_density.png
+
+# The same filter woken as a conventional one, on a patched copy of the project (the patch says
+# what it changes), against the product's wake runs above.
+CONVENTIONAL := build/conventional
+
+$(CONVENTIONAL)/tree/.patched: benches/conventional/conventional_wake.patch $(SHEET_INPUTS) benches/wake.sp
+	rm -rf $(CONVENTIONAL)/tree
+	mkdir -p $(CONVENTIONAL)/tree/build
+	git ls-files | tar -cf - -T - | tar -xf - -C $(CONVENTIONAL)/tree
+	cp -r build/gds build/extracted $(CONVENTIONAL)/tree/build/
+	cd $(CONVENTIONAL)/tree && patch -p1 --quiet < ../../../benches/conventional/conventional_wake.patch
+	touch $@
+
+$(CONVENTIONAL)/wake_%.log: $(CONVENTIONAL)/tree/.patched
+	cd $(CONVENTIONAL)/tree && signoff sim $(DATASHEET) wake --corner $* -j 1 --out ../wake_$* > ../wake_$*.log.part
+	mv $@.part $@
+
+conventional-wake: $(foreach c,typical slow fast,$(SHEET)/wake_$(c).log $(CONVENTIONAL)/wake_$(c).log)
+	$(PYTHON) -m benches.wake_compare \
+	  $(foreach c,typical slow fast,$(c):$(SHEET)/wake_$(c)/spec/wake/$(c):$(CONVENTIONAL)/wake_$(c)/spec/wake/$(c)) \
+	  > $(CONVENTIONAL)/comparison.txt
+	cat $(CONVENTIONAL)/comparison.txt
