@@ -121,7 +121,7 @@ doc/response_codes.png: $(SHEET)/response_codes.log scripts/plot_datasheet.py
 
 doc/thd_level.png: $(SHEET)/thd_level.log scripts/plot_datasheet.py
 	$(PLOT) thd $@ --title "THD at 30 MHz, typical" \
-	  $(foreach l,0.05 0.1 0.2 0.3 0.4,$(SHEET)/thd_level/spec/thd/typical_level_$(l)/run.log)
+	  $(foreach l,0.05 0.1 0.2 0.3 0.4,$(SHEET)/thd_level/spec/thd/typical_level_$(l)/post.log)
 
 doc/wake_envelope.png: $(foreach c,typical slow fast,$(SHEET)/wake_$(c).log) scripts/plot_datasheet.py
 	$(PLOT) wake $@ --title "Wake from the power-down state" \
@@ -159,3 +159,6 @@ conventional-wake: $(foreach c,typical slow fast,$(SHEET)/wake_$(c).log $(CONVEN
 	  $(foreach c,typical slow fast,$(c):$(SHEET)/wake_$(c)/spec/wake/$(c):$(CONVENTIONAL)/wake_$(c)/spec/wake/$(c)) \
 	  > $(CONVENTIONAL)/comparison.txt
 	cat $(CONVENTIONAL)/comparison.txt
+	$(PLOT) wake doc/wake_conventional.png --title "Held against conventional wake" \
+	  $(foreach c,typical slow fast,$(c)=$(SHEET)/wake_$(c)/spec/wake/$(c)/wake_out.txt \
+	  $(c)_conventional=$(CONVENTIONAL)/wake_$(c)/spec/wake/$(c)/wake_out.txt)

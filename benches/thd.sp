@@ -1,5 +1,5 @@
 baffle-wake thd: output distortion at 200 mVpp differential and 30 MHz, trimmed code
-* level is the output swing in Vpp; the datasheet sweeps it, the rows keep 0.2.
+* level is the differential output swing in Vpp, 0.2 for the rows
 .param amp=0 ftone=30meg b0=0 b1=0 b2=0 b3=0 level=0.2
 .csparam level={level}
 .include benches/fixture.inc

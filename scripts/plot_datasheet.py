@@ -54,7 +54,7 @@ def response(inputs, title):
     fig, ax = figure(title)
     for label, path in labelled(inputs):
         freqs, gains = columns(path, 2)
-        ax.semilogx([f / 1e6 for f in freqs], gains, label=label)
+        ax.semilogx([f / 1e6 for f in freqs], gains, label=label.replace("_", " "))
     for edge in (20, 30, 45):
         ax.axvline(edge, color="0.7", lw=0.8, ls="--")
     ax.set_xlim(1, 300)
@@ -86,7 +86,11 @@ def thd(inputs, title):
 
 def wake(inputs, title):
     fig, ax = figure(title)
+    colours = {}
     for label, path in labelled(inputs):
+        corner = label.removesuffix("_conventional")
+        colour = colours.setdefault(corner, f"C{len(colours)}")
+        style = "--" if corner != label else "-"
         times, outputs, enables = wake_post.read_columns(path)
         rising, falling = wake_post.edges(times, enables)
         if not rising:
@@ -95,7 +99,7 @@ def wake(inputs, title):
         stop = min([t for t in falling if t > start] + [times[-1], start + 1e-6])
         windows = wake_post.envelope(times, outputs, start, stop, 1 / wake_post.F_TONE)
         ax.step([(end - start) * 1e9 for end, _ in windows], [2e3 * level for _, level in windows],
-                where="pre", label=label)
+                where="pre", label=label.replace("_", " "), color=colour, ls=style)
     ax.set_xlim(0, 1000)
     ax.set_xlabel("Time after en rises (ns)")
     ax.set_ylabel("Output envelope (mVpp)")

@@ -119,6 +119,10 @@ the two kit rules, runs `make test`, then `signoff run` on every configuration i
 prints `signoff/pending`. A single bench at one corner runs with
 `make sim BENCH=thd CORNER=slow`, and a cell testbench with `make cell-bench BENCH=gm_cell_ac`.
 
+The datasheet's curves come from `make plots`, and its comparison with a conventional wake-up from
+`make conventional-wake`. Both run their benches outside CI, one corner at a time on one thread,
+and the wake runs take about 6 minutes each.
+
 ## Tools
 
 The project needs `signoff`, which judges what the project builds against the specification:
@@ -175,8 +179,9 @@ testbench of the drivers alone
 (pending row `drivers_wake_order`; the wake rows are met). The hold cell switches in the stiff vcm
 divider in active mode and ties the follower's output to vcm there, so that no node floats.
 
-Further reading: `doc/design_review.rst` (the review of the plan and of the first cut, and the
-run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) and `doc/notes/`
+Further reading: `doc/datasheet.md` (the figures over corners, the curves and the comparison with
+a conventional wake-up), `doc/design_review.rst` (the review of the plan and of the first cut, and
+the run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) and `doc/notes/`
 (design failures met, with cause and fix).
 
 ## Repository
