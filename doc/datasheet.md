@@ -21,7 +21,7 @@ to 1.25 of nominal and puts the centre within 30 MHz ±4% at every corner.
 | inp, inn | in | differential input, DC-coupled, common mode at vcm |
 | outp, outn | out | differential output, source followers, 2 pF per side |
 | en | in | high for active, low for power-down |
-| trim0 to trim3 | in | capacitor trim code, binary, trim0 is the LSB; code 0 gives 0.8 C and 15 gives 1.25 C |
+| trim0 to trim3 | in | binary capacitor trim code with trim0 as the LSB, code 0 gives 0.8 C and 15 gives 1.25 C |
 | iref | in | PTAT reference current, 20 uA at 27 C, on in power-down |
 | vcm | out | common-mode reference for the driving stage, 0.648 vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -33,20 +33,20 @@ them and the filter, which is not built yet, so they are not given here.
 
 **Supply and temperature.** vdd is 1.08 to 1.32 V over -40 to 125 C.
 
-**Reference current.** The chip must sink a current into iref that is proportional to absolute
+**Reference current.** The chip must supply a current into iref that is proportional to absolute
 temperature, 20 uA at 27 C (15.5 uA at -40 C and 26.5 uA at 125 C). iref is the drain and gate of
 an NMOS diode, and every bias line of the filter is a gate line of that diode. The current must stay
-on in power-down, because it holds the bias lines at their level. A constant current will not do. Gm of the degenerated pairs would drift by
-about -19% at 125 C and +21% at -40 C, which uses up the trim range on its own, while the PTAT current
-leaves about ±7%.
+on in power-down, because it holds the bias lines at their level. A constant current will not do.
+Gm of the degenerated pairs would drift by about -19% at 125 C and +21% at -40 C, which uses up the
+trim range on its own, while the PTAT current leaves about ±7%.
 
 **vcm and the input common mode.** The input common mode must equal vcm within 30 mV. In active mode
 vcm comes from a switched divider of about 18 kohm (15 uA at typical). In power-down that divider is
 off and vcm comes from an always-on string of several megohms, so vcm must be loaded with nothing
 more than gate leakage.
 
-**Load.** Each output may carry 2 pF to vss. Every figure below was measured with exactly that load
-and a 25 ohm source resistance per side.
+**Load.** Each output may carry 2 pF to vss. Every figure below was measured with that load and with
+25 ohm of source resistance on each side.
 
 **Trim.** The code must be chosen per die. In our simulations the best code is 7 at typical, 4 at
 slow and 7 at fast, and code 15 at fast process, 1.32 V and -40 C, where Gm is highest. The response
@@ -68,10 +68,10 @@ bcs passives). A crossing is named by process, supply and temperature.
 | Row | Limit | Min | Typical | Max | Status |
 |---|---|---|---|---|---|
 | Rejection at 6 and 150 MHz against 30 MHz, code 7 | 20 dB min | 25.7 dB (fast) | 27.4 dB | 27.4 dB (typical) | met |
-| Rejection at 1 MHz against 30 MHz, code 7 (run R1) | | 35.6 dB (fast) | 39.8 dB | 42.4 dB (slow) | printed |
-| Rejection at DC against 30 MHz, code 7, read at 1 Hz (run R1) | | 36.2 dB (fast) | 40.6 dB | 43.6 dB (slow) | printed |
+| Rejection at 1 MHz against 30 MHz, code 7 (run R1) | no limit | 35.6 dB (fast) | 39.8 dB | 42.4 dB (slow) | printed |
+| Rejection at DC against 30 MHz, code 7, read at 1 Hz (run R1) | no limit | 36.2 dB (fast) | 40.6 dB | 43.6 dB (slow) | printed |
 | Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.55 MHz (slow, code 4) | 29.75 MHz (code 7) | 30.08 MHz (fast, code 7) | met |
-| Centre frequency at code 7 | printed | 27.19 MHz (slow) | 29.75 MHz | 30.08 MHz (fast) | printed |
+| Centre frequency at code 7 | no limit | 27.19 MHz (slow) | 29.75 MHz | 30.08 MHz (fast) | printed |
 | Lower -3 dB edge, chosen code | 19.2 to 20.8 MHz | 19.81 MHz (slow) | 20.15 MHz | 20.35 MHz (fast) | met |
 | Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.93 MHz (typical) | 43.93 MHz | 44.45 MHz (fast) | met |
 | Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -1.36 dB (ff, 1.08 V, 125 C) | +0.46 dB | +0.97 dB (slow) | met |
@@ -86,8 +86,9 @@ bcs passives). A crossing is named by process, supply and temperature.
 | Settling after a 10 us supply ramp with en high | 50 us max | 0.067 us | 0.067 us | 0.067 us | met |
 | Wake-up after 50 us with en low from power-on | 1000 ns max | 66.7 ns (typical) | 66.7 ns | 166.7 ns (slow) | met |
 | Model against transistors, centre frequency | 3% max | | | | not built |
-| Controller bench failures and unknown outputs after reset | 0 | | | | not built |
-| Controller setup and hold slack, routing and DRC violations | | | | | not built |
+| Controller bench failures and unknown outputs after reset | 0 max | | | | not built |
+| Controller setup and hold slack at slow and fast | 0 ns min | | | | not built |
+| Controller routing and DRC violations | 0 max | | | | not built |
 
 The wake-up figure is the worst of four wake-ups in one run: from the DC power-down state, and after
 sleeps of 0.1, 2 and 20 us. It is counted in whole periods of the 30 MHz tone, so it moves in steps
@@ -118,14 +119,13 @@ schematic of biquad1, before it was drawn.
 | ff, wcs passives, 1.32 V, 125 C | centre frequency at code 7 25.60 MHz | crossing run on commit ae8ab5d | schematic |
 | input common mode at vcm ±30 mV, typical and slow | every figure within the rows once the hold was repaired | crossing runs on commits ae8ab5d and ff73e4b | schematic |
 
-The crossings document records every one of these runs with its command.
+The document "Crossings and mismatch" records every one of these runs with its command.
 
 ## Curves
 
 Every curve comes from a make target that runs its own benches, one corner at a time on one thread,
-through `benches/datasheet/datasheet.toml`. That configuration simulates exactly what
-`signoff sim signoff/baffle_wake.toml` simulates, biquad1 extracted and every other block on its
-schematic. The runs are listed at the end with their commands.
+through `benches/datasheet/datasheet.toml`. That configuration simulates the same netlists as
+`signoff sim signoff/baffle_wake.toml`, biquad1 extracted and every other block on its schematic. The runs are listed at the end with their commands.
 
 The response at code 7 over the three corners (run R2, at the top of this page) and at codes 0, 7
 and 15 at typical (run R3) shows the trim moving the whole band, from code 0 (the smallest
@@ -146,7 +146,11 @@ At slow the output overshoots by about 1 dB before it settles.
 ![Wake envelope](wake_envelope.png)
 
 Each integrating node against the active common mode of its pair, from 0.4 us, where en falls,
-through a 40 us sleep at fast (run R6). The dashed lines are the 50 mV limit.
+through a 40 us sleep at fast (run R6). The dashed lines are the 50 mV limit. Over the sleep the
+nodes stay within 13.3 mV, as in CI. Note the spike at the sleep edge: 4 ns after en falls, while
+the holds close and the branches are cut, the first node of biquad2 (m2p, m2n) dips by 70 mV and
+the other nodes by 36 to 38 mV, and within the next 6 ns they overshoot by 16 to 27 mV. The
+powerdown bench judges the held level from 50 ns after en falls, so its figure leaves this edge out.
 
 ![Held levels over a sleep](held_level.png)
 
@@ -193,7 +197,7 @@ patch is `benches/conventional/conventional_wake.patch`.
 | R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | 9d2c7f6 | 12 s |
 | R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 9d2c7f6 | 267 s |
 | R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner) | 9d2c7f6 | 401 s (typical), 379 s (slow), 343 s (fast) |
-| R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`) | 9d2c7f6 | POWERDOWN_TIME |
+| R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`) | 9d2c7f6 | 67 s |
 | R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | 9d2c7f6 | 15, 12 and 13 s |
 | C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner | 9d2c7f6, patch of a8c9c69 | 145 s (typical), 135 s (slow), 138 s (fast) |
 
