@@ -125,7 +125,8 @@ The document "Crossings and mismatch" records every one of these runs with its c
 
 Every curve comes from a make target that runs its own benches, one corner at a time on one thread,
 through `benches/datasheet/datasheet.toml`. That configuration simulates the same netlists as
-`signoff sim signoff/baffle_wake.toml`, biquad1 extracted and every other block on its schematic. The runs are listed at the end with their commands.
+`signoff sim signoff/baffle_wake.toml`, biquad1 extracted and every other block on its schematic.
+The runs are listed at the end with their commands.
 
 The response at code 7 over the three corners (run R2, at the top of this page) and at codes 0, 7
 and 15 at typical (run R3) shows the trim moving the whole band, from code 0 (the smallest
@@ -147,9 +148,9 @@ At slow the output overshoots by about 1 dB before it settles.
 
 Each integrating node against the active common mode of its pair, from 0.4 us, where en falls,
 through a 40 us sleep at fast (run R6). The dashed lines are the 50 mV limit. Over the sleep the
-nodes stay within 13.3 mV, as in CI. Note the spike at the sleep edge: 4 ns after en falls, while
-the holds close and the branches are cut, the first node of biquad2 (m2p, m2n) dips by 70 mV and
-the other nodes by 36 to 38 mV, and within the next 6 ns they overshoot by 16 to 27 mV. The
+nodes stay within 13.3 mV, as in CI. Note the spike at the sleep edge. Four nanoseconds after en
+falls, while the holds close and the branches are cut, the first node of biquad2 (m2p, m2n) dips by
+70 mV and the other nodes by 36 to 38 mV, and within the next 6 ns they overshoot by 16 to 27 mV. The
 powerdown bench judges the held level from 50 ns after en falls, so its figure leaves this edge out.
 
 ![Held levels over a sleep](held_level.png)
@@ -202,6 +203,7 @@ patch is `benches/conventional/conventional_wake.patch`.
 | C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner | 9d2c7f6, patch of a8c9c69 | 145 s (typical), 135 s (slow), 138 s (fast) |
 
 Every run simulates biquad1 extracted and every other block on its schematic, C1 with the patch
-applied. The cells, layout and design code of these commits are those of 03cc706. Where a run repeats a CI
-figure it reads the same value: 0.456 dB of gain at typical in R1, 0.0898% of THD at 200 mVpp in R4,
-66.7, 166.7 and 100 ns of wake-up in R5, and 53.1, 54.2 and 51.9 dB of dynamic range in R7.
+applied. The cells, layout and design code of these commits are those of 03cc706. Where a run
+repeats a CI figure it reads the same value. R1 gives 0.456 dB of gain at typical, R4 0.0898% of THD
+at 200 mVpp, R5 66.7, 166.7 and 100 ns of wake-up, R6 3.03 uA and 13.3 mV, and R7 53.1, 54.2 and
+51.9 dB of dynamic range.
