@@ -196,11 +196,11 @@ patch is `benches/conventional/conventional_wake.patch`.
 | CI | `signoff run signoff/baffle_wake.toml` in `.ci/run`, on a clean clone | 03cc706 | |
 | R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | 9d2c7f6 | 10 s |
 | R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | 9d2c7f6 | 12 s |
-| R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 9d2c7f6 | 267 s |
+| R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 661d879 | 247 s |
 | R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner) | 9d2c7f6 | 401 s (typical), 379 s (slow), 343 s (fast) |
 | R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`) | 9d2c7f6 | 67 s |
 | R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | 9d2c7f6 | 15, 12 and 13 s |
-| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner | 9d2c7f6, patch of a8c9c69 | 145 s (typical), 135 s (slow), 138 s (fast) |
+| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner | ad443f8 | 144 s (typical), 138 s (slow), 134 s (fast) |
 
 Every run simulates biquad1 extracted and every other block on its schematic, C1 with the patch
 applied. The cells, layout and design code of these commits are those of 03cc706. Where a run
