@@ -103,6 +103,11 @@ $(SHEET)/wake_%.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
 	signoff sim $(DATASHEET) wake --corner $* -j 1 --out $(SHEET)/wake_$* > $@.part
 	mv $@.part $@
 
+# the slowest wake-up crossing that CI runs, ss, 1.08 V, 125 C
+$(SHEET)/wake_slow_hot.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
+	signoff sim $(DATASHEET) wake --corner slow --at temp=125 -j 1 --out $(SHEET)/wake_slow_hot > $@.part
+	mv $@.part $@
+
 $(SHEET)/powerdown_%.log: benches/powerdown.sp $(SHEET_INPUTS)
 	signoff sim $(DATASHEET) powerdown --corner $* -j 1 --out $(SHEET)/powerdown_$* > $@.part
 	mv $@.part $@
@@ -150,13 +155,18 @@ $(CONVENTIONAL)/tree/.patched: benches/conventional/conventional_wake.patch $(SH
 	cd $(CONVENTIONAL)/tree && patch -p1 --quiet < ../../../benches/conventional/conventional_wake.patch
 	touch $@
 
+$(CONVENTIONAL)/wake_slow_hot.log: $(CONVENTIONAL)/tree/.patched
+	cd $(CONVENTIONAL)/tree && signoff sim $(DATASHEET) wake --corner slow --at temp=125 -j 1 --out ../wake_slow_hot > ../wake_slow_hot.log.part
+	mv $@.part $@
+
 $(CONVENTIONAL)/wake_%.log: $(CONVENTIONAL)/tree/.patched
 	cd $(CONVENTIONAL)/tree && signoff sim $(DATASHEET) wake --corner $* -j 1 --out ../wake_$* > ../wake_$*.log.part
 	mv $@.part $@
 
-conventional-wake: $(foreach c,typical slow fast,$(SHEET)/wake_$(c).log $(CONVENTIONAL)/wake_$(c).log)
+conventional-wake: $(foreach c,typical slow fast slow_hot,$(SHEET)/wake_$(c).log $(CONVENTIONAL)/wake_$(c).log)
 	$(PYTHON) -m benches.wake_compare \
 	  $(foreach c,typical slow fast,$(c):$(SHEET)/wake_$(c)/spec/wake/$(c):$(CONVENTIONAL)/wake_$(c)/spec/wake/$(c)) \
+	  slow_hot:$(SHEET)/wake_slow_hot/spec/wake/slow_temp_125:$(CONVENTIONAL)/wake_slow_hot/spec/wake/slow_temp_125 \
 	  > $(CONVENTIONAL)/comparison.txt
 	cat $(CONVENTIONAL)/comparison.txt
 	$(PLOT) wake doc/wake_conventional.png --title "Held against conventional wake" \
