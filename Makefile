@@ -166,7 +166,7 @@ $(CONVENTIONAL)/wake_%.log: $(CONVENTIONAL)/tree/.patched
 conventional-wake: $(foreach c,typical slow fast slow_hot,$(SHEET)/wake_$(c).log $(CONVENTIONAL)/wake_$(c).log)
 	$(PYTHON) -m benches.wake_compare \
 	  $(foreach c,typical slow fast,$(c):$(SHEET)/wake_$(c)/spec/wake/$(c):$(CONVENTIONAL)/wake_$(c)/spec/wake/$(c)) \
-	  slow_hot:$(SHEET)/wake_slow_hot/spec/wake/slow_temp_125:$(CONVENTIONAL)/wake_slow_hot/spec/wake/slow_temp_125 \
+	  slow_hot:$(SHEET)/wake_slow_hot/spec/wake/slow_temp_125.0:$(CONVENTIONAL)/wake_slow_hot/spec/wake/slow_temp_125.0 \
 	  > $(CONVENTIONAL)/comparison.txt
 	cat $(CONVENTIONAL)/comparison.txt
 	$(PLOT) wake doc/wake_conventional.png --title "Held against conventional wake" \

@@ -176,6 +176,7 @@ first wake-up, which also starts from the DC power-down state.
 | typical | 66.7 ns | 600 ns | 9.0 |
 | slow | 166.7 ns | 900 ns | 5.4 |
 | fast | 100 ns | 400 ns | 4.0 |
+| ss, 1.08 V, 125 C | 400 ns | 800 ns | 2.0 |
 
 The conventional filter puts out almost nothing for the first 0.2 us (fast) to 0.7 us (slow) while
 its bias lines and CMFB loops come up, and then settles within a few periods. It meets the 1 us row
@@ -183,11 +184,19 @@ at these three corners too, with 100 ns to spare at slow. The holds buy a factor
 The product also wakes within the time of its first wake-up after sleeps of 0.1, 2 and 20 us (run
 R5), while the conventional copy was woken only from its DC power-down state.
 
+At ss, 1.08 V and 125 C, the slowest wake-up crossing in CI, the holds buy only a factor of 2 (runs
+R8 and C1). There the product's envelope reaches 102 mVpp by 167 ns after en rises, collapses to 5
+mVpp in the next period, swings between 33 and 92 mVpp until about 370 ns, and is within 1 dB of its
+final 93.7 mVpp from 400 ns on. This is the crossing where the CMFB runs out of range and the held
+level misses its row (see "Outside the corners"). We have not traced the dip further. The plot below
+leaves this crossing out.
+
 ![Held against conventional wake](wake_conventional.png)
 
-`make conventional-wake` runs the product's and the copy's wake benches at the three corners (runs
-R5 and C1), prints the table above from `benches/wake_compare.py`, and plots both envelopes. The
-patch is `benches/conventional/conventional_wake.patch`.
+`make conventional-wake` runs the product's and the copy's wake benches at the three corners and at
+ss, 1.08 V and 125 C (runs R5, R8 and C1), prints the table above from `benches/wake_compare.py`,
+and plots both envelopes at the three corners. The patch is
+`benches/conventional/conventional_wake.patch`.
 
 ## Runs
 
@@ -200,10 +209,11 @@ patch is `benches/conventional/conventional_wake.patch`.
 | R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner) | 9d2c7f6 | 401 s (typical), 379 s (slow), 343 s (fast) |
 | R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`) | 9d2c7f6 | 67 s |
 | R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | 9d2c7f6 | 15, 12 and 13 s |
-| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner | ad443f8 | 144 s (typical), 138 s (slow), 134 s (fast) |
+| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | 93417c4 | 368 s |
+| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | ad443f8, and 93417c4 for the crossing | 144 s (typical), 138 s (slow), 134 s (fast), 145 s (crossing) |
 
 Every run simulates biquad1 extracted and every other block on its schematic, C1 with the patch
 applied. The cells, layout and design code of these commits are those of 03cc706. Where a run
 repeats a CI figure it reads the same value. R1 gives 0.456 dB of gain at typical, R4 0.0898% of THD
-at 200 mVpp, R5 66.7, 166.7 and 100 ns of wake-up, R6 3.03 uA and 13.3 mV, and R7 53.1, 54.2 and
+at 200 mVpp, R5 66.7, 166.7 and 100 ns of wake-up, R8 400 ns, R6 3.03 uA and 13.3 mV, and R7 53.1, 54.2 and
 51.9 dB of dynamic range.
