@@ -73,3 +73,14 @@ clean:
 .PHONY: cell-bench
 cell-bench: cells
 	signoff sim benches/cells/cells.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) -j 1
+
+# Verilog-A model, compiled by OpenVAF for ngspice
+MODEL_SOURCES := $(wildcard model/*.va)
+MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(MODEL_SOURCES))
+
+.PHONY: model
+model: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@

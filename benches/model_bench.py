@@ -1,0 +1,524 @@
+"""Command bench model: block runs on transistors, fitted model cards, model against the whole filter."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from benches import model_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+GM_CELLS = ("gm_cell", "gm_in", "gm_half", "gm_damp1", "gm_damp2")
+BANKS = ("b1n1", "b1n2", "b2n1", "b2n2")
+CMFB_OF = {"b1n1": "cmfb_node1", "b1n2": "cmfb_node2", "b2n1": "cmfb_node1", "b2n2": "cmfb_node2"}
+NOMINAL_CODE = 7
+LOAD = 2e-12
+VCM_RATIO = 24 / 37
+MODEL_SOURCES = ("bw_gm", "bw_node", "bw_buffer", "bw_wake")
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit(folder, header_text):
+    """ngspice start-up file with the kit's compiled models and our own, on one thread."""
+    match = re.search(r"^\.lib\s+(\S+)/models/cornerMOSlv\.lib", header_text, re.M)
+    if not match:
+        raise SimulationError("the header names no cornerMOSlv.lib, so the kit's models are unknown")
+    kit = Path(match.group(1)) / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        path = kit / f"{name}.osdi"
+        if not path.exists():
+            raise SimulationError(f"missing kit model {path}")
+        lines.append(f"osdi {path}")
+    for name in MODEL_SOURCES:
+        path = ROOT / "build" / "model" / f"{name}.osdi"
+        if not path.exists():
+            raise SimulationError(f"missing {path}: run make model")
+        lines.append(f"osdi {path}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text):
+    """Run one deck in the bench's folder; any ngspice error or failed measure is fatal."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*error|timestep too small|transient op|simulation interrupted|"
+                             r"no such vector|can't evaluate", line, re.I)]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {detail}")
+    return log
+
+
+def includes(header, netlist):
+    return f".include {header}\n.include {netlist}\n"
+
+
+# Block runs
+
+def input_sources():
+    names = [f"vip_{cell}" for cell in GM_CELLS] + [f"vin_{cell}" for cell in GM_CELLS]
+    return names + ["vbp", "vbn"]
+
+
+def output_sources():
+    names = [f"vop_{cell}" for cell in GM_CELLS] + [f"von_{cell}" for cell in GM_CELLS]
+    names += [f"vkp_{bank}" for bank in BANKS] + [f"vkn_{bank}" for bank in BANKS]
+    return names + [f"vsp_{cmfb}" for cmfb in ("cmfb_node1", "cmfb_node2")] + \
+        [f"vsn_{cmfb}" for cmfb in ("cmfb_node1", "cmfb_node2")]
+
+
+def drive(sources, level):
+    """alter lines that set the AC magnitude of sources; a reset would undo the load gates."""
+    return [f"alter @{name}[acmag] = {level}" for name in sources]
+
+
+def blocks_deck(header, netlist):
+    lines = ["baffle-wake model: transconductors, banks, CMFB sense and buffer at one corner",
+             includes(header, netlist).rstrip(),
+                          "Vdd vdd 0 {vdd}",
+             "Bref 0 iref i=20u*(temper+273.15)/300.15",
+             "XBI iref vbn vbn_cm vbn_buf 0 bias",
+             "Vrun run 0 {vdd}",
+             "Vrunb run_b 0 0",
+             "Vhold hold 0 0",
+             "Vholdb hold_b 0 {vdd}",
+             f"Vcm vcm 0 {{{VCM_RATIO}*vdd}}",
+             "Vsw sweep 0 dc 0",
+             "Vt0 t0 0 0", "Vt1 t1 0 0", "Vt2 t2 0 0", "Vt3 t3 0 0"]
+
+    # Each transconductor sits with its outputs on sources at vcm, and its load gates on a source
+    # that the control block sets until the outputs draw no common-mode current.
+    for cell in GM_CELLS:
+        lines += [f"* {cell}",
+                  f"Emp_{cell} mip_{cell} vcm sweep 0 0.5",
+                  f"Emn_{cell} min_{cell} vcm sweep 0 -0.5",
+                  f"Vip_{cell} inp_{cell} mip_{cell} dc 0 ac 0.5",
+                  f"Vin_{cell} inn_{cell} min_{cell} dc 0 ac 0.5 180",
+                  f"Vop_{cell} outp_{cell} vcm dc 0 ac 0",
+                  f"Von_{cell} outn_{cell} vcm dc 0 ac 0 180",
+                  f"Vg_{cell} vcmfb_{cell} 0 {{vdd-0.5}}",
+                  f"X_{cell} inp_{cell} inn_{cell} outp_{cell} outn_{cell} vcmfb_{cell} vbn run "
+                  f"run_b vdd 0 {cell}"]
+
+    # banks, in active mode with the trim code from c0..c3
+    for bank in BANKS:
+        lines += [f"* capbank_{bank}",
+                  f"Vkp_{bank} kp_{bank} vcm dc 0 ac 0",
+                  f"Vkn_{bank} kn_{bank} vcm dc 0 ac 0 180",
+                  f"X_{bank} kp_{bank} kn_{bank} t0 t1 t2 t3 hold hold_b vcm vdd 0 capbank_{bank}"]
+
+    # CMFB sense loads; the output sits on a source, because only the sense side is read
+    for cmfb in ("cmfb_node1", "cmfb_node2"):
+        lines += [f"* {cmfb}",
+                  f"Vsp_{cmfb} sp_{cmfb} vcm dc 0 ac 0",
+                  f"Vsn_{cmfb} sn_{cmfb} vcm dc 0 ac 0 180",
+                  f"Vfb_{cmfb} fb_{cmfb} 0 {{0.45*vdd}}",
+                  f"X_{cmfb} sp_{cmfb} sn_{cmfb} vcm fb_{cmfb} fb_{cmfb} vbn_cm run run_b hold "
+                  f"hold_b vdd 0 {cmfb}"]
+
+    # buffer into the 2 pF loads
+    lines += ["* buffer",
+              "Vbp bp vcm dc 0 ac 0.5",
+              "Vbn bn vcm dc 0 ac 0.5 180",
+              "XBU bp bn bop bon vbn_buf run_b vdd 0 buffer",
+              f"Clp bop 0 {LOAD}", f"Cln bon 0 {LOAD}"]
+
+    # load gates by the secant method, five steps from vdd - 0.5 V and 20 mV above it
+    # The iterates live in shell variables (xa, xb, fa for each cell), because every op starts
+    # a plot of its own.
+    control = [".control", "op"]
+    for k, cell in enumerate(GM_CELLS):
+        control += [f"let a = v(vcmfb_{cell})", f"set xa{k} = \"$&a\"",
+                    f"let a = i(vop_{cell}) + i(von_{cell})", f"set fa{k} = \"$&a\"",
+                    f"let a = v(vcmfb_{cell}) + 0.02", f"set xb{k} = \"$&a\"",
+                    f"alter @vg_{cell}[dc] = $&a"]
+    for _ in range(5):
+        control.append("op")
+        for k, cell in enumerate(GM_CELLS):
+            control += [f"let fb = i(vop_{cell}) + i(von_{cell})",
+                        f"let fa = $fa{k}",
+                        f"let xa = $xa{k}",
+                        f"let xb = $xb{k}",
+                        "if fb <> fa",
+                        "let xc = xb - fb*(xb - xa)/(fb - fa)",
+                        f"set xa{k} = \"$&xb\"",
+                        f"set fa{k} = \"$&fb\"",
+                        f"set xb{k} = \"$&xc\"",
+                        f"alter @vg_{cell}[dc] = $&xc",
+                        "end"]
+    control += ["op", "let a = v(vdd)", "set supply = \"$&a\""]
+    for cell in GM_CELLS:
+        control += [f"let cm_ua = (i(vop_{cell}) + i(von_{cell}))*1e6",
+                    f"echo \"{cell}.cm_ua = $&cm_ua\""]
+    control += [
+               "let buffer_shift = (v(bp) + v(bn) - v(bop) - v(bon))/2",
+               "echo \"buffer_shift = $&buffer_shift\"",
+               "* inputs driven: Gm, input admittance, buffer gain",
+               "ac lin 1 1meg 1meg",
+               "let h = v(bop) - v(bon)",
+               "let buffer_low = real(h)",
+               "echo \"buffer.low = $&buffer_low\"",
+               "ac lin 1 30meg 30meg"]
+    for cell in GM_CELLS:
+        control += [f"let gm = i(vop_{cell}) - i(von_{cell})",
+                    f"let yin = -i(vip_{cell})/0.5",
+                    f"let {cell}_gm_re = real(gm)", f"let {cell}_gm_im = imag(gm)",
+                    f"let {cell}_yin_re = real(yin)", f"let {cell}_yin_im = imag(yin)"]
+        control += [f"echo \"{cell}.{part} = $&{cell}_{part}\""
+                    for part in ("gm_re", "gm_im", "yin_re", "yin_im")]
+    control += ["let h = v(bop) - v(bon)",
+                "let yb = -i(vbp)/0.5",
+                "let buffer_re = real(h)",
+                "let buffer_im = imag(h)", "let buffer_yin_im = imag(yb)",
+                "echo \"buffer.re = $&buffer_re\"",
+                "echo \"buffer.im = $&buffer_im\"", "echo \"buffer.yin_im = $&buffer_yin_im\"",
+                "* outputs driven: output admittance of the cells and the CMFB sense load",
+                *drive(input_sources(), 0), *drive(output_sources(), 0.5),
+                "ac lin 1 30meg 30meg"]
+    for cell in GM_CELLS:
+        control += [f"let y = -i(vop_{cell})/0.5",
+                    f"let {cell}_yout_re = real(y)", f"let {cell}_yout_im = imag(y)",
+                    f"let y = -i(vip_{cell})/0.5",
+                    f"let {cell}_yrev_im = imag(y)",
+                    f"echo \"{cell}.yout_re = $&{cell}_yout_re\"",
+                    f"echo \"{cell}.yout_im = $&{cell}_yout_im\"",
+                    f"echo \"{cell}.yrev_im = $&{cell}_yrev_im\""]
+    for cmfb in ("cmfb_node1", "cmfb_node2"):
+        control += [f"let y = -i(vsp_{cmfb})/0.5",
+                    f"let {cmfb}_re = real(y)", f"let {cmfb}_im = imag(y)",
+                    f"echo \"{cmfb}.y_re = $&{cmfb}_re\"", f"echo \"{cmfb}.y_im = $&{cmfb}_im\""]
+    control.append("destroy all")
+
+    # every trim code of the banks
+    for code in range(16):
+        control += [f"alter @vt{bit}[dc] = {'$supply' if value else 0}"
+                    for bit, value in enumerate(model_fit.bits(code))]
+        control += ["ac lin 1 30meg 30meg"]
+        for bank in BANKS:
+            control += [f"let y = -i(vkp_{bank})/0.5",
+                        f"let k_re = real(y)", f"let k_im = imag(y)",
+                        f"echo \"{bank}.code{code}_re = $&k_re\"",
+                        f"echo \"{bank}.code{code}_im = $&k_im\""]
+        control.append("destroy all")
+
+    # compression over +-200 mV
+    control += ["dc Vsw -0.2 0.2 0.005"]
+    vectors = " ".join(f"i(vop_{cell})-i(von_{cell})" for cell in GM_CELLS)
+    control += [f"wrdata gm_sweep.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def read_sweep(path, count):
+    """Input and each cell's output current from a wrdata file of count vectors."""
+    inputs, currents = [], [[] for _ in range(count)]
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise ValueError(f"{path}:{number}: expected {2 * count} columns")
+        inputs.append(float(fields[0]))
+        for k in range(count):
+            currents[k].append(float(fields[2 * k + 1]))
+    if len(inputs) < 5:
+        raise ValueError(f"{path}: no sweep")
+    return inputs, currents
+
+
+def wake_deck(header, netlist):
+    """Bias, drivers, hold and every transconductor of the filter on its own bias line.
+
+    Each cell sees 20 mV differential DC at its input with its outputs on sources at vcm, so its
+    differential output current after a wake is its Gm share over time.
+    """
+    instances = [("gi1", "gm_in"), ("gd1", "gm_damp1"), ("gb1", "gm_cell"), ("gf1", "gm_cell"),
+                 ("gi2", "gm_in"), ("gd2", "gm_damp2"), ("gb2a", "gm_cell"), ("gb2b", "gm_cell"),
+                 ("gf2", "gm_half")]
+    lines = ["baffle-wake model: Gm share of every transconductor after a wake",
+             includes(header, netlist).rstrip(),
+             "Vdd vdd 0 {vdd}",
+             "Bref 0 iref i=20u*(temper+273.15)/300.15",
+             "XBI iref vbn vbn_cm vbn_buf 0 bias",
+             "XHO vcm vcm_hold vcm_hold vcmfb_hold vbn_cm run hold vdd 0 hold",
+             "Ven ens 0 pwl(0 0 100n 0 101n {vdd})",
+             "Ren ens en 1k",
+             "XDR en 0 0 0 0 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers",
+             f"Vref ref 0 {{{VCM_RATIO}*vdd}}",
+             "Vp inp ref 0.01",
+             "Vn inn ref -0.01",
+             "XWR run 0 cparasitic c=200f", "XWRB run_b 0 cparasitic c=200f",
+             "XWB vbn 0 cparasitic c=100f"]
+    for name, cell in instances:
+        lines += [f"Vop_{name} op_{name} ref 0", f"Von_{name} on_{name} ref 0",
+                  f"X{name} inp inn op_{name} on_{name} vcmfb_hold vbn run run_b vdd 0 {cell}"]
+    share = " + ".join(f"i(vop_{name}) - i(von_{name})" for name, _ in instances)
+    lines += [".control",
+              "tran 0.2n 1.6u 0 0.5n",
+              f"let total = {share}",
+              "wrdata wake_share.txt total v(run)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_two(path):
+    times, first, second = [], [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"{path}:{number}: expected four columns")
+        times.append(float(fields[0]))
+        first.append(float(fields[1]))
+        second.append(float(fields[3]))
+    if len(times) < 10:
+        raise ValueError(f"{path}: no waveform")
+    return times, first, second
+
+
+# Fits
+
+def fit_cells(figures, sweep_inputs, sweep_currents):
+    cells = {}
+    for cell, currents in zip(GM_CELLS, sweep_currents):
+        residual, = model_fit.need(figures, f"{cell}.cm_ua")
+        if abs(residual) > 1:
+            raise ValueError(f"{cell}: load gates left {residual:.2f} uA of common-mode current")
+        gm, lead = model_fit.transconductance(*model_fit.need(figures, f"{cell}.gm_re",
+                                                              f"{cell}.gm_im"))
+        go, co = model_fit.admittance(*model_fit.need(figures, f"{cell}.yout_re",
+                                                      f"{cell}.yout_im"))
+        _, ci = model_fit.admittance(*model_fit.need(figures, f"{cell}.yin_re",
+                                                     f"{cell}.yin_im"))
+        _, cf = model_fit.admittance(0, *model_fit.need(figures, f"{cell}.yrev_im"))
+        gm_dc, c3 = model_fit.cubic_fit(sweep_inputs, currents)
+
+        # The coupling from each input to the opposite output reads as capacitance to ground
+        # in both port runs, where the far port sat at AC ground, so it comes out of both.
+        cells[cell] = {"gm": gm, "tz": lead, "go": go, "co": co - cf, "ci": ci - cf, "cf": cf,
+                       "c3": c3, "gm_dc": gm_dc}
+    return cells
+
+
+def fit_banks(figures, wiring, cmfb):
+    """Per-side capacitance and loss of each node at every code, with everything else on it."""
+    nodes = {}
+    for bank in BANKS:
+        caps, losses = {}, {}
+        for code in range(16):
+            g, c = model_fit.admittance(*model_fit.need(figures, f"{bank}.code{code}_re",
+                                                        f"{bank}.code{code}_im"))
+            caps[code], losses[code] = c, g
+        c_base, c_steps = model_fit.bank_fit(caps)
+        g_base, g_steps = model_fit.bank_fit(losses)
+
+        # the CMFB sense and the wiring sit on the node beside the bank
+        sense_g, sense_c = cmfb[CMFB_OF[bank]]
+        nodes[bank] = {"c_bank": caps, "g_bank": losses,
+                       "c0": c_base + sense_c + wiring[bank], "d": c_steps,
+                       "g0": max(0.0, g_base + sense_g), "e": g_steps,
+                       "wiring": wiring[bank], "sense_c": sense_c, "sense_g": sense_g}
+    return nodes
+
+
+def biquad2_wiring(text):
+    """Estimated wire loads of biquad2's four nets, per side, from its cparasitic lines."""
+    nets = {"outp": "b2n1", "outn": "b2n1", "x2p": "b2n2", "x2n": "b2n2"}
+    totals = {"b2n1": 0.0, "b2n2": 0.0}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 5 and fields[3] == "cparasitic" and fields[1] in nets:
+            match = re.fullmatch(r"c=([0-9.]+)f", fields[4])
+            if not match:
+                raise ValueError(f"unread wire load: {line.strip()}")
+            totals[nets[fields[1]]] += float(match.group(1)) * 1e-15 / 2
+    return totals
+
+
+def model_cards(cells, nodes, buffer, wake):
+    cards = []
+    for cell, p in cells.items():
+        cards.append(f".model {cell}_m bw_gm gm={p['gm']:.6e} c3={p['c3']:.6e} tz={p['tz']:.6e} "
+                     f"go={p['go']:.6e} co={p['co']:.6e} ci={p['ci']:.6e} cf={p['cf']:.6e}")
+    for bank, p in nodes.items():
+        steps = " ".join(f"d{k}={v:.6e}" for k, v in enumerate(p["d"]))
+        losses = " ".join(f"e{k}={v:.6e}" for k, v in enumerate(p["e"]))
+        cards.append(f".model {bank}_m bw_node c0={p['c0']:.6e} {steps} g0={p['g0']:.6e} "
+                     f"{losses} gh=1e-4 vh={wake['held']:.6e}")
+    cards.append(f".model buffer_m bw_buffer a0={buffer['a0']:.6e} gout={buffer['gout']:.6e} "
+                 f"shift={buffer['shift']:.6e} ci={buffer['ci']:.6e}")
+    cards.append(f".model wake_m bw_wake tdelay={wake['tdelay']:.6e} trise={wake['trise']:.6e} "
+                 f"tbias={wake['tbias']:.6e} kick={wake['kick']:.6e} ion={wake['ion']:.6e} "
+                 f"ioff={wake['ioff']:.6e} ratio={VCM_RATIO:.6f}")
+    return "\n".join(cards) + "\n"
+
+
+def fit_wake(times, share, start):
+    """Drivers and bias line from the Gm share after the enable edge at start."""
+    tail = max(3, len(share) // 10)
+    final = sum(share[-tail:]) / tail
+    if final <= 0:
+        raise ValueError("no Gm after the wake: the cells' outputs read the wrong sign")
+    normal = [value / final for value in share]
+    return model_fit.wake_fit(times, normal, start)
+
+
+# Filter runs
+
+def fixture_body():
+    """The benches' fixture without its own biquad1, which the netlist brings."""
+    lines = (ROOT / "benches" / "fixture.inc").read_text().splitlines()
+    kept = []
+    for line in lines:
+        if line.lower().startswith(".include"):
+            target = line.split()[1]
+            if target == "cells/biquad1.spice":
+                continue
+            line = f".include {ROOT / target}"
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def code_params(code):
+    return " ".join(f"b{bit}={value}" for bit, value in enumerate(model_fit.bits(code)))
+
+
+def response_control(name, sweep="ac dec 200 8meg 110meg", extra=()):
+    return "\n".join([".control", "op", "let idd = -i(vdd)", f"echo \"{name}.idd = $&idd\"",
+                      *extra, sweep, "let gain = db(v(outp) - v(outn))",
+                      f"wrdata {name}_ac.txt gain", ".endc", ".end"]) + "\n"
+
+
+def transistor_deck(header, netlist, code):
+    return (f"baffle-wake model: whole filter on transistors at code {code}\n"
+            f".param amp=0 ftone=30meg {code_params(code)}\n"
+            + includes(header, netlist) + fixture_body()
+            + "Ven ens 0 {vdd}\n"
+            + response_control("transistors"))
+
+
+def powerdown_deck(header, netlist):
+    return ("baffle-wake model: whole filter on transistors in power-down\n"
+            f".param amp=0 ftone=30meg {code_params(NOMINAL_CODE)}\n"
+            + includes(header, netlist) + fixture_body()
+            + "Ven ens 0 0\n"
+            + ".control\nop\nlet idd = -i(vdd)\necho \"powerdown.idd = $&idd\"\n.endc\n.end\n")
+
+
+def model_fixture(header_text):
+    """The fixture around the model: the corner's supply and temperature, no kit devices."""
+    keep = [line for line in header_text.splitlines()
+            if line.lower().startswith((".param", ".temp"))]
+    body = (ROOT / "benches" / "fixture.inc").read_text().splitlines()
+    lines = [line for line in body if not line.lower().startswith(".include")]
+    text = "\n".join(keep + lines) + "\n"
+    return text.replace(" bpf\n", " bpf_model\n")
+
+
+def model_deck(header_text, cards, code):
+    return (f"baffle-wake model: Verilog-A filter at code {code}\n"
+            f".param amp=0 ftone=30meg {code_params(code)}\n"
+            + cards + f".include {ROOT / 'model' / 'bpf_model.spice'}\n"
+            + model_fixture(header_text)
+            + "Ven ens 0 {vdd}\n"
+            + response_control("model"))
+
+
+def read_response(path):
+    frequencies, gains = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected two columns")
+        frequencies.append(float(fields[0]))
+        gains.append(float(fields[1]))
+    return frequencies, gains
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header_text = Path(header).read_text()
+    netlist_text = Path(netlist).read_text()
+    spiceinit(folder, header_text)
+
+    # block runs
+    figures = model_fit.read_figures(run_deck(folder, "blocks", blocks_deck(header, netlist)))
+    inputs, currents = read_sweep(folder / "gm_sweep.txt", len(GM_CELLS))
+    cells = fit_cells(figures, inputs, currents)
+    cmfb = {name: model_fit.admittance(*model_fit.need(figures, f"{name}.y_re", f"{name}.y_im"))
+            for name in ("cmfb_node1", "cmfb_node2")}
+    wiring = model_fit.wire_loads(netlist_text, {"b1n1": ("outp", "outn"),
+                                                 "b1n2": ("x2p", "x2n")})
+    wiring.update(biquad2_wiring((ROOT / "cells" / "biquad2.spice").read_text()))
+    nodes = fit_banks(figures, wiring, cmfb)
+    a0, gout = model_fit.buffer_fit(*model_fit.need(figures, "buffer.low"),
+                                    tuple(model_fit.need(figures, "buffer.re", "buffer.im")), LOAD)
+    _, buffer_ci = model_fit.admittance(0, *model_fit.need(figures, "buffer.yin_im"))
+    buffer = {"a0": a0, "gout": gout, "ci": buffer_ci,
+              "shift": model_fit.need(figures, "buffer_shift")[0]}
+
+    run_deck(folder, "wake", wake_deck(header, netlist))
+    times, share, _ = read_two(folder / "wake_share.txt")
+    tdelay, trise, kick, tbias = fit_wake(times, share, 100.5e-9)
+
+    # whole filter on transistors
+    transistor = model_fit.read_figures(run_deck(folder, "transistors",
+                                                 transistor_deck(header, netlist, NOMINAL_CODE)))
+    powerdown = model_fit.read_figures(run_deck(folder, "powerdown",
+                                                powerdown_deck(header, netlist)))
+    wake = {"tdelay": tdelay, "trise": trise, "tbias": tbias, "kick": kick, "held": 0.0,
+            "ion": model_fit.need(transistor, "transistors.idd")[0],
+            "ioff": model_fit.need(powerdown, "powerdown.idd")[0]}
+
+    cards = model_cards(cells, nodes, buffer, wake)
+    (folder / "model_cards.spice").write_text(cards)
+    (folder / "model_fit.json").write_text(json.dumps(
+        {"cells": cells, "nodes": nodes, "buffer": buffer, "wake": wake}, indent=1, default=str))
+    run_deck(folder, "model", model_deck(header_text, cards, NOMINAL_CODE))
+
+    low_t, high_t, fc_t = model_fit.band_edges(*read_response(folder / "transistors_ac.txt"))
+    low_m, high_m, fc_m = model_fit.band_edges(*read_response(folder / "model_ac.txt"))
+
+    for cell, p in cells.items():
+        print(f"{cell}: gm {p['gm'] * 1e3:.4f} mS, lead {p['tz'] * 1e12:.1f} ps, "
+              f"go {p['go'] * 1e6:.2f} uS, co {p['co'] * 1e15:.1f} fF, "
+              f"ci {p['ci'] * 1e15:.1f} fF, cf {p['cf'] * 1e15:.1f} fF, c3 {p['c3']:.4f} /V^2")
+    for bank, p in nodes.items():
+        print(f"{bank}: bank {p['c_bank'][0] * 1e12:.4f} pF at code 0, "
+              f"{p['c_bank'][NOMINAL_CODE] * 1e12:.4f} at 7, {p['c_bank'][15] * 1e12:.4f} at 15; "
+              f"node {model_fit.bank_value(p['c0'], p['d'], NOMINAL_CODE) * 1e12:.4f} pF at 7")
+    print(f"buffer: gain {a0:.4f}, output {gout * 1e3:.3f} mS, input {buffer_ci * 1e15:.1f} fF")
+    print(f"wake: footers at half current {tdelay * 1e9:.2f} ns after the enable edge, rise "
+          f"{trise * 1e9:.2f} ns, bias line kick {kick:.3f} recovering in {tbias * 1e9:.1f} ns")
+    print(f"supply: {wake['ion'] * 1e3:.3f} mA active, {wake['ioff'] * 1e6:.3f} uA power-down")
+    print(f"transistors: edges {low_t / 1e6:.3f} and {high_t / 1e6:.3f} MHz, fc {fc_t / 1e6:.3f} MHz")
+    print(f"model: edges {low_m / 1e6:.3f} and {high_m / 1e6:.3f} MHz, fc {fc_m / 1e6:.3f} MHz")
+    print(f"fc_transistors_mhz = {fc_t / 1e6:.4f}")
+    print(f"fc_model_mhz = {fc_m / 1e6:.4f}")
+    print(f"b1n1_code7_pf = {nodes['b1n1']['c_bank'][NOMINAL_CODE] * 1e12:.4f}")
+    print(f"gm_in_ms = {cells['gm_in']['gm'] * 1e3:.4f}")
+    print(f"fc_error_pct = {model_fit.fc_error_pct(fc_m, fc_t):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError, OSError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,228 @@
+"""Measurements and fits behind the Verilog-A model: block figures from ngspice, model cards out."""
+
+import math
+import re
+
+import numpy
+
+F_FIT = 30e6
+TRIM_BITS = 4
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def read_figures(text):
+    """Every 'name = number' line of an ngspice log, as a dict; a name printed twice is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise ValueError(f"{name} printed twice")
+        number = float(value)
+        if not math.isfinite(number):
+            raise ValueError(f"{name} is {value}")
+        figures[name] = number
+    return figures
+
+
+def need(figures, *names):
+    """The named figures in order; a missing one is an error, never a zero."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise KeyError("missing figures: " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+def admittance(re_part, im_part, frequency=F_FIT):
+    """Conductance and capacitance of a per-side admittance read at one frequency."""
+    return re_part, im_part / (2 * math.pi * frequency)
+
+
+def transconductance(re_part, im_part, frequency=F_FIT):
+    """Gm and the time constant of its phase lead, from the complex Gm at one frequency."""
+    if re_part <= 0:
+        raise ValueError("Gm must be positive: a swapped pair reads negative")
+    return re_part, im_part / (2 * math.pi * frequency * re_part)
+
+
+def cubic_fit(inputs, currents):
+    """Gm and the cubic term c3 of i = gm (v + c3 v^3), from the odd part of a DC sweep."""
+    v = numpy.asarray(inputs, dtype=float)
+    i = numpy.asarray(currents, dtype=float)
+    if v.size < 5 or v.size != i.size:
+        raise ValueError("a cubic fit needs at least five points of input and current")
+    odd = (i - numpy.interp(-v, v[::-1], i[::-1]) if v[0] > v[-1]
+           else i - numpy.interp(-v, v, i)) / 2
+    basis = numpy.column_stack([v, v ** 3])
+    (g1, g3), *_ = numpy.linalg.lstsq(basis, odd, rcond=None)
+    if g1 <= 0:
+        raise ValueError("Gm must be positive: a swapped pair reads negative")
+    return g1, g3 / g1
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def bank_fit(values):
+    """Value at code 0 and the step of each trim bit, by least squares over the measured codes.
+
+    values maps code to the per-side capacitance (or conductance).
+    """
+    if len(values) < TRIM_BITS + 1:
+        raise ValueError("a bank fit needs at least five codes")
+    codes = sorted(values)
+    basis = numpy.array([[1.0] + bits(code) for code in codes])
+    target = numpy.array([values[code] for code in codes])
+    solution, *_ = numpy.linalg.lstsq(basis, target, rcond=None)
+    return float(solution[0]), [float(step) for step in solution[1:]]
+
+
+def bank_value(base, steps, code):
+    return base + sum(step * bit for step, bit in zip(steps, bits(code)))
+
+
+def buffer_fit(low, high, load, frequency=F_FIT):
+    """Gain at low frequency and output conductance per side, from H(f) into a known load.
+
+    low is the real gain at a low frequency; high is (re, im) at frequency. H = a0/(1 + s load/g).
+    """
+    if low <= 0:
+        raise ValueError("buffer gain must be positive")
+    ratio = complex(*high) / low
+    lag = (1 / ratio - 1).imag
+    if lag <= 0:
+        raise ValueError("buffer output shows no lag into its load")
+    return low, 2 * math.pi * frequency * load / lag
+
+
+def wire_loads(netlist_text, nodes):
+    """Per-side wiring capacitance of each node pair in an extracted netlist.
+
+    nodes maps a node name to its (p, n) nets. A capacitor between the two sides counts twice,
+    because the sides move in opposite directions; every other capacitor counts once.
+    """
+    sides = {net: name for name, pair in nodes.items() for net in pair}
+    partner = {pair[0]: pair[1] for pair in nodes.values()}
+    partner.update({pair[1]: pair[0] for pair in nodes.values()})
+    totals = {net: 0.0 for net in sides}
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0][0] in "Cc":
+            continue
+        a, b = fields[1], fields[2]
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise ValueError(f"unread capacitor value: {line.strip()}") from None
+        for net, other in ((a, b), (b, a)):
+            if net in totals:
+                totals[net] += value * (2 if partner.get(net) == other else 1)
+    return {name: (totals[p] + totals[n]) / 2 for name, (p, n) in nodes.items()}
+
+
+def band_edges(frequencies, gains_db):
+    """Lower and upper -3 dB edges against the peak, by interpolation, and their geometric mean."""
+    if len(frequencies) != len(gains_db) or len(frequencies) < 3:
+        raise ValueError("response needs matching frequency and gain lists")
+    peak_index = max(range(len(gains_db)), key=gains_db.__getitem__)
+    level = gains_db[peak_index] - 3
+
+    def crossing(k):
+        f0, f1 = frequencies[k], frequencies[k + 1]
+        g0, g1 = gains_db[k], gains_db[k + 1]
+        share = (level - g0) / (g1 - g0)
+        return math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
+
+    low = high = None
+    for k in range(peak_index - 1, -1, -1):
+        if gains_db[k] < level <= gains_db[k + 1]:
+            low = crossing(k)
+            break
+    for k in range(peak_index, len(gains_db) - 1):
+        if gains_db[k] >= level > gains_db[k + 1]:
+            high = crossing(k)
+            break
+    if low is None or high is None:
+        raise ValueError("response does not fall 3 dB on both sides of its peak")
+    return low, high, math.sqrt(low * high)
+
+
+def fc_error_pct(fc_model, fc_transistors):
+    """Model against transistors, in percent of the transistors' centre frequency."""
+    if fc_transistors <= 0 or fc_model <= 0:
+        raise ValueError("centre frequencies must be positive")
+    return abs(fc_model - fc_transistors) / fc_transistors * 100
+
+
+
+
+def worst(values):
+    """Largest of several figures, with its index, whatever their order."""
+    if not values:
+        raise ValueError("no figures")
+    index = max(range(len(values)), key=values.__getitem__)
+    return values[index], index
+
+
+def wake_share(times, start, delay, rise, kick, tbias):
+    """Gm share after an enable edge at start, as the model gives it.
+
+    The drivers' state rises as 1 - e^(-x/trun) with trun = delay/ln 2, and the footers conduct
+    by a tanh of that state around one half, sized for the 10 to 90% rise. The bias line then
+    carries a step of -kick that decays with tbias.
+    """
+    trun = delay / math.log(2)
+    width = 0.5 * math.tanh(rise / (2 * trun)) / math.atanh(0.8)
+    x = numpy.maximum(numpy.asarray(times, dtype=float) - start, 0.0)
+    run = 1 - numpy.exp(-x / trun)
+    footers = 0.5 * (1 + numpy.tanh((run - 0.5) / width))
+    line = 1 - kick * numpy.exp(-numpy.maximum(x - delay, 0.0) / tbias)
+    return footers * line
+
+
+def crossing(times, values, level, after=0.0):
+    """First time after `after` at which values rise through level, interpolated."""
+    for k in range(1, len(times)):
+        if times[k] <= after:
+            continue
+        if values[k - 1] < level <= values[k]:
+            share = (level - values[k - 1]) / (values[k] - values[k - 1])
+            return times[k - 1] + share * (times[k] - times[k - 1])
+    raise ValueError(f"the record never rises through {level:g}")
+
+
+def wake_fit(times, share, start):
+    """Delay, 10 to 90% rise, kick and tbias of a Gm share record that settles at 1.
+
+    The delay and rise are read from the edge, against the share that it reaches within 20 ns. The bias line's kick and recovery come from a
+    straight-line fit of log |share - 1| from 10 ns after the edge, down to 0.2% of the share.
+    """
+    t = numpy.asarray(times, dtype=float)
+    s = numpy.asarray(share, dtype=float)
+    if t.size < 20 or t.size != s.size:
+        raise ValueError("the record needs matching times and shares")
+    if not 0.98 < s[-max(3, s.size // 20):].mean() < 1.02:
+        raise ValueError("the share does not settle at 1")
+    if (s[t < start] > 0.05).any():
+        raise ValueError("the share is already up before the enable edge")
+    # the step that the footers make, before the bias line moves much
+    first = crossing(t, s, 0.05, start)
+    peak = s[(t >= first) & (t <= first + 20e-9)].max()
+    delay = crossing(t, s, 0.5 * peak, start) - start
+    edge = start + delay
+    rise = crossing(t, s, 0.9 * peak, start) - crossing(t, s, 0.1 * peak, start)
+    if rise <= 0:
+        raise ValueError("the edge is not resolved")
+    tail = (t >= edge + 10e-9) & (numpy.abs(s - 1) > 2e-3)
+    if tail.sum() < 5:
+        return delay, rise, 0.0, 10e-9
+    x = t[tail] - edge
+    y = numpy.log(numpy.abs(s[tail] - 1))
+    slope, intercept = numpy.polyfit(x, y, 1)
+    if slope >= 0:
+        raise ValueError("the bias line does not recover")
+    sign = -1.0 if numpy.median(s[tail] - 1) > 0 else 1.0
+    return delay, rise, sign * math.exp(intercept), -1 / slope
