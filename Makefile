@@ -84,3 +84,31 @@ model: $(MODEL_OSDI)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Records on the model, too long for CI. Each corner's cards come from the model bench, which
+# fits them afresh; the records then run the model alone. doc/model_records.md keeps the results.
+RECORDS := build/records
+CARDS = $(RECORDS)/$(1)/model_cards.spice
+
+.PHONY: model-im3 model-spectrum model-wake
+$(RECORDS)/%/model_cards.spice: model extracted
+	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out $(RECORDS)/bench_$*
+	mkdir -p $(RECORDS)/$*
+	cp $(RECORDS)/bench_$*/spec/model/$*/model_cards.spice $(RECORDS)/bench_$*/spec/model/$*/header.spice \
+	  $(RECORDS)/$*/
+
+model-im3: $(call CARDS,typical)
+	$(PYTHON) scripts/model_records.py im3 $< $(RECORDS)/im3 --png doc/model_im3.png
+
+# The model's input noise is sized from the transistors' output noise at 30 MHz (noise bench).
+model-spectrum: $(call CARDS,typical)
+	signoff sim $(CONFIG) noise --corner typical --samples 0 -j 1 --out $(RECORDS)/noise_typical \
+	  > $(RECORDS)/noise_typical.txt
+	$(PYTHON) scripts/model_records.py spectrum $< $(RECORDS)/spectrum --noise-nv \
+	  $$(sed -n 's/.*noise_nv_30mhz=\([-0-9.e+]*\).*/\1/p' $(RECORDS)/noise_typical.txt)
+
+model-wake: $(call CARDS,typical) $(call CARDS,slow) $(call CARDS,fast)
+	for corner in typical slow fast; do \
+	  $(PYTHON) scripts/model_records.py wake $(RECORDS)/$$corner/model_cards.spice \
+	    $(RECORDS)/wake_$$corner || exit 1; \
+	done

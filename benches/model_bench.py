@@ -236,16 +236,27 @@ def read_sweep(path, count):
     return inputs, currents
 
 
-def wake_deck(header, netlist):
-    """Bias, drivers, hold and every transconductor of the filter on its own bias line.
+# Each node pair of the filter with its cells, CMFB and bank. A cell reads the common mode of
+# the node that feeds it in the filter, plus 10 mV on inp, and its outputs meet on its own node
+# through sources that carry its differential current.
+NODES = {
+    "b1n1": ("cmfb_node1", [("gi1", "gm_in", "vcm"), ("gd1", "gm_damp1", "b1n1"),
+                            ("gb1", "gm_cell", "b1n2")]),
+    "b1n2": ("cmfb_node2", [("gf1", "gm_cell", "b1n1")]),
+    "b2n1": ("cmfb_node1", [("gi2", "gm_in", "b1n1"), ("gd2", "gm_damp2", "b2n1"),
+                            ("gb2a", "gm_cell", "b2n2"), ("gb2b", "gm_cell", "b2n2")]),
+    "b2n2": ("cmfb_node2", [("gf2", "gm_half", "b2n1")]),
+}
 
-    Each cell sees 20 mV differential DC at its input with its outputs on sources at vcm, so its
-    differential output current after a wake is its Gm share over time.
+
+def wake_deck(header, netlist):
+    """Bias, drivers, hold, buffer and the four node pairs with their CMFB loops, after a wake.
+
+    The differential paths between the nodes are open, so the summed differential current of
+    the cells over time is their Gm share, with the common mode of every node moving as in the
+    filter.
     """
-    instances = [("gi1", "gm_in"), ("gd1", "gm_damp1"), ("gb1", "gm_cell"), ("gf1", "gm_cell"),
-                 ("gi2", "gm_in"), ("gd2", "gm_damp2"), ("gb2a", "gm_cell"), ("gb2b", "gm_cell"),
-                 ("gf2", "gm_half")]
-    lines = ["baffle-wake model: Gm share of every transconductor after a wake",
+    lines = ["baffle-wake model: Gm share and common mode of every node pair after a wake",
              includes(header, netlist).rstrip(),
              "Vdd vdd 0 {vdd}",
              "Bref 0 iref i=20u*(temper+273.15)/300.15",
@@ -253,20 +264,34 @@ def wake_deck(header, netlist):
              "XHO vcm vcm_hold vcm_hold vcmfb_hold vbn_cm run hold vdd 0 hold",
              "Ven ens 0 pwl(0 0 100n 0 101n {vdd})",
              "Ren ens en 1k",
-             "XDR en 0 0 0 0 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers",
-             f"Vref ref 0 {{{VCM_RATIO}*vdd}}",
-             "Vp inp ref 0.01",
-             "Vn inn ref -0.01",
+             "XDR en vdd vdd vdd 0 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers",
              "XWR run 0 cparasitic c=200f", "XWRB run_b 0 cparasitic c=200f",
-             "XWB vbn 0 cparasitic c=100f"]
-    for name, cell in instances:
-        lines += [f"Vop_{name} op_{name} ref 0", f"Von_{name} on_{name} ref 0",
-                  f"X{name} inp inn op_{name} on_{name} vcmfb_hold vbn run run_b vdd 0 {cell}"]
-    share = " + ".join(f"i(vop_{name}) - i(von_{name})" for name, _ in instances)
+             "XWH hold 0 cparasitic c=100f", "XWHB hold_b 0 cparasitic c=100f",
+             "XWV vcm_hold 0 cparasitic c=100f", "XWB vbn 0 cparasitic c=100f",
+             "Evcm cm_vcm 0 vcm 0 1",
+             "Vbp bp vcm 0", "Vbn bn vcm 0",
+             "XBU bp bn bop bon vbn_buf run_b vdd 0 buffer",
+             f"Clp bop 0 {LOAD}", f"Cln bon 0 {LOAD}"]
+    names = []
+    for node, (cmfb, cells) in NODES.items():
+        lines += [f"* {node}",
+                  f"X{node}_cm cm_{node} cm_{node} vcm fb_{node} vcmfb_hold vbn_cm run run_b hold "
+                  f"hold_b vdd 0 {cmfb}",
+                  f"X{node}_k cm_{node} cm_{node} t0 t1 t2 t3 hold hold_b vcm_hold vdd 0 "
+                  f"capbank_{node}"]
+        for name, cell, source in cells:
+            names.append(name)
+            lines += [f"Vip_{name} ip_{name} cm_{source} 0.01", f"Vin_{name} in_{name} cm_{source} 0",
+                      f"Vop_{name} op_{name} cm_{node} 0", f"Von_{name} on_{name} cm_{node} 0",
+                      f"X{name} ip_{name} in_{name} op_{name} on_{name} fb_{node} vbn run run_b "
+                      f"vdd 0 {cell}"]
+    share = " + ".join(f"i(vop_{name}) - i(von_{name})" for name in names)
+    common = " ".join(f"v(cm_{node})-v(vcm)" for node in NODES)
     lines += [".control",
               "tran 0.2n 1.6u 0 0.5n",
               f"let total = {share}",
               "wrdata wake_share.txt total v(run)",
+              f"wrdata wake_common.txt {common}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
