@@ -197,3 +197,17 @@ def test_worst_in_both_orders():
     assert model_fit.worst([1.2, 0.4, 0.7]) == (1.2, 0)
     with pytest.raises(ValueError):
         model_fit.worst([])
+
+
+# simulation failures
+
+def test_failed_simulation_raises(tmp_path):
+    deck = "broken deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(nowhere)\necho \"x = $&x\"\n.endc\n.end\n"
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.run_deck(tmp_path, "broken", deck)
+
+
+def test_clean_simulation_gives_its_figures(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet x = v(b)\necho \"x = $&x\"\n.endc\n.end\n"
+    figures = model_fit.read_figures(model_bench.run_deck(tmp_path, "divider", deck))
+    assert figures["x"] == pytest.approx(0.75)
