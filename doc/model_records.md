@@ -4,7 +4,9 @@ These runs are too long for CI, so they run the Verilog-A model alone, on the ca
 bench fitted at the corner. Each make target runs the model bench first
 (`signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1`), copies its
 `model_cards.spice`, then calls `scripts/model_records.py`. Every figure below comes from the
-model unless it is marked as a transistor figure. All of them ran on commit 1661ef7, code 7.
+model unless it is marked as a transistor figure. All of them ran at code 7 with
+`make model-im3 model-spectrum model-wake` on commit 37ede41, and gave the same figures as the
+script called by hand on the cards of commit 1661ef7.
 
 ## Two-tone IM3
 
