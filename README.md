@@ -177,7 +177,9 @@ divider in active mode and ties the follower's output to vcm there, so that no n
 
 Further reading: `doc/design_review.rst` (the review of the plan and of the first cut, and the
 run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) and `doc/notes/`
-(design failures met, with cause and fix).
+(design failures met, with cause and fix), `doc/model.md` (the Verilog-A model, its fit and its
+agreement with the transistors) and `doc/model_records.md` (IM3, long spectrum and wake on the
+model).
 
 ## Repository
 
@@ -192,4 +194,5 @@ run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) a
 | scripts/ | the response plot |
 | tests/cases/ | tests of the design code, layout and measurement scripts |
 | tests/faults/ | planted faults, each a patch applied to a copy |
+| model/ | the Verilog-A blocks of the model and the model filter `bpf_model` |
 | doc/ | design review, crossings, layout and kit-rule notes, design notes and plots |
