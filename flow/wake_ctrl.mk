@@ -1,0 +1,32 @@
+# ORFS design configuration of wake_ctrl on ihp-sg13g2
+# WAKE_CTRL_ROOT is the project's root, set by flow/run_flow.sh.
+export DESIGN_NAME = wake_ctrl
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES = $(WAKE_CTRL_ROOT)/rtl/wake_ctrl.sv
+export SDC_FILE      = $(WAKE_CTRL_ROOT)/flow/wake_ctrl.sdc
+
+# floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.6
+export MAKE_TRACKS      = $(WAKE_CTRL_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL    = $(WAKE_CTRL_ROOT)/flow/fastroute.tcl
+
+# no decap cells in the fill, and metal and active fill for the kit's density rules
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL   = 1
+
+# both corners in every repair, with hold margin
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# The Liberty fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Timing repair after the tree runs in POST_CTS_TCL with the propagated clock. ORFS unsets
+# SDC_FILE by then, so the path goes under a name of our own.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(WAKE_CTRL_ROOT)/flow/post_cts.tcl
+export WAKE_CTRL_SDC          = $(SDC_FILE)
