@@ -73,3 +73,14 @@ clean:
 .PHONY: cell-bench
 cell-bench: cells
 	signoff sim benches/cells/cells.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) -j 1
+
+# wake_ctrl through the stock OpenROAD flow, and its routed netlist as the kit's standard cells
+# with the extracted wire load (cells/wake_ctrl.spice is committed from this)
+WAKE_CTRL_RESULTS := build/flow/results/ihp-sg13g2/wake_ctrl/base
+.PHONY: wake-ctrl-flow wake-ctrl-netlist
+wake-ctrl-flow:
+	bash flow/run_flow.sh
+
+wake-ctrl-netlist: wake-ctrl-flow | $(PYTHON)
+	$(PYTHON) cells/gen_wake_ctrl.py $(WAKE_CTRL_RESULTS)/6_final.v $(WAKE_CTRL_RESULTS)/6_final.spef \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice cells/wake_ctrl.spice

@@ -6,6 +6,9 @@ export PLATFORM    = ihp-sg13g2
 export VERILOG_FILES = $(WAKE_CTRL_ROOT)/rtl/wake_ctrl.sv
 export SDC_FILE      = $(WAKE_CTRL_ROOT)/flow/wake_ctrl.sdc
 
+# Port buffers stay out, because every cell leaks into the power-down current at fast, 125 C.
+export DONT_BUFFER_PORTS = 1
+
 # floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
@@ -18,7 +21,7 @@ export USE_FILL   = 1
 
 # both corners in every repair, with hold margin
 export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # The Liberty fanout limit of 8 binds the clock tree too.

@@ -4,8 +4,8 @@
 // then moves filter_en, the drivers' one enable, on a single clock edge. The trim pins are taken
 // into filter_trim only while filter_en is low, so a trim change made while the filter runs waits
 // for the next sleep. ready rises WAKE_CYCLES clock periods after filter_en and falls with it.
-// When the filter sleeps and en is low, a latch-based gate stops the clock to every flop, and en
-// opens that gate again without needing a clock edge.
+// When the filter sleeps and en is low, the kit's latch-based clock gate stops the clock to every
+// flop, and en opens that gate again without needing a clock edge.
 
 module wake_ctrl #(
     parameter int WAKE_CYCLES = 16
@@ -22,7 +22,6 @@ module wake_ctrl #(
     localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
 
     logic                  gate_open;
-    logic                  gate_latch;
     logic                  gated_clk;
     logic [1:0]            reset_sync;
     logic                  core_rst_n;
@@ -31,15 +30,14 @@ module wake_ctrl #(
     logic [COUNT_BITS-1:0] count;
 
     // clock gate
-    // The latch is transparent while clk is low, so en opens the gate with the clock running but
-    // no flop clocked, and the first gated edge is always a whole one. The gate stays open for one
-    // edge after filter_en falls, which takes a trim code held back during the active time.
+    // The kit's gate latches its enable while clk is low, so en opens it with no flop clocked, and
+    // the first gated edge is always a whole one. It stays open for one edge after filter_en falls,
+    // which takes a trim code held back during the active time. We place the kit cell itself
+    // because the clock tree builder sees it as a gate. A latch and an AND gate of our own became
+    // two clock sinks, and the tree balanced them with buffers that kept toggling in power-down.
     assign gate_open = en | en_sync[0] | en_sync[1] | filter_en | trim_pending | ~core_rst_n;
 
-    always_latch
-        if (!clk) gate_latch <= gate_open;
-
-    assign gated_clk = clk & gate_latch;
+    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(gate_open), .GCLK(gated_clk));
 
     // reset release
     always_ff @(posedge gated_clk or negedge rst_n)

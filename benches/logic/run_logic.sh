@@ -7,28 +7,41 @@ set -euo pipefail
 root=$(pwd)
 work="$SIGNOFF_DIR"
 
+# The controller places the kit's clock gate, so every run takes the kit's cell models.
+kit_verilog="${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+# The kit's files are read as libraries, so that only the cells in use are elaborated and the
+# bench stays the one top module that d_cosim needs.
+models=(-l "$kit_verilog/sg13g2_stdcell.v" -l "$kit_verilog/sg13g2_udp.v")
+compile() {
+  local output=$1 top=$2
+  shift 2
+  # Icarus prints a 'sorry' for each specify path of the kit models that it skips.
+  iverilog -g2012 -s "$top" -o "$output" "$@" rtl/wake_ctrl.sv "${models[@]}" > "$output.log" 2>&1 \
+    || { cat "$output.log" >&2; exit 1; }
+}
+
 # The figure lines must be there, so a bench that stopped early fails here and never reads as zero.
 require() {
   grep -E "^$1 = [0-9]+$" "$2" || { echo "logic: no '$1' line in $2" >&2; exit 1; }
 }
 
 # self-checking bench
-iverilog -g2012 -o "$work/wake_ctrl_tb.vvp" rtl/wake_ctrl.sv benches/logic/wake_ctrl_tb.sv
+compile "$work/wake_ctrl_tb.vvp" wake_ctrl_tb benches/logic/wake_ctrl_tb.sv
 vvp -n "$work/wake_ctrl_tb.vvp" > "$work/wake_ctrl_tb.log"
 grep -E "^FAIL|^short en" "$work/wake_ctrl_tb.log" || true
 require failures "$work/wake_ctrl_tb.log"
 
 # reset test
-iverilog -g2012 -o "$work/wake_ctrl_reset_tb.vvp" rtl/wake_ctrl.sv benches/logic/wake_ctrl_reset_tb.sv
+compile "$work/wake_ctrl_reset_tb.vvp" wake_ctrl_reset_tb benches/logic/wake_ctrl_reset_tb.sv
 vvp -n "$work/wake_ctrl_reset_tb.vvp" > "$work/wake_ctrl_reset_tb.log"
 require unknown_outputs "$work/wake_ctrl_reset_tb.log"
 
 # controller in d_cosim driving the drivers cell
-iverilog -g2012 -o "$work/wake_ctrl_cosim.vvp" rtl/wake_ctrl.sv benches/logic/wake_ctrl_cosim.sv
+compile "$work/wake_ctrl_cosim.vvp" wake_ctrl_cosim benches/logic/wake_ctrl_cosim.sv
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@VVP@#wake_ctrl_cosim.vvp#" \
   "$root/benches/logic/cosim.sp" > "$work/cosim.sp"
 (cd "$work" && ngspice -b cosim.sp > cosim.log 2>&1)
-if grep -E "^Error|error:|Transient op" "$work/cosim.log"; then
+if grep -E "^Error|error:|mismatched|Transient op" "$work/cosim.log"; then
   echo "logic: ngspice reported an error in the d_cosim run" >&2
   exit 1
 fi

@@ -1,0 +1,58 @@
+baffle-wake wake_ctrl as transistors: wake, sleep and dvdd current in power-down
+* The routed controller drives the drivers cell with the filter's estimated gate load. After one
+* wake and sleep it stays in power-down, and the dvdd current is averaged from 2 to 4 us with the
+* 32 MHz clock running and from 4.5 to 5 us with the clock stopped low, which leaves leakage.
+.param period=31.25n
+.csparam period={period}
+.csparam supply={dvdd}
+Vdd vdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* clock through 200 ohm with 0.2 ns edges
+Vclk clkp 0 pulse(0 {dvdd} 0 0.2n 0.2n {period/2-0.2n} {period})
+Bclk clks 0 v=v(clkp)*(time < 4u ? 1 : 0)
+Rclk clks clk 200
+
+* pins through 1 kohm, 1 ns edges: reset until 100 ns, wake at 300 ns, sleep at 1200 ns
+Vrst rsts 0 pwl(0 0 100n 0 101n {dvdd})
+Ven ens 0 pwl(0 0 300n 0 301n {dvdd} 1200n {dvdd} 1201n 0)
+Vtrim trims 0 {dvdd}
+Rrst rsts rst 1k
+Ren ens en 1k
+Rtrim trims trim 1k
+
+XC clk en fe ready rst ft0 ft1 ft2 ft3 trim 0 trim 0 dvdd 0 wake_ctrl
+XDR fe ft0 ft1 ft2 ft3 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers
+Cready ready 0 20f
+Crun run 0 6p
+Crunb run_b 0 6p
+Chold hold 0 0.3p
+Choldb hold_b 0 0.3p
+Ct0 t0 0 0.1p
+Ct1 t1 0 0.1p
+Ct2 t2 0 0.1p
+Ct3 t3 0 0.1p
+
+.control
+save v(run) v(hold) v(t0) v(t1) v(t2) v(t3) v(ready) i(Vdvdd)
+tran 0.1n 5u 0 1n
+let half = 0.5 * supply
+meas tran run_up when v(run)=$&half rise=1
+meas tran ready_up when v(ready)=$&half rise=1
+meas tran hold_up when v(hold)=$&half rise=1
+meas tran t0_active min v(t0) from=500n to=1200n
+meas tran t1_active max v(t1) from=500n to=1200n
+let wake_latency_ns = (run_up - 301n) * 1e9
+let sleep_latency_ns = (hold_up - 1201n) * 1e9
+let ready_after_run_ns = (ready_up - run_up) * 1e9
+echo wake_latency_ns = $&wake_latency_ns
+echo sleep_latency_ns = $&sleep_latency_ns
+echo ready_after_run_ns = $&ready_after_run_ns
+meas tran idd_clocked avg i(Vdvdd) from=2u to=4u
+meas tran idd_stopped avg i(Vdvdd) from=4.5u to=5u
+let idd_ctrl_ua = -idd_clocked * 1e6
+let idd_leak_ua = -idd_stopped * 1e6
+echo idd_ctrl_ua = $&idd_ctrl_ua
+echo idd_leak_ua = $&idd_leak_ua
+.endc
+.end
