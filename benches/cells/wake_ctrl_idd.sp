@@ -5,11 +5,15 @@ baffle-wake wake_ctrl as transistors: wake, sleep and dvdd current in power-down
 .param period=31.25n
 .csparam period={period}
 .csparam supply={dvdd}
-Vdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+
+* Both supplies ramp up in 20 ns from zero with reset low, and the clock starts at 40 ns, because
+* at slow, -40 C the flops left the DC operating point undecided and neither gmin stepping nor
+* ngspice's fallback found one.
+Vdd vdd 0 pwl(0 0 20n {vdd})
+Vdvdd dvdd 0 pwl(0 0 20n {dvdd})
 
 * clock through 200 ohm with 0.2 ns edges
-Vclk clkp 0 pulse(0 {dvdd} 0 0.2n 0.2n {period/2-0.2n} {period})
+Vclk clkp 0 pulse(0 {dvdd} 40n 0.2n 0.2n {period/2-0.2n} {period})
 Bclk clks 0 v=v(clkp)*(time < 4u ? 1 : 0)
 Rclk clks clk 200
 
@@ -35,11 +39,11 @@ Ct3 t3 0 0.1p
 
 .control
 save v(run) v(hold) v(t0) v(t1) v(t2) v(t3) v(ready) i(Vdvdd)
-tran 0.1n 5u 0 1n
+tran 0.1n 5u 0 1n uic
 let half = 0.5 * supply
-meas tran run_up when v(run)=$&half rise=1
-meas tran ready_up when v(ready)=$&half rise=1
-meas tran hold_up when v(hold)=$&half rise=1
+meas tran run_up when v(run)=$&half td=200n rise=1
+meas tran ready_up when v(ready)=$&half td=200n rise=1
+meas tran hold_up when v(hold)=$&half td=1100n rise=1
 meas tran t0_active min v(t0) from=500n to=1200n
 meas tran t1_active max v(t1) from=500n to=1200n
 let wake_latency_ns = (run_up - 301n) * 1e9

@@ -45,7 +45,16 @@ resistors and capacitors. Mismatch rows take 8 fixed-seed samples.
 | Held level against active common mode, worst over a 40 us sleep | 50 mV max | | | 13.3 mV | met |
 | Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.1 dB | 54.2 dB | 51.9 dB | met |
 | Model against transistors, centre frequency | 3% max | | | | not built |
-| Controller bench, reset test, flow | | | | | not built |
+| Controller bench failures, Icarus and d_cosim | 0 max | 0, 0 | | | met |
+| Controller outputs unknown after reset | 0 max | 0 | | | met |
+| Controller flow, worst setup and hold slack at slow and fast | 0 ns min | 23.71, 0.041 ns | | | met |
+| Controller flow, routing DRC, kit deck and antennas | 0 max | 0 | | | met |
+
+The controller rows are not from that run. They come from `signoff sim` of the benches `logic`
+(the RTL, and the drivers' schematic in d_cosim) and `flow` (the routed block) on the commit that
+adds `doc/wake_ctrl.md`, which describes the controller. The controller is not in the whole
+circuit yet, so the wake, power-down and start-up rows above drive `en` and `trim` directly and
+count no `dvdd` current.
 
 The wake figure is the worst of four wake-ups in one run: from the power-down operating point,
 and after sleeps of 0.1, 2 and 20 us. The dynamic range is an estimate from `.noise`, as ngspice
@@ -127,7 +136,9 @@ extraction. The last line of a `signoff run` is its verdict, and only SIGNOFF PA
 SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45
 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module for the layout scripts, and
 Python 3 with its venv module: the Makefile makes a venv under `build/` from `requirements.txt`
-(pytest, matplotlib, klayout, psutil).
+(pytest, matplotlib, klayout, psutil). The controller's benches need Icarus Verilog with ngspice's
+`ivlng` library for d_cosim, and the OpenROAD flow scripts in `$FLOW_HOME` with Yosys, OpenROAD and
+KLayout.
 
 ## Use
 
@@ -175,7 +186,7 @@ testbench of the drivers alone
 (pending row `drivers_wake_order`; the wake rows are met). The hold cell switches in the stiff vcm
 divider in active mode and ties the follower's output to vcm there, so that no node floats.
 
-Further reading: `doc/design_review.rst` (the review of the plan and of the first cut, and the
+Further reading: `doc/wake_ctrl.md` (the wake controller), `doc/design_review.rst` (the review of the plan and of the first cut, and the
 run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) and `doc/notes/`
 (design failures met, with cause and fix).
 
@@ -183,8 +194,11 @@ run that covers each finding), `doc/crossings.md` (crossing and mismatch runs) a
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file, and the two generators |
+| rtl/ | the wake controller in SystemVerilog |
+| flow/ | the controller's OpenROAD flow script and its configuration |
+| cells/ | one SPICE subcircuit a file, the generators, and the routed controller as standard cells |
 | benches/ | ngspice testbenches, their shared fixture and code search, and the Python post steps |
+| benches/logic/ | the controller's Icarus testbenches, reset test and d_cosim deck |
 | benches/cells/ | testbenches of single cells, behind the cell figures on the pending list |
 | design/ | design values and their inputs |
 | layout/ | the biquad1 layout script, the extraction reducer, the kit-rule script and the renderer |
