@@ -51,8 +51,8 @@ resistors and capacitors. Mismatch rows take 8 fixed-seed samples.
 | Controller flow, routing DRC, kit deck and antennas | 0 max | 0 | | | met |
 
 The controller rows are not from that run. They come from `signoff sim` of the benches `logic`
-(the RTL, and the drivers' schematic in d_cosim) and `flow` (the routed block) on the commit that
-adds `doc/wake_ctrl.md`, which describes the controller. The controller is not in the whole
+(the RTL, and the drivers' schematic in d_cosim) on commit 4171328 and `flow` (the routed block)
+on commit 3c8b0de, and `doc/wake_ctrl.md` describes the controller. The controller is not in the whole
 circuit yet, so the wake, power-down and start-up rows above drive `en` and `trim` directly and
 count no `dvdd` current.
 

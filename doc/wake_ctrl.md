@@ -52,7 +52,7 @@ The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchron
 
 ## Results
 
-Figures from the commit that adds this document, run one at a time with `-j 1` and `--samples 0`.
+The logic bench ran on commit 4171328 and the flow on commit 3c8b0de, whose RTL and flow files are the same, each with `-j 1` and `--samples 0`.
 
 | Figure | Value | Source | Command |
 |---|---|---|---|
@@ -63,7 +63,7 @@ Figures from the commit that adds this document, run one at a time with `-j 1` a
 | routing DRC, kit deck without density, antennas | 0 | routed | the same |
 | cells | 65 | routed | the same |
 
-The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was simulated with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`, outside CI). At fast its `dvdd` current in power-down is three times the 1.0 uA that the plan gives the controller.
+The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was simulated with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`, outside CI, with the deck and netlist of commit 4171328). At fast its `dvdd` current in power-down is three times the 1.0 uA that the plan gives the controller.
 
 | Corner | en to run | en to hold on sleep | run to ready | dvdd, clock running | dvdd, clock stopped |
 |---|---|---|---|---|---|
