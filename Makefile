@@ -211,3 +211,14 @@ model-wake: $(call CARDS,typical) $(call CARDS,slow) $(call CARDS,fast)
 	  $(PYTHON) scripts/model_records.py wake $(RECORDS)/$$corner/model_cards.spice \
 	    $(RECORDS)/wake_$$corner || exit 1; \
 	done
+
+# wake_ctrl through the stock OpenROAD flow, and its routed netlist as the kit's standard cells
+# with the extracted wire load (cells/wake_ctrl.spice is committed from this)
+WAKE_CTRL_RESULTS := build/flow/results/ihp-sg13g2/wake_ctrl/base
+.PHONY: wake-ctrl-flow wake-ctrl-netlist
+wake-ctrl-flow:
+	bash flow/run_flow.sh
+
+wake-ctrl-netlist: wake-ctrl-flow | $(PYTHON)
+	$(PYTHON) cells/gen_wake_ctrl.py $(WAKE_CTRL_RESULTS)/6_final.v $(WAKE_CTRL_RESULTS)/6_final.spef \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice cells/wake_ctrl.spice
