@@ -473,7 +473,7 @@ def read_response(path):
     return frequencies, gains
 
 
-def main():
+def main(cards_only=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -514,6 +514,9 @@ def main():
     (folder / "model_cards.spice").write_text(cards)
     (folder / "model_fit.json").write_text(json.dumps(
         {"cells": cells, "nodes": nodes, "buffer": buffer, "wake": wake}, indent=1, default=str))
+    # the logic bench takes the fitted cards alone
+    if cards_only:
+        return 0
     run_deck(folder, "model", model_deck(header_text, cards, NOMINAL_CODE))
 
     low_t, high_t, fc_t = model_fit.band_edges(*read_response(folder / "transistors_ac.txt"))
@@ -543,7 +546,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(cards_only="--cards" in sys.argv[1:]))
     except (SimulationError, ValueError, KeyError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# logic bench: wake_ctrl in Icarus, its reset test, and in d_cosim with the transistor drivers
+# logic bench: wake_ctrl in Icarus, its reset test, and in d_cosim with the transistor drivers and
+# with the Verilog-A filter model
 set -euo pipefail
 
 : "${SIGNOFF_DIR:?run this through signoff, which sets SIGNOFF_DIR}"
@@ -47,3 +48,18 @@ if grep -E "^Error|error:|mismatched|Transient op" "$work/cosim.log"; then
 fi
 grep -E "^FAIL|latency|^hold_after_run_ns = " "$work/cosim.log" || true
 require failures "$work/cosim.log"
+
+# controller in d_cosim driving the Verilog-A filter model, fitted afresh at this corner
+python3 -m benches.model_bench --cards > "$work/model_fit.log" 2>&1 \
+  || { cat "$work/model_fit.log" >&2; echo "logic: the model fit failed" >&2; exit 1; }
+test -s "$work/model_cards.spice" || { echo "logic: the model fit wrote no cards" >&2; exit 1; }
+sed -e "s#@CORNER@#$SIGNOFF_HEADER#" -e "s#@CARDS@#model_cards.spice#" \
+  -e "s#@MODEL@#$root/model/bpf_model.spice#" -e "s#@VVP@#wake_ctrl_cosim.vvp#" \
+  "$root/benches/logic/cosim_model.sp" > "$work/cosim_model.sp"
+(cd "$work" && ngspice -b cosim_model.sp > cosim_model.log 2>&1)
+if grep -E "^Error|error:|mismatched|Transient op" "$work/cosim_model.log"; then
+  echo "logic: ngspice reported an error in the d_cosim run with the model" >&2
+  exit 1
+fi
+grep -E "^FAIL|^wake [0-9]" "$work/cosim_model.log" || true
+require failures "$work/cosim_model.log"

@@ -42,7 +42,7 @@ The logic bench (`bash benches/logic/run_logic.sh`, through `signoff sim signoff
 - a reset test in Icarus that starts with unknown inputs and no clock and counts every output bit that is ever unknown after reset (`unknown_outputs`),
 - the controller in ngspice's d_cosim (Icarus) driving the transistor drivers cell at typical, with 20 ps bridge edges behind 1.8 kohm, the output resistance of the kit's smallest flip-flop, which checks `run`, `run_b`, the holds and `t0` to `t3` and prints `failures`.
 
-The Icarus runs take the kit's own Verilog model of the clock gate. The d_cosim deck loads the drivers with an estimate of the filter's gate and wire load (6 pF on `run` and `run_b`, 0.3 pF on the holds, 0.1 pF on each trim line). When the Verilog-A filter model lands, it can take the place of these capacitors: the deck instantiates the model with the drivers' outputs or, if the model takes `en` and `trim` itself, with `fe` and `ft0` to `ft3`, and adds a 30 MHz tone and a check of the output envelope against `ready`.
+The Icarus runs take the kit's own Verilog model of the clock gate. The d_cosim deck with the drivers loads them with an estimate of the filter's gate and wire load (6 pF on `run` and `run_b`, 0.3 pF on the holds, 0.1 pF on each trim line). A second d_cosim deck (`benches/logic/cosim_model.sp`) has the controller drive the Verilog-A filter model, fitted at typical by the model bench's own fit, with a 100 mVpp, 30 MHz tone: after each of two wakes it checks that every period of the output from the rise of `ready` to the sleep stays within 1 dB of the settled amplitude, and that `ready` stays low and the output quiet during the sleep. On the merge of the controller with the model it read 108 mVpp within 0.3 mV over both wakes, with `ready` 577 ns after `en` (`signoff sim signoff/baffle_wake.toml logic --corner typical`, model).
 
 The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchroniser flops from `en`. The logic bench reports 37 failures in Icarus and 4 in d_cosim on it.
 
@@ -56,7 +56,7 @@ The logic bench ran on commit 4171328 and the flow on commit 3c8b0de, whose RTL 
 
 | Figure | Value | Source | Command |
 |---|---|---|---|
-| logic bench failures (Icarus, d_cosim) | 0, 0 | RTL, drivers schematic | `signoff sim signoff/baffle_wake.toml logic --corner typical` |
+| logic bench failures (Icarus, d_cosim with the drivers, d_cosim with the model) | 0, 0, 0 | RTL, drivers schematic, model | `signoff sim signoff/baffle_wake.toml logic --corner typical` |
 | unknown outputs after reset | 0 | RTL | the same |
 | worst setup slack, slow and fast | 23.71 ns | routed, OpenRCX SPEF | `signoff sim signoff/baffle_wake.toml flow --corner typical` |
 | worst hold slack, slow and fast | 0.041 ns | routed, OpenRCX SPEF | the same |
