@@ -1,14 +1,23 @@
 """biquad1 drawn from the kit's PCells, sizes read from the cells' SPICE (see doc/biquad1_layout.md)."""
 
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PYCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path += [str(PYCELLS), str(PYCELLS / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes each preprocessed module to one fixed name in the temporary
+# folder and deletes it, so two layouts drawn at once (planted faults build in parallel) raced
+# on it. A private folder keeps them apart.
+tempfile.tempdir = tempfile.mkdtemp(prefix="biquad1-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401

@@ -44,17 +44,20 @@ resistors and capacitors. Mismatch rows take 8 fixed-seed samples.
 | Power-down current, reference excluded | 5 uA max | | | 3.03 uA | met |
 | Held level against active common mode, worst over a 40 us sleep | 50 mV max | | | 13.3 mV | met |
 | Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.1 dB | 54.2 dB | 51.9 dB | met |
-| Model against transistors, centre frequency | 3% max | | | | not built |
-| Controller bench failures, Icarus and d_cosim | 0 max | 0, 0 | | | met |
-| Controller outputs unknown after reset | 0 max | 0 | | | met |
-| Controller flow, worst setup and hold slack at slow and fast | 0 ns min | 23.71, 0.041 ns | | | met |
-| Controller flow, routing DRC, kit deck and antennas | 0 max | 0 | | | met |
+| Model against transistors, centre frequency at code 7 | 3% max | 0.82% | 1.06% | 0.72% | met (model) |
+| Controller bench failures: Icarus, d_cosim with the drivers, d_cosim with the model | 0 max | 0, 0, 0 | | | met (RTL) |
+| Controller outputs unknown after reset | 0 max | 0 | | | met (RTL) |
+| Controller flow, worst setup and hold slack at slow and fast, 5% derate | 0 ns min | 23.71, 0.041 ns | | | met (routed) |
+| Controller flow, routing DRC, kit deck and antennas | 0 max | 0 | | | met (routed) |
 
-The controller rows are not from that run. They come from `signoff sim` of the benches `logic`
-(the RTL, and the drivers' schematic in d_cosim) on commit 4171328 and `flow` (the routed block)
-on commit 3c8b0de, and `doc/wake_ctrl.md` describes the controller. The controller is not in the whole
-circuit yet, so the wake, power-down and start-up rows above drive `en` and `trim` directly and
-count no `dvdd` current.
+The model and controller rows come from the signoff run in `.ci/run` on commit 271f86f, which
+gave every other figure above unchanged; the d_cosim run with the model joined the logic bench
+after it (`signoff sim signoff/baffle_wake.toml logic --corner typical`, 0 failures). The model row
+compares the Verilog-A model, fitted at each corner from block runs, with the transistor filter
+(`doc/model.md`). The controller (`doc/wake_ctrl.md`) is not in the whole-circuit benches yet, so
+the wake, power-down and start-up rows drive `en` and `trim` directly and count no `dvdd` current.
+Its routed netlist leaks 2.5 to 3.05 uA from dvdd at fast, 125 C, which with the filter's 3.03 uA
+would exceed the power-down limit (pending row `wake_ctrl`).
 
 The wake figure is the worst of four wake-ups in one run: from the power-down operating point,
 and after sleeps of 0.1, 2 and 20 us. The dynamic range is an estimate from `.noise`, as ngspice
@@ -89,8 +92,8 @@ run with its command and commit.
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI prints. Among it:
 the held level at ss, 1.08 V, 125 C (85.9 mV, where the CMFB runs out of range), the CMFB gate
-lines' held level, the cell figures that miss the plan, and the Verilog-A model, the controller
-and the datasheet.
+lines' held level, the cell figures that miss the plan, the controller's power-down leakage and
+its place in the whole circuit, and the model's wake and distortion.
 
 ![Response at typical](doc/response_typical.png)
 

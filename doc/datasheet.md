@@ -26,8 +26,15 @@ to 1.25 of nominal and puts the centre within 30 MHz ±4% at every corner.
 | vcm | out | common-mode reference for the driving stage, 0.648 vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The logic levels and timing of en and the trim pins come with the controller that will sit between
-them and the filter, which is not built yet, so they are not given here.
+The controller wake_ctrl sits between the pins en and trim0 to trim3 and the filter's drivers. Its
+own pins are below. It runs from dvdd, which equals vdd.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 32 MHz system clock |
+| rst_n | in | asynchronous reset, low active; its release is synchronised |
+| ready | out | high once the filter has had 16 clock periods (500 ns) to wake |
+| dvdd | supply | the controller's supply, equal to vdd |
 
 ## Use
 
@@ -51,6 +58,17 @@ more than gate leakage.
 **Trim.** The code must be chosen per die. In our simulations the best code is 7 at typical, 4 at
 slow and 7 at fast, and code 15 at fast process, 1.32 V and -40 C, where Gm is highest. The response
 at codes 0, 7 and 15 is shown below.
+
+**Controller.** en is synchronised by two flops, so the filter wakes and sleeps 2 to 3 clock periods
+(62.5 to 94 ns) after en moves, and ready rises 16 periods after the filter's own enable. A pulse or
+gap of en shorter than a clock period is either taken as one period or ignored. The trim code is
+taken when the filter wakes, so a change of the trim pins while the filter is active waits for the
+next wake. In power-down the controller stops its own clock, and en starts it again without a clock
+edge. Note that the controller is not yet in the whole-circuit benches: its routed netlist as the
+kit's standard cells draws 0.39 uA from dvdd at typical with the clock running, but 3.05 uA at fast,
+1.32 V, 125 C (2.52 uA with its clock stopped), which with the filter's 3.03 uA would exceed the
+5 uA power-down limit (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner C`, routed
+netlist as transistors). The wake-up rows below do not include its 2 to 3 clock periods.
 
 **Power-down.** With en low the supply current, without the reference current, is 3.03 uA at
 fast process, 1.32 V and 125 C. The integrating nodes stay within 13.3 mV of their active common mode
@@ -85,10 +103,10 @@ bcs passives). A crossing is named by process, supply and temperature.
 | Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.4 deg (slow) | 58.8 deg | 81.4 deg (fast) | met |
 | Settling after a 10 us supply ramp with en high | 50 us max | 0.067 us | 0.067 us | 0.067 us | met |
 | Wake-up after 50 us with en low from power-on | 1000 ns max | 66.7 ns (typical) | 66.7 ns | 166.7 ns (slow) | met |
-| Model against transistors, centre frequency | 3% max | | | | not built |
-| Controller bench failures and unknown outputs after reset | 0 max | | | | not built |
-| Controller setup and hold slack at slow and fast | 0 ns min | | | | not built |
-| Controller routing and DRC violations | 0 max | | | | not built |
+| Model against transistors, centre frequency at code 7 (run CI2, model) | 3% max | 0.72% (fast) | 0.82% | 1.06% (slow) | met |
+| Controller bench failures and unknown outputs after reset (run CI2, RTL) | 0 max | | 0, 0 | | met |
+| Controller setup and hold slack, slow and fast with 5% derate (run CI2, routed) | 0 ns min | 0.041 ns hold | | 23.71 ns setup | met |
+| Controller routing, DRC and antenna violations (run CI2, routed) | 0 max | | 0 | | met |
 
 The wake-up figure is the worst of four wake-ups in one run: from the DC power-down state, and after
 sleeps of 0.1, 2 and 20 us. It is counted in whole periods of the 30 MHz tone, so it moves in steps
@@ -155,10 +173,24 @@ powerdown bench judges the held level from 50 ns after en falls, so its figure l
 
 ![Held levels over a sleep](held_level.png)
 
+Two-tone intermodulation at 29 and 31 MHz against input level, on the Verilog-A model fitted at
+typical (run M1). The input intercept is 12.4 dBV and the output intercept 13.0 dBV per tone. The
+fit covers levels up to about -22 dBV per tone, and the model's distortion is about twelve times
+below the transistors' THD at 200 mVpp (0.0073% against 0.090%), so the intercept is an upper
+bound until the model carries more of the distortion.
+
+![IM3 on the model](model_im3.png)
+
 Differential output noise density at the trimmed code over the passband (run R7). At 30 MHz it is
 32.0 nV/rtHz at typical, 27.9 at slow and 37.3 at fast.
 
 ![Output noise density](noise_density.png)
+
+The layout of biquad1 with its two capacitor banks, 365 by 842 um, drawn from the kit's PCells
+(`make layout-png`). It passes the kit's DRC with no error and matches its schematic in LVS in the
+CI runs, and every figure on this page simulates its extraction.
+
+![biquad1 layout](biquad1_layout.png)
 
 ## Wake-up against a conventional filter
 
@@ -203,6 +235,8 @@ and plots both envelopes at the three corners. The patch is
 | Run | Command | Cells and benches of commit | CPU time |
 |---|---|---|---|
 | CI | `signoff run signoff/baffle_wake.toml` in `.ci/run`, on a clean clone | 03cc706 | |
+| CI2 | the same, with the model, the controller and its flow | 271f86f | |
+| M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 37ede41 | |
 | R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | 9d2c7f6 | 10 s |
 | R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | 9d2c7f6 | 12 s |
 | R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 661d879 | 247 s |

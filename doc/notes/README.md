@@ -18,3 +18,4 @@ One note a design failure met on the way, with its cause and fix.
 | layout-node-wiring.md | biquad1 layout, node loads |
 | extracted-netlist-runtime.md | biquad1 extraction, testbenches |
 | crossing-operating-points.md | cmfb, powerdown and trim testbenches |
+| layout-pycell-temp-file.md | biquad1 layout script, planted faults |
