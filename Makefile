@@ -7,7 +7,7 @@ CORNER ?= typical
 GENERATED_GM := cells/gm_in.spice cells/gm_half.spice cells/gm_damp1.spice cells/gm_damp2.spice
 GENERATED_BANKS := cells/capbank_b1n1.spice cells/capbank_b1n2.spice cells/capbank_b2n1.spice cells/capbank_b2n2.spice
 
-.PHONY: all venv cells test response signoff sim kit-rules clean layout layout-png extracted
+.PHONY: all venv cells test response signoff sim kit-rules clean layout layout-png extracted cosim
 
 all: cells test
 
@@ -53,11 +53,23 @@ extracted: layout
 layout-png: layout
 	$(PYTHON) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png
 
-sim: extracted
+sim: extracted cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: extracted
+signoff: extracted cosim
 	signoff run $(CONFIG)
+
+# wake_ctrl compiled for the d_cosim of the wake, powerdown and startup benches
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+COSIM_VVP := build/logic/wake_ctrl_cosim.vvp
+
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/wake_ctrl.sv benches/logic/wake_ctrl_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s wake_ctrl_cosim -o $@ benches/logic/wake_ctrl_cosim.sv rtl/wake_ctrl.sv \
+	  -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > build/logic/cosim.log 2>&1 \
+	  || { cat build/logic/cosim.log; exit 1; }
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn biquad1
 BIQUAD1_GDS := build/gds/biquad1.gds
@@ -79,7 +91,7 @@ cell-bench: cells
 DATASHEET := benches/datasheet/datasheet.toml
 SHEET := build/datasheet
 EXTRACTED := build/extracted/biquad1_reduced.spice
-SHEET_INPUTS := $(EXTRACTED) $(DATASHEET) benches/fixture.inc $(wildcard cells/*.spice)
+SHEET_INPUTS := $(EXTRACTED) $(DATASHEET) $(COSIM_VVP) $(wildcard benches/*.inc) $(wildcard cells/*.spice)
 PLOT := $(PYTHON) -m scripts.plot_datasheet
 
 .PHONY: plots conventional-wake
@@ -147,11 +159,11 @@ plots: doc/response_corners.png doc/response_codes.png doc/thd_level.png doc/wak
 # what it changes), against the product's wake runs above.
 CONVENTIONAL := build/conventional
 
-$(CONVENTIONAL)/tree/.patched: benches/conventional/conventional_wake.patch $(SHEET_INPUTS) benches/wake.sp
+$(CONVENTIONAL)/tree/.patched: benches/conventional/conventional_wake.patch $(SHEET_INPUTS) benches/wake.sp $(COSIM_VVP)
 	rm -rf $(CONVENTIONAL)/tree
 	mkdir -p $(CONVENTIONAL)/tree/build
 	git ls-files | tar -cf - -T - | tar -xf - -C $(CONVENTIONAL)/tree
-	cp -r build/gds build/extracted $(CONVENTIONAL)/tree/build/
+	cp -r build/gds build/extracted build/logic $(CONVENTIONAL)/tree/build/
 	cd $(CONVENTIONAL)/tree && patch -p1 --quiet < ../../../benches/conventional/conventional_wake.patch
 	touch $@
 

@@ -445,8 +445,12 @@ def model_fixture(header_text):
     """The fixture around the model: the corner's supply and temperature, no kit devices."""
     keep = [line for line in header_text.splitlines()
             if line.lower().startswith((".param", ".temp"))]
-    body = (ROOT / "benches" / "fixture.inc").read_text().splitlines()
-    lines = [line for line in body if not line.lower().startswith(".include")]
+    lines = []
+    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+        if not line.lower().startswith(".include"):
+            lines.append(line)
+        elif line.split()[1].startswith("benches/"):
+            lines.extend((ROOT / line.split()[1]).read_text().splitlines())
     text = "\n".join(keep + lines) + "\n"
     return text.replace(" bpf\n", " bpf_model\n")
 

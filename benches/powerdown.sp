@@ -1,37 +1,42 @@
-baffle-wake powerdown: supply current in power-down and the held levels over a 40 us sleep
-* Active first, so that the held levels can be set against the active operating point, then en
-* falls at 400 ns and the filter sleeps for 40 us. Each held level is the worst deviation from
-* 50 ns after en falls to the end of the sleep, and in the DC power-down state (pd = 1).
-.param amp=0 ftone=30meg b0=1 b1=1 b2=1 b3=0 pd=0
-.include benches/fixture.inc
-Ven ens 0 pwl(0 {vdd*(1-pd)} 400n {vdd*(1-pd)} 401n 0)
+baffle-wake powerdown: vdd current in power-down and the held levels over a 40 us sleep
+* The filter wakes through wake_ctrl, runs until en falls at 2 us, and sleeps for 40 us with the
+* clock running. The held levels are set against the active operating point from 1.8 to 2 us.
+* Each is the worst deviation from 50 ns after the holds close to the end of the sleep, and in the
+* DC power-down state, the operating point at the start, with the controller in reset and its trim
+* latches at code 0. benches/powerdown_bench.py runs this deck and adds the controller's dvdd
+* current with the clock running, from benches/cells/wake_ctrl_idd.sp. Here the clock stops after
+* 3 us, once the filter sleeps, because in d_cosim the controller draws no current and its edges
+* would only add time steps to the 40 us sleep.
+.param amp=0 ftone=30meg b0=1 b1=1 b2=1 b3=0 rst_release=20n clock_cycles=96
+.include benches/fixture_ctrl.inc
+.csparam vdd_level={vdd}
+Ven ens 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 
 .control
-* DC power-down state
-alterparam pd = 1
-reset
-op
+* active, then the sleep
+save i(vdd) v(xf.hold) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
++ v(xf.xq2.x2p) v(xf.xq2.x2n) v(xf.cm11) v(xf.cm12) v(xf.cm21) v(xf.cm22) v(xf.vcm_hold) v(vcm)
+tran 2n 42u
+
+* DC power-down state, the first point
 let held_dc = vector(12)
 let k = 0
 foreach node m1p m1n xq1.x2p xq1.x2n m2p m2n xq2.x2p xq2.x2n cm11 cm12 cm21 cm22
-  let held_dc[k] = v(xf.{$node})
+  let held_dc[k] = v(xf.{$node})[0]
   let k = k + 1
 end
-let vcmfb_hold_dc = v(xf.vcmfb_hold)
-let vcm_hold_dc = v(xf.vcm_hold)
-let vcm_dc = v(vcm)
-echo "power-down state: vcm $&vcm_dc V, vcm_hold $&vcm_hold_dc V, vcmfb_hold $&vcmfb_hold_dc V"
-set dcplot = $curplot
-alterparam pd = 0
-reset
+let vcm_hold_dc = v(xf.vcm_hold)[0]
+let vcm_dc = v(vcm)[0]
+echo "power-down state: vcm $&vcm_dc V, vcm_hold $&vcm_hold_dc V"
+meas tran idd_filter avg i(vdd) from=41u to=42u
+let idd_filter_ua = -idd_filter*1e6
+echo "idd_filter_ua = $&idd_filter_ua"
 
-* active, then the sleep
-save i(vdd) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
-+ v(xf.xq2.x2p) v(xf.xq2.x2n) v(xf.cm11) v(xf.cm12) v(xf.cm21) v(xf.cm22) v(xf.vcm_hold) v(vcm)
-tran 2n 40.4u
-meas tran idd avg i(vdd) from=39.4u to=40.4u
-let idd_ua = -idd*1e6
-echo "idd_ua = $&idd_ua"
+* the held interval starts 50 ns after the holds close
+let half = vdd_level/2
+meas tran hold_closed when v(xf.hold)=$&half rise=1 td=2u
+let held_from = hold_closed + 50n
+echo "holds closed $&hold_closed s, held interval from $&held_from s"
 
 * integrating nodes against the active common mode of their pair
 let worst = 0
@@ -39,15 +44,15 @@ let worst_dc = 0
 let k = 0
 foreach pair m1 xq1.x2 m2 xq2.x2
   let cm = (v(xf.{$pair}p) + v(xf.{$pair}n))/2
-  meas tran cm_active avg cm from=300n to=400n
+  meas tran cm_active avg cm from=1.8u to=2u
   foreach side p n
-    meas tran top max v(xf.{$pair}{$side}) from=450n to=40.4u
-    meas tran bottom min v(xf.{$pair}{$side}) from=450n to=40.4u
+    meas tran top max v(xf.{$pair}{$side}) from=$&held_from to=42u
+    meas tran bottom min v(xf.{$pair}{$side}) from=$&held_from to=42u
     let error = abs(top - cm_active)
     if abs(bottom - cm_active) > error
       let error = abs(bottom - cm_active)
     end
-    let error_dc = abs({$dcplot}.held_dc[k] - cm_active)
+    let error_dc = abs(held_dc[k] - cm_active)
     let error_mv = error*1e3
     let error_dc_mv = error_dc*1e3
     echo "node $pair$side: active $&cm_active V, sleep $&bottom to $&top V, worst $&error_mv mV, DC $&error_dc_mv mV"
@@ -72,13 +77,13 @@ echo "hold_error_mv = $&hold_error_mv"
 
 * held levels against the active common mode of their pair, for the datasheet's plot
 let cm = (v(xf.m1p) + v(xf.m1n))/2
-meas tran cm_m1 avg cm from=300n to=400n
+meas tran cm_m1 avg cm from=1.8u to=2u
 let cm = (v(xf.xq1.x2p) + v(xf.xq1.x2n))/2
-meas tran cm_x21 avg cm from=300n to=400n
+meas tran cm_x21 avg cm from=1.8u to=2u
 let cm = (v(xf.m2p) + v(xf.m2n))/2
-meas tran cm_m2 avg cm from=300n to=400n
+meas tran cm_m2 avg cm from=1.8u to=2u
 let cm = (v(xf.xq2.x2p) + v(xf.xq2.x2n))/2
-meas tran cm_x22 avg cm from=300n to=400n
+meas tran cm_x22 avg cm from=1.8u to=2u
 let held_m1p = v(xf.m1p) - cm_m1
 let held_m1n = v(xf.m1n) - cm_m1
 let held_x21p = v(xf.xq1.x2p) - cm_x21
@@ -93,14 +98,14 @@ wrdata held_out.txt held_m1p held_m1n held_x21p held_x21n held_m2p held_m2n held
 let worst = 0
 let worst_dc = 0
 foreach line cm11 cm12 cm21 cm22
-  meas tran gate_active avg v(xf.$line) from=300n to=400n
-  meas tran top max v(xf.$line) from=450n to=40.4u
-  meas tran bottom min v(xf.$line) from=450n to=40.4u
+  meas tran gate_active avg v(xf.$line) from=1.8u to=2u
+  meas tran top max v(xf.$line) from=$&held_from to=42u
+  meas tran bottom min v(xf.$line) from=$&held_from to=42u
   let error = abs(top - gate_active)
   if abs(bottom - gate_active) > error
     let error = abs(bottom - gate_active)
   end
-  let error_dc = abs({$dcplot}.held_dc[k] - gate_active)
+  let error_dc = abs(held_dc[k] - gate_active)
   let error_mv = error*1e3
   let error_dc_mv = error_dc*1e3
   echo "line $line: active $&gate_active V, sleep $&bottom to $&top V, worst $&error_mv mV, DC $&error_dc_mv mV"

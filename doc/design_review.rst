@@ -51,8 +51,10 @@ of the specification was eased for any of them.
        excludes only the reference current.
      - serious
      - dvdd counts in ``idd_ua``, and a clock gate opened by en stops every flop in power-down.
-     - Not built yet: the controller is on the pending list, and the ``powerdown`` bench will carry
-       it in its netlist.
+       The gate is an OR in front of the clock tree, because the kit's latch-based gate toggles
+       with the clock and drew 0.56 uA at fast.
+     - ``powerdown`` bench ``idd_ua`` at fast, which adds the routed controller's dvdd current as
+       transistors with the clock running to the filter's vdd current.
    * - DR6
      - A fixed divider tap cannot follow the PMOS load gate voltage over corners, so every wake
        would start with the loads about 0.13 V off, and vcm would move if it shared that string.

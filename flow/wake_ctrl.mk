@@ -10,7 +10,10 @@ export SDC_FILE      = $(WAKE_CTRL_ROOT)/flow/wake_ctrl.sdc
 export DONT_BUFFER_PORTS = 1
 
 # floorplan
-export CORE_UTILIZATION = 30
+# The kit's power grid needs a core of about 55 um for its TopMetal1 straps, more than the
+# cells need.
+export DIE_AREA  = 0 0 110 110
+export CORE_AREA = 20 20 90 90
 export PLACE_DENSITY    = 0.6
 export MAKE_TRACKS      = $(WAKE_CTRL_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL    = $(WAKE_CTRL_ROOT)/flow/fastroute.tcl
@@ -27,6 +30,10 @@ export SETUP_SLACK_MARGIN = 0.1
 # The Liberty fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# The tree drives ten flops at 32 MHz, and its buffers leak in power-down, so it takes the
+# smallest one.
+export CTS_BUF_LIST = sg13g2_buf_1
 
 # Timing repair after the tree runs in POST_CTS_TCL with the propagated clock. ORFS unsets
 # SDC_FILE by then, so the path goes under a name of our own.

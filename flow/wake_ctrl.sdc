@@ -3,7 +3,10 @@ current_design wake_ctrl
 
 set period 31.25
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+# Jitter moves the capture edge against the launch edge for setup. A hold check compares one edge
+# with itself, so it keeps only a small margin, and the skew comes from the propagated clock.
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
 }

@@ -1,11 +1,11 @@
 // wake_ctrl: wake controller between the filter pins and its drivers
 //
 // The controller brings the asynchronous en pin onto the 32 MHz system clock through two flops and
-// then moves filter_en, the drivers' one enable, on a single clock edge. The trim pins are taken
-// into filter_trim only while filter_en is low, so a trim change made while the filter runs waits
-// for the next sleep. ready rises WAKE_CYCLES clock periods after filter_en and falls with it.
-// When the filter sleeps and en is low, the kit's latch-based clock gate stops the clock to every
-// flop, and en opens that gate again without needing a clock edge.
+// then moves filter_en, the drivers' one enable, on a single clock edge. The trim pins pass into
+// filter_trim through latches that are open only while filter_en is low, so a trim change made
+// while the filter runs waits for the next sleep. ready rises WAKE_CYCLES clock periods after
+// filter_en and falls with it. When the filter sleeps and en is low, an OR gate holds the clock of
+// every flop high, and en releases it again without needing a clock edge.
 
 module wake_ctrl #(
     parameter int WAKE_CYCLES = 16
@@ -21,23 +21,23 @@ module wake_ctrl #(
 
     localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
 
-    logic                  gate_open;
+    logic                  gate_closed;
     logic                  gated_clk;
     logic [1:0]            reset_sync;
     logic                  core_rst_n;
     logic [1:0]            en_sync;
-    logic                  trim_pending;
     logic [COUNT_BITS-1:0] count;
 
     // clock gate
-    // The kit's gate latches its enable while clk is low, so en opens it with no flop clocked, and
-    // the first gated edge is always a whole one. It stays open for one edge after filter_en falls,
-    // which takes a trim code held back during the active time. We place the kit cell itself
-    // because the clock tree builder sees it as a gate. A latch and an AND gate of our own became
-    // two clock sinks, and the tree balanced them with buffers that kept toggling in power-down.
-    assign gate_open = en | en_sync[0] | en_sync[1] | filter_en | trim_pending | ~core_rst_n;
+    // We gate with an OR in front of the tree rather than the kit's latch gate, because that
+    // latch toggles with clk and drew 0.56 uA from dvdd at fast, 125 C with the gate shut. The
+    // state bits move only just after a rising edge, while clk is high and holds the OR's output,
+    // so they cannot cut a pulse. en acts at any time. Its rise releases the clock as a falling
+    // edge. A fall of en with every state bit low can make one early rising edge, at which every
+    // flop but the first synchroniser already has D equal to Q.
+    assign gate_closed = ~(en | en_sync[0] | en_sync[1] | filter_en | ~core_rst_n);
 
-    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(gate_open), .GCLK(gated_clk));
+    sg13g2_or2_1 clock_gate (.A(clk), .B(gate_closed), .X(gated_clk));
 
     // reset release
     always_ff @(posedge gated_clk or negedge rst_n)
@@ -46,22 +46,16 @@ module wake_ctrl #(
 
     assign core_rst_n = reset_sync[1];
 
-    // enable, trim and ready
+    // enable and ready
     always_ff @(posedge gated_clk or negedge core_rst_n)
         if (!core_rst_n) begin
-            en_sync      <= 2'b00;
-            filter_en    <= 1'b0;
-            trim_pending <= 1'b0;
-            filter_trim  <= 4'd0;
-            count        <= '0;
-            ready        <= 1'b0;
+            en_sync   <= 2'b00;
+            filter_en <= 1'b0;
+            count     <= '0;
+            ready     <= 1'b0;
         end else begin
-            en_sync      <= {en_sync[0], en};
-            filter_en    <= en_sync[1];
-            trim_pending <= filter_en & ~en_sync[1];
-
-            if (!filter_en)
-                filter_trim <= trim;
+            en_sync   <= {en_sync[0], en};
+            filter_en <= en_sync[1];
 
             if (!(filter_en & en_sync[1]))
                 count <= '0;
@@ -70,5 +64,15 @@ module wake_ctrl #(
 
             ready <= filter_en & en_sync[1] & (count == COUNT_BITS'(WAKE_CYCLES - 1));
         end
+
+    // trim latches
+    // Latches in place of enabled flops save four multiplexers and the clock edge after the sleep
+    // that took the code. They close as filter_en rises, which is a clock edge plus the flop's delay,
+    // while the trim pins move no earlier than their input delay after the edge.
+    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : trim_latch
+        sg13g2_dllrq_1 latch (
+            .D(trim[bit_index]), .GATE_N(filter_en), .RESET_B(core_rst_n), .Q(filter_trim[bit_index])
+        );
+    end
 
 endmodule

@@ -107,6 +107,9 @@ def wake(inputs, title):
     return fig
 
 
+EN_FALLS_US = 2.0
+
+
 def held(inputs, title):
     fig, ax = figure(title)
     names = ["m1p", "m1n", "xq1.x2p", "xq1.x2n", "m2p", "m2n", "xq2.x2p", "xq2.x2n"]
@@ -118,8 +121,8 @@ def held(inputs, title):
                     label=f"{label} {name}" if len(inputs) > 1 else name)
     for limit in (-50, 50):
         ax.axhline(limit, color="tab:red", lw=0.8, ls="--")
-    ax.axvline(0.4, color="0.7", lw=0.8, ls="--")
-    ax.set_xlabel("Time (us), en falls at 0.4 us")
+    ax.axvline(EN_FALLS_US, color="0.7", lw=0.8, ls="--")
+    ax.set_xlabel(f"Time (us), en falls at {EN_FALLS_US} us")
     ax.set_ylabel("Node against active level (mV)")
     ax.legend(fontsize=6, ncol=4)
     return fig

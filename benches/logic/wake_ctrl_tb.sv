@@ -57,7 +57,7 @@ module wake_ctrl_tb;
         ready_rise_time = $realtime;
     end
 
-    // filter_en as the trim register saw it before the edge
+    // filter_en just before each change
     always @(filter_en) enable_before <= #(SLACK) filter_en;
 
     // filter_en never pulses shorter than a clock period unless reset cuts it
@@ -76,11 +76,13 @@ module wake_ctrl_tb;
     end
 
     // the trim code moves only while the filter is held
+    // The latches open as filter_en falls, so a held-back code may move in that same instant.
     always @(filter_trim) begin
         trim_changes++;
         trim_change_time = $realtime;
         if (watching && reset_time != $realtime)
-            check(enable_before === 1'b0, "filter_trim changed while filter_en was high");
+            check(enable_before === 1'b0 || enable_fall_time == $realtime,
+                  "filter_trim changed while filter_en was high");
     end
 
     // steady checks every 5 ns
@@ -182,17 +184,17 @@ module wake_ctrl_tb;
         expect_sleep("trim case");
         wait_periods(1);
         check(filter_trim === 4'd2, "trim code not taken after sleep");
-        check(trim_change_time - enable_fall_time > PERIOD - SLACK && trim_change_time - enable_fall_time < PERIOD + SLACK,
-              "trim case: new code not taken one period after filter_en fell");
+        check(trim_change_time == enable_fall_time, "trim case: new code not taken as filter_en fell");
         expect_clock_stopped("trim case");
 
-        // trim change while asleep is taken on the next wake, before filter_en
+        // trim change while asleep passes at once, with the clock gated
         trim = 4'd14;
+        #1;
+        check(filter_trim === 4'd14, "trim while asleep: code not taken at once");
         wait_periods(3);
-        check(filter_trim === 4'd2, "trim moved with the clock gated");
         en = 1'b1;
         expect_wake("trim while asleep");
-        check(filter_trim === 4'd14, "trim while asleep: code not taken on wake");
+        check(filter_trim === 4'd14, "trim while asleep: code lost on wake");
         wait_periods(WAKE_CYCLES + 2);
         en = 1'b0;
         expect_sleep("trim while asleep");

@@ -1,0 +1,56 @@
+"""Decks for command benches: a bench deck with the corner's header and netlist, run and read."""
+
+import math
+import re
+from pathlib import Path
+
+from benches import model_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def netlist_cells(netlist):
+    """Names of the subcircuits that the corner's netlist brings."""
+    return {name.lower() for name in
+            re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+
+
+def compose(deck, header, netlist, cells):
+    """A bench deck with the corner's header and cells, its own includes written out in full.
+
+    The netlist brings every library cell and the extracted biquad1, so their files are dropped.
+    Other cells files are included by absolute path, bench files are inlined, and $ROOT is the
+    project's root.
+    """
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        body.extend(_expand(line, cells))
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    return text.replace("$ROOT", str(ROOT))
+
+
+def _expand(line, cells):
+    fields = line.split()
+    if not fields or fields[0].lower() != ".include":
+        return [line]
+    target = fields[1].strip('"')
+    if target.startswith("cells/") and Path(target).stem.lower() in cells:
+        return []
+    if target.startswith("benches/"):
+        out = []
+        for inner in (ROOT / target).read_text().splitlines():
+            out.extend(_expand(inner, cells))
+        return out
+    return [f".include {ROOT / target}"]
+
+
+def figure(log, name):
+    """The one 'name = number' line of a log; missing, repeated or not finite is an error."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
+    if len(values) != 1:
+        raise model_bench.SimulationError(f"{name} printed {len(values)} times")
+    number = float(values[0])
+    if not math.isfinite(number):
+        raise model_bench.SimulationError(f"{name} is {values[0]}")
+    return number

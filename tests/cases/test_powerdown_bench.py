@@ -1,0 +1,53 @@
+import pytest
+
+from benches import decks, model_bench, powerdown_bench
+
+
+# figures
+
+def test_figure_read_once():
+    log = "holds closed 2.09e-06 s\nidd_filter_ua = 2.97\nhold_error_mv = 12.5\n"
+    assert decks.figure(log, "idd_filter_ua") == 2.97
+    assert decks.figure(log, "hold_error_mv") == 12.5
+
+
+def test_missing_repeated_or_garbled_figure_fails():
+    with pytest.raises(model_bench.SimulationError):
+        decks.figure("hold_error_mv = 12.5\n", "idd_filter_ua")
+    with pytest.raises(model_bench.SimulationError):
+        decks.figure("idd_filter_ua = 1\nidd_filter_ua = 2\n", "idd_filter_ua")
+    with pytest.raises(model_bench.SimulationError):
+        decks.figure("idd_filter_ua = nan\n", "idd_filter_ua")
+    with pytest.raises(ValueError):
+        decks.figure("idd_filter_ua = 2.9.7\n", "idd_filter_ua")
+
+
+# the sum over both supplies
+
+def test_total_is_the_sum_of_both_supplies():
+    assert powerdown_bench.total_current(3.03, 1.31) == pytest.approx(4.34)
+    assert powerdown_bench.total_current(1.31, 3.03) == pytest.approx(4.34)
+
+
+def test_a_sourcing_supply_is_a_sign_error():
+    with pytest.raises(ValueError):
+        powerdown_bench.total_current(3.03, -1.31)
+    with pytest.raises(ValueError):
+        powerdown_bench.total_current(-3.03, 1.31)
+
+
+# deck composition
+
+def test_compose_drops_netlist_cells_and_inlines_bench_files(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.include cells/biquad1.spice\n.include cells/biquad2.spice\n"
+                    ".include benches/controller.inc\nVdd vdd 0 1\n")
+    text = decks.compose(deck, "/h.spice", "/n.spice", {"biquad1", "drivers"})
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
+    assert not any("biquad1.spice" in line for line in lines)
+    assert f".include {decks.ROOT / 'cells/biquad2.spice'}" in lines
+    assert any(line.startswith("Actrl ") for line in lines)
+    assert "$ROOT" not in text
+    assert str(decks.ROOT / "build/logic/wake_ctrl_cosim.vvp") in text
+    assert lines[-1] == "Vdd vdd 0 1"

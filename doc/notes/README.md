@@ -19,3 +19,4 @@ One note a design failure met on the way, with its cause and fix.
 | extracted-netlist-runtime.md | biquad1 extraction, testbenches |
 | crossing-operating-points.md | cmfb, powerdown and trim testbenches |
 | layout-pycell-temp-file.md | biquad1 layout script, planted faults |
+| wake-ctrl-leakage.md | wake_ctrl, flow |

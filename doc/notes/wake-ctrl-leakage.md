@@ -1,0 +1,26 @@
+# wake_ctrl: power-down current too high for the filter's limit
+
+The first routed controller had 65 cells: 15 flops, the kit's latch-based clock gate
+(`sg13g2_lgcp_1`), four multiplexers in front of the trim flops, five clock tree buffers and
+16 hold buffers. With the kit's standard-cell SPICE on `dvdd` it drew 3.05 uA in power-down at
+fast, 1.32 V, 125 C with the 32 MHz clock running, and 2.52 uA with the clock stopped
+(`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner fast`, commit 4171328). Beside the
+filter's 3.03 uA that is about 6.1 uA against the specification's 5 uA.
+
+Three causes showed up in single-cell runs at fast, 125 C. The clock gate's own latch toggles
+with `clk` while the gate is shut and drew 0.56 uA, where a 2-input gate with one input held
+draws 5 nA. The hold buffers (`sg13g2_dlygate4sd3_1`, about 43 nA each) came from the 0.25 ns
+clock uncertainty, which the constraints applied to hold as well as setup. A flop leaks 70 to
+100 nA, and the trim register with its multiplexers took 0.5 uA.
+
+The fix keeps the clock gate that `en` opens without a clock edge, but as an OR gate in front of
+the tree that holds the gated clock high (see the controller document), and takes the trim code
+into four latches that are open while `filter_en` is low. Hold now carries 50 ps of uncertainty
+and setup keeps 0.25 ns. The tree takes the kit's smallest buffer. The routed controller has 36
+cells, ten of them flops, with no hold buffer, and draws 1.39 uA at fast with the clock running
+and the same with it stopped (the same command on the new netlist). Typical and slow read 0.010
+and 0.001 uA.
+
+That is still above the plan's 1.0 uA for the controller, because ten thin-oxide flops leak about
+0.9 uA at fast, 125 C. Cutting more needs a switched supply with state retention, which the
+controller does not have.
