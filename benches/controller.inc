@@ -1,7 +1,7 @@
 * wake_ctrl in d_cosim between the bench pins and the filter
 * The bench pins tr0..tr3 and en drive the controller, which drives the filter's
 * en and trim. The deck that includes this drives dvdd, clk through 200 ohm and rst_n.
-* The controller runs in Icarus, because its 36 cells as transistors take about 27 ms a time step
+* The controller runs in Icarus, because its cells as transistors take about 27 ms a time step
 * against about 8 ms for the filter, and the powerdown bench with them did not finish within
 * signoff's 30-minute limit on a run at typical. The powerdown bench measures their dvdd current
 * in a run of their own.

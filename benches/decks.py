@@ -1,12 +1,31 @@
 """Decks for command benches: a bench deck with the corner's header and netlist, run and read."""
 
 import math
+import os
 import re
 from pathlib import Path
 
 from benches import model_bench
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+class Corner:
+    """The corner that signoff gives a command bench: header, netlist, run folder and its cells.
+
+    It writes the folder's ngspice start-up file, and run() runs a bench deck composed for it.
+    """
+
+    def __init__(self):
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.cells = netlist_cells(self.netlist)
+        model_bench.spiceinit(self.folder, Path(self.header).read_text())
+
+    def run(self, name, deck):
+        return model_bench.run_deck(self.folder, name,
+                                    compose(deck, self.header, self.netlist, self.cells))
 
 
 def netlist_cells(netlist):

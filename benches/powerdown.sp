@@ -4,7 +4,7 @@ baffle-wake powerdown: vdd current in power-down and the held levels over a 40 u
 * Each is the worst deviation from 50 ns after the holds close to the end of the sleep, and in the
 * DC power-down state, the operating point at the start, with the controller in reset and its trim
 * latches at code 0. benches/powerdown_bench.py runs this deck and adds the controller's dvdd
-* current with the clock running, from benches/cells/wake_ctrl_idd.sp. Here the clock stops after
+* current with the clock running, from benches/wake_ctrl_sleep.sp. Here the clock stops after
 * 3 us, once the filter sleeps, because in d_cosim the controller draws no current and its edges
 * would only add time steps to the 40 us sleep.
 .param amp=0 ftone=30meg b0=1 b1=1 b2=1 b3=0 rst_release=20n clock_cycles=96

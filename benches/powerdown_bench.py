@@ -1,14 +1,12 @@
 """Command bench powerdown: the filter's sleep with wake_ctrl in d_cosim, and the controller's
 dvdd current with its routed netlist as transistors."""
 
-import os
 import sys
-from pathlib import Path
 
 from benches import decks, model_bench
 
 FILTER_DECK = decks.ROOT / "benches" / "powerdown.sp"
-CONTROLLER_DECK = decks.ROOT / "benches" / "cells" / "wake_ctrl_idd.sp"
+CONTROLLER_DECK = decks.ROOT / "benches" / "wake_ctrl_sleep.sp"
 FILTER_FIGURES = ("idd_filter_ua", "hold_sleep_mv", "hold_dc_mv", "hold_error_mv",
                   "vcmfb_hold_error_mv")
 
@@ -21,22 +19,26 @@ def total_current(filter_ua, controller_ua):
     return filter_ua + controller_ua
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    cells = decks.netlist_cells(netlist)
-    model_bench.spiceinit(folder, Path(header).read_text())
+def controller_asleep(woke_v, asleep_v, supply_v):
+    """The controller's run must wake the filter and put it back to sleep before its current
+    counts as the power-down current."""
+    if woke_v < 0.9 * supply_v:
+        raise ValueError(f"filter_en reached only {woke_v:.3g} V of {supply_v:.3g} V on the wake")
+    if asleep_v > 0.1 * supply_v:
+        raise ValueError(f"filter_en at {asleep_v:.3g} V during the sleep, not low")
 
-    filter_log = model_bench.run_deck(folder, "powerdown_filter",
-                                      decks.compose(FILTER_DECK, header, netlist, cells))
+
+def main():
+    corner = decks.Corner()
+    filter_log = corner.run("powerdown_filter", FILTER_DECK)
     for line in filter_log.splitlines():
         if line.startswith(("node ", "line ", "power-down state", "holds closed")):
             print(line)
     filter_figures = {name: decks.figure(filter_log, name) for name in FILTER_FIGURES}
 
-    controller_log = model_bench.run_deck(folder, "powerdown_controller",
-                                          decks.compose(CONTROLLER_DECK, header, netlist, cells))
+    controller_log = corner.run("powerdown_controller", CONTROLLER_DECK)
+    controller_asleep(*(decks.figure(controller_log, name)
+                        for name in ("filter_woke_v", "filter_en_asleep_v", "supply_v")))
     controller_ua = decks.figure(controller_log, "idd_ctrl_ua")
 
     for name, value in filter_figures.items():

@@ -1,9 +1,7 @@
 """Command bench startup: power-on with en following the supply, and with en late, each in an
 ngspice run of its own, then the start-up figures."""
 
-import os
 import sys
-from pathlib import Path
 
 from benches import decks, model_bench, startup_post
 
@@ -12,13 +10,9 @@ DECKS = (("startup_on", decks.ROOT / "benches" / "startup.sp"),
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    cells = decks.netlist_cells(netlist)
-    model_bench.spiceinit(folder, Path(header).read_text())
+    corner = decks.Corner()
     for name, deck in DECKS:
-        model_bench.run_deck(folder, name, decks.compose(deck, header, netlist, cells))
+        corner.run(name, deck)
     return startup_post.main()
 
 

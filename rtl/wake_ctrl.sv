@@ -8,7 +8,7 @@
 // every flop high, and en releases it again without needing a clock edge.
 
 module wake_ctrl #(
-    parameter int WAKE_CYCLES = 16
+    parameter int WAKE_CYCLES = 24
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,7 +1,7 @@
 baffle-wake wake_ctrl as transistors: wake, sleep and dvdd current in power-down
 * The routed controller drives the drivers cell with the filter's estimated gate load. After one
-* wake and sleep it stays in power-down, and the dvdd current is averaged from 1.2 to 2.2 us with
-* the 32 MHz clock running and from 2.5 to 3 us with the clock stopped low, which leaves leakage.
+* wake and sleep it stays in power-down, and the dvdd current is averaged from 1.5 to 2.5 us with
+* the 32 MHz clock running and from 2.8 to 3.3 us with the clock stopped low, which leaves leakage.
 .param period=31.25n
 .csparam period={period}
 .csparam supply={dvdd}
@@ -14,12 +14,12 @@ Vdvdd dvdd 0 pwl(0 0 20n {dvdd})
 
 * clock through 200 ohm with 0.2 ns edges
 Vclk clkp 0 pulse(0 {dvdd} 40n 0.2n 0.2n {period/2-0.2n} {period})
-Bclk clks 0 v=v(clkp)*(time < 2.2u ? 1 : 0)
+Bclk clks 0 v=v(clkp)*(time < 2.5u ? 1 : 0)
 Rclk clks clk 200
 
-* pins through 1 kohm, 1 ns edges: reset until 100 ns, wake at 200 ns, sleep at 900 ns
+* pins through 1 kohm, 1 ns edges: reset until 100 ns, wake at 200 ns, sleep at 1200 ns
 Vrst rsts 0 pwl(0 0 100n 0 101n {dvdd})
-Ven ens 0 pwl(0 0 200n 0 201n {dvdd} 900n {dvdd} 901n 0)
+Ven ens 0 pwl(0 0 200n 0 201n {dvdd} 1200n {dvdd} 1201n 0)
 Vtrim trims 0 {dvdd}
 Rrst rsts rst 1k
 Ren ens en 1k
@@ -39,21 +39,21 @@ Ct3 t3 0 0.1p
 
 .control
 save v(run) v(hold) v(t0) v(t1) v(t2) v(t3) v(ready) i(Vdvdd)
-tran 0.1n 3u 0 1n uic
+tran 0.1n 3.3u 0 1n uic
 let half = 0.5 * supply
 meas tran run_up when v(run)=$&half td=150n rise=1
 meas tran ready_up when v(ready)=$&half td=150n rise=1
-meas tran hold_up when v(hold)=$&half td=850n rise=1
-meas tran t0_active min v(t0) from=400n to=900n
-meas tran t1_active max v(t1) from=400n to=900n
+meas tran hold_up when v(hold)=$&half td=1150n rise=1
+meas tran t0_active min v(t0) from=400n to=1200n
+meas tran t1_active max v(t1) from=400n to=1200n
 let wake_latency_ns = (run_up - 201n) * 1e9
-let sleep_latency_ns = (hold_up - 901n) * 1e9
+let sleep_latency_ns = (hold_up - 1201n) * 1e9
 let ready_after_run_ns = (ready_up - run_up) * 1e9
 echo wake_latency_ns = $&wake_latency_ns
 echo sleep_latency_ns = $&sleep_latency_ns
 echo ready_after_run_ns = $&ready_after_run_ns
-meas tran idd_clocked avg i(Vdvdd) from=1.2u to=2.2u
-meas tran idd_stopped avg i(Vdvdd) from=2.5u to=3u
+meas tran idd_clocked avg i(Vdvdd) from=1.5u to=2.5u
+meas tran idd_stopped avg i(Vdvdd) from=2.8u to=3.3u
 let idd_ctrl_ua = -idd_clocked * 1e6
 let idd_leak_ua = -idd_stopped * 1e6
 echo idd_ctrl_ua = $&idd_ctrl_ua

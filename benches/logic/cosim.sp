@@ -129,17 +129,17 @@ else
   echo FAIL: trim code not 5 while active
 end
 
-* ready sixteen periods after the drivers' enable
+* ready 24 periods after the drivers' enable
 let fe_up = -1
 meas tran fe_up when v(fe)=$&half rise=1
 let ready_up = -1
 meas tran ready_up when v(ready)=$&half rise=1
 let ready_delay = ready_up - fe_up
 let checks = checks + 1
-if ready_delay > 16 * period - 1n & ready_delay < 16 * period + 1n
+if ready_delay > 24 * period - 1n & ready_delay < 24 * period + 1n
   let passes = passes + 1
 else
-  echo FAIL: ready not sixteen periods after filter_en
+  echo FAIL: ready not 24 periods after filter_en
 end
 
 * sleep: holds close before run falls, within three periods of en

@@ -4,7 +4,7 @@
 module wake_ctrl_tb;
 
     localparam real PERIOD = 31.25;
-    localparam int  WAKE_CYCLES = 16;
+    localparam int  WAKE_CYCLES = 24;
     localparam real SLACK = 0.01;
 
     logic       clk = 1'b0;

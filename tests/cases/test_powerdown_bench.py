@@ -51,3 +51,18 @@ def test_compose_drops_netlist_cells_and_inlines_bench_files(tmp_path):
     assert "$ROOT" not in text
     assert str(decks.ROOT / "build/logic/wake_ctrl_cosim.vvp") in text
     assert lines[-1] == "Vdd vdd 0 1"
+
+
+# the controller's run must have woken and slept
+
+def test_controller_that_woke_and_slept_passes():
+    powerdown_bench.controller_asleep(1.31, 0.002, 1.32)
+
+
+def test_controller_that_never_woke_or_stayed_awake_fails():
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_asleep(0.01, 0.002, 1.32)
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_asleep(1.31, 1.30, 1.32)
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_asleep(0.002, 1.31, 1.32)

@@ -133,7 +133,7 @@ prints `signoff/pending`. A single bench at one corner runs with
 
 The datasheet's curves come from `make plots`, and its comparison with a conventional wake-up from
 `make conventional-wake`. Both run their benches outside CI, one corner at a time on one thread,
-and the wake runs take about 6 minutes each.
+and the wake runs take about 15 to 20 minutes each.
 
 ## Tools
 
@@ -166,6 +166,19 @@ be loaded with more than gate leakage.
 | iref | in | PTAT reference current, 20 uA at 27 C |
 | vcm | out | common-mode reference for the driving stage |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+The pins `en` and `trim0` to `trim3` reach the filter through the controller `wake_ctrl`, which
+has these pins of its own:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 32 MHz system clock |
+| rst_n | in | asynchronous reset, low active, released through two flops |
+| ready | out | high 24 clock periods (750 ns) after the filter is enabled |
+| dvdd | supply | the controller's supply, equal to vdd |
+
+The filter wakes and sleeps 2 to 3 clock periods after `en` moves. A trim code written while the
+filter runs is taken when it goes to sleep.
 
 ## Design
 
@@ -207,8 +220,8 @@ model) and `doc/wake_ctrl.md` (the wake controller, its benches and its flow).
 | rtl/ | the wake controller in SystemVerilog |
 | flow/ | the controller's OpenROAD flow script and its configuration |
 | cells/ | one SPICE subcircuit a file, the generators, and the routed controller as standard cells |
-| benches/ | ngspice testbenches, their shared fixture and code search, and the Python post steps |
-| benches/logic/ | the controller's Icarus testbenches, reset test and d_cosim deck |
+| benches/ | ngspice testbenches, their shared fixtures (with and without the controller) and code search, and the Python post steps and command benches |
+| benches/logic/ | the controller's Icarus testbenches, reset test and d_cosim decks |
 | benches/cells/ | testbenches of single cells, behind the cell figures on the pending list |
 | design/ | design values and their inputs |
 | layout/ | the biquad1 layout script, the extraction reducer, the kit-rule script and the renderer |

@@ -20,3 +20,4 @@ One note a design failure met on the way, with its cause and fix.
 | crossing-operating-points.md | cmfb, powerdown and trim testbenches |
 | layout-pycell-temp-file.md | biquad1 layout script, planted faults |
 | wake-ctrl-leakage.md | wake_ctrl, flow |
+| controller-in-long-benches.md | wake, powerdown and startup testbenches |

@@ -16,11 +16,12 @@ clock uncertainty, which the constraints applied to hold as well as setup. A flo
 The fix keeps the clock gate that `en` opens without a clock edge, but as an OR gate in front of
 the tree that holds the gated clock high (see the controller document), and takes the trim code
 into four latches that are open while `filter_en` is low. Hold now carries 50 ps of uncertainty
-and setup keeps 0.25 ns. The tree takes the kit's smallest buffer. The routed controller has 36
-cells, ten of them flops, with no hold buffer, and draws 1.39 uA at fast with the clock running
-and the same with it stopped (the same command on the new netlist). Typical and slow read 0.010
-and 0.001 uA.
+and setup keeps 0.25 ns, and the tree takes the kit's smallest buffer. The routed controller has
+36 cells, ten of them flops, with no hold buffer, and drew 1.31 uA at fast with the clock running
+and the same with it stopped. A fifth count bit for a longer wake time (24 periods) then made it
+45 cells with eleven flops, 1.45 uA at fast, 0.011 uA at typical and 0.001 uA at slow (the same
+command on each netlist).
 
-That is still above the plan's 1.0 uA for the controller, because ten thin-oxide flops leak about
-0.9 uA at fast, 125 C. Cutting more needs a switched supply with state retention, which the
+That is still above the plan's 1.0 uA for the controller, because eleven thin-oxide flops leak
+about 1 uA at fast, 125 C. Cutting more needs a switched supply with state retention, which the
 controller does not have.
