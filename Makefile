@@ -100,31 +100,38 @@ $(EXTRACTED):
 	$(MAKE) extracted
 
 $(SHEET)/response_corners.log: benches/datasheet/response.sp $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) response --corner typical,slow,fast -j 1 --out $(SHEET)/response_corners > $@.part
 	mv $@.part $@
 
 $(SHEET)/response_codes.log: benches/datasheet/response.sp $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) response --corner typical --at code=0,7,15 -j 1 --out $(SHEET)/response_codes > $@.part
 	mv $@.part $@
 
 $(SHEET)/thd_level.log: benches/thd.sp benches/thd_post.py benches/code_search.inc $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1 --out $(SHEET)/thd_level > $@.part
 	mv $@.part $@
 
 $(SHEET)/wake_%.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) wake --corner $* -j 1 --out $(SHEET)/wake_$* > $@.part
 	mv $@.part $@
 
 # the slowest wake-up crossing that CI runs, ss, 1.08 V, 125 C
 $(SHEET)/wake_slow_hot.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) wake --corner slow --at temp=125 -j 1 --out $(SHEET)/wake_slow_hot > $@.part
 	mv $@.part $@
 
 $(SHEET)/powerdown_%.log: benches/powerdown.sp $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) powerdown --corner $* -j 1 --out $(SHEET)/powerdown_$* > $@.part
 	mv $@.part $@
 
 $(SHEET)/noise_%.log: benches/noise.sp benches/code_search.inc $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) noise --corner $* -j 1 --out $(SHEET)/noise_$* > $@.part
 	mv $@.part $@
 

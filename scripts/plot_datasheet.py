@@ -115,9 +115,11 @@ def held(inputs, title):
     names = ["m1p", "m1n", "xq1.x2p", "xq1.x2n", "m2p", "m2n", "xq2.x2p", "xq2.x2n"]
     for label, path in labelled(inputs):
         data = columns(path, 2 * len(names))
-        times = data[0]
+        # from 0.5 us before the sleep, once the wake at the start has settled
+        keep = [k for k, t in enumerate(data[0]) if t * 1e6 >= EN_FALLS_US - 0.5]
+        times = [data[0][k] for k in keep]
         for index, name in enumerate(names):
-            ax.plot([t * 1e6 for t in times], [v * 1e3 for v in data[2 * index + 1]], lw=0.8,
+            ax.plot([t * 1e6 for t in times], [data[2 * index + 1][k] * 1e3 for k in keep], lw=0.8,
                     label=f"{label} {name}" if len(inputs) > 1 else name)
     for limit in (-50, 50):
         ax.axhline(limit, color="tab:red", lw=0.8, ls="--")

@@ -24,11 +24,14 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 ## Results
 
 The figures below come from the `signoff run signoff/baffle_wake.toml` inside `.ci/run`, on a
-clean clone of commit 03cc706 on 2026-12-24. biquad1 is drawn, and every bench simulates its
-extraction (capacitance only, with the fingers merged and couplings under 2 fF lumped to ground,
-`make extracted`); every other block is its schematic. Corners: typical is tt, 1.2 V, 27 C; slow
-is ss, 1.08 V, -40 C with wcs resistors and capacitors; fast is ff, 1.32 V, 125 C with bcs
-resistors and capacitors. Mismatch rows take 8 fixed-seed samples.
+clean clone of commit 7c34673 on 2026-12-24 (run CI3 of the datasheet). biquad1 is drawn, and
+every bench simulates its extraction (capacitance only, with the fingers merged and couplings under
+2 fF lumped to ground, `make extracted`); every other block is its schematic. The wake, power-down
+and start-up benches drive the filter through the controller `wake_ctrl` in d_cosim, and the
+power-down current adds the controller's `dvdd` current from its routed netlist as transistors.
+Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs resistors and capacitors;
+fast is ff, 1.32 V, 125 C with bcs resistors and capacitors. Mismatch rows take 8 fixed-seed
+samples.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -38,31 +41,25 @@ resistors and capacitors. Mismatch rows take 8 fixed-seed samples.
 | Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | +0.46 dB | +0.97 dB | -0.69 dB | met |
 | THD at 200 mVpp, 30 MHz | 2% max | 0.090% | 0.169% | 0.072% | met |
 | THD, 8 mismatch samples | 2% max | 0.074 to 0.142% | | | met |
-| Wake-up to 1 dB of final envelope | 1000 ns max | 67 ns | 167 ns | 100 ns | met |
+| Wake-up from en to 1 dB of final envelope | 1000 ns max | 166.7 ns | 266.7 ns | 200.0 ns | met |
 | CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 64.1 deg | 69.2 deg | 59.7 deg | met |
 | Active power | 16 mW max | 6.18 mW | | | met |
-| Power-down current, reference excluded | 5 uA max | | | 3.03 uA | met |
+| Power-down current, vdd and dvdd, reference excluded | 5 uA max | | | 4.49 uA | met |
 | Held level against active common mode, worst over a 40 us sleep | 50 mV max | | | 13.3 mV | met |
 | Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.1 dB | 54.2 dB | 51.9 dB | met |
 | Model against transistors, centre frequency at code 7 | 3% max | 0.82% | 1.06% | 0.72% | met (model) |
 | Controller bench failures: Icarus, d_cosim with the drivers, d_cosim with the model | 0 max | 0, 0, 0 | | | met (RTL) |
 | Controller outputs unknown after reset | 0 max | 0 | | | met (RTL) |
-| Controller flow, worst setup and hold slack at slow and fast, 5% derate | 0 ns min | 23.71, 0.041 ns | | | met (routed) |
+| Controller flow, worst setup and hold slack at slow and fast, 5% derate | 0 ns min | 23.74, 0.081 ns | | | met (routed) |
 | Controller flow, routing DRC, kit deck and antennas | 0 max | 0 | | | met (routed) |
 
-The model and controller rows come from the signoff run in `.ci/run` on commit 271f86f, which
-gave every other figure above unchanged; the d_cosim run with the model joined the logic bench
-after it (`signoff sim signoff/baffle_wake.toml logic --corner typical`, 0 failures). The model row
-compares the Verilog-A model, fitted at each corner from block runs, with the transistor filter
-(`doc/model.md`). The controller (`doc/wake_ctrl.md`) is not in the whole-circuit benches yet, so
-the wake, power-down and start-up rows drive `en` and `trim` directly and count no `dvdd` current.
-Its routed netlist leaks 2.5 to 3.05 uA from dvdd at fast, 125 C, which with the filter's 3.03 uA
-would exceed the power-down limit (pending row `wake_ctrl`).
-
 The wake figure is the worst of four wake-ups in one run: from the power-down operating point,
-and after sleeps of 0.1, 2 and 20 us. The dynamic range is an estimate from `.noise`, as ngspice
-has no periodic noise analysis; the filter is continuous-time, so no clocked noise is missing
-from it.
+and after sleeps of 0.1, 2 and 20 us. It runs from the rise of `en`, so it includes the
+controller's 2 to 3 clock periods (62.5 to 94 ns) before the filter is enabled, and it is counted
+in whole periods of the 30 MHz tone. Of the 4.49 uA in power-down, 3.03 uA is the filter's and
+1.46 uA the controller's leakage with its clock running. The dynamic range is an estimate from
+`.noise`, as ngspice has no periodic noise analysis; the filter is continuous-time, so no clocked
+noise is missing from it.
 
 Rows that the project adds, from the same run and on the same netlists: review cases, crossings
 that the corners above miss, and mismatch where matching decides a figure.
@@ -72,28 +69,29 @@ that the corners above miss, and mismatch where matching decides a figure.
 | Lower -3 dB edge at the chosen code | 19.2 to 20.8 MHz | 20.15 (typical), 19.81 (slow), 20.35 MHz (fast) | met |
 | Upper -3 dB edge at the chosen code | 43.2 to 46.8 MHz | 43.93 (typical), 44.09 (slow), 44.45 MHz (fast) | met |
 | Hold follower loop phase margin in power-down, codes 0 and 15 | 45 deg min | 58.8 (typical), 56.4 (slow), 81.4 deg (fast) | met |
-| Start-up: settled within 1 dB after a 10 us supply ramp, en high | 50 us max | 0.067 us at each corner | met |
-| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 67 (typical), 167 (slow), 100 ns (fast) | met |
-| Held level, slow | 50 mV max | 19.9 mV | met |
-| Held level, 8 mismatch samples, fast | 50 mV max | 12.2 to 32.4 mV | met |
+| Start-up: settled within 1 dB after a 10 us supply ramp, en high | 50 us max | 0.467 (typical), 0.667 (slow), 0.467 us (fast) | met |
+| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 (typical), 166.7 (slow), 200.0 ns (fast) | met |
+| Held level, slow | 50 mV max | 19.0 mV | met |
+| Held level, 8 mismatch samples, fast | 50 mV max | 12.1 to 31.9 mV | met |
 | Gain at 30 MHz, 8 mismatch samples, typical | -1.5 to 1.5 dB | +0.19 to +0.57 dB | met |
 | Centre frequency after trim, 8 mismatch samples, typical | 28.8 to 31.2 MHz | 29.81 to 30.20 MHz | met |
 | THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.200% | met |
 | Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.37 dB (code 2) | met |
-| Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 400 ns | met |
+| Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 566.7 ns | met |
 | Centre frequency after trim, ff, 1.32 V, -40 C | 28.8 to 31.2 MHz | 29.77 MHz (code 15) | met |
 | Gain at 30 MHz, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -1.36 dB (code 6) | met |
 | CMFB phase margin, ff, 1.08 V, 125 C | 45 deg min | 64.3 deg | met |
 
-No bench of that run took its operating point from ngspice's transient fallback. The other
-crossings (the passive corners against the transistors, the input common mode at vcm ±30 mV) were
-run outside CI, mostly on the schematic before biquad1 was drawn; `doc/crossings.md` records every
-run with its command and commit.
+The start-up settling runs from the end of the supply ramp and includes the controller's reset
+release 200 ns later. No bench of that run took its operating point from ngspice's transient
+fallback. The other crossings (the passive corners against the transistors, the input common mode
+at vcm ±30 mV) were run outside CI, mostly on the schematic before biquad1 was drawn;
+`doc/crossings.md` records every run with its command and commit.
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI prints. Among it:
 the held level at ss, 1.08 V, 125 C (85.9 mV, where the CMFB runs out of range), the CMFB gate
-lines' held level, the cell figures that miss the plan, the controller's power-down leakage and
-its place in the whole circuit, and the model's wake and distortion.
+lines' held level, the cell figures that miss the plan, the controller's leakage against the
+plan's budget, and the model's wake and distortion.
 
 ![Response at typical](doc/response_typical.png)
 

@@ -8,8 +8,9 @@ wireless sensor-node chip that powers the IF down between packets.
 A conventional Gm-C filter restarts its bias lines and common-mode loops from zero at each
 wake-up. baffle-wake keeps its reference current flowing in power-down and holds every integrating
 node, CMFB node and bias gate at its operating level, so each wake-up starts from the operating
-point. It settles to within 1 dB of its final envelope in 67 to 167 ns over the three corners, and
-in 400 ns at the slowest crossing that CI runs. A 4-bit trim scales every filter capacitor from 0.8
+point. Counted from the rise of en, through the controller's 2 to 3 clock periods, it settles to
+within 1 dB of its final envelope in 167 to 267 ns over the three corners, and in 567 ns at the
+slowest crossing that CI runs. A 4-bit trim scales every filter capacitor from 0.8
 to 1.25 of nominal and puts the centre within 30 MHz ±4% at every corner.
 
 ![Response at three corners](response_corners.png)
@@ -33,7 +34,7 @@ own pins are below. It runs from dvdd, which equals vdd.
 |---|---|---|
 | clk | in | 32 MHz system clock |
 | rst_n | in | asynchronous reset, low active; its release is synchronised |
-| ready | out | high once the filter has had 16 clock periods (500 ns) to wake |
+| ready | out | high once the filter has had 24 clock periods (750 ns) to wake |
 | dvdd | supply | the controller's supply, equal to vdd |
 
 ## Use
@@ -59,27 +60,33 @@ more than gate leakage.
 slow and 7 at fast, and code 15 at fast process, 1.32 V and -40 C, where Gm is highest. The response
 at codes 0, 7 and 15 is shown below.
 
-**Controller.** en is synchronised by two flops, so the filter wakes and sleeps 2 to 3 clock periods
-(62.5 to 94 ns) after en moves, and ready rises 16 periods after the filter's own enable. A pulse or
-gap of en shorter than a clock period is either taken as one period or ignored. The trim code is
-taken when the filter wakes, so a change of the trim pins while the filter is active waits for the
-next wake. In power-down the controller stops its own clock, and en starts it again without a clock
-edge. Note that the controller is not yet in the whole-circuit benches: its routed netlist as the
-kit's standard cells draws 0.39 uA from dvdd at typical with the clock running, but 3.05 uA at fast,
-1.32 V, 125 C (2.52 uA with its clock stopped), which with the filter's 3.03 uA would exceed the
-5 uA power-down limit (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner C`, routed
-netlist as transistors). The wake-up rows below do not include its 2 to 3 clock periods.
+**Controller.** dvdd is the digital supply at the level of vdd, and clk is the 32 MHz system
+clock, which the benches drive through 200 ohm with 1 ns edges (0.2 ns in the controller's own
+current runs). rst_n must be low until dvdd is up, and its release takes two clock edges. en is synchronised by two flops, so the filter wakes and sleeps 2 to 3 clock periods
+(62.5 to 94 ns) after en moves, and ready rises 24 periods (750 ns) after the filter's own enable,
+which covers its slowest wake in CI with about 250 ns to spare. A pulse or gap of en shorter than a
+clock period is either taken as one period or ignored. The trim pins pass to the capacitor banks
+while the filter is powered down and are latched while it runs, so a change of the trim pins while
+the filter is active is taken when it goes to sleep. In power-down the controller stops the clock
+of every flop, and en starts it again without a clock edge. Its routed netlist as the kit's
+standard cells draws 1.45 uA from dvdd at fast, 1.32 V, 125 C, with the clock running or not,
+0.011 uA at typical and 0.001 uA at slow (`signoff sim benches/cells/cells.toml wake_ctrl_idd
+--corner C`, routed netlist as transistors). The clock must keep running while en is high, because
+a stopped clock also stops the controller from putting the filter to sleep.
 
-**Power-down.** With en low the supply current, without the reference current, is 3.03 uA at
-fast process, 1.32 V and 125 C. The integrating nodes stay within 13.3 mV of their active common mode
-over a 40 us sleep at fast (19.9 mV at slow). A wake-up after a sleep of 0.1, 2 or 20 us settles
-within the time of the first one.
+**Power-down.** With en low the supply current of vdd and dvdd together, without the reference
+current, is 4.49 uA at fast process, 1.32 V and 125 C: 3.03 uA for the filter and 1.46 uA for the
+controller with its clock running. The integrating nodes stay within 13.3 mV of their active common
+mode over a 40 us sleep at fast (19.0 mV at slow). A wake-up after a sleep of 0.1, 2 or 20 us
+settles within the time of the first one at the three corners. At ss, 1.08 V, 125 C the wake after
+the 20 us sleep is the slowest, 567 ns against 467 ns for the first one.
 
 ## Performance
 
 Min and max are over the three corners and the crossings that CI runs as rows of their own. Every
-figure in this table comes from CI's `signoff run` on commit 03cc706 (run CI below), with biquad1
-extracted and every other block on its schematic, unless the table names another run. The corners
+figure in this table comes from CI's `signoff run` on commit 7c34673 (run CI3 below), with biquad1
+extracted, every other block on its schematic and the controller in d_cosim in the wake, power-down
+and start-up benches, unless the table names another run. The corners
 are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
 bcs passives). A crossing is named by process, supply and temperature.
 
@@ -94,23 +101,24 @@ bcs passives). A crossing is named by process, supply and temperature.
 | Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.93 MHz (typical) | 43.93 MHz | 44.45 MHz (fast) | met |
 | Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -1.36 dB (ff, 1.08 V, 125 C) | +0.46 dB | +0.97 dB (slow) | met |
 | THD at 200 mVpp and 30 MHz | 2% max | 0.072% (fast) | 0.090% | 0.200% (ss, 1.08 V, 125 C) | met |
-| Wake-up to within 1 dB of the final envelope | 1000 ns max | 66.7 ns (typical) | 66.7 ns | 400 ns (ss, 1.08 V, 125 C) | met |
+| Wake-up from en to within 1 dB of the final envelope | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 566.7 ns (ss, 1.08 V, 125 C) | met |
 | CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 59.7 deg (fast) | 64.1 deg | 69.2 deg (slow) | met |
 | Active power, typical only | 16 mW max | | 6.18 mW | | met |
-| Power-down current without iref, fast only | 5 uA max | | | 3.03 uA | met |
-| Held level against active common mode, worst over a 40 us sleep | 50 mV max | 13.3 mV (fast) | | 19.9 mV (slow) | met |
+| Power-down current of vdd and dvdd without iref, fast only | 5 uA max | | | 4.49 uA | met |
+| Held level against active common mode, worst over a 40 us sleep | 50 mV max | 13.3 mV (fast) | | 19.0 mV (slow) | met |
 | Dynamic range, 200 mVpp against noise from 20 to 45 MHz (stretch) | 50 dB min | 51.9 dB (fast) | 53.1 dB | 54.2 dB (slow) | met |
 | Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.4 deg (slow) | 58.8 deg | 81.4 deg (fast) | met |
-| Settling after a 10 us supply ramp with en high | 50 us max | 0.067 us | 0.067 us | 0.067 us | met |
-| Wake-up after 50 us with en low from power-on | 1000 ns max | 66.7 ns (typical) | 66.7 ns | 166.7 ns (slow) | met |
-| Model against transistors, centre frequency at code 7 (run CI2, model) | 3% max | 0.72% (fast) | 0.82% | 1.06% (slow) | met |
-| Controller bench failures and unknown outputs after reset (run CI2, RTL) | 0 max | | 0, 0 | | met |
-| Controller setup and hold slack, slow and fast with 5% derate (run CI2, routed) | 0 ns min | 0.041 ns hold | | 23.71 ns setup | met |
-| Controller routing, DRC and antenna violations (run CI2, routed) | 0 max | | 0 | | met |
+| Settling after a 10 us supply ramp with en high | 50 us max | 0.467 us (typical) | 0.467 us | 0.667 us (slow) | met |
+| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 200.0 ns (fast) | met |
+| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.72% (fast) | 0.82% | 1.06% (slow) | met |
+| Controller bench failures and unknown outputs after reset (RTL) | 0 max | | 0, 0 | | met |
+| Controller setup and hold slack, slow and fast with 5% derate (routed) | 0 ns min | 0.081 ns hold | | 23.74 ns setup | met |
+| Controller routing, DRC and antenna violations (routed) | 0 max | | 0 | | met |
 
 The wake-up figure is the worst of four wake-ups in one run: from the DC power-down state, and after
-sleeps of 0.1, 2 and 20 us. It is counted in whole periods of the 30 MHz tone, so it moves in steps
-of 33 ns. The dynamic range is an estimate from `.noise`, because ngspice has no periodic noise
+sleeps of 0.1, 2 and 20 us. It runs from the rise of en, through the controller, and is counted in
+whole periods of the 30 MHz tone, so it moves in steps of 33 ns. The start-up settling runs from the
+end of the supply ramp and includes the controller's reset release 200 ns later. The dynamic range is an estimate from `.noise`, because ngspice has no periodic noise
 analysis. The filter is continuous-time, so no clocked noise is left out of it. The rejection at
 1 MHz and at DC is measured against the gain at 30 MHz at code 7, as the rejection row is, and DC is
 read from the AC analysis at 1 Hz, where every capacitor is open.
@@ -122,7 +130,7 @@ Mismatch, with 8 fixed-seed samples in the same CI run:
 | THD at 200 mVpp | typical | 0.074 to 0.142% | 2% max | met |
 | Gain at 30 MHz | typical | +0.19 to +0.57 dB | -1.5 to 1.5 dB | met |
 | Centre frequency after trim | typical | 29.81 to 30.20 MHz | 28.8 to 31.2 MHz | met |
-| Held level over a 40 us sleep | fast | 12.2 to 32.4 mV | 50 mV max | met |
+| Held level over a 40 us sleep | fast | 12.1 to 31.9 mV | 50 mV max | met |
 
 ### Outside the corners
 
@@ -159,17 +167,19 @@ reads 0.015% at 50 mVpp, 0.090% at 200 mVpp and 0.33% at 400 mVpp. It grows 2.2 
 ![THD against output level](thd_level.png)
 
 The output envelope of a 100 mVpp tone at 30 MHz after en rises, for the first wake-up, which
-starts from the DC power-down state (run R5). The envelope is taken over each period of the tone.
-At slow the output overshoots by about 1 dB before it settles.
+starts from the DC power-down state (run R5). The envelope is taken over each period of the tone,
+and the first 2 to 3 clock periods are the controller's. At slow the output overshoots by about
+1.1 dB before it settles.
 
 ![Wake envelope](wake_envelope.png)
 
-Each integrating node against the active common mode of its pair, from 0.4 us, where en falls,
-through a 40 us sleep at fast (run R6). The dashed lines are the 50 mV limit. Over the sleep the
-nodes stay within 13.3 mV, as in CI. Note the spike at the sleep edge. Four nanoseconds after en
-falls, while the holds close and the branches are cut, the first node of biquad2 (m2p, m2n) dips by
-70 mV and the other nodes by 36 to 38 mV, and within the next 6 ns they overshoot by 16 to 27 mV. The
-powerdown bench judges the held level from 50 ns after en falls, so its figure leaves this edge out.
+Each integrating node against the active common mode of its pair, from 1.5 us through a 40 us sleep
+at fast (run R6). en falls at 2.0 us and the holds close 82 ns later, after the controller. The
+dashed lines are the 50 mV limit. Over the sleep the nodes stay within 13.3 mV, as in CI. Note the
+spike at the sleep edge. About 3 ns after the holds close, while the branches are cut, the first
+node of biquad2 (m2p, m2n) dips by 70 mV and the other nodes by 36 to 38 mV, and within the next
+2 to 6 ns they overshoot by 16 to 28 mV. The powerdown bench judges the held level from 50 ns after
+the holds close, so its figure leaves this edge out.
 
 ![Held levels over a sleep](held_level.png)
 
@@ -205,23 +215,22 @@ first wake-up, which also starts from the DC power-down state.
 
 | Corner | baffle-wake | Conventional | Ratio |
 |---|---|---|---|
-| typical | 66.7 ns | 600 ns | 9.0 |
-| slow | 166.7 ns | 900 ns | 5.4 |
-| fast | 100 ns | 400 ns | 4.0 |
-| ss, 1.08 V, 125 C | 400 ns | 800 ns | 2.0 |
+| typical | 166.7 ns | 600 ns | 3.6 |
+| slow | 233.3 ns | 900 ns | 3.9 |
+| fast | 166.7 ns | 400 ns | 2.4 |
+| ss, 1.08 V, 125 C | 466.7 ns | 800 ns | 1.7 |
 
-The conventional filter puts out almost nothing for the first 0.2 us (fast) to 0.7 us (slow) while
+Both columns run from the rise of en through the controller, so each includes its 2 to 3 clock
+periods. The conventional filter puts out almost nothing for the first few hundred nanoseconds while
 its bias lines and CMFB loops come up, and then settles within a few periods. It meets the 1 us row
-at these three corners too, with 100 ns to spare at slow. The holds buy a factor of 4 to 9 there.
-The product also wakes within the time of its first wake-up after sleeps of 0.1, 2 and 20 us (run
-R5), while the conventional copy was woken only from its DC power-down state.
+at these three corners too, with 100 ns to spare at slow. The holds buy a factor of 2.4 to 3.9
+there. The product also wakes within 267 ns after sleeps of 0.1, 2 and 20 us at the three corners
+(run R5), while the conventional copy was woken only from its DC power-down state.
 
-At ss, 1.08 V and 125 C, the slowest wake-up crossing in CI, the holds buy only a factor of 2 (runs
-R8 and C1). There the product's envelope reaches 102 mVpp by 167 ns after en rises, collapses to 5
-mVpp in the next period, swings between 33 and 92 mVpp until about 370 ns, and is within 1 dB of its
-final 93.7 mVpp from 400 ns on. This is the crossing where the CMFB runs out of range and the held
-level misses its row (see "Outside the corners"). We have not traced the dip further. The plot below
-leaves this crossing out.
+At ss, 1.08 V and 125 C, the slowest wake-up crossing in CI, the holds buy only a factor of 1.7
+(runs R8 and C1), and the product's wake after its 20 us sleep takes 566.7 ns. This is the crossing
+where the CMFB runs out of range and the held level misses its row (see "Outside the corners"). The
+plot below leaves this crossing out.
 
 ![Held against conventional wake](wake_conventional.png)
 
@@ -236,18 +245,20 @@ and plots both envelopes at the three corners. The patch is
 |---|---|---|---|
 | CI | `signoff run signoff/baffle_wake.toml` in `.ci/run`, on a clean clone | 03cc706 | |
 | CI2 | the same, with the model, the controller and its flow | 271f86f | |
+| CI3 | the same, with the controller in the wake, power-down and start-up benches | 7c34673 | |
 | M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 37ede41 | |
 | R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | 9d2c7f6 | 10 s |
 | R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | 9d2c7f6 | 12 s |
 | R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 661d879 | 247 s |
-| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner) | 9d2c7f6 | 401 s (typical), 379 s (slow), 343 s (fast) |
-| R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`) | 9d2c7f6 | 67 s |
+| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner) | 7c34673 | |
+| R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | 7c34673 | |
 | R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | 9d2c7f6 | 15, 12 and 13 s |
-| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | 93417c4 | 368 s |
-| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | ad443f8, and 93417c4 for the crossing | 144 s (typical), 138 s (slow), 134 s (fast), 145 s (crossing) |
+| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | 7c34673 | |
+| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | 7c34673 | |
 
 Every run simulates biquad1 extracted and every other block on its schematic, C1 with the patch
-applied. The cells, layout and design code of these commits are those of 03cc706. Where a run
-repeats a CI figure it reads the same value. R1 gives 0.456 dB of gain at typical, R4 0.0898% of THD
-at 200 mVpp, R5 66.7, 166.7 and 100 ns of wake-up, R8 400 ns, R6 3.03 uA and 13.3 mV, and R7 53.1, 54.2 and
-51.9 dB of dynamic range.
+applied, and R5, R6, R8 and C1 with the controller in d_cosim. R5, R6, R8 and C1 ran together with
+`make -j 9`, so their CPU times are not given. The cells, layout and design code of the older
+commits are those of 03cc706. Where a run repeats a CI figure it reads the same value. R1 gives
+0.456 dB of gain at typical, R4 0.0898% of THD at 200 mVpp, R5 166.7, 266.7 and 200 ns of wake-up,
+R8 566.7 ns, R6 3.03 uA of vdd current and 13.3 mV, and R7 53.1, 54.2 and 51.9 dB of dynamic range.

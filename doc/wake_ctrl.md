@@ -46,7 +46,7 @@ The logic bench (`bash benches/logic/run_logic.sh`, through `signoff sim signoff
 
 The Icarus runs take the kit's own Verilog models of the clock gate and the trim latches. The d_cosim deck with the drivers loads them with an estimate of the filter's gate and wire load (6 pF on `run` and `run_b`, 0.3 pF on the holds, 0.1 pF on each trim line). A second d_cosim deck (`benches/logic/cosim_model.sp`) has the controller drive the Verilog-A filter model, fitted at typical by the model bench's own fit, with a 100 mVpp, 30 MHz tone: after each of two wakes it checks that every period of the output from the rise of `ready` to the sleep stays within 1 dB of the settled amplitude, and that `ready` stays low and the output quiet during the sleep. On the merge of the controller with the model it read 108 mVpp within 0.3 mV over both wakes, with `ready` 577 ns after `en` (`signoff sim signoff/baffle_wake.toml logic --corner typical`, model).
 
-The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchroniser flops from `en`. The logic bench reports 37 failures in Icarus and 4 in d_cosim on it.
+The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchroniser flops from `en`. The logic bench reports 41 failures in Icarus, 4 in d_cosim with the drivers and none with the model on it (CI3).
 
 ## Flow
 
