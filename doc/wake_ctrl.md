@@ -62,7 +62,7 @@ A d_cosim deck can run one analysis only, because Icarus cannot start again with
 
 ## Results
 
-The logic bench, the flow and the controller's current runs below ran on the commit that brought the OR gate and the trim latches, each with `-j 1` and `--samples 0`.
+The logic bench, the flow and the controller's current runs below ran on the tree of commit 7c34673, each with `-j 1` and `--samples 0`, and CI on that commit gave the same logic and flow figures.
 
 | Figure | Value | Source | Command |
 |---|---|---|---|

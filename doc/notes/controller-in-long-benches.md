@@ -18,3 +18,8 @@ already run and can not be reused", and the controller had no ports in the secon
 the filter never woke. Icarus starts once in an ngspice run. The powerdown deck now takes its DC
 power-down state from the first point of its transient, and the start-up bench runs its two
 power-on cases as two decks.
+
+With the controller in the wake bench, the worst wake at ss, 1.08 V, 125 C read 566.7 ns from `en`
+(after the 20 us sleep), so the filter's own part was up to about 505 ns, past the 500 ns at which
+`ready` rose (16 clock periods after `filter_en`). `ready` now rises after 24 periods (750 ns),
+which takes a fifth count bit and 0.14 uA more leakage at fast.
