@@ -5,7 +5,8 @@
 // filter_trim through latches that are open only while filter_en is low, so a trim change made
 // while the filter runs waits for the next sleep. ready rises WAKE_CYCLES clock periods after
 // filter_en and falls with it. When the filter sleeps and en is low, an OR gate holds the clock of
-// every flop high, and en releases it again without needing a clock edge.
+// every flop high, and en releases it again without needing a clock edge. The gate also stays
+// shut while rst_n is low, because every flop is then held by its reset.
 
 module wake_ctrl #(
     parameter int WAKE_CYCLES = 24
@@ -27,6 +28,8 @@ module wake_ctrl #(
     logic                  core_rst_n;
     logic [1:0]            en_sync;
     logic [COUNT_BITS-1:0] count;
+    logic                  active;
+    logic                  releasing;
 
     // clock gate
     // We gate with an OR in front of the tree rather than the kit's latch gate, because that
@@ -35,7 +38,12 @@ module wake_ctrl #(
     // so they cannot cut a pulse. en acts at any time. Its rise releases the clock as a falling
     // edge. A fall of en with every state bit low can make one early rising edge, at which every
     // flop but the first synchroniser already has D equal to Q.
-    assign gate_closed = ~(en | en_sync[0] | en_sync[1] | filter_en | ~core_rst_n);
+    // A rise of rst_n opens the gate for the reset synchroniser, again as a falling edge. A fall
+    // of rst_n shuts it only through core_rst_n, so the edge that shutting can make reaches flops
+    // that are already held by their reset.
+    assign active      = core_rst_n & (en | en_sync[0] | en_sync[1] | filter_en);
+    assign releasing   = rst_n & ~core_rst_n;
+    assign gate_closed = ~(active | releasing);
 
     sg13g2_or2_1 clock_gate (.A(clk), .B(gate_closed), .X(gated_clk));
 

@@ -85,6 +85,11 @@ module wake_ctrl_tb;
                   "filter_trim changed while filter_en was high");
     end
 
+    // outputs away from reset while the reset is held
+    bit held_in_reset = 1'b0;
+    int outputs_in_reset = 0;
+    always #1 if (held_in_reset && {filter_en, filter_trim, ready} !== 6'b0) outputs_in_reset++;
+
     // steady checks every 5 ns
     always #5 if (watching) begin
         check(^{filter_en, filter_trim, ready} !== 1'bx, "unknown output");
@@ -301,6 +306,42 @@ module wake_ctrl_tb;
         wait_periods(6);
         check(filter_en === 1'b0, "reset with the clock stopped: filter_en after restart");
         expect_clock_stopped("reset with the clock stopped");
+
+        // reset held with the clock running, en low and then high, pins moving: every output low
+        // and the gated clock held high
+        for (int level = 0; level < 2; level++) begin
+            en = 1'(level);
+            wait_periods(4);
+            phase_to(7.0 + 9.0 * level);
+            rst_n = 1'b0;
+            #1;
+            check(filter_en === 1'b0 && ready === 1'b0 && filter_trim === 4'd0, "reset held: outputs not cleared at once");
+            wait_periods(2);
+            edges = gated_edges;
+            held_in_reset = 1'b1;
+            for (int step = 0; step < 12; step++) begin
+                #(2.3 * PERIOD) en = ~en;
+                trim = 4'(step);
+            end
+            en = 1'(level);
+            wait_periods(4);
+            held_in_reset = 1'b0;
+            check(gated_edges == edges, "reset held: the gated clock runs");
+            check(dut.gated_clk === 1'b1, "reset held: the gated clock is not held high");
+            check(outputs_in_reset == 0, "reset held: an output left its reset value");
+            trim = 4'd9;
+            phase_to(20.0);
+            rst_n = 1'b1;
+            wait_periods(6);
+            check(filter_en === 1'(level) && filter_trim === 4'd9, "released from a held reset: filter_en does not follow en");
+            if (level == 1) begin
+                wait_periods(WAKE_CYCLES + 2);
+                check(ready === 1'b1, "released from a held reset with en high: no ready");
+                en = 1'b0;
+                expect_sleep("after a held reset");
+            end
+            expect_clock_stopped("after a held reset");
+        end
 
         // clock stopping while active: outputs hold, and the controller follows en when it restarts
         trim = 4'd4;
