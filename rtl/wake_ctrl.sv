@@ -6,7 +6,7 @@
 // while the filter runs waits for the next sleep. ready rises WAKE_CYCLES clock periods after
 // filter_en and falls with it. When the filter sleeps and en is low, an OR gate holds the clock of
 // every flop high, and en releases it again without needing a clock edge. The gate also stays
-// shut while rst_n is low, because every flop is then held by its reset.
+// shut while rst_n is low, because every flop but the count is then held by its reset.
 
 module wake_ctrl #(
     parameter int WAKE_CYCLES = 24
@@ -40,7 +40,7 @@ module wake_ctrl #(
     // flop but the first synchroniser already has D equal to Q.
     // A rise of rst_n opens the gate for the reset synchroniser, again as a falling edge. A fall
     // of rst_n shuts it only through core_rst_n, so the edge that shutting can make reaches flops
-    // that are already held by their reset.
+    // that are already held by their reset, and the count, which is cleared before it is used.
     assign active      = core_rst_n & (en | en_sync[0] | en_sync[1] | filter_en);
     assign releasing   = rst_n & ~core_rst_n;
     assign gate_closed = ~(active | releasing);
@@ -59,19 +59,21 @@ module wake_ctrl #(
         if (!core_rst_n) begin
             en_sync   <= 2'b00;
             filter_en <= 1'b0;
-            count     <= '0;
             ready     <= 1'b0;
         end else begin
             en_sync   <= {en_sync[0], en};
             filter_en <= en_sync[1];
-
-            if (!(filter_en & en_sync[1]))
-                count <= '0;
-            else if (count != COUNT_BITS'(WAKE_CYCLES - 1))
-                count <= count + 1'b1;
-
-            ready <= filter_en & en_sync[1] & (count == COUNT_BITS'(WAKE_CYCLES - 1));
+            ready     <= filter_en & en_sync[1] & (count == COUNT_BITS'(WAKE_CYCLES - 1));
         end
+
+    // The count has no reset of its own, which keeps the reset net within one cell's fanout. It
+    // clears on every edge until filter_en and en_sync[1] are both high, and that takes two edges
+    // after reset at least.
+    always_ff @(posedge gated_clk)
+        if (!(filter_en & en_sync[1]))
+            count <= '0;
+        else if (count != COUNT_BITS'(WAKE_CYCLES - 1))
+            count <= count + 1'b1;
 
     // trim latches
     // Latches in place of enabled flops save four multiplexers and the clock edge after the sleep
@@ -79,7 +81,7 @@ module wake_ctrl #(
     // while the trim pins move no earlier than their input delay after the edge.
     for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : trim_latch
         sg13g2_dllrq_1 latch (
-            .D(trim[bit_index]), .GATE_N(filter_en), .RESET_B(core_rst_n), .Q(filter_trim[bit_index])
+            .D(trim[bit_index]), .GATE_N(filter_en), .RESET_B(rst_n), .Q(filter_trim[bit_index])
         );
     end
 
