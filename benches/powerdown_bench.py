@@ -1,5 +1,5 @@
 """Command bench powerdown: the filter's sleep with wake_ctrl in d_cosim, and the controller's
-dvdd current with its routed netlist as transistors."""
+dvdd current with its routed netlist as transistors, reset released and reset held."""
 
 import sys
 
@@ -28,6 +28,21 @@ def controller_asleep(woke_v, asleep_v, supply_v):
         raise ValueError(f"filter_en at {asleep_v:.3g} V during the sleep, not low")
 
 
+def controller_current(released_ua, held_ua):
+    """The worse of the controller's two power-down states, reset released and reset held."""
+    for name, value in (("reset released", released_ua), ("reset held", held_ua)):
+        if value < 0:
+            raise ValueError(f"the controller sources current with {name} ({value} uA)")
+    return max(released_ua, held_ua)
+
+
+def controller_held(filter_en_v, ready_v, supply_v):
+    """The controller held in reset must keep its outputs low."""
+    for name, value in (("filter_en", filter_en_v), ("ready", ready_v)):
+        if value > 0.1 * supply_v:
+            raise ValueError(f"{name} reached {value:.3g} V with reset held")
+
+
 def main():
     corner = decks.Corner()
     filter_log = corner.run("powerdown_filter", FILTER_DECK)
@@ -39,10 +54,16 @@ def main():
     controller_log = corner.run("powerdown_controller", CONTROLLER_DECK)
     controller_asleep(*(decks.figure(controller_log, name)
                         for name in ("filter_woke_v", "filter_en_asleep_v", "supply_v")))
-    controller_ua = decks.figure(controller_log, "idd_ctrl_ua")
+    controller_held(*(decks.figure(controller_log, name)
+                      for name in ("reset_filter_en_v", "reset_ready_v", "supply_v")))
+    released_ua = decks.figure(controller_log, "idd_ctrl_ua")
+    held_ua = decks.figure(controller_log, "idd_ctrl_reset_ua")
+    controller_ua = controller_current(released_ua, held_ua)
 
     for name, value in filter_figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"idd_ctrl_released_ua = {released_ua:.6g}")
+    print(f"idd_ctrl_held_ua = {held_ua:.6g}")
     print(f"idd_ctrl_ua = {controller_ua:.6g}")
     print(f"idd_ua = {total_current(filter_figures['idd_filter_ua'], controller_ua):.6g}")
 

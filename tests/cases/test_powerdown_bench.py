@@ -66,3 +66,41 @@ def test_controller_that_never_woke_or_stayed_awake_fails():
         powerdown_bench.controller_asleep(1.31, 1.30, 1.32)
     with pytest.raises(ValueError):
         powerdown_bench.controller_asleep(0.002, 1.31, 1.32)
+
+
+# the worse controller state
+
+def test_controller_counts_the_worse_state_in_both_orders():
+    assert powerdown_bench.controller_current(1.46, 1.52) == 1.52
+    assert powerdown_bench.controller_current(1.52, 1.46) == 1.52
+
+
+def test_a_sourcing_controller_fails():
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_current(-1.46, 1.52)
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_current(1.46, -1.52)
+
+
+def test_outputs_up_with_reset_held_fail():
+    powerdown_bench.controller_held(0.001, 0.002, 1.32)
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_held(1.3, 0.002, 1.32)
+    with pytest.raises(ValueError):
+        powerdown_bench.controller_held(0.001, 1.3, 1.32)
+
+
+# parameters set in a composed deck
+
+def test_set_params_replaces_each_value_once():
+    text = "title\n.param amp=0.1 b0=1 b1=1 b2=1 b3=0 rst=20n\n.param period=31.25n\nRb0 a b 1k\n"
+    out = decks.set_params(text, {"b0": 1, "b1": 0, "b2": 0, "b3": 1})
+    assert ".param amp=0.1 b0=1 b1=0 b2=0 b3=1 rst=20n" in out.splitlines()
+    assert "Rb0 a b 1k" in out.splitlines()
+
+
+def test_set_params_missing_or_repeated_fails():
+    with pytest.raises(ValueError):
+        decks.set_params("title\n.param amp=0.1\n", {"b0": 1})
+    with pytest.raises(ValueError):
+        decks.set_params("title\n.param b0=1\n.param b0=0\n", {"b0": 1})
