@@ -21,16 +21,16 @@ Apins [tr3 tr2 tr1 tr0 en rst_n clk] [d_tr3 d_tr2 d_tr1 d_tr0 d_en d_rst d_clk] 
 Actrl [d_tr3 d_tr2 d_tr1 d_tr0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
 .model wake_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/wake_ctrl_cosim.vvp"]
 
-* The outputs switch in 20 ps behind 1.8 kohm, the output resistance of the kit's smallest
-* flip-flop from its typical Liberty, so the edges at the drivers take about 0.1 ns.
-Aout [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] [ready_s ft3_s ft2_s ft1_s ft0_s fe_s] out_bridge
+* Each output leaves through a kit buffer on dvdd, so its level follows dvdd while the supply
+* ramps. The bridge only decides the buffer's input, which it drives with 20 ps edges.
+Aout [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] [ready_d ft3_d ft2_d ft1_d ft0_d fe_d] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={dvdd} t_rise=20p t_fall=20p
-Rready ready_s ready 1.8k
-Rft3 ft3_s ft3 1.8k
-Rft2 ft2_s ft2 1.8k
-Rft1 ft1_s ft1 1.8k
-Rft0 ft0_s ft0 1.8k
-Rfe fe_s filter_en 1.8k
+XBready ready ready_d dvdd 0 sg13g2_buf_1
+XBft3 ft3 ft3_d dvdd 0 sg13g2_buf_1
+XBft2 ft2 ft2_d dvdd 0 sg13g2_buf_1
+XBft1 ft1 ft1_d dvdd 0 sg13g2_buf_1
+XBft0 ft0 ft0_d dvdd 0 sg13g2_buf_1
+XBfe filter_en fe_d dvdd 0 sg13g2_buf_1
 
 * estimated wire loads between the controller and the drivers, and on ready
 XWRD ready 0 cparasitic c=20f

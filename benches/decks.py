@@ -23,9 +23,11 @@ class Corner:
         self.cells = netlist_cells(self.netlist)
         model_bench.spiceinit(self.folder, Path(self.header).read_text())
 
-    def run(self, name, deck):
-        return model_bench.run_deck(self.folder, name,
-                                    compose(deck, self.header, self.netlist, self.cells))
+    def run(self, name, deck, params=None):
+        text = compose(deck, self.header, self.netlist, self.cells)
+        if params:
+            text = set_params(text, params)
+        return model_bench.run_deck(self.folder, name, text)
 
 
 def netlist_cells(netlist):
@@ -47,6 +49,16 @@ def compose(deck, header, netlist, cells):
         body.extend(_expand(line, cells))
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
     return text.replace("$ROOT", str(ROOT))
+
+
+def set_params(text, values):
+    """The deck with each named .param value replaced; each name must be set exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\s){re.escape(name)}=\S+", re.M | re.I)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{name}={value}", text)
+        if count != 1:
+            raise ValueError(f"parameter {name} is set {count} times in the deck, not once")
+    return text
 
 
 def _expand(line, cells):

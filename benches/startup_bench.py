@@ -1,11 +1,12 @@
-"""Command bench startup: power-on with en following the supply, and with en late, each in an
-ngspice run of its own, then the start-up figures."""
+"""Command bench startup: power-on with en following the supply (reset released inside the ramp,
+and 200 ns after it) and with en late, each in an ngspice run of its own, then the figures."""
 
 import sys
 
 from benches import decks, model_bench, startup_post
 
 DECKS = (("startup_on", decks.ROOT / "benches" / "startup.sp"),
+         ("startup_reset", decks.ROOT / "benches" / "startup_reset.sp"),
          ("startup_late", decks.ROOT / "benches" / "startup_late.sp"))
 
 

@@ -1,5 +1,6 @@
 * startup circuit: supply ramp, reference, source, pins, wake_ctrl in d_cosim and the filter
-* The deck that includes this sets amp, ftone, b0..b3 and late.
+* The deck that includes this sets amp, ftone, b0..b3, late (en low until 50 us), the release of
+* reset (rst_release), the start of the clock (clock_start) and of the tone (tone_start).
 
 .include cells/biquad1.spice
 .include cells/biquad2.spice
@@ -12,8 +13,8 @@ Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 
 * source at the filter's own common mode, 25 ohm a side
 Ecm cm 0 vcm 0 1
-Vsp sp cm dc 0 sin(0 {amp/4} {ftone} {10u + 40u*late})
-Vsn sn cm dc 0 sin(0 {-amp/4} {ftone} {10u + 40u*late})
+Vsp sp cm dc 0 sin(0 {amp/4} {ftone} {tone_start})
+Vsn sn cm dc 0 sin(0 {-amp/4} {ftone} {tone_start})
 Rsp sp inp 25
 Rsn sn inn 25
 
@@ -30,13 +31,14 @@ Ven ens 0 pwl(0 0 10u {vdd*(1-late)} 50u {vdd*(1-late)} 50.001u {vdd})
 Ren ens en 1k
 
 * system clock and reset
-* Reset is released 200 ns after the ramp. The clock starts as the ramp ends, or 1 us before en
-* rises in the late case, so that the 40 us in power-down take long steps. Until the clock runs,
-* the controller's reset synchroniser keeps every output low.
-.param clock_period=31.25n clock_start={10u + 39u*late}
-Vclk clks 0 pulse(0 {dvdd} {clock_start} 1n 1n {clock_period/2-1n} {clock_period})
+* The clock and reset pins follow dvdd, as the chip's own clock and power-on reset would. Until
+* the clock runs and reset is released, every output of the controller stays low.
+.param clock_period=31.25n
+Vclkp clkp 0 pulse(0 1 {clock_start} 1n 1n {clock_period/2-1n} {clock_period})
+Bclk clks 0 v=v(clkp)*v(dvdd)
 Rclk clks clk 200
-Vrst rsts 0 pwl(0 0 10.2u 0 10.201u {dvdd})
+Vpor por 0 pwl(0 0 {rst_release} 0 {rst_release+1n} 1)
+Brst rsts 0 v=v(por)*v(dvdd)
 Rrst rsts rst_n 1k
 
 .include benches/controller.inc

@@ -1,4 +1,5 @@
-"""Wake time of each enable in the wake bench: rising edge to output envelope within 1 dB."""
+"""Wake time of each enable in the wake bench: rising edge to output envelope within 1 dB, and
+the margin from that settling to the rise of ready."""
 
 import math
 import os
@@ -81,16 +82,54 @@ def wake_time(times, outputs, start, stop, f_tone=F_TONE):
     return windows[first_inside][0] - start, final
 
 
-def wake_times(times, outputs, enables):
+def wake_records(times, outputs, enables):
+    """Each wake as its enable rise, the end of its interval, wake time and final envelope."""
     rising, falling = edges(times, enables)
     if not rising:
         raise ValueError("enable never rises")
-    results = []
+    records = []
     for t_rise in rising:
         later = [t for t in falling if t > t_rise]
         stop = later[0] if later else times[-1]
-        results.append(wake_time(times, outputs, t_rise, stop))
-    return results
+        wake, final = wake_time(times, outputs, t_rise, stop)
+        records.append((t_rise, stop, wake, final))
+    return records
+
+
+def wake_times(times, outputs, enables):
+    return [(wake, final) for _, _, wake, final in wake_records(times, outputs, enables)]
+
+
+def rise_after(times, values, threshold, start, stop):
+    """First upward crossing of threshold within (start, stop], or None."""
+    for k in range(1, len(times)):
+        if times[k] <= start:
+            continue
+        if times[k - 1] > stop:
+            break
+        before, after = values[k - 1], values[k]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            t = times[k - 1] + share * (times[k] - times[k - 1])
+            if start < t <= stop:
+                return t
+    return None
+
+
+def ready_margin(settled, times, ready, threshold, start, stop):
+    """From the settling instant to the first rise of ready after start; no rise is an error."""
+    rise = rise_after(times, ready, threshold, start, stop)
+    if rise is None:
+        raise ValueError(f"ready never rises between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return rise - settled
+
+
+def ready_margins(records, times, ready, threshold):
+    """Margin of each wake, from its settling instant (rise plus wake time) to ready."""
+    if len(ready) != len(times):
+        raise ValueError("ready and the output are not on the same time points")
+    return [ready_margin(t_rise + wake, times, ready, threshold, t_rise, stop)
+            for t_rise, stop, wake, _ in records]
 
 
 def check_log(path):
@@ -100,16 +139,28 @@ def check_log(path):
         raise RuntimeError(f"{path}: the operating point fell back to a transient one")
 
 
+def report(folder):
+    """Print each wake and the figures from a wake run's files in folder."""
+    times, outputs, enables = read_columns(folder / "wake_out.txt")
+    records = wake_records(times, outputs, enables)
+    ready_times, ready, ready_enables = read_columns(folder / "wake_ready.txt")
+    if ready_times != times:
+        raise ValueError("wake_ready.txt and wake_out.txt differ in their time points")
+    threshold = (max(ready_enables) + min(ready_enables)) / 2
+    margins = ready_margins(records, times, ready, threshold)
+    for number, ((_, _, wake, final), margin) in enumerate(zip(records, margins), 1):
+        print(f"wake {number}: {wake * 1e9:.1f} ns to {2 * final * 1e3:.1f} mVpp, "
+              f"ready {margin * 1e9:.1f} ns after")
+    print(f"wake_first_ns = {records[0][2] * 1e9:.1f}")
+    print(f"wake_ns = {max(wake for _, _, wake, _ in records) * 1e9:.1f}")
+    print(f"ready_margin_ns = {min(margins) * 1e9:.1f}")
+    return 0
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     check_log(folder / "run.log")
-    times, outputs, enables = read_columns(folder / "wake_out.txt")
-    results = wake_times(times, outputs, enables)
-    for number, (wake, final) in enumerate(results, 1):
-        print(f"wake {number}: {wake * 1e9:.1f} ns to {2 * final * 1e3:.1f} mVpp")
-    print(f"wake_first_ns = {results[0][0] * 1e9:.1f}")
-    print(f"wake_ns = {max(wake for wake, _ in results) * 1e9:.1f}")
-    return 0
+    return report(folder)
 
 
 if __name__ == "__main__":

@@ -62,3 +62,87 @@ def test_late_wake_from_the_enable_edge():
     enables = [1.2 if t >= RAMP else 0.0 for t in times]
     wake, _ = startup_post.late_wake(times, outputs, enables)
     assert expected(60e-9) <= wake <= expected(60e-9) + 2 / F
+
+
+# ready against the settled output
+
+def step(times, when, level=1.2):
+    return [level if t >= when else 0.0 for t in times]
+
+
+def por_run(stop, release, tau, ready_at, amplitude=0.05):
+    """Reset released inside the ramp, a tone from then on that settles with tau, ready at ready_at."""
+    times, _, supply = power_on(stop, tau)
+    outputs = [amplitude * (1 - math.exp(-(t - release) / tau)) * math.sin(2 * math.pi * F * t)
+               if t >= release else 0.0 for t in times]
+    return times, outputs, supply, step(times, ready_at), step(times, release)
+
+
+def test_power_on_margin_from_the_settling_after_reset():
+    release = 1.4e-6
+    times, outputs, supply, ready, reset = por_run(3.5e-6, release, 60e-9, 1.8e-6)
+    settle, final, margin = startup_post.power_on(times, outputs, supply, ready, reset)
+    assert final == pytest.approx(0.05, rel=0.01)
+    assert settle <= 2 / F
+    settled = release + expected(60e-9)
+    assert 1.8e-6 - settled - 2 / F <= margin <= 1.8e-6 - settled
+
+
+def test_power_on_ready_before_settling_is_negative():
+    times, outputs, supply, ready, reset = por_run(3.5e-6, 1.4e-6, 200e-9, 1.5e-6)
+    _, _, margin = startup_post.power_on(times, outputs, supply, ready, reset)
+    assert margin < -200e-9
+
+
+def test_power_on_without_ready_or_reset_fails():
+    times, outputs, supply, ready, reset = por_run(3.5e-6, 1.4e-6, 60e-9, 1.8e-6)
+    with pytest.raises(ValueError):
+        startup_post.power_on(times, outputs, supply, [0.0] * len(times), reset)
+    with pytest.raises(ValueError):
+        startup_post.power_on(times, outputs, supply, ready, [0.0] * len(times))
+
+
+def test_late_power_on_margin():
+    times, outputs, _ = power_on(3.5e-6, 60e-9)
+    enables = step(times, RAMP)
+    wake, _, margin = startup_post.late_power_on(times, outputs, enables, step(times, 2.9e-6))
+    assert expected(60e-9) <= wake <= expected(60e-9) + 2 / F
+    assert margin == pytest.approx(2.9e-6 - RAMP - wake, abs=STEP)
+    with pytest.raises(ValueError):
+        startup_post.late_power_on(times, outputs, enables, [0.0] * len(times))
+
+
+def write_columns(path, times, first, second):
+    path.write_text("".join(f"{t:.6e} {a:.6e} {t:.6e} {b:.6e}\n"
+                            for t, a, b in zip(times, first, second)))
+
+
+def test_main_takes_the_worse_settling_and_margin_in_both_orders(tmp_path, capsys, monkeypatch):
+    quick = por_run(3.5e-6, 1.4e-6, 40e-9, 2.9e-6)
+    slow = por_run(3.5e-6, 2.2e-6, 120e-9, 2.6e-6)
+    times, outputs, _ = power_on(3.5e-6, 60e-9)
+    enables = step(times, RAMP)
+    results = []
+    for first, second in ((quick, slow), (slow, quick)):
+        for name, run in (("startup_on", first), ("startup_reset", second)):
+            times_run, outputs_run, supply, ready, reset = run
+            write_columns(tmp_path / f"{name}.txt", times_run, outputs_run, supply)
+            write_columns(tmp_path / f"{name}_ready.txt", times_run, ready, reset)
+        write_columns(tmp_path / "startup_late.txt", times, outputs, enables)
+        write_columns(tmp_path / "startup_late_ready.txt", times, step(times, 3.2e-6), enables)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        startup_post.main()
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                     if " = " in line)
+        results.append((float(lines["startup_settle_us"]), float(lines["ready_margin_ns"])))
+    assert results[0] == pytest.approx(results[1])
+    settle, margin = results[0]
+    assert settle * 1e-6 >= 2.2e-6 - RAMP + expected(120e-9) - 2 / F
+    assert margin * 1e-9 <= 2.6e-6 - 2.2e-6 - expected(120e-9)
+    assert margin * 1e-9 >= 2.6e-6 - 2.2e-6 - expected(120e-9) - 2 / F
+
+
+def test_main_without_a_power_on_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        startup_post.main()

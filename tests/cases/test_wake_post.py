@@ -89,3 +89,90 @@ def test_transient_fallback_in_log_fails(tmp_path):
     wake_post.check_log(log)
     with pytest.raises(FileNotFoundError):
         wake_post.check_log(tmp_path / "absent.log")
+
+
+# ready against the settled output
+
+def ready_trace(times, rises, falls=(), vdd=1.2):
+    """ready high from each rise to the next fall."""
+    events = sorted([(t, vdd) for t in rises] + [(t, 0.0) for t in falls])
+    values = []
+    for t in times:
+        level = 0.0
+        for when, value in events:
+            if when <= t:
+                level = value
+        values.append(level)
+    return values
+
+
+def test_ready_margin_from_the_settling_instant():
+    times, outputs, enables = record([(200e-9, 10, 50e-9)], 1.5e-6)
+    records = wake_post.wake_records(times, outputs, enables)
+    ready = ready_trace(times, [900e-9])
+    margin, = wake_post.ready_margins(records, times, ready, 0.6)
+    settled = 200e-9 + records[0][2]
+    assert margin == pytest.approx(900e-9 - settled, abs=STEP)
+    assert 900e-9 - 200e-9 - expected(50e-9) - 2 / F <= margin <= 900e-9 - 200e-9 - expected(50e-9)
+
+
+def test_ready_before_the_settling_is_a_negative_margin():
+    times, outputs, enables = record([(200e-9, 10, 100e-9)], 2e-6)
+    records = wake_post.wake_records(times, outputs, enables)
+    margin, = wake_post.ready_margins(records, times, ready_trace(times, [300e-9]), 0.6)
+    assert margin < -100e-9
+
+
+def test_worst_margin_of_several_wakes_in_both_orders():
+    wakes = [(200e-9, 1.7e-6, 40e-9), (1.8e-6, 10, 40e-9)]
+    times, outputs, enables = record(wakes, 3.3e-6)
+    records = wake_post.wake_records(times, outputs, enables)
+    early_first = ready_trace(times, [500e-9, 2.6e-6], [1.75e-6])
+    early_second = ready_trace(times, [1.0e-6, 2.1e-6], [1.75e-6])
+    a = wake_post.ready_margins(records, times, early_first, 0.6)
+    b = wake_post.ready_margins(records, times, early_second, 0.6)
+    assert a[0] < a[1] and b[1] < b[0]
+    assert min(a) == pytest.approx(min(b), abs=2 / F)
+
+
+def test_missing_ready_rise_fails():
+    times, outputs, enables = record([(200e-9, 1.2e-6, 40e-9)], 1.5e-6)
+    records = wake_post.wake_records(times, outputs, enables)
+    with pytest.raises(ValueError):
+        wake_post.ready_margins(records, times, [0.0] * len(times), 0.6)
+    stuck_high = [1.2] * len(times)
+    with pytest.raises(ValueError):
+        wake_post.ready_margins(records, times, stuck_high, 0.6)
+
+
+def test_ready_rise_after_the_wake_interval_does_not_count():
+    wakes = [(200e-9, 1.2e-6, 40e-9), (1.3e-6, 10, 40e-9)]
+    times, outputs, enables = record(wakes, 2.8e-6)
+    records = wake_post.wake_records(times, outputs, enables)
+    ready = ready_trace(times, [2.0e-6])
+    with pytest.raises(ValueError):
+        wake_post.ready_margins(records, times, ready, 0.6)
+
+
+def write_columns(path, times, first, second):
+    path.write_text("".join(f"{t:.6e} {a:.6e} {t:.6e} {b:.6e}\n"
+                            for t, a, b in zip(times, first, second)))
+
+
+def test_report_prints_the_figures(tmp_path, capsys):
+    times, outputs, enables = record([(200e-9, 1.7e-6, 40e-9), (1.8e-6, 10, 60e-9)], 3.3e-6)
+    write_columns(tmp_path / "wake_out.txt", times, outputs, enables)
+    write_columns(tmp_path / "wake_ready.txt", times, ready_trace(times, [800e-9, 2.5e-6], [1.75e-6]),
+                  enables)
+    wake_post.report(tmp_path)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert expected(60e-9) <= float(lines["wake_ns"]) * 1e-9 <= expected(60e-9) + 2 / F
+    assert float(lines["ready_margin_ns"]) == pytest.approx(
+        (800e-9 - 200e-9 - expected(40e-9)) * 1e9, abs=2e9 / F)
+
+
+def test_report_without_the_ready_file_fails(tmp_path):
+    times, outputs, enables = record([(200e-9, 10, 40e-9)], 1.5e-6)
+    write_columns(tmp_path / "wake_out.txt", times, outputs, enables)
+    with pytest.raises(FileNotFoundError):
+        wake_post.report(tmp_path)
