@@ -18,7 +18,7 @@ def code_bits(code):
 
 def main():
     corner = decks.Corner()
-    code = decks.figure(corner.run("wake_code", CODE_DECK), "best_code")
+    code = decks.figure(corner.run("wake_code", CODE_DECK, may_fail=("flo", "fhi")), "best_code")
     print(f"wake_code = {int(code)}")
     corner.run("wake", WAKE_DECK, code_bits(code))
     return wake_post.report(corner.folder)

@@ -1,6 +1,6 @@
 import pytest
 
-from benches import wake_bench
+from benches import decks, model_bench, wake_bench
 
 
 def test_code_bits_least_significant_first():
@@ -14,3 +14,19 @@ def test_code_outside_the_trim_range_fails():
     for code in (-1, 16, 7.5):
         with pytest.raises(ValueError):
             wake_bench.code_bits(code)
+
+
+# the search deck's log
+
+def test_a_failed_search_measure_passes_and_others_fail():
+    searched = "code 7: fc 2.9e7 Hz\nError: measure  flo  when(WHEN) : out of interval\nbest_code = 7\n"
+    assert decks.check_log("wake_code", searched, 0, ("flo", "fhi")) == searched
+    with pytest.raises(model_bench.SimulationError):
+        decks.check_log("wake_code", searched, 0)
+    with pytest.raises(model_bench.SimulationError):
+        decks.check_log("wake_code", "Error: measure  g30  when(WHEN) : out of interval\n", 0,
+                        ("flo", "fhi"))
+    with pytest.raises(model_bench.SimulationError):
+        decks.check_log("wake_code", "doAnalyses: TRAN:  Timestep too small\n", 0, ("flo",))
+    with pytest.raises(model_bench.SimulationError):
+        decks.check_log("wake_code", "best_code = 7\n", 1, ("flo",))
