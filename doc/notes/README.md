@@ -22,3 +22,4 @@ One note a design failure met on the way, with its cause and fix.
 | wake-ctrl-leakage.md | wake_ctrl, flow |
 | controller-in-long-benches.md | wake, powerdown and startup testbenches |
 | wake-ctrl-reset-clock.md | wake_ctrl |
+| power-on-ready.md | wake_ctrl, startup testbench |
