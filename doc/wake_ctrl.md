@@ -110,12 +110,12 @@ The wake and start-up runs, with the margin of `ready` after the settled output:
 
 The wake run times include the code search (about 30 s) and were taken on the shared machine beside other runs. The wake deck's largest time step is 1 ns. At 0.4 ns, as before, a typical run took about 14.5 min under the same load, and the wake and the margin were the same (166.7 and 651.1 ns), with the settled envelope 0.6% lower, because the 30 MHz peaks are sampled more coarsely. With reset released inside the ramp, `ready` rises about 0.91 us after reset, while the supply is at about 0.78 of its final value. At typical the output has settled by then, 108.6 ns before it, but at slow and fast it has not, so `ready_margin_startup` is missed there (design note on ready during a power-on). With reset released at 0.9 of the supply instead (9 us), the slow run read a margin of 408.5 ns. The settling after the ramp reads one tone period in this case, because the output has settled when the ramp ends.
 
-The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was also simulated alone with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`), on the netlist of commit 7c34673 with 45 cells.
+The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was also simulated alone with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`), on the netlist of commit b565684.
 
 | Corner | en to run | en to hold on sleep | run to ready | dvdd, clock running | dvdd, clock stopped |
 |---|---|---|---|---|---|
 | typical | 95.4 ns | 91.2 ns | 744.3 ns | 0.011 uA | 0.009 uA |
-| slow | 102.5 ns | 93.1 ns | 737.6 ns | 0.001 uA | 0.001 uA |
-| fast | 93.3 ns | 90.5 ns | 746.2 ns | 1.45 uA | 1.45 uA |
+| slow | 102.4 ns | 93.1 ns | 737.6 ns | 0.002 uA | 0.001 uA |
+| fast | 93.3 ns | 90.5 ns | 746.2 ns | 1.43 uA | 1.43 uA |
 
 The bench ramps both supplies from zero with reset low, because at slow, -40 C ngspice found no DC operating point for the flops. The delays are at half supply and include the drivers. At fast the current is the leakage of the eleven flops and the rest of the thin-oxide cells at 125 C, and the gated clock adds nothing. That is above the plan's 1.0 uA for the controller (pending row `wake_ctrl_leakage`), but the power-down row holds.
