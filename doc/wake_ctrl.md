@@ -77,7 +77,7 @@ A d_cosim deck can run one analysis only, because Icarus cannot start again with
 
 ## Results
 
-The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-j 1` and `--samples 0` on the tree of commit b565684 (the start-up bench on f88addd, whose benches and RTL are the same). biquad1 is its extraction and every other filter cell its schematic, and in the wake, powerdown and startup benches the controller is its RTL in d_cosim, except for the `dvdd` currents, which come from the routed netlist as transistors.
+The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-j 1` and `--samples 0` on the tree of commit b565684 (the start-up run at typical on f88addd, whose benches and RTL are the same). biquad1 is its extraction and every other filter cell its schematic, and in the wake, powerdown and startup benches the controller is its RTL in d_cosim, except for the `dvdd` currents, which come from the routed netlist as transistors.
 
 | Figure | Value | Source | Command |
 |---|---|---|---|
