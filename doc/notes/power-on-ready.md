@@ -14,6 +14,8 @@ a ramp follows the supply, not the clock. The count that covers a wake (24 perio
 a supply that is still below the filter's range, and no fixed count can, because the ramp time is
 the chip's. With `ready` after 128 periods the same slow run read a margin of 1791.5 ns, but that
 count delays `ready` on every wake and takes two more flops of leakage in power-down.
+With reset released at 0.9 of the supply (9 us) and the count of 24, the margins were
+408.5 ns at slow and 608.3 ns at fast.
 
 The fix is not made yet. The two ways out are a rule that `rst_n` is released only once the
 supply is within its operating range, which the power-on reset of the chip must then meet, or a
