@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import model_fit
+from benches import model_fit, thd_post
 
 ROOT = Path(__file__).resolve().parent.parent
 GM_CELLS = ("gm_cell", "gm_in", "gm_half", "gm_damp1", "gm_damp2")
@@ -18,6 +18,16 @@ NOMINAL_CODE = 7
 LOAD = 2e-12
 VCM_RATIO = 24 / 37
 MODEL_SOURCES = ("bw_gm", "bw_node", "bw_buffer", "bw_wake")
+OUTPUT_MVPP = 200
+PERIODS = 5
+
+# Differential swings in the filter with 200 mVpp at the output, typical, code 7 (thd bench,
+# printed node swings): each transconductor's input at its largest use, the node that its
+# outputs sit on, and each node pair.
+SWING_MVPP = {"gm_cell": 292, "gm_in": 220, "gm_half": 235, "gm_damp1": 220, "gm_damp2": 235}
+OUTPUT_SWING_MVPP = {"gm_cell": 292, "gm_in": 235, "gm_half": 282, "gm_damp1": 220,
+                     "gm_damp2": 235}
+NODE_SWING_MVPP = {"b1n1": 220, "b1n2": 292, "b2n1": 235, "b2n2": 282}
 
 class SimulationError(RuntimeError):
     pass
@@ -103,10 +113,12 @@ def blocks_deck(header, netlist):
         lines += [f"* {cell}",
                   f"Emp_{cell} mip_{cell} vcm sweep 0 0.5",
                   f"Emn_{cell} min_{cell} vcm sweep 0 -0.5",
-                  f"Vip_{cell} inp_{cell} mip_{cell} dc 0 ac 0.5",
-                  f"Vin_{cell} inn_{cell} min_{cell} dc 0 ac 0.5 180",
-                  f"Vop_{cell} outp_{cell} vcm dc 0 ac 0",
-                  f"Von_{cell} outn_{cell} vcm dc 0 ac 0 180",
+                  f"Vip_{cell} inp_{cell} mip_{cell} dc 0 ac 0.5 "
+                  f"sin(0 {SWING_MVPP[cell] / 4000:g} {model_fit.F_FIT:g})",
+                  f"Vin_{cell} inn_{cell} min_{cell} dc 0 ac 0.5 180 "
+                  f"sin(0 {-SWING_MVPP[cell] / 4000:g} {model_fit.F_FIT:g})",
+                  f"Vop_{cell} outp_{cell} vcm dc 0 ac 0 sin(0 0 {model_fit.F_FIT:g})",
+                  f"Von_{cell} outn_{cell} vcm dc 0 ac 0 180 sin(0 0 {model_fit.F_FIT:g})",
                   f"Vg_{cell} vcmfb_{cell} 0 {{vdd-0.5}}",
                   f"X_{cell} inp_{cell} inn_{cell} outp_{cell} outn_{cell} vcmfb_{cell} vbn run "
                   f"run_b vdd 0 {cell}"]
@@ -114,8 +126,10 @@ def blocks_deck(header, netlist):
     # banks, in active mode with the trim code from c0..c3
     for bank in BANKS:
         lines += [f"* capbank_{bank}",
-                  f"Vkp_{bank} kp_{bank} vcm dc 0 ac 0",
-                  f"Vkn_{bank} kn_{bank} vcm dc 0 ac 0 180",
+                  f"Vkp_{bank} kp_{bank} vcm dc 0 ac 0 "
+                  f"sin(0 {NODE_SWING_MVPP[bank] / 4000:g} {model_fit.F_FIT:g})",
+                  f"Vkn_{bank} kn_{bank} vcm dc 0 ac 0 180 "
+                  f"sin(0 {-NODE_SWING_MVPP[bank] / 4000:g} {model_fit.F_FIT:g})",
                   f"X_{bank} kp_{bank} kn_{bank} t0 t1 t2 t3 hold hold_b vcm vdd 0 capbank_{bank}"]
 
     # CMFB sense loads; the output sits on a source, because only the sense side is read
@@ -212,28 +226,42 @@ def blocks_deck(header, netlist):
                         f"echo \"{bank}.code{code}_im = $&k_im\""]
         control.append("destroy all")
 
-    # compression over +-200 mV
-    control += ["dc Vsw -0.2 0.2 0.005"]
-    vectors = " ".join(f"i(vop_{cell})-i(von_{cell})" for cell in GM_CELLS)
-    control += [f"wrdata gm_sweep.txt {vectors}", ".endc", ".end"]
+    # Compression at the tone, each block at its own swing: the cells' inputs and the banks at
+    # code 7 first, then the cells' outputs. The third harmonic of a cell's output current is
+    # nearly in quadrature with the input's cube at 30 MHz, which a DC sweep misses.
+    stop = 100e-9 + PERIODS / model_fit.F_FIT
+    control += [f"alter @vt{bit}[dc] = {'$supply' if value else 0}"
+                for bit, value in enumerate(model_fit.bits(NOMINAL_CODE))]
+    control += [f"tran 0.05n {stop:.6g} 0 0.05n"]
+    vectors = [f"v(inp_{cell})-v(inn_{cell}) i(vop_{cell})-i(von_{cell})" for cell in GM_CELLS]
+    vectors += [f"v(kp_{bank})-v(kn_{bank}) i(vkp_{bank})-i(vkn_{bank})" for bank in BANKS]
+    control += [f"wrdata input_tone.txt {' '.join(vectors)}", "destroy all"]
+    for cell in GM_CELLS:
+        quarter = OUTPUT_SWING_MVPP[cell] / 4000
+        control += [f"alter @vip_{cell}[sin] = [ 0 0 {model_fit.F_FIT:g} ]",
+                    f"alter @vin_{cell}[sin] = [ 0 0 {model_fit.F_FIT:g} ]",
+                    f"alter @vop_{cell}[sin] = [ 0 {quarter:g} {model_fit.F_FIT:g} ]",
+                    f"alter @von_{cell}[sin] = [ 0 {-quarter:g} {model_fit.F_FIT:g} ]"]
+    control += [f"tran 0.05n {stop:.6g} 0 0.05n"]
+    vectors = [f"v(outp_{cell})-v(outn_{cell}) i(vop_{cell})-i(von_{cell})" for cell in GM_CELLS]
+    control += [f"wrdata output_tone.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def read_sweep(path, count):
-    """Input and each cell's output current from a wrdata file of count vectors."""
-    inputs, currents = [], [[] for _ in range(count)]
+def read_columns(path, count):
+    """Time and count vectors from a wrdata file, which repeats the time before each vector."""
+    rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != 2 * count:
             raise ValueError(f"{path}:{number}: expected {2 * count} columns")
-        inputs.append(float(fields[0]))
-        for k in range(count):
-            currents[k].append(float(fields[2 * k + 1]))
-    if len(inputs) < 5:
-        raise ValueError(f"{path}: no sweep")
-    return inputs, currents
+        rows.append([float(field) for field in fields])
+    if len(rows) < 10:
+        raise ValueError(f"{path}: no record")
+    data = list(zip(*rows))
+    return list(data[0]), [list(data[2 * k + 1]) for k in range(count)]
 
 
 # Each node pair of the filter with its cells, CMFB and bank. A cell reads the common mode of
@@ -314,9 +342,14 @@ def read_two(path):
 
 # Fits
 
-def fit_cells(figures, sweep_inputs, sweep_currents):
+def fit_cells(figures, inputs, outputs):
+    """Cards of the transconductors.
+
+    inputs and outputs are (times, records) of the two tone runs, with the driven port's
+    differential voltage and the differential output current of each cell in turn.
+    """
     cells = {}
-    for cell, currents in zip(GM_CELLS, sweep_currents):
+    for k, cell in enumerate(GM_CELLS):
         residual, = model_fit.need(figures, f"{cell}.cm_ua")
         if abs(residual) > 1:
             raise ValueError(f"{cell}: load gates left {residual:.2f} uA of common-mode current")
@@ -327,16 +360,26 @@ def fit_cells(figures, sweep_inputs, sweep_currents):
         _, ci = model_fit.admittance(*model_fit.need(figures, f"{cell}.yin_re",
                                                      f"{cell}.yin_im"))
         _, cf = model_fit.admittance(0, *model_fit.need(figures, f"{cell}.yrev_im"))
-        gm_dc, c3 = model_fit.cubic_fit(sweep_inputs, currents)
+        tone, third = tone_and_third(*inputs, k)
+        c3, t3 = model_fit.cubic_terms(tone, third, gm)
+        output_tone, output_third = tone_and_third(*outputs, k)
+        go3, qo3 = model_fit.load_cubic(output_tone, output_third)
 
         # The coupling from each input to the opposite output reads as capacitance to ground
         # in both port runs, where the far port sat at AC ground, so it comes out of both.
         cells[cell] = {"gm": gm, "tz": lead, "go": go, "co": co - cf, "ci": ci - cf, "cf": cf,
-                       "c3": c3, "gm_dc": gm_dc}
+                       "c3": c3, "t3": t3, "swing": abs(tone) * 2, "go3": go3, "qo3": qo3}
     return cells
 
 
-def fit_banks(figures, wiring, cmfb):
+def tone_and_third(times, records, index):
+    """Phasors of one pair's driving voltage at the tone and its current at the third harmonic."""
+    tone = model_fit.phasor(times, records[2 * index], model_fit.F_FIT, PERIODS)
+    third = model_fit.phasor(times, records[2 * index + 1], model_fit.F_FIT, PERIODS, order=3)
+    return tone, third
+
+
+def fit_banks(figures, wiring, cmfb, tones):
     """Per-side capacitance and loss of each node at every code, with everything else on it."""
     nodes = {}
     for bank in BANKS:
@@ -347,12 +390,13 @@ def fit_banks(figures, wiring, cmfb):
             caps[code], losses[code] = c, g
         c_base, c_steps = model_fit.bank_fit(caps)
         g_base, g_steps = model_fit.bank_fit(losses)
+        g3, q3 = model_fit.load_cubic(*tone_and_third(*tones, len(GM_CELLS) + BANKS.index(bank)))
 
         # the CMFB sense and the wiring sit on the node beside the bank
         sense_g, sense_c = cmfb[CMFB_OF[bank]]
         nodes[bank] = {"c_bank": caps, "g_bank": losses,
                        "c0": c_base + sense_c + wiring[bank], "d": c_steps,
-                       "g0": max(0.0, g_base + sense_g), "e": g_steps,
+                       "g0": max(0.0, g_base + sense_g), "e": g_steps, "g3": g3, "q3": q3,
                        "wiring": wiring[bank], "sense_c": sense_c, "sense_g": sense_g}
     return nodes
 
@@ -375,12 +419,14 @@ def model_cards(cells, nodes, buffer, wake):
     cards = []
     for cell, p in cells.items():
         cards.append(f".model {cell}_m bw_gm gm={p['gm']:.6e} c3={p['c3']:.6e} tz={p['tz']:.6e} "
-                     f"go={p['go']:.6e} co={p['co']:.6e} ci={p['ci']:.6e} cf={p['cf']:.6e}")
+                     f"t3={p['t3']:.6e} go={p['go']:.6e} co={p['co']:.6e} ci={p['ci']:.6e} "
+                     f"cf={p['cf']:.6e} go3={p['go3']:.6e} qo3={p['qo3']:.6e}")
     for bank, p in nodes.items():
         steps = " ".join(f"d{k}={v:.6e}" for k, v in enumerate(p["d"]))
         losses = " ".join(f"e{k}={v:.6e}" for k, v in enumerate(p["e"]))
         cards.append(f".model {bank}_m bw_node c0={p['c0']:.6e} {steps} g0={p['g0']:.6e} "
-                     f"{losses} gh=1e-4 vh={wake['held']:.6e}")
+                     f"{losses} g3={p['g3']:.6e} q3={p['q3']:.6e} gh=1e-4 "
+                     f"vh={wake['held']:.6e}")
     cards.append(f".model buffer_m bw_buffer a0={buffer['a0']:.6e} gout={buffer['gout']:.6e} "
                  f"shift={buffer['shift']:.6e} ci={buffer['ci']:.6e}")
     cards.append(f".model wake_m bw_wake tdelay={wake['tdelay']:.6e} trise={wake['trise']:.6e} "
@@ -433,6 +479,20 @@ def transistor_deck(header, netlist, code):
             + response_control("transistors"))
 
 
+def tone_control(name):
+    """The thd bench's transient: 700 ns of the tone, read over its last ten periods."""
+    return (".control\ntran 0.1n 700n 0 0.1n\n"
+            f"wrdata {name}_tone.txt v(outp)-v(outn)\n.endc\n.end\n")
+
+
+def transistor_tone_deck(header, netlist, code, amp):
+    return (f"baffle-wake model: whole filter on transistors, {OUTPUT_MVPP} mVpp at 30 MHz\n"
+            f".param amp={amp:.6e} ftone=30meg {code_params(code)}\n"
+            + includes(header, netlist) + fixture_body()
+            + "Ven ens 0 {vdd}\n"
+            + tone_control("transistors"))
+
+
 def powerdown_deck(header, netlist):
     return ("baffle-wake model: whole filter on transistors in power-down\n"
             f".param amp=0 ftone=30meg {code_params(NOMINAL_CODE)}\n"
@@ -464,6 +524,27 @@ def model_deck(header_text, cards, code):
             + response_control("model"))
 
 
+def model_tone_deck(header_text, cards, code, amp):
+    return (f"baffle-wake model: Verilog-A filter, {OUTPUT_MVPP} mVpp at 30 MHz\n"
+            f".param amp={amp:.6e} ftone=30meg {code_params(code)}\n"
+            + cards + f".include {ROOT / 'model' / 'bpf_model.spice'}\n"
+            + model_fixture(header_text)
+            + "Ven ens 0 {vdd}\n"
+            + tone_control("model"))
+
+
+def drive_for(response):
+    """Source swing in Vpp for the output swing, from the gain at the tone."""
+    gain_db = model_fit.gain_at(*response, model_fit.F_FIT)
+    return OUTPUT_MVPP * 1e-3 / 10 ** (gain_db / 20)
+
+
+def tone_thd(path):
+    times, values = thd_post.read_waveform(path)
+    thd_pct, swing = thd_post.thd(times, values)
+    return thd_pct, swing
+
+
 def read_response(path):
     frequencies, gains = [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
@@ -487,14 +568,15 @@ def main(cards_only=False):
 
     # block runs
     figures = model_fit.read_figures(run_deck(folder, "blocks", blocks_deck(header, netlist)))
-    inputs, currents = read_sweep(folder / "gm_sweep.txt", len(GM_CELLS))
-    cells = fit_cells(figures, inputs, currents)
+    inputs = read_columns(folder / "input_tone.txt", 2 * (len(GM_CELLS) + len(BANKS)))
+    outputs = read_columns(folder / "output_tone.txt", 2 * len(GM_CELLS))
+    cells = fit_cells(figures, inputs, outputs)
     cmfb = {name: model_fit.admittance(*model_fit.need(figures, f"{name}.y_re", f"{name}.y_im"))
             for name in ("cmfb_node1", "cmfb_node2")}
     wiring = model_fit.wire_loads(netlist_text, {"b1n1": ("outp", "outn"),
                                                  "b1n2": ("x2p", "x2n")})
     wiring.update(biquad2_wiring((ROOT / "cells" / "biquad2.spice").read_text()))
-    nodes = fit_banks(figures, wiring, cmfb)
+    nodes = fit_banks(figures, wiring, cmfb, inputs)
     a0, gout = model_fit.buffer_fit(*model_fit.need(figures, "buffer.low"),
                                     tuple(model_fit.need(figures, "buffer.re", "buffer.im")), LOAD)
     _, buffer_ci = model_fit.admittance(0, *model_fit.need(figures, "buffer.yin_im"))
@@ -523,28 +605,46 @@ def main(cards_only=False):
         return 0
     run_deck(folder, "model", model_deck(header_text, cards, NOMINAL_CODE))
 
-    low_t, high_t, fc_t = model_fit.band_edges(*read_response(folder / "transistors_ac.txt"))
-    low_m, high_m, fc_m = model_fit.band_edges(*read_response(folder / "model_ac.txt"))
+    response_t = read_response(folder / "transistors_ac.txt")
+    response_m = read_response(folder / "model_ac.txt")
+    low_t, high_t, fc_t = model_fit.band_edges(*response_t)
+    low_m, high_m, fc_m = model_fit.band_edges(*response_m)
+
+    # distortion at the same output swing, each from its own gain
+    run_deck(folder, "transistors_tone", transistor_tone_deck(header, netlist, NOMINAL_CODE,
+                                                              drive_for(response_t)))
+    run_deck(folder, "model_tone", model_tone_deck(header_text, cards, NOMINAL_CODE,
+                                                   drive_for(response_m)))
+    thd_t, swing_t = tone_thd(folder / "transistors_tone.txt")
+    thd_m, swing_m = tone_thd(folder / "model_tone.txt")
 
     for cell, p in cells.items():
         print(f"{cell}: gm {p['gm'] * 1e3:.4f} mS, lead {p['tz'] * 1e12:.1f} ps, "
               f"go {p['go'] * 1e6:.2f} uS, co {p['co'] * 1e15:.1f} fF, "
-              f"ci {p['ci'] * 1e15:.1f} fF, cf {p['cf'] * 1e15:.1f} fF, c3 {p['c3']:.4f} /V^2")
+              f"ci {p['ci'] * 1e15:.1f} fF, cf {p['cf'] * 1e15:.1f} fF, c3 {p['c3']:.4f} /V^2, "
+              f"t3 {p['t3'] * 1e12:.1f} ps/V^2 at {p['swing'] * 1e3:.0f} mVpp, "
+              f"go3 {p['go3'] * 1e6:.1f} uS/V^2, qo3 {p['qo3'] * 1e15:.1f} fF/V^2")
     for bank, p in nodes.items():
         print(f"{bank}: bank {p['c_bank'][0] * 1e12:.4f} pF at code 0, "
               f"{p['c_bank'][NOMINAL_CODE] * 1e12:.4f} at 7, {p['c_bank'][15] * 1e12:.4f} at 15; "
-              f"node {model_fit.bank_value(p['c0'], p['d'], NOMINAL_CODE) * 1e12:.4f} pF at 7")
+              f"node {model_fit.bank_value(p['c0'], p['d'], NOMINAL_CODE) * 1e12:.4f} pF at 7; "
+              f"g3 {p['g3'] * 1e6:.2f} uS/V^2, q3 {p['q3'] * 1e15:.1f} fF/V^2")
     print(f"buffer: gain {a0:.4f}, output {gout * 1e3:.3f} mS, input {buffer_ci * 1e15:.1f} fF")
     print(f"wake: footers at half current {tdelay * 1e9:.2f} ns after the enable edge, rise "
           f"{trise * 1e9:.2f} ns, bias line kick {kick:.3f} recovering in {tbias * 1e9:.1f} ns")
     print(f"supply: {wake['ion'] * 1e3:.3f} mA active, {wake['ioff'] * 1e6:.3f} uA power-down")
     print(f"transistors: edges {low_t / 1e6:.3f} and {high_t / 1e6:.3f} MHz, fc {fc_t / 1e6:.3f} MHz")
     print(f"model: edges {low_m / 1e6:.3f} and {high_m / 1e6:.3f} MHz, fc {fc_m / 1e6:.3f} MHz")
+    print(f"transistors: {swing_t * 1e3:.1f} mVpp at 30 MHz, THD {thd_t:.4f}%")
+    print(f"model: {swing_m * 1e3:.1f} mVpp at 30 MHz, THD {thd_m:.4f}%")
     print(f"fc_transistors_mhz = {fc_t / 1e6:.4f}")
     print(f"fc_model_mhz = {fc_m / 1e6:.4f}")
     print(f"b1n1_code7_pf = {nodes['b1n1']['c_bank'][NOMINAL_CODE] * 1e12:.4f}")
     print(f"gm_in_ms = {cells['gm_in']['gm'] * 1e3:.4f}")
     print(f"fc_error_pct = {model_fit.fc_error_pct(fc_m, fc_t):.3f}")
+    print(f"thd_transistors_pct = {thd_t:.4f}")
+    print(f"thd_model_pct = {thd_m:.4f}")
+    print(f"thd_error_db = {model_fit.thd_error_db(thd_m, thd_t):.2f}")
     return 0
 
 

@@ -47,19 +47,69 @@ def transconductance(re_part, im_part, frequency=F_FIT):
     return re_part, im_part / (2 * math.pi * frequency * re_part)
 
 
-def cubic_fit(inputs, currents):
-    """Gm and the cubic term c3 of i = gm (v + c3 v^3), from the odd part of a DC sweep."""
-    v = numpy.asarray(inputs, dtype=float)
-    i = numpy.asarray(currents, dtype=float)
-    if v.size < 5 or v.size != i.size:
-        raise ValueError("a cubic fit needs at least five points of input and current")
-    odd = (i - numpy.interp(-v, v[::-1], i[::-1]) if v[0] > v[-1]
-           else i - numpy.interp(-v, v, i)) / 2
-    basis = numpy.column_stack([v, v ** 3])
-    (g1, g3), *_ = numpy.linalg.lstsq(basis, odd, rcond=None)
-    if g1 <= 0:
+def phasor(times, values, frequency, periods, order=1, points_per_period=256):
+    """Complex amplitude of one harmonic of a tone over the last whole periods of a record.
+
+    The record is read as values = Re(phasor e^(j 2 pi order frequency t)), so a sine of
+    amplitude A gives -jA.
+    """
+    t = numpy.asarray(times, dtype=float)
+    v = numpy.asarray(values, dtype=float)
+    if t.size < 10 or t.size != v.size:
+        raise ValueError("a phasor needs matching times and values")
+    if numpy.any(numpy.diff(t) <= 0):
+        raise ValueError("the record's times do not rise")
+    stop = t[-1]
+    start = stop - periods / frequency
+    if start < t[0]:
+        raise ValueError("the record is shorter than the periods asked for")
+    count = periods * points_per_period
+    grid = start + (stop - start) * numpy.arange(count) / count
+    samples = numpy.interp(grid, t, v)
+    turn = numpy.exp(-2j * math.pi * order * frequency * grid)
+    return complex(2 * (samples * turn).mean())
+
+
+def cubic_terms(v1, i3, gm, frequency=F_FIT):
+    """c3 and t3 of i = gm (v + c3 v^3) + d/dt(gm t3 v^3), from the input's phasor at the tone
+    and the output current's phasor at its third harmonic.
+    """
+    if gm <= 0:
         raise ValueError("Gm must be positive: a swapped pair reads negative")
-    return g1, g3 / g1
+    if abs(v1) == 0:
+        raise ValueError("the input carries no tone")
+    ratio = 4 * i3 / (gm * v1 ** 3)
+    return ratio.real, ratio.imag / (3 * 2 * math.pi * frequency)
+
+
+def load_cubic(v1, i3, frequency=F_FIT):
+    """g3 and q3 per side of a load that draws g3 v^3 + d/dt(q3 v^3) on each side, from the
+    differential voltage's phasor at the tone and the phasor of the differential current that
+    the load gives out at the third harmonic.
+
+    A differential drive of vd puts vd/2 on each side, so the differential current is a quarter
+    of the per-side term in vd^3.
+    """
+    if abs(v1) == 0:
+        raise ValueError("the port carries no tone")
+    ratio = -16 * i3 / v1 ** 3
+    return ratio.real, ratio.imag / (3 * 2 * math.pi * frequency)
+
+
+def gain_at(frequencies, gains_db, frequency):
+    """Gain in dB at one frequency of a response, interpolated on a log frequency axis."""
+    if len(frequencies) != len(gains_db) or len(frequencies) < 2:
+        raise ValueError("response needs matching frequency and gain lists")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ValueError(f"{frequency:g} Hz lies outside the response")
+    return float(numpy.interp(math.log(frequency), numpy.log(frequencies), gains_db))
+
+
+def thd_error_db(thd_model, thd_transistors):
+    """Model THD against the transistors' THD, in dB; negative when the model reads low."""
+    if thd_model <= 0 or thd_transistors <= 0:
+        raise ValueError("THD figures must be positive")
+    return 20 * math.log10(thd_model / thd_transistors)
 
 
 def bits(code):

@@ -15,11 +15,13 @@ module bw_node(p, n, ref, t0, t1, t2, t3, hold, vdd, vss);
     parameter real e1 = 0;
     parameter real e2 = 0;
     parameter real e3 = 0;
+    parameter real g3 = 0;                    // cubic term of the loss per side, S/V^2
+    parameter real q3 = 0;                    // cubic term of the charge per side, F/V^2
     parameter real gh = 1e-4 from [0:inf);    // hold switch conductance, S
     parameter real vh = 0;                    // held level against ref, V
     parameter real width = 0.02 from (0:inf); // logic threshold width, V
 
-    real half, b0, b1, b2, b3, c, g;
+    real half, b0, b1, b2, b3, c, g, vp, vn;
 
     analog begin
         // trim bits, smooth at half the supply
@@ -36,6 +38,12 @@ module bw_node(p, n, ref, t0, t1, t2, t3, hold, vdd, vss);
         I(n, vss) <+ ddt(c * V(n, vss));
         I(p, ref) <+ g * V(p, ref);
         I(n, ref) <+ g * V(n, ref);
+
+        // compression of the bank's switches and junctions, about the operating point
+        vp = V(p, ref);
+        vn = V(n, ref);
+        I(p, ref) <+ g3 * vp * vp * vp + ddt(q3 * vp * vp * vp);
+        I(n, ref) <+ g3 * vn * vn * vn + ddt(q3 * vn * vn * vn);
 
         // hold switches to the held level
         I(p, ref) <+ gh * V(hold) * (V(p, ref) - vh);

@@ -1,5 +1,6 @@
 import math
 
+import numpy
 import pytest
 
 from benches import model_bench, model_fit
@@ -53,23 +54,89 @@ def test_transconductance_lead_and_swapped_pair():
         model_fit.transconductance(-1e-3, 0)
 
 
-def test_cubic_fit_recovers_compression_and_ignores_even_part():
-    inputs = [-0.2 + 0.005 * k for k in range(81)]
-    currents = [1e-3 * (v - 0.5 * v ** 3) + 2e-5 * v * v + 1e-6 for v in inputs]
-    gm, c3 = model_fit.cubic_fit(inputs, currents)
-    assert gm == pytest.approx(1e-3, rel=1e-6)
-    assert c3 == pytest.approx(-0.5, rel=1e-6)
-    # the same sweep read from its far end
-    gm_back, c3_back = model_fit.cubic_fit(inputs[::-1], currents[::-1])
-    assert (gm_back, c3_back) == pytest.approx((gm, c3))
+def cell_record(gm, c3, t3, amplitude, tz=0.0, even=0.0, frequency=30e6, periods=7, step=0.05e-9):
+    """Input and output current of i = gm (v + c3 v^3) + d/dt(gm (tz v + t3 v^3)) + even v^2."""
+    t = numpy.arange(0, periods / frequency + step / 2, step)
+    w = 2 * math.pi * frequency
+    v = amplitude * numpy.sin(w * t)
+    dv = amplitude * w * numpy.cos(w * t)
+    i = gm * (v + c3 * v ** 3) + gm * (tz + 3 * t3 * v ** 2) * dv + even * v ** 2
+    return t, v, i
 
 
-def test_cubic_fit_rejects_swapped_outputs_and_short_sweep():
-    inputs = [-0.2 + 0.05 * k for k in range(9)]
+def test_phasor_of_a_sine_and_its_harmonic():
+    t, v, _ = cell_record(1e-3, 0, 0, 0.146)
+    assert model_fit.phasor(t, v, 30e6, 5) == pytest.approx(-0.146j, abs=1e-5)
+    assert abs(model_fit.phasor(t, v, 30e6, 5, order=3)) < 1e-6
+    cosine = 0.2 * numpy.cos(2 * math.pi * 90e6 * t)
+    assert model_fit.phasor(t, cosine, 30e6, 5, order=3) == pytest.approx(0.2, rel=2e-4)
+
+
+def test_phasor_rejects_short_or_garbled_records():
+    t, v, _ = cell_record(1e-3, 0, 0, 0.146, periods=3)
     with pytest.raises(ValueError):
-        model_fit.cubic_fit(inputs, [-1e-3 * v for v in inputs])
+        model_fit.phasor(t, v, 30e6, 5)
     with pytest.raises(ValueError):
-        model_fit.cubic_fit(inputs[:3], [1e-3 * v for v in inputs[:3]])
+        model_fit.phasor(t[::-1], v, 30e6, 2)
+    with pytest.raises(ValueError):
+        model_fit.phasor(t, v[:-1], 30e6, 2)
+
+
+@pytest.mark.parametrize("c3, t3", [(-0.03, -380e-12), (0.05, 200e-12), (0.0, -350e-12),
+                                    (-0.06, 0.0)])
+def test_cubic_terms_recover_static_and_lead_parts_of_either_sign(c3, t3):
+    t, v, i = cell_record(1e-3, c3, t3, 0.292 / 2, tz=230e-12, even=2e-4)
+    tone = model_fit.phasor(t, v, 30e6, 5)
+    third = model_fit.phasor(t, i, 30e6, 5, order=3)
+    fitted_c3, fitted_t3 = model_fit.cubic_terms(tone, third, 1e-3)
+    assert fitted_c3 == pytest.approx(c3, abs=1e-3)
+    assert fitted_t3 == pytest.approx(t3, abs=3e-12)
+
+
+def test_cubic_terms_reject_a_swapped_pair_and_no_tone():
+    with pytest.raises(ValueError):
+        model_fit.cubic_terms(-0.1j, 1e-9, -1e-3)
+    with pytest.raises(ValueError):
+        model_fit.cubic_terms(0j, 1e-9, 1e-3)
+
+
+@pytest.mark.parametrize("g3, q3", [(2.5e-4, -1.2e-13), (-1e-4, 3e-14), (0.0, 5e-14)])
+def test_load_cubic_recovers_per_side_terms_of_either_sign(g3, q3):
+    t = numpy.arange(0, 7 / 30e6 + 0.025e-9, 0.05e-9)
+    w = 2 * math.pi * 30e6
+    vd = 0.146 * numpy.sin(w * t)
+    dvd = 0.146 * w * numpy.cos(w * t)
+
+    def given_out(v, dv):
+        return -(85e-6 * v + 110e-15 * dv + g3 * v ** 3 + 3 * q3 * v ** 2 * dv)
+
+    current = given_out(vd / 2, dvd / 2) - given_out(-vd / 2, -dvd / 2)
+    tone = model_fit.phasor(t, vd, 30e6, 5)
+    third = model_fit.phasor(t, current, 30e6, 5, order=3)
+    fitted_g3, fitted_q3 = model_fit.load_cubic(tone, third)
+    assert fitted_g3 == pytest.approx(g3, abs=2e-6)
+    assert fitted_q3 == pytest.approx(q3, abs=1e-15)
+    with pytest.raises(ValueError):
+        model_fit.load_cubic(0j, third)
+
+
+def test_gain_at_interpolates_on_log_frequency_and_stays_inside():
+    frequencies = [10e6, 100e6]
+    assert model_fit.gain_at(frequencies, [0.0, -20.0], math.sqrt(10e6 * 100e6)) == pytest.approx(-10)
+    assert model_fit.gain_at(frequencies, [-20.0, 0.0], 10e6) == pytest.approx(-20)
+    with pytest.raises(ValueError):
+        model_fit.gain_at(frequencies, [0.0, -20.0], 200e6)
+    with pytest.raises(ValueError):
+        model_fit.gain_at(frequencies, [0.0], 30e6)
+
+
+def test_thd_error_sign_and_size():
+    assert model_fit.thd_error_db(0.045, 0.090) == pytest.approx(-6.0206, abs=1e-3)
+    assert model_fit.thd_error_db(0.180, 0.090) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(ValueError):
+        model_fit.thd_error_db(0.0, 0.090)
+    with pytest.raises(ValueError):
+        model_fit.thd_error_db(0.09, -0.1)
 
 
 # banks
@@ -211,3 +278,26 @@ def test_clean_simulation_gives_its_figures(tmp_path):
     deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet x = v(b)\necho \"x = $&x\"\n.endc\n.end\n"
     figures = model_fit.read_figures(model_bench.run_deck(tmp_path, "divider", deck))
     assert figures["x"] == pytest.approx(0.75)
+
+
+# tone records of the block runs
+
+def test_block_deck_drives_each_cell_at_its_swing_in_antiphase():
+    deck = model_bench.blocks_deck("header.spice", "netlist.spice")
+    quarter = model_bench.SWING_MVPP["gm_cell"] / 4000
+    assert f"Vip_gm_cell inp_gm_cell mip_gm_cell dc 0 ac 0.5 sin(0 {quarter:g} 3e+07)" in deck
+    assert f"Vin_gm_cell inn_gm_cell min_gm_cell dc 0 ac 0.5 180 sin(0 {-quarter:g} 3e+07)" in deck
+
+
+def test_tone_columns_read_and_garbled_ones_fail(tmp_path):
+    path = tmp_path / "gm_tone.txt"
+    path.write_text("".join(f"{k}e-9 {k} {k}e-9 {2 * k}\n" for k in range(12)))
+    times, records = model_bench.read_columns(path, 2)
+    assert times[3] == pytest.approx(3e-9)
+    assert records[1][3] == pytest.approx(6)
+    path.write_text("".join(f"{k}e-9 {k} {k}e-9\n" for k in range(12)))
+    with pytest.raises(ValueError):
+        model_bench.read_columns(path, 2)
+    path.write_text("1e-9 1 1e-9 2\n")
+    with pytest.raises(ValueError):
+        model_bench.read_columns(path, 2)
