@@ -51,13 +51,13 @@ def spiceinit(folder):
 
 def fixture(cards_path, sources, enable="Ven ens 0 {vdd}"):
     """The model in the benches' fixture, with its own input sources in place of the tone."""
-    body = (ROOT / "benches" / "fixture.inc").read_text().splitlines()
-    kept = []
-    for line in body:
-        lower = line.lower()
-        if lower.startswith(".include") or lower.startswith(("vsp ", "vsn ")):
-            continue
-        kept.append(line)
+    body = []
+    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+        if not line.lower().startswith(".include"):
+            body.append(line)
+        elif line.split()[1].startswith("benches/"):
+            body.extend((ROOT / line.split()[1]).read_text().splitlines())
+    kept = [line for line in body if not line.lower().startswith(("vsp ", "vsn "))]
     text = "\n".join(kept) + "\n"
     return (corner_lines(cards_path) + Path(cards_path).read_text()
             + f".include {ROOT / 'model' / 'bpf_model.spice'}\n"
