@@ -16,6 +16,7 @@ BANKS = ("b1n1", "b1n2", "b2n1", "b2n2")
 CMFB_OF = {"b1n1": "cmfb_node1", "b1n2": "cmfb_node2", "b2n1": "cmfb_node1", "b2n2": "cmfb_node2"}
 NOMINAL_CODE = 7
 LOAD = 2e-12
+LINE_STEP = 1e-3
 VCM_RATIO = 24 / 37
 MODEL_SOURCES = ("bw_gm", "bw_node", "bw_buffer", "bw_wake")
 OUTPUT_MVPP = 200
@@ -98,7 +99,8 @@ def blocks_deck(header, netlist):
              includes(header, netlist).rstrip(),
                           "Vdd vdd 0 {vdd}",
              "Bref 0 iref i=20u*(temper+273.15)/300.15",
-             "XBI iref vbn vbn_cm vbn_buf 0 bias",
+             "XBI iref vbn_bias vbn_cm vbn_buf 0 bias",
+             "Vline vbn vbn_bias dc 0",
              "Vrun run 0 {vdd}",
              "Vrunb run_b 0 0",
              "Vhold hold 0 0",
@@ -197,6 +199,13 @@ def blocks_deck(header, netlist):
                 "let buffer_im = imag(h)", "let buffer_yin_im = imag(yb)",
                 "echo \"buffer.re = $&buffer_re\"",
                 "echo \"buffer.im = $&buffer_im\"", "echo \"buffer.yin_im = $&buffer_yin_im\"",
+                "* Gm with the tails' bias line raised",
+                f"alter @vline[dc] = {LINE_STEP:g}",
+                "ac lin 1 30meg 30meg"]
+    for cell in GM_CELLS:
+        control += [f"let gm = real(i(vop_{cell}) - i(von_{cell}))",
+                    f"echo \"{cell}.gm_line = $&gm\""]
+    control += ["alter @vline[dc] = 0",
                 "* outputs driven: output admittance of the cells and the CMFB sense load",
                 *drive(input_sources(), 0), *drive(output_sources(), 0.5),
                 "ac lin 1 30meg 30meg"]
@@ -235,6 +244,7 @@ def blocks_deck(header, netlist):
     control += [f"tran 0.05n {stop:.6g} 0 0.05n"]
     vectors = [f"v(inp_{cell})-v(inn_{cell}) i(vop_{cell})-i(von_{cell})" for cell in GM_CELLS]
     vectors += [f"v(kp_{bank})-v(kn_{bank}) i(vkp_{bank})-i(vkn_{bank})" for bank in BANKS]
+    vectors += [f"v(inp_{cell})-v(inn_{cell}) i(vip_{cell})-i(vin_{cell})" for cell in GM_CELLS]
     control += [f"wrdata input_tone.txt {' '.join(vectors)}", "destroy all"]
     for cell in GM_CELLS:
         quarter = OUTPUT_SWING_MVPP[cell] / 4000
@@ -364,11 +374,15 @@ def fit_cells(figures, inputs, outputs):
         c3, t3 = model_fit.cubic_terms(tone, third, gm)
         output_tone, output_third = tone_and_third(*outputs, k)
         go3, qo3 = model_fit.load_cubic(output_tone, output_third)
+        gi3, qi3 = model_fit.load_cubic(*tone_and_third(*inputs, len(GM_CELLS) + len(BANKS) + k))
+        gm_line, = model_fit.need(figures, f"{cell}.gm_line")
 
         # The coupling from each input to the opposite output reads as capacitance to ground
         # in both port runs, where the far port sat at AC ground, so it comes out of both.
         cells[cell] = {"gm": gm, "tz": lead, "go": go, "co": co - cf, "ci": ci - cf, "cf": cf,
-                       "c3": c3, "t3": t3, "swing": abs(tone) * 2, "go3": go3, "qo3": qo3}
+                       "c3": c3, "t3": t3, "swing": abs(tone) * 2, "go3": go3, "qo3": qo3,
+                       "gi3": gi3, "qi3": qi3,
+                       "kline": (gm_line / gm - 1) / LINE_STEP}
     return cells
 
 
@@ -415,12 +429,13 @@ def biquad2_wiring(text):
     return totals
 
 
-def model_cards(cells, nodes, buffer, wake):
-    cards = []
+def model_cards(cells, nodes, buffer, wake, line):
+    cards = [".param " + " ".join(f"{name}={value:.6e}" for name, value in line.items())]
     for cell, p in cells.items():
         cards.append(f".model {cell}_m bw_gm gm={p['gm']:.6e} c3={p['c3']:.6e} tz={p['tz']:.6e} "
                      f"t3={p['t3']:.6e} go={p['go']:.6e} co={p['co']:.6e} ci={p['ci']:.6e} "
-                     f"cf={p['cf']:.6e} go3={p['go3']:.6e} qo3={p['qo3']:.6e}")
+                     f"cf={p['cf']:.6e} go3={p['go3']:.6e} qo3={p['qo3']:.6e} "
+                     f"gi3={p['gi3']:.6e} qi3={p['qi3']:.6e} kline={p['kline']:.6e}")
     for bank, p in nodes.items():
         steps = " ".join(f"d{k}={v:.6e}" for k, v in enumerate(p["d"]))
         losses = " ".join(f"e{k}={v:.6e}" for k, v in enumerate(p["e"]))
@@ -465,18 +480,23 @@ def code_params(code):
     return " ".join(f"b{bit}={value}" for bit, value in enumerate(model_fit.bits(code)))
 
 
-def response_control(name, sweep="ac dec 200 8meg 110meg", extra=()):
+def response_control(name, sweep="ac dec 200 8meg 110meg", after=()):
     return "\n".join([".control", "op", "let idd = -i(vdd)", f"echo \"{name}.idd = $&idd\"",
-                      *extra, sweep, "let gain = db(v(outp) - v(outn))",
-                      f"wrdata {name}_ac.txt gain", ".endc", ".end"]) + "\n"
+                      sweep, "let gain = db(v(outp) - v(outn))",
+                      f"wrdata {name}_ac.txt gain", *after, ".endc", ".end"]) + "\n"
 
 
 def transistor_deck(header, netlist, code):
+    """The whole filter's response, and the impedance of the tails' bias line in it."""
+    line = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iline[acmag] = 1",
+            "ac lin 1 30meg 30meg", "let z = v(xf.vbn)", "let z_re = real(z)",
+            "let z_im = imag(z)", "echo \"line.z_re = $&z_re\"", "echo \"line.z_im = $&z_im\""]
     return (f"baffle-wake model: whole filter on transistors at code {code}\n"
             f".param amp=0 ftone=30meg {code_params(code)}\n"
             + includes(header, netlist) + fixture_body()
             + "Ven ens 0 {vdd}\n"
-            + response_control("transistors"))
+            + "Iline 0 xf.vbn dc 0 ac 0\n"
+            + response_control("transistors", after=line))
 
 
 def tone_control(name):
@@ -568,13 +588,15 @@ def main(cards_only=False):
 
     # block runs
     figures = model_fit.read_figures(run_deck(folder, "blocks", blocks_deck(header, netlist)))
-    inputs = read_columns(folder / "input_tone.txt", 2 * (len(GM_CELLS) + len(BANKS)))
+    inputs = read_columns(folder / "input_tone.txt", 2 * (2 * len(GM_CELLS) + len(BANKS)))
     outputs = read_columns(folder / "output_tone.txt", 2 * len(GM_CELLS))
     cells = fit_cells(figures, inputs, outputs)
     cmfb = {name: model_fit.admittance(*model_fit.need(figures, f"{name}.y_re", f"{name}.y_im"))
             for name in ("cmfb_node1", "cmfb_node2")}
+    # biquad1's wiring to the tails' bias line goes to the model's line, the rest on its node
     wiring = model_fit.wire_loads(netlist_text, {"b1n1": ("outp", "outn"),
-                                                 "b1n2": ("x2p", "x2n")})
+                                                 "b1n2": ("x2p", "x2n")}, exclude=("vbn",))
+    coupling = model_fit.couplings(netlist_text, ("outp", "outn", "x2p", "x2n"), "vbn")
     wiring.update(biquad2_wiring((ROOT / "cells" / "biquad2.spice").read_text()))
     nodes = fit_banks(figures, wiring, cmfb, inputs)
     a0, gout = model_fit.buffer_fit(*model_fit.need(figures, "buffer.low"),
@@ -596,10 +618,14 @@ def main(cards_only=False):
             "ion": model_fit.need(transistor, "transistors.idd")[0],
             "ioff": model_fit.need(powerdown, "powerdown.idd")[0]}
 
-    cards = model_cards(cells, nodes, buffer, wake)
+    cline, gline = model_fit.line_admittance(*model_fit.need(transistor, "line.z_re", "line.z_im"))
+    line = {"cline": cline, "gline": gline, "kout_p": coupling["outp"],
+            "kout_n": coupling["outn"], "kx2_p": coupling["x2p"], "kx2_n": coupling["x2n"]}
+    cards = model_cards(cells, nodes, buffer, wake, line)
     (folder / "model_cards.spice").write_text(cards)
     (folder / "model_fit.json").write_text(json.dumps(
-        {"cells": cells, "nodes": nodes, "buffer": buffer, "wake": wake}, indent=1, default=str))
+        {"cells": cells, "nodes": nodes, "buffer": buffer, "wake": wake, "line": line}, indent=1,
+        default=str))
     # the logic bench takes the fitted cards alone
     if cards_only:
         return 0
@@ -623,12 +649,16 @@ def main(cards_only=False):
               f"go {p['go'] * 1e6:.2f} uS, co {p['co'] * 1e15:.1f} fF, "
               f"ci {p['ci'] * 1e15:.1f} fF, cf {p['cf'] * 1e15:.1f} fF, c3 {p['c3']:.4f} /V^2, "
               f"t3 {p['t3'] * 1e12:.1f} ps/V^2 at {p['swing'] * 1e3:.0f} mVpp, "
-              f"go3 {p['go3'] * 1e6:.1f} uS/V^2, qo3 {p['qo3'] * 1e15:.1f} fF/V^2")
+              f"go3 {p['go3'] * 1e6:.1f} uS/V^2, qo3 {p['qo3'] * 1e15:.1f} fF/V^2, "
+              f"gi3 {p['gi3'] * 1e6:.1f} uS/V^2, qi3 {p['qi3'] * 1e15:.1f} fF/V^2, "
+              f"kline {p['kline']:.2f} /V")
     for bank, p in nodes.items():
         print(f"{bank}: bank {p['c_bank'][0] * 1e12:.4f} pF at code 0, "
               f"{p['c_bank'][NOMINAL_CODE] * 1e12:.4f} at 7, {p['c_bank'][15] * 1e12:.4f} at 15; "
               f"node {model_fit.bank_value(p['c0'], p['d'], NOMINAL_CODE) * 1e12:.4f} pF at 7; "
               f"g3 {p['g3'] * 1e6:.2f} uS/V^2, q3 {p['q3'] * 1e15:.1f} fF/V^2")
+    print(f"bias line: {cline * 1e12:.2f} pF, {1 / gline / 1e3:.2f} kohm; from biquad1's nodes "
+          + ", ".join(f"{net} {coupling[net] * 1e15:.1f} fF" for net in coupling))
     print(f"buffer: gain {a0:.4f}, output {gout * 1e3:.3f} mS, input {buffer_ci * 1e15:.1f} fF")
     print(f"wake: footers at half current {tdelay * 1e9:.2f} ns after the enable edge, rise "
           f"{trise * 1e9:.2f} ns, bias line kick {kick:.3f} recovering in {tbias * 1e9:.1f} ns")

@@ -148,27 +148,56 @@ def buffer_fit(low, high, load, frequency=F_FIT):
     return low, 2 * math.pi * frequency * load / lag
 
 
-def wire_loads(netlist_text, nodes):
+def capacitors(netlist_text):
+    """(net, net, farad) of every capacitor line in a netlist."""
+    found = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0][0] in "Cc":
+            continue
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise ValueError(f"unread capacitor value: {line.strip()}") from None
+        found.append((fields[1], fields[2], value))
+    return found
+
+
+def couplings(netlist_text, nets, target):
+    """Capacitance from each of nets to one other net, such as a bias line."""
+    totals = {net: 0.0 for net in nets}
+    for a, b, value in capacitors(netlist_text):
+        for net, other in ((a, b), (b, a)):
+            if net in totals and other == target:
+                totals[net] += value
+    return totals
+
+
+def line_admittance(z_re, z_im, frequency=F_FIT):
+    """Capacitance and conductance to ground of a line, from its impedance at one frequency."""
+    z = complex(z_re, z_im)
+    if z == 0:
+        raise ValueError("the line reads no impedance")
+    y = 1 / z
+    if y.real <= 0 or y.imag <= 0:
+        raise ValueError("the line does not read as a capacitor with a loss")
+    return y.imag / (2 * math.pi * frequency), y.real
+
+
+def wire_loads(netlist_text, nodes, exclude=()):
     """Per-side wiring capacitance of each node pair in an extracted netlist.
 
     nodes maps a node name to its (p, n) nets. A capacitor between the two sides counts twice,
-    because the sides move in opposite directions; every other capacitor counts once.
+    because the sides move in opposite directions; every other capacitor counts once, unless
+    its far end is one of the nets in exclude.
     """
     sides = {net: name for name, pair in nodes.items() for net in pair}
     partner = {pair[0]: pair[1] for pair in nodes.values()}
     partner.update({pair[1]: pair[0] for pair in nodes.values()})
     totals = {net: 0.0 for net in sides}
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if len(fields) < 4 or not fields[0][0] in "Cc":
-            continue
-        a, b = fields[1], fields[2]
-        try:
-            value = float(fields[3])
-        except ValueError:
-            raise ValueError(f"unread capacitor value: {line.strip()}") from None
+    for a, b, value in capacitors(netlist_text):
         for net, other in ((a, b), (b, a)):
-            if net in totals:
+            if net in totals and other not in exclude:
                 totals[net] += value * (2 if partner.get(net) == other else 1)
     return {name: (totals[p] + totals[n]) / 2 for name, (p, n) in nodes.items()}
 

@@ -39,11 +39,12 @@ module bw_node(p, n, ref, t0, t1, t2, t3, hold, vdd, vss);
         I(p, ref) <+ g * V(p, ref);
         I(n, ref) <+ g * V(n, ref);
 
-        // compression of the bank's switches and junctions, about the operating point
+        // compression of the bank's switches and junctions about the operating point, returned
+        // to ground so that no harmonic current flows into the reference
         vp = V(p, ref);
         vn = V(n, ref);
-        I(p, ref) <+ g3 * vp * vp * vp + ddt(q3 * vp * vp * vp);
-        I(n, ref) <+ g3 * vn * vn * vn + ddt(q3 * vn * vn * vn);
+        I(p, vss) <+ g3 * vp * vp * vp + ddt(q3 * vp * vp * vp);
+        I(n, vss) <+ g3 * vn * vn * vn + ddt(q3 * vn * vn * vn);
 
         // hold switches to the held level
         I(p, ref) <+ gh * V(hold) * (V(p, ref) - vh);

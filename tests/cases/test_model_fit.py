@@ -184,6 +184,29 @@ def test_wire_loads_fail_on_unread_value():
         model_fit.wire_loads("C1 outp 0 big\n", {"n1": ("outp", "outn")})
 
 
+def test_line_couplings_leave_the_node_loads_and_are_counted_per_net():
+    netlist = "\n".join(["C1 outp vss 1e-13", "C2 outn vss 1e-13", "C3 outp vbn 48e-15",
+                         "C4 vbn x2p 15e-15", "C5 x2n vbn_cm 4e-15", "C6 vbn outp 2e-15"])
+    loads = model_fit.wire_loads(netlist, {"n1": ("outp", "outn")}, exclude=("vbn",))
+    assert loads["n1"] == pytest.approx(100e-15)
+    found = model_fit.couplings(netlist, ("outp", "outn", "x2p", "x2n"), "vbn")
+    assert found == pytest.approx({"outp": 50e-15, "outn": 0.0, "x2p": 15e-15, "x2n": 0.0})
+    with pytest.raises(ValueError):
+        model_fit.couplings("C1 outp vbn wide\n", ("outp",), "vbn")
+
+
+def test_line_admittance_of_a_lossy_capacitor():
+    y = complex(1 / 10e3, W * 20e-12)
+    z = 1 / y
+    c, g = model_fit.line_admittance(z.real, z.imag)
+    assert c == pytest.approx(20e-12, rel=1e-9)
+    assert g == pytest.approx(1e-4, rel=1e-9)
+    with pytest.raises(ValueError):
+        model_fit.line_admittance(z.real, -z.imag)
+    with pytest.raises(ValueError):
+        model_fit.line_admittance(0.0, 0.0)
+
+
 def test_biquad2_wire_loads_are_per_side():
     text = "XW1P outp vss cparasitic c=30f\nXW1N outn vss cparasitic c=30f\n" \
            "XW2P x2p vss cparasitic c=20f\nXW2N x2n vss cparasitic c=20f\nXW3 cmi1 vss cparasitic c=40f\n"

@@ -21,3 +21,4 @@ One note a design failure met on the way, with its cause and fix.
 | layout-pycell-temp-file.md | biquad1 layout script, planted faults |
 | wake-ctrl-leakage.md | wake_ctrl, flow |
 | controller-in-long-benches.md | wake, powerdown and startup testbenches |
+| model-distortion-dc-fit.md | Verilog-A model, model bench, model records |
