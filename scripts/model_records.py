@@ -10,6 +10,7 @@ and runs the model alone:
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -49,19 +50,30 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def fixture(cards_path, sources, enable="Ven ens 0 {vdd}"):
-    """The model in the benches' fixture, with its own input sources in place of the tone."""
+def fixture(cards_path, sources, enable="Ven ens 0 {vdd}", base="fixture.inc"):
+    """The model in one of the benches' fixtures, with its own input sources in place of the
+    tone. The fixture with the controller runs it in d_cosim from build/logic (make cosim).
+    """
     body = []
-    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+    for line in (ROOT / "benches" / base).read_text().splitlines():
         if not line.lower().startswith(".include"):
             body.append(line)
         elif line.split()[1].startswith("benches/"):
             body.extend((ROOT / line.split()[1]).read_text().splitlines())
     kept = [line for line in body if not line.lower().startswith(("vsp ", "vsn "))]
-    text = "\n".join(kept) + "\n"
+    text = "\n".join(kept).replace("$ROOT", str(ROOT)) + "\n"
+    text = plain_capacitors(text)
+    if "wake_ctrl_cosim.vvp" in text and not (ROOT / "build/logic/wake_ctrl_cosim.vvp").exists():
+        raise FileNotFoundError("missing build/logic/wake_ctrl_cosim.vvp: run make cosim")
     return (corner_lines(cards_path) + Path(cards_path).read_text()
             + f".include {ROOT / 'model' / 'bpf_model.spice'}\n"
             + text.replace(" bpf\n", " bpf_model\n") + sources + enable + "\n")
+
+
+def plain_capacitors(text):
+    """The kit's wire-load elements as plain capacitors, because the model runs without the kit."""
+    return re.sub(r"^X(\S+) (\S+) (\S+) cparasitic c=(\S+)$", r"CW\1 \2 \3 \4", text,
+                  flags=re.M)
 
 
 def gain_at(folder, cards, frequency):
@@ -246,13 +258,17 @@ def blackman_harris(n):
 
 
 def wake(cards, folder):
+    """The wake bench's own deck with the model in place of the filter, controller included."""
     deck = (ROOT / "benches" / "wake.sp").read_text()
-    head, rest = deck.split(".include benches/fixture.inc\n", 1)
+    match = re.search(r"^\.include benches/(fixture\w*\.inc)\n", deck, re.M)
+    if not match or "\n.control" not in deck:
+        raise ValueError("benches/wake.sp includes no fixture or has no control block")
+    head, rest = deck[:match.start()], deck[match.end():]
     enable = rest.split("\n.control", 1)[0].strip()
     control = ".control" + rest.split("\n.control", 1)[1]
     sources = ("Vsp sp cm dc 0 sin(0 {amp/4} {ftone})\n"
                "Vsn sn cm dc 0 sin(0 {-amp/4} {ftone})\n")
-    text = head + fixture(cards, sources, enable) + control
+    text = head + fixture(cards, sources, enable, base=match.group(1)) + control
     model_bench.run_deck(folder, "wake", text)
     times, outputs, enables = wake_post.read_columns(folder / "wake_out.txt")
     results = wake_post.wake_times(times, outputs, enables)

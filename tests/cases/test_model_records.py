@@ -71,3 +71,24 @@ def test_spectrum_figures_reject_a_nonuniform_record():
     times = numpy.cumsum(numpy.r_[0, numpy.full(999, 1e-9), numpy.full(1000, 2e-9)])
     with pytest.raises(ValueError):
         model_records.spectrum_figures(times, numpy.zeros(times.size), 0, times[-1])
+
+
+def test_fixture_keeps_the_pins_of_the_shared_source_file(tmp_path):
+    (tmp_path / "header.spice").write_text(".lib kit tt\n.param vdd=1.2\n.temp 27\n")
+    cards = tmp_path / "model_cards.spice"
+    cards.write_text(".model gm_cell_m bw_gm gm=1e-3\n")
+    text = model_records.fixture(cards, "Vsp sp cm dc 0 ac 0.5\n")
+    includes = [line for line in text.splitlines() if line.lower().startswith(".include")]
+    assert includes == [f".include {model_records.ROOT / 'model' / 'bpf_model.spice'}"]
+    assert "\nVdd vdd 0 {vdd}" in text
+    assert "Bref 0 iref" in text
+    assert " bpf_model\n" in text and " bpf\n" not in text
+    assert text.count("\nVsp ") == 1
+    with pytest.raises(OSError):
+        model_records.fixture(tmp_path / "nowhere" / "model_cards.spice", "")
+
+
+def test_wire_loads_become_plain_capacitors():
+    text = "XWclk clk 0 cparasitic c=50f\nXF a b bpf\nXWE filter_en 0 cparasitic c=20f\n"
+    assert model_records.plain_capacitors(text) == (
+        "CWWclk clk 0 50f\nXF a b bpf\nCWWE filter_en 0 20f\n")
