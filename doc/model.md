@@ -8,8 +8,8 @@ parameter is fitted at each corner from block simulations on transistors, in the
 
 | Block | Equations |
 |---|---|
-| `bw_gm` | i = act Gm (v + c3 v^3) + act Gm tz dv/dt, split between the two outputs; go per side to vcm; co, ci to ground; cf from each input to the opposite output |
-| `bw_node` | per side C = c0 + d0 b0 + d1 b1 + d2 b2 + d3 b3 and G = g0 + e0 b0 + ... from the trim bits b; hold switch of gh to the held level while `hold` is up |
+| `bw_gm` | i = act (1 + kline vline) Gm (v + c3 v^3) + d/dt[act (1 + kline vline) Gm (tz v + t3 v^3)], split between the two outputs; go per side to vcm; co, ci to ground; cf from each input to the opposite output; go3 v^3 + d/dt(qo3 v^3) on each output and gi3 v^3 + d/dt(qi3 v^3) on each input, with v taken from vcm and the current returned to ground |
+| `bw_node` | per side C = c0 + d0 b0 + d1 b1 + d2 b2 + d3 b3 and G = g0 + e0 b0 + ... from the trim bits b; g3 v^3 + d/dt(q3 v^3) per side; hold switch of gh to the held level while `hold` is up |
 | `bw_buffer` | each output follows its input less the level shift, with differential gain a0 through gout per side |
 | `bw_wake` | trun dr/dt = en - r with trun = tdelay/ln 2; footers f = tanh step of r at one half, 10 to 90% in trise; tbias dl/dt = 1 - l - kick tbias df/dt; act = f l, hold = 1 - f; supply current ioff + (ion - ioff) f; vcm = 0.648 vdd through 18 kohm |
 
@@ -18,40 +18,63 @@ the buffer's output, so in power-down the nodes are left to the hold switches. T
 are plain differential equations, because OpenVAF compiles `transition`, `absdelay` and the
 event functions but gives wrong results with them.
 
+`bpf_model` also carries the tails' bias line `vbn` as a node of its own (cline and 1/gline to
+ground), because the drawn biquad1 couples its outp and x2p nets to that line and not their
+partners. The ripple that the signal puts on the line moves every cell's Gm by kline per volt,
+and the product of that ripple with the signal is the filter's differential HD2. The cubic terms
+give its HD3.
+
 ## Fit
 
-The model bench (`[[bench]] model`, `benches/model_bench.py`) runs four decks on the corner's
+The model bench (`[[bench]] model`, `benches/model_bench.py`) runs six decks on the corner's
 netlist, fits the cards and runs the model against the whole transistor filter.
 
 | Deck | What it measures | Card parameters |
 |---|---|---|
-| blocks | each transconductor with its outputs on sources at vcm and its load gates set by a secant search for zero common-mode current: complex Gm, input, output and reverse admittance at 30 MHz, and the DC transfer over ±200 mV; each bank at all 16 codes at 30 MHz; the CMFB sense load; the buffer into 2 pF at 1 and 30 MHz | gm, tz, go, co, ci, cf, c3; c0, d0..d3, g0, e0..e3; a0, gout, shift, ci |
+| blocks | each transconductor with its outputs on sources at vcm and its load gates set by a secant search for zero common-mode current: complex Gm, input, output and reverse admittance at 30 MHz, and Gm with its bias line 1 mV up; each bank at all 16 codes at 30 MHz; the CMFB sense load; the buffer into 2 pF at 1 and 30 MHz; then two 30 MHz tone runs, the cells' inputs and the banks (code 7) at their swings in the filter, then the cells' outputs | gm, tz, go, co, ci, cf, kline; c0, d0..d3, g0, e0..e3; a0, gout, shift, ci; c3, t3, gi3, qi3 and the banks' g3, q3 from the third harmonic of the first tone run; go3, qo3 from the second |
 | wake | bias, drivers, hold, buffer and the four node pairs with their CMFB and banks, the paths between nodes open, 10 mV on every cell, from the power-down operating point | tdelay, trise, kick, tbias |
-| transistors | the whole filter at code 7, AC from 8 to 110 MHz, and its active supply current | ion |
+| transistors | the whole filter at code 7, AC from 8 to 110 MHz, its active supply current, and the impedance of the bias line vbn at 30 MHz | ion, cline, gline |
 | powerdown | the whole filter's operating point with en low | ioff |
+| transistors_tone, model_tone | the whole filter and the model at code 7, each driven for 200 mVpp at the output from its own gain at 30 MHz, 700 ns, THD from the last ten periods as in the thd bench | none |
 
-The node capacitance adds the CMFB sense and the wiring to the bank. For the drawn biquad1 the
-wiring is read from its extracted netlist: every capacitor on a node counts once, and one to the
-other side of the same node counts twice. For biquad2 it is the estimated wire loads of its
-schematic. The coupling cf shows up in both port runs as capacitance to ground, so it is taken out
-of co and ci before the cards are written.
+The swings of the tone runs are those of the filter at 200 mVpp out at typical, code 7, which the
+thd bench prints: 220 to 292 mVpp at the cells' inputs and 220 to 292 mVpp on the nodes. Each
+cell is driven at its largest use (gm_cell at 292 mVpp, as the feedback cell of biquad1). The
+cubic terms come from the third harmonic's phasor against the cube of the drive, so a term in
+phase gives c3 (or g3) and one in quadrature gives t3 (or q3). At 30 MHz the cells' third
+harmonic is mostly in quadrature (a charge), which a DC sweep does not see. The node
+capacitance adds the CMFB sense and the wiring to the bank. For the drawn biquad1 the wiring is
+read from its extracted netlist: every capacitor on a node counts once, one to the other side of
+the same node counts twice, and one to vbn goes to the model's bias line instead. For biquad2 it
+is the estimated wire loads of its schematic. The coupling cf shows up in both port runs as
+capacitance to ground, so it is taken out of co and ci before the cards are written.
 
 Centre frequency is the geometric mean of the -3 dB edges, read from each AC sweep, and the bench
 prints `fc_error_pct`, the distance between the model's and the transistors' centre frequency in
-percent of the transistors'. Each corner fits afresh and the bench writes no cache. It takes about
-25 s of one core per corner.
+percent of the transistors'. It also prints `thd_error_db`, 20 log10 of the model's THD over the
+transistors', both from the tone decks of the same run. Each corner fits afresh and the bench
+writes no cache. It takes about 130 s of one core per corner, against 43 s before the tone decks
+(typical, one run each, `time` of the signoff sim below); the transistors' tone deck takes most
+of it.
 
 ## Agreement
 
-From `signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1` on commit
-1661ef7, biquad1 extracted and every other block schematic, code 7. The model figures come from
-the model, the others from the transistors.
+From `signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1` (the model
+benches of `make model-im3 model-spectrum model-wake`) on commit 0703f7b, biquad1 extracted and
+every other block schematic, code 7. The model figures come from the model, the others from the
+transistors.
 
-| Corner | Transistors fc | Model fc | fc_error_pct | Lower edge, transistors / model | Upper edge, transistors / model |
-|---|---|---|---|---|---|
-| typical | 29.753 MHz | 29.997 MHz | 0.82 | 20.151 / 20.479 MHz | 43.932 / 43.939 MHz |
-| slow | 27.186 MHz | 27.475 MHz | 1.06 | 18.376 / 18.684 MHz | 40.219 / 40.402 MHz |
-| fast | 30.076 MHz | 30.293 MHz | 0.72 | 20.353 / 20.696 MHz | 44.445 / 44.340 MHz |
+| Corner | Transistors fc | Model fc | fc_error_pct | Transistors THD | Model THD | thd_error_db |
+|---|---|---|---|---|---|---|
+| typical | 29.753 MHz | 29.998 MHz | 0.82 | 0.0898% | 0.0930% | +0.30 |
+| slow | 27.186 MHz | 27.475 MHz | 1.06 | 0.1169% | 0.1286% | +0.83 |
+| fast | 30.076 MHz | 30.293 MHz | 0.72 | 0.0722% | 0.0687% | -0.44 |
+
+| Corner | Lower edge, transistors / model | Upper edge, transistors / model |
+|---|---|---|
+| typical | 20.151 / 20.480 MHz | 43.932 / 43.939 MHz |
+| slow | 18.376 / 18.684 MHz | 40.219 / 40.402 MHz |
+| fast | 20.353 / 20.697 MHz | 44.445 / 44.340 MHz |
 
 The model sits high on the lower edge at every corner, by 1.5 to 1.7%. That edge is set mostly by
 biquad1, the drawn block. With biquad1 as its schematic the transistor filter gives 30.73 MHz and
@@ -60,10 +83,21 @@ cells of commit 3ce1124, which the model commits do not change), so
 the layout lowers that edge by 7%, and the wiring read from the extraction carries about three
 quarters of it. The rest is wiring on the cells' inner nets, which the cell runs do not see.
 
-Two steps mattered on the way, in runs of uncommitted versions of the bench. Taking the cells' gate-drain coupling out of the ground
-capacitances and placing it between the nodes (cf) brought typical from 1.14% to 0.82%. The load
-gates of the cell runs must be set without a reset, because a reset after the search put them
-back at vdd - 0.5 V, which at fast read go 22% high (1.44% against 0.72%).
+The transistors' THD at slow is read at code 7, where the thd bench's row reads 0.169% at the
+chosen code 4. The distortion terms were added in three steps, in runs of the bench before each
+was committed. The cells' cubic terms from the tone alone gave -1.99, -0.25 and -4.32 dB at
+typical, slow and fast. The outputs' and banks' terms gave -1.00, +0.32 and -1.45 dB. The bias
+line and the inputs' terms gave the figures above. At typical the model's HD2 and HD3 (0.062% and
+0.069%, long spectrum record) sit within 0.6 dB of the transistors' (0.058% and 0.068%, from the
+run behind the node harmonics in the model records). The model's two-tone IM3 in the band does
+not agree: it lies 8 to 10 dB below the transistors', through an effect of the tones' difference
+frequency that the model lacks (model records, two-tone IM3).
+
+Two steps mattered for the centre frequency, in runs of uncommitted versions of the bench. Taking
+the cells' gate-drain coupling out of the ground capacitances and placing it between the nodes
+(cf) brought typical from 1.14% to 0.82%. The load gates of the cell runs must be set without a
+reset, because a reset after the search put them back at vdd - 0.5 V, which at fast read go 22%
+high (1.44% against 0.72%).
 
 | Figure at code 7 | Typical | Slow | Fast |
 |---|---|---|---|
@@ -71,6 +105,8 @@ back at vdd - 0.5 V, which at fast read go 22% high (1.44% against 0.72%).
 | gm_in Gm | 1.815 mS | 1.795 mS | 1.681 mS |
 | gm_cell go per side | 85.1 uS | 73.8 uS | 94.8 uS |
 | Gm phase lead as tz | 226 ps | 178 ps | 277 ps |
+| gm_cell c3, t3 at 292 mVpp | -0.024 /V^2, -388 ps/V^2 | -0.054 /V^2, -899 ps/V^2 | -0.067 /V^2, -181 ps/V^2 |
+| bias line vbn, kline of gm_cell | 22.5 pF, 2.00 kohm, 7.7 /V | 22.6 pF, 2.28 kohm, 10.7 /V | 22.7 pF, 1.90 kohm, 5.0 /V |
 | capbank_b1n1 at code 7 | 11.469 pF | 12.603 pF | 10.335 pF |
 | buffer gain | 0.858 | 0.857 | 0.854 |
 | bias line kick, recovery | -0.289, 196 ns | -0.284, 204 ns | -0.279, 189 ns |

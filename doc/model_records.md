@@ -5,30 +5,101 @@ bench fitted at the corner. Each make target runs the model bench first
 (`signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1`), copies its
 `model_cards.spice`, then calls `scripts/model_records.py`. Every figure below comes from the
 model unless it is marked as a transistor figure. All of them ran at code 7 with
-`make model-im3 model-spectrum model-wake` on commit 37ede41, and gave the same figures as the
-script called by hand on the cards of commit 1661ef7.
+`make -j2 model-im3 model-spectrum model-wake` on commit 0703f7b.
+
+## Where the distortion comes from
+
+At 200 mVpp out and 30 MHz the filter's THD is set by its transconductors, with a second-order
+part from the drawn biquad1. The cell testbench `block_thd` drives every block alone at its swing
+in the filter (the node swings that the thd bench prints at typical, code 7) and reads ten
+periods: each transconductor with its outputs held at vcm, so the figure is its short-circuit
+output current; the buffer into its 2 pF loads; each bank at code 7 and each CMFB sense on its
+node's swing. From `signoff sim benches/cells/cells.toml block_thd --corner CORNER -j 1` on
+commit dcca8da, schematics:
+
+| Block, use in the filter | Input swing | HD3, typical | HD3, slow | HD3, fast |
+|---|---|---|---|---|
+| gm_in, input of biquad1 | 190 mVpp | 0.048% | 0.112% | 0.027% |
+| gm_damp1 | 220 mVpp | 0.060% | 0.132% | 0.036% |
+| gm_cell, feedback of biquad1 | 292 mVpp | 0.117% | 0.271% | 0.065% |
+| gm_cell, forward of biquad1 | 220 mVpp | 0.066% | 0.154% | 0.037% |
+| gm_in, input of biquad2 | 220 mVpp | 0.064% | 0.150% | 0.036% |
+| gm_damp2 | 235 mVpp | 0.071% | 0.158% | 0.041% |
+| gm_cell, feedback of biquad2 | 282 mVpp | 0.109% | 0.253% | 0.061% |
+| gm_half, forward of biquad2 | 235 mVpp | 0.069% | 0.152% | 0.041% |
+| buffer into 2 pF | 235 mVpp | 0.003% | 0.017% | 0.002% |
+| banks at code 7 (current) | 220 to 292 mVpp | 0.0001% | 0.0001% | 0.005 to 0.010% |
+| CMFB sense (current) | 220 to 292 mVpp | 0.0000% | 0.0000% | 0.0000% |
+
+Every block is odd, so HD2 is below 0.0001% in each, and the CMFB's output ripples by less than
+1 uV at twice the tone. The buffer, which the first model had been suspected of, adds a tenth of
+a cell's figure. The cells' third harmonic is mostly in quadrature with the cube of the input at
+30 MHz, so a DC sweep, from which the first model took its cubic terms, puts it about ten times
+too low. The banks only bend at 125 C.
+
+The filter's HD2 comes from the layout. On the transistor filter at typical, 0.058% of the
+0.090% THD is HD2, and with biquad1 as its schematic HD2 is below 0.0001%. The extracted biquad1
+couples outp to the tails' bias line vbn by 48 fF and x2p by 16 fF, and outn and x2n not at all.
+The ripple on vbn moves every cell's Gm at the tone. With those two couplings moved to ground in
+a copy of the extracted netlist, HD2 fell to 0.0014% and THD to 0.069%. Both runs used a copy of
+the thd deck that writes every node pair (not committed), with `signoff sim` at typical on commit
+dcca8da, the first with `--schematic`. A shield or a symmetric route of vbn in biquad1 would
+remove it. The model carries the line and those couplings, so it gives the HD2 too.
+
+| Figure at 200 mVpp, 30 MHz, code 7 | Typical | Slow | Fast |
+|---|---|---|---|
+| THD, transistors | 0.0898% | 0.1169% | 0.0722% |
+| THD, model | 0.0930% | 0.1286% | 0.0687% |
+| thd_error_db | +0.30 dB | +0.83 dB | -0.44 dB |
+
+These come from the model bench in the same make run (`thd_transistors_pct`, `thd_model_pct`,
+`thd_error_db`), each figure from its own tone deck in one run.
 
 ## Two-tone IM3
 
 `make model-im3`, typical. Two equal tones at 29 and 31 MHz are swept in level, and IM3 is the
 larger of the products at 27 and 33 MHz, from a 1 us window after 3 us. The input level is the
 differential amplitude of each tone at the source. The intercept is extrapolated from the points
-whose IM3 grows at 3 dB per dB, which here is every point up to -22 dBV.
+whose IM3 grows at 3 dB per dB, here every point up to -22 dBV.
 
 | Output per tone | Input per tone | Each tone out | IM3 out | IM3 against tone |
 |---|---|---|---|---|
-| -46 dBV | -46.67 dBV | -46.06 dBV | -164.19 dBV | -118.13 dBc |
-| -40 dBV | -40.67 dBV | -40.06 dBV | -146.19 dBV | -106.13 dBc |
-| -34 dBV | -34.67 dBV | -34.06 dBV | -128.19 dBV | -94.13 dBc |
-| -28 dBV | -28.67 dBV | -28.06 dBV | -110.18 dBV | -82.12 dBc |
-| -22 dBV | -22.67 dBV | -22.05 dBV | -92.16 dBV | -70.11 dBc |
-| -16 dBV | -16.67 dBV | -16.03 dBV | -74.08 dBV | -58.05 dBc |
+| -46 dBV | -46.67 dBV | -46.06 dBV | -161.08 dBV | -115.02 dBc |
+| -40 dBV | -40.67 dBV | -40.06 dBV | -142.42 dBV | -102.36 dBc |
+| -34 dBV | -34.67 dBV | -34.06 dBV | -124.52 dBV | -90.46 dBc |
+| -28 dBV | -28.67 dBV | -28.06 dBV | -106.55 dBV | -78.49 dBc |
+| -22 dBV | -22.67 dBV | -22.05 dBV | -88.58 dBV | -66.52 dBc |
+| -16 dBV | -16.67 dBV | -16.05 dBV | -70.71 dBV | -54.66 dBc |
 
-The model gives an input intercept of 12.4 dBV and an output intercept of 13.0 dBV, differential
-amplitude per tone. The cubic terms are fitted over ±200 mV at each cell's input. The node
-voltages of the two-tone peak reach that range at about -22 dBV per tone at the output, so the
--16 dBV point extrapolates the fit. The intercept itself lies far outside the supply and says only
-how the third-order term scales.
+The model gives an input intercept of 10.6 dBV and an output intercept of 11.2 dBV, differential
+amplitude per tone (12.4 and 13.0 dBV before the distortion terms). The intercept moved far less
+than the single-tone HD3 did, because the products at 27 and 33 MHz lie in the band: the cells'
+cubic charge gives a current in proportion to the product's frequency, three times less at 27
+MHz than at the 90 MHz harmonic. The cubic terms are fitted at each block's swing in the filter,
+which the -16 dBV point exceeds, so that point extrapolates the fit.
+
+The transistors do not agree with this intercept. Two runs of the whole transistor filter with
+the record's two tones at -22.67 and -28.67 dBV per tone at the source (typical, code 7, 4 us, the
+same 1 us window) read the in-band products 8 to 10 dB above the model's, while the products at 87
+and 89 MHz agree within 1 dB. They ran with `signoff sim` on a deck that is not committed (the
+fixture's pins with the two tones of the record in place of the tone, biquad1 extracted), on the
+netlists of commit 0703f7b.
+
+| Output per tone | IM3 at 27 / 33 MHz, transistors | IM3 at 27 / 33 MHz, model | 87 / 89 MHz, transistors | 87 / 89 MHz, model |
+|---|---|---|---|---|
+| -22 dBV | -61.3 / -56.5 dBc | -66.7 / -66.5 dBc | -66.1 / -57.4 dBc | -66.6 / -57.5 dBc |
+| -28 dBV | -71.7 / -68.2 dBc | -78.5 dBc (larger) | -79.0 / -70.0 dBc | |
+
+From the larger product the transistors give an input intercept of 5.5 dBV and an output
+intercept of 5.9 dBV at both levels, so their IM3 is third order, and the datasheet should quote
+these rather than the model's. The excess already shows at biquad1's nodes (-57 to -60 dBc
+against -66 to -71 dBc in the model). A gm_cell alone with its outputs held at vcm gives the
+model's in-band products within 1 dB (19.8 and 23.7 nA against 20.5 and 24.6 nA predicted at 73
+mV per tone), and holding vbn with 100 nF removed every second-order product but left the IM3 as
+it was. The mechanism therefore acts on the difference frequency of the tones (2 MHz), across
+blocks, and is not in the model. The CMFB loops are the likely path, as they follow the nodes'
+common mode at 2 MHz (0.2 mV per node in the -22 dBV run); holding their outputs with 100 nF lost
+the operating point, so that case is open.
 
 ![IM3 against input level](model_im3.png)
 
@@ -39,46 +110,40 @@ output, and the record from 2 us on (100 us, 3000 periods, 10 kHz bins) is read 
 Blackman-Harris window. The model's devices make no noise in a transient, so a seeded `trrandom`
 source at the input adds white noise. It is sized so that the output density at 30 MHz equals the
 transistors' own from the noise bench at typical (noise_nv_30mhz = 32.03 nV/rtHz, dr_db = 53.11 dB
-on the transistors).
+on the transistors, in the same make run).
 
 | Figure | Model |
 |---|---|
-| Tone | 200.00 mVpp |
-| HD2 | -89.9 dBc |
-| HD3 | -82.8 dBc |
+| Tone | 199.93 mVpp |
+| HD2 | -64.2 dBc |
+| HD3 | -63.3 dBc |
 | Mean noise density, 20 to 45 MHz | 28.5 nV/rtHz |
 | Tone against noise, 20 to 45 MHz | 53.9 dB |
 
-The noise figure agrees with the noise bench to 0.8 dB, because the noise was sized from it. The
-distortion does not agree. HD3 of -82.8 dBc is 0.0073%, against a THD of 0.090% on the
-transistors at typical (thd row, signoff run on commit 03cc706). The model carries only the cells'
-cubic terms, and those are small at typical (c3 of +0.015 /V^2 for gm_cell, -0.021 for
-gm_damp1). The buffer is linear in the model, and it is likely to give most of the transistors'
-distortion. HD2 at -90 dBc is the noise in the harmonic's bins, since the model is odd.
+The noise figure agrees with the noise bench to 0.8 dB, because the noise was sized from it. HD2
+and HD3 together make 0.093%, the model bench's THD at typical, against 0.090% on the
+transistors.
 
 ## Wake against the transistors
 
-`make model-wake`, each corner. The model runs the wake bench's own enable pattern (four wakes,
-from the power-down operating point and after sleeps of 0.1, 2 and 20 us) and its measurement
-(`benches/wake_post.py`). The transistor figures are from the signoff run on commit 03cc706,
-biquad1 extracted.
+`make model-wake`, each corner. The model runs the wake bench's own deck with the model in place
+of the filter: the controller `wake_ctrl` in d_cosim, its enable pattern (four wakes, from the
+power-down operating point and after sleeps of 0.1, 2 and 20 us) and its measurement
+(`benches/wake_post.py`), so both figures include the controller's 2 to 3 clock periods. The
+transistor figures are from the signoff run of the README's results table (commit 7c34673, biquad1
+extracted).
 
 | Corner | Model, worst of four | Model, each wake | Transistors | Status |
 |---|---|---|---|---|
-| typical | 100.0 ns | 100.0, 66.7, 100.0, 100.0 ns | 66.7 ns | one period late |
-| slow | 100.0 ns | 100.0 ns each | 166.7 ns | two periods early |
-| fast | 100.0 ns | 100.0, 66.7, 100.0, 100.0 ns | 100.0 ns | agrees |
+| typical | 200.0 ns | 166.7, 166.7, 200.0, 200.0 ns | 166.7 ns | one period late |
+| slow | 200.0 ns | 166.7, 166.7, 200.0, 200.0 ns | 266.7 ns | two periods early |
+| fast | 200.0 ns | 166.7, 166.7, 200.0, 200.0 ns | 200.0 ns | agrees |
 
 The figure moves in whole periods of the 30 MHz tone (33.3 ns), so a small change of the envelope
-moves it by a period. At typical the model's second period after the enable edge is 1.68 dB
-below its final envelope, against 0.90 dB on the transistors (first wake only, a 1.7 us run of the
-transistor filter outside signoff, on the cells of commit 3ce1124, which the model commits do not
-change), so the model misses the 1 dB window by one period. Without the
-bias-line kick the model's second period is 0.41 dB low and the wake reads 66.7 ns.
-
-The model has no common-mode state. After the enable edge the node pairs' common mode falls by up
-to 450 mV in the wake deck of the model bench and by up to 300 mV in the same 1.7 us transistor
-run, within 25 ns, and it takes about 400 ns to come back. We read this as the kicked tails
-drawing more than the held loads give until the CMFB catches up. The model takes the effect of that only through the fitted Gm share. At slow,
-where the CMFB settles slowest (370 ns after a 20 mV step), the transistors take two periods
-longer than the model.
+moves it by a period. The model has no common-mode state. After the enable edge the node pairs'
+common mode falls by up to 450 mV in the wake deck of the model bench and by up to 300 mV in a
+1.7 us transistor run (first wake only, outside signoff, on the cells of commit 3ce1124), within
+25 ns, and it takes about 400 ns to come back. We read this as the kicked tails drawing more than
+the held loads give until the CMFB catches up. The model takes the effect of that only through
+the fitted Gm share. At slow, where the CMFB settles slowest (370 ns after a 20 mV step), the
+transistors' wake is the longest.
