@@ -42,8 +42,8 @@ The filter's HD2 comes from the layout. On the transistor filter at typical, 0.0
 couples outp to the tails' bias line vbn by 48 fF and x2p by 16 fF, and outn and x2n not at all.
 The ripple on vbn moves every cell's Gm at the tone. With those two couplings moved to ground in
 a copy of the extracted netlist, HD2 fell to 0.0014% and THD to 0.069%. Both runs used a copy of
-the thd deck that writes every node pair (not committed), with `signoff sim` at typical on commit
-dcca8da, the first with `--schematic`. A shield or a symmetric route of vbn in biquad1 would
+the thd deck that writes every node pair (not committed), with `signoff sim` at typical on the
+netlists of commit 2b3e1e8, which the later commits do not change, the first with `--schematic`. A shield or a symmetric route of vbn in biquad1 would
 remove it. The model carries the line and those couplings, so it gives the HD2 too.
 
 | Figure at 200 mVpp, 30 MHz, code 7 | Typical | Slow | Fast |

@@ -17,4 +17,6 @@ outp and x2p nets to the tails' bias line vbn (48 and 16 fF, none from outn and 
 ripple that this puts on vbn moves every cell's Gm at the tone, which gives differential HD2
 (0.058% of the 0.090% at typical). The model now has the bias line with that coupling. The
 records script had also stopped running when the fixture moved its pins into a file of their
-own, because it dropped every include line of the fixture and lost the supply.
+own, because it dropped every include line of the fixture and lost the supply, and its wake record
+when the wake bench moved to the fixture with the controller. It now inlines the fixture's own
+files and runs the wake bench's deck with the controller in d_cosim.
