@@ -95,9 +95,9 @@ intercept of 5.9 dBV at both levels, so their IM3 is third order, and the datash
 these rather than the model's. The excess already shows at biquad1's nodes (-57 to -60 dBc
 against -66 to -71 dBc in the model). A gm_cell alone with its outputs held at vcm gives the
 model's in-band products within 1 dB (19.8 and 23.7 nA against 20.5 and 24.6 nA predicted at 73
-mV per tone), and holding vbn with 100 nF removed every second-order product but left the IM3 as
-it was. The same gm_cell with its outputs driven alone gives the model's products too (4.03 nA against
-4.1 nA), and with inputs and outputs driven together the products stay within 1 dB of the sum.
+mV per tone). The same gm_cell with its outputs driven alone gives the model's products too
+(4.03 nA against 4.1 nA), and with inputs and outputs driven together the products stay within
+1 dB of the sum.
 A transistor run with a time step four times shorter read the same products to 0.01 dB, so they
 are not a numerical effect of the beat. Clamping the common mode of every node pair to vcm with a
 bench-only 10 mS conductance left them as they were, and so did holding vbn with 100 nF, which
