@@ -23,3 +23,4 @@ One note a design failure met on the way, with its cause and fix.
 | controller-in-long-benches.md | wake, powerdown and startup testbenches |
 | wake-ctrl-reset-clock.md | wake_ctrl |
 | power-on-ready.md | wake_ctrl, startup testbench |
+| model-distortion-dc-fit.md | Verilog-A model, model bench, model records |
