@@ -225,7 +225,7 @@ model-spectrum: $(call CARDS,typical)
 	$(PYTHON) scripts/model_records.py spectrum $< $(RECORDS)/spectrum --noise-nv \
 	  $$(sed -n 's/.*noise_nv_30mhz=\([-0-9.e+]*\).*/\1/p' $(RECORDS)/noise_typical.txt)
 
-model-wake: $(call CARDS,typical) $(call CARDS,slow) $(call CARDS,fast)
+model-wake: cosim $(call CARDS,typical) $(call CARDS,slow) $(call CARDS,fast)
 	for corner in typical slow fast; do \
 	  $(PYTHON) scripts/model_records.py wake $(RECORDS)/$$corner/model_cards.spice \
 	    $(RECORDS)/wake_$$corner || exit 1; \
