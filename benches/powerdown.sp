@@ -1,9 +1,10 @@
 baffle-wake powerdown: vdd current in power-down and the held levels over a 40 us sleep
 * The filter wakes through wake_ctrl, runs until en falls at 2 us, and sleeps for 40 us with the
 * clock running. The held levels are set against the active operating point from 1.8 to 2 us.
-* Each is the worst deviation from 50 ns after the holds close to the end of the sleep, and in the
-* DC power-down state, the operating point at the start, with the controller in reset and its trim
-* latches at code 0. benches/powerdown_bench.py runs this deck and adds the controller's dvdd
+* Each is the worst deviation from the moment the holds close (hold crossing half supply) to the end
+* of the sleep, and in the DC power-down state, the operating point at the start, with the
+* controller in reset and its trim latches at code 0. The same figure from 50 ns after the holds
+* close is printed beside it for the datasheet. benches/powerdown_bench.py runs this deck and adds the controller's dvdd
 * current with the clock running, from benches/wake_ctrl_sleep.sp. Here the clock stops after
 * 3 us, once the filter sleeps, because in d_cosim the controller draws no current and its edges
 * would only add time steps to the 40 us sleep.
@@ -32,32 +33,43 @@ meas tran idd_filter avg i(vdd) from=41u to=42u
 let idd_filter_ua = -idd_filter*1e6
 echo "idd_filter_ua = $&idd_filter_ua"
 
-* the held interval starts 50 ns after the holds close
+* the held interval starts as the holds close
 let half = vdd_level/2
 meas tran hold_closed when v(xf.hold)=$&half rise=1 td=2u
-let held_from = hold_closed + 50n
-echo "holds closed $&hold_closed s, held interval from $&held_from s"
+let settled_from = hold_closed + 50n
+echo "holds closed $&hold_closed s, settled from $&settled_from s"
 
 * integrating nodes against the active common mode of their pair
 let worst = 0
+let worst_settled = 0
 let worst_dc = 0
 let k = 0
 foreach pair m1 xq1.x2 m2 xq2.x2
   let cm = (v(xf.{$pair}p) + v(xf.{$pair}n))/2
   meas tran cm_active avg cm from=1.8u to=2u
   foreach side p n
-    meas tran top max v(xf.{$pair}{$side}) from=$&held_from to=42u
-    meas tran bottom min v(xf.{$pair}{$side}) from=$&held_from to=42u
+    meas tran top max v(xf.{$pair}{$side}) from=$&hold_closed to=42u
+    meas tran bottom min v(xf.{$pair}{$side}) from=$&hold_closed to=42u
     let error = abs(top - cm_active)
     if abs(bottom - cm_active) > error
       let error = abs(bottom - cm_active)
     end
+    meas tran top max v(xf.{$pair}{$side}) from=$&settled_from to=42u
+    meas tran bottom min v(xf.{$pair}{$side}) from=$&settled_from to=42u
+    let error_settled = abs(top - cm_active)
+    if abs(bottom - cm_active) > error_settled
+      let error_settled = abs(bottom - cm_active)
+    end
     let error_dc = abs(held_dc[k] - cm_active)
     let error_mv = error*1e3
+    let error_settled_mv = error_settled*1e3
     let error_dc_mv = error_dc*1e3
-    echo "node $pair$side: active $&cm_active V, sleep $&bottom to $&top V, worst $&error_mv mV, DC $&error_dc_mv mV"
+    echo "node $pair$side: active $&cm_active V, worst $&error_mv mV, from 50 ns $&error_settled_mv mV, DC $&error_dc_mv mV"
     if error > worst
       let worst = error
+    end
+    if error_settled > worst_settled
+      let worst_settled = error_settled
     end
     if error_dc > worst_dc
       let worst_dc = error_dc
@@ -72,8 +84,13 @@ echo "hold_dc_mv = $&hold_dc_mv"
 if worst_dc > worst
   let worst = worst_dc
 end
+if worst_dc > worst_settled
+  let worst_settled = worst_dc
+end
 let hold_error_mv = worst*1e3
+let hold_settled_mv = worst_settled*1e3
 echo "hold_error_mv = $&hold_error_mv"
+echo "hold_settled_mv = $&hold_settled_mv"
 
 * held levels against the active common mode of their pair, for the datasheet's plot
 let cm = (v(xf.m1p) + v(xf.m1n))/2
@@ -99,8 +116,8 @@ let worst = 0
 let worst_dc = 0
 foreach line cm11 cm12 cm21 cm22
   meas tran gate_active avg v(xf.$line) from=1.8u to=2u
-  meas tran top max v(xf.$line) from=$&held_from to=42u
-  meas tran bottom min v(xf.$line) from=$&held_from to=42u
+  meas tran top max v(xf.$line) from=$&hold_closed to=42u
+  meas tran bottom min v(xf.$line) from=$&hold_closed to=42u
   let error = abs(top - gate_active)
   if abs(bottom - gate_active) > error
     let error = abs(bottom - gate_active)

@@ -5,6 +5,21 @@ Ven ens 0 {vdd}
 .include benches/code_search.inc
 
 .control
+* active common mode of every node pair against vcm, at the chosen code
+op
+let worst = 0
+foreach pair m1 xq1.x2 m2 xq2.x2
+  let error = (v(xf.{$pair}p) + v(xf.{$pair}n))/2 - v(vcm)
+  let error_mv = error*1e3
+  echo "node pair $pair: common mode $&error_mv mV from vcm"
+  if abs(error) > worst
+    let worst = abs(error)
+  end
+end
+let cm_error_mv = worst*1e3
+echo "cm_error_mv = $&cm_error_mv"
+destroy
+
 let fc_mhz = best_fc/1e6
 let fc_untrimmed_mhz = fc_nominal/1e6
 echo "fc_mhz = $&fc_mhz"
