@@ -38,11 +38,11 @@ XMZ vcmfb slow header vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 XMH header run_b vdd vdd sg13_hv_pmos w=20.6u l=0.4u ng=2 as=7.004p ad=3.914p ps=42.56u pd=21.36u  $ cells' header density
 
 * holds
-* slow is held at vcmfb so that MZ wakes near its operating current. Its switch closes on run, once
-* the loads are cut, because slow sits up to 45 mV from vcmfb and sharing it onto the load gates
-* while they still conduct kicked every held node by up to 15 mV.
+* slow is held at vcmfb so that MZ wakes near its operating current. Its switches are long, so that
+* slow reaches vcmfb over some tens of ns, after the loads are cut. slow sits up to 50 mV from vcmfb,
+* and shared onto the load gates in the few ns before the cut it kicked every held node by 10 to 15 mV.
 XMHN vcmfb hold vcmfb_hold vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHP vcmfb hold_b vcmfb_hold vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZN slow run_b vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZP slow run vcmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZN slow hold vcmfb vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZP slow hold_b vcmfb vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends
