@@ -21,3 +21,5 @@ One note a design failure met on the way, with its cause and fix.
 | layout-pycell-temp-file.md | biquad1 layout script, planted faults |
 | wake-ctrl-leakage.md | wake_ctrl, flow |
 | controller-in-long-benches.md | wake, powerdown and startup testbenches |
+| cmfb-range-slow-hot.md | cmfb, drivers |
+| hold-sleep-edge-dip.md | gm cells, drivers, held-level window |
