@@ -165,3 +165,25 @@ transient fallback.
 The passive crossings, the input common-mode offsets and the wake and cmfb benches at the other
 crossings were not run again on the drawn biquad1; their figures above are from the schematic at
 the commits named.
+
+### With the CMFB reference at the cells' densities
+
+The CMFB's reference pair and footers now run at the cells' densities, the slow-path hold
+switches are long and the run_b sleep resistor is 3.0 um (see the design notes on the CMFB's range
+and on the sleep-edge dip). The held-level figures now start as the holds close. Runs on commit
+fa28cb9, biquad1 extracted, every other block on its schematic, each
+`signoff sim signoff/baffle_wake.toml BENCH --samples 0 -j 1` unless named:
+
+| Bench and command | Result |
+|---|---|
+| `trim` | cm_error_mv 0.94 (typical), 2.61 (slow), 4.00 (fast), 4.26 (ss, 1.08 V, 125 C), 1.58 (ff, 1.32 V, -40 C), 2.30 (ff, 1.08 V, 125 C); fc 29.56 to 30.25 MHz; gain -1.41 dB at ff, 1.08 V, 125 C (code 6), -0.93 dB at ss, 1.08 V, 125 C (code 1); every band edge met |
+| `cmfb` | worst loop 61.4 (typical), 65.6 (slow), 57.0 (fast), 60.3 degrees (ff, 1.08 V, 125 C) |
+| `thd --corner slow --at temp=125`, `thd --corner fast` | 0.132% and 0.073% |
+| `wake --corner slow --at temp=125` | 300.0, 200.0, 333.3 and 333.3 ns for the four wakes, no collapse after the first settling |
+| `wake --corner typical` | 166.7, 166.7, 166.7 and 200.0 ns; 166.7 ns at typical, 125 C |
+| `powerdown` | hold_error_mv **68.7** (fast), 25.9 (slow), 47.9 mV (ss, 1.08 V, 125 C); from 50 ns 7.0, 19.0 and 33.2 mV; idd_ua 4.50 at fast |
+| `powerdown --corner typical` | hold_error_mv 38.9 mV (44.2 mV at typical, 125 C), from 50 ns 8.2 mV |
+| `powerdown --corner fast --samples 8` | hold_error_mv 67.0 to 71.9 mV, from 50 ns 3.3 to 26.9 mV, idd_ua 4.49 to 4.53 |
+| `signoff run signoff/biquad1.toml` | DRC, LVS and extraction pass; SIGNOFF OPEN on biquad1_band only |
+
+No run.log of these holds a transient fallback.
