@@ -24,3 +24,5 @@ One note a design failure met on the way, with its cause and fix.
 | wake-ctrl-reset-clock.md | wake_ctrl |
 | power-on-ready.md | wake_ctrl, startup testbench |
 | model-distortion-dc-fit.md | Verilog-A model, model bench, model records |
+| cmfb-range-slow-hot.md | cmfb, drivers |
+| hold-sleep-edge-dip.md | gm cells, drivers, held-level window |
