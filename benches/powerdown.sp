@@ -4,8 +4,9 @@ baffle-wake powerdown: vdd current in power-down and the held levels over a 40 u
 * Each is the worst deviation from the moment the holds close (hold crossing half supply) to the end
 * of the sleep, and in the DC power-down state, the operating point at the start, with the
 * controller in reset and its trim latches at code 0. The same figure from 50 ns after the holds
-* close is printed beside it for the datasheet. benches/powerdown_bench.py runs this deck and adds the controller's dvdd
-* current with the clock running, from benches/wake_ctrl_sleep.sp. Here the clock stops after
+* close is printed beside it for the datasheet. benches/powerdown_bench.py runs this deck and adds
+* the controller's dvdd current from benches/wake_ctrl_sleep.sp; the bench held runs it alone for
+* the held-level rows that do not need the current. Here the clock stops after
 * 3 us, once the filter sleeps, because in d_cosim the controller draws no current and its edges
 * would only add time steps to the 40 us sleep.
 .param amp=0 ftone=30meg b0=1 b1=1 b2=1 b3=0 rst_release=20n clock_cycles=96

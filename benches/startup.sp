@@ -9,9 +9,12 @@ baffle-wake startup: power-on with a 10 us supply ramp, en following it and rese
 .param rst_release=7u clock_start=0 tone_start=7u
 .include benches/startup_circuit.inc
 
+* The run ends 5 us after the ramp, about nine times the slowest settling seen at any corner,
+* because every period of the tone after the ramp costs time steps.
+
 .control
 save v(outp) v(outn) v(vdd) v(ready) v(rst_n)
-tran 20n 25u uic
+tran 20n 15u uic
 let vout = v(outp) - v(outn)
 wrdata startup_on.txt vout v(vdd)
 wrdata startup_on_ready.txt v(ready) v(rst_n)

@@ -6,9 +6,12 @@ baffle-wake startup, reset late: power-on with a 10 us supply ramp, en following
 .param rst_release=10.2u clock_start=10u tone_start=10u
 .include benches/startup_circuit.inc
 
+* The run ends 5 us after the ramp, about nine times the slowest settling seen at any corner,
+* because every period of the tone after the ramp costs time steps.
+
 .control
 save v(outp) v(outn) v(vdd) v(ready) v(rst_n)
-tran 20n 25u uic
+tran 20n 15u uic
 let vout = v(outp) - v(outn)
 wrdata startup_reset.txt vout v(vdd)
 wrdata startup_reset_ready.txt v(ready) v(rst_n)

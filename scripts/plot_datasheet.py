@@ -110,23 +110,39 @@ def wake(inputs, title):
 EN_FALLS_US = 2.0
 
 
-def held(inputs, title):
-    fig, ax = figure(title)
-    names = ["m1p", "m1n", "xq1.x2p", "xq1.x2n", "m2p", "m2n", "xq2.x2p", "xq2.x2n"]
+HELD_NODES = ["m1p", "m1n", "xq1.x2p", "xq1.x2n", "m2p", "m2n", "xq2.x2p", "xq2.x2n"]
+
+
+def held_traces(ax, inputs, first_us, last_us, scale):
+    """Each held node against its active level between first_us and last_us, time in 1/scale s."""
     for label, path in labelled(inputs):
-        data = columns(path, 2 * len(names))
-        # from 0.5 us before the sleep, once the wake at the start has settled
-        keep = [k for k, t in enumerate(data[0]) if t * 1e6 >= EN_FALLS_US - 0.5]
-        times = [data[0][k] for k in keep]
-        for index, name in enumerate(names):
-            ax.plot([t * 1e6 for t in times], [data[2 * index + 1][k] * 1e3 for k in keep], lw=0.8,
+        data = columns(path, 2 * len(HELD_NODES))
+        keep = [k for k, t in enumerate(data[0]) if first_us <= t * 1e6 <= last_us]
+        if not keep:
+            raise ValueError(f"{path}: no points between {first_us} and {last_us} us")
+        for index, name in enumerate(HELD_NODES):
+            ax.plot([(data[0][k] - EN_FALLS_US * 1e-6) * scale for k in keep],
+                    [data[2 * index + 1][k] * 1e3 for k in keep], lw=0.8,
                     label=f"{label} {name}" if len(inputs) > 1 else name)
     for limit in (-50, 50):
         ax.axhline(limit, color="tab:red", lw=0.8, ls="--")
-    ax.axvline(EN_FALLS_US, color="0.7", lw=0.8, ls="--")
-    ax.set_xlabel(f"Time (us), en falls at {EN_FALLS_US} us")
+    ax.axvline(0, color="0.7", lw=0.8, ls="--")
     ax.set_ylabel("Node against active level (mV)")
     ax.legend(fontsize=6, ncol=4)
+
+
+def held(inputs, title):
+    fig, ax = figure(title)
+    # from 0.5 us before the sleep, once the wake at the start has settled
+    held_traces(ax, inputs, EN_FALLS_US - 0.5, math.inf, 1e6)
+    ax.set_xlabel("Time after en falls (us)")
+    return fig
+
+
+def held_edge(inputs, title):
+    fig, ax = figure(title)
+    held_traces(ax, inputs, EN_FALLS_US - 0.02, EN_FALLS_US + 0.3, 1e9)
+    ax.set_xlabel("Time after en falls (ns)")
     return fig
 
 
@@ -143,7 +159,8 @@ def noise(inputs, title):
     return fig
 
 
-KINDS = {"response": response, "thd": thd, "wake": wake, "held": held, "noise": noise}
+KINDS = {"response": response, "thd": thd, "wake": wake, "held": held, "held_edge": held_edge,
+         "noise": noise}
 
 
 def main(argv=None):
