@@ -36,12 +36,8 @@ XMFN sn run tn vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=31
 * refills it from the held node within the edge, before the holds can. The caps put that charge
 * back from run_b's mirror edge. XMKC passes run_b onto kick only while run is high, so kick
 * stops near (vdd - Vt)/2, just as the footers cut, and the rest of run_b's swing never reaches
-* the sources. In active mode kick sits at run_b's low level. In power-down XMKP and XMKN tie it
-* to the sources once run is low, after the edge, which gives kick a DC level (left floating,
-* the power-down operating point at slow lost gmin stepping).
+* the sources. In active mode kick sits at run_b's low level.
 XMKC kick run run_b vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMKP kick run sp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN kick run sn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCKP sp kick cap_cmim w=17u l=17u
 XCKN sn kick cap_cmim w=17u l=17u
 

@@ -520,7 +520,7 @@ def gm_slice(prefix, cell, mapping):
              + [dummy(f"{prefix}.dummy_left", pair[2], finger_w, length, "vss")] + inputs
              + [dummy(f"{prefix}.dummy_right", pair[2], finger_w, length, "vss")]
              + degeneration + parts["XMFN"] + parts["XMTN"] + parts["XMKC"])
-    upper = parts["XMKP"] + parts["XMHP"] + parts["XMLP"] + parts["XMLN"] + parts["XMHN"] + parts["XMKN"]
+    upper = parts["XMHP"] + parts["XMLP"] + parts["XMLN"] + parts["XMHN"]
 
     # kick capacitors, with the source nodes on their top plates
     get = {d[0]: d for d in devices}
