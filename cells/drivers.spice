@@ -62,7 +62,7 @@ XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u
 XNO1 run_r sleep_n vss vss sg13_lv_nmos w=200u l=0.13u as=68p ad=68p ps=400.7u pd=400.7u
 XPO2 run_b_r sleep_p vdd vdd sg13_lv_pmos w=400u l=0.13u as=136p ad=136p ps=800.7u pd=800.7u
 XRN run run_r vss rppd w=10u l=3.8u b=0
-XRP run_b run_b_r vss rppd w=10u l=2.0u b=0
+XRP run_b run_b_r vss rppd w=10u l=3.0u b=0
 
 * hold = not (en and en_d), so hold opens after run on wake
 XNH1 hold_x en_a hold_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

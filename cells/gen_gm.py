@@ -78,15 +78,6 @@ def scale_device(line, factor, groups):
             f"ps={number(source_perimeter)}u pd={number(drain_perimeter)}u")
 
 
-def scale_capacitor(line, factor):
-    """A square cap_cmim with its area scaled, the side snapped to the grid."""
-    params = parameters(line)
-    side = math.sqrt(float(params["w"]) * float(params["l"]) * factor)
-    side = max(GRID, round(side / GRID) * GRID)
-    head = line.split(" w=")[0]
-    return f"{head} w={number(side)}u l={number(side)}u"
-
-
 def scaled_cell(source, name, factor):
     body = source.splitlines()[1:]
     groups = input_groups(body, factor)
@@ -98,8 +89,6 @@ def scaled_cell(source, name, factor):
             line = line.replace("gm_cell", name, 1)
         elif line.lower().startswith(".ends"):
             line = f".ends {name}"
-        elif line.upper().startswith("X") and "cap_cmim" in line.split():
-            line = scale_capacitor(line, factor)
         elif line.upper().startswith("X"):
             line = scale_device(line, factor, groups)
         if line or lines[-1]:

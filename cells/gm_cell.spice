@@ -31,16 +31,6 @@ XMDN sn inn sp vss sg13_lv_nmos w=7.28u l=1u ng=1 as=2.475p ad=2.475p ps=15.24u 
 XMFP sp run tp vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 XMFN sn run tn vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
-* footer charge return
-* As run falls, each footer's gate-channel capacitance pulls the pair's source down, and the pair
-* refills it from the held node within the edge, before the holds can. The caps put that charge
-* back from run_b's mirror edge. XMKC passes run_b onto kick only while run is high, so kick
-* stops near (vdd - Vt)/2, just as the footers cut, and the rest of run_b's swing never reaches
-* the sources. In active mode kick sits at run_b's low level.
-XMKC kick run run_b vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XCKP sp kick cap_cmim w=17u l=17u
-XCKN sn kick cap_cmim w=17u l=17u
-
 * tails, 250 uA mirrors of the bias diode with the same 4u fingers
 XMTP tp vbn vss vss sg13_lv_nmos w=100u l=1u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
 XMTN tn vbn vss vss sg13_lv_nmos w=100u l=1u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u

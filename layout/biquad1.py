@@ -519,15 +519,9 @@ def gm_slice(prefix, cell, mapping):
     lower = (parts["XMTP"] + parts["XMFP"]
              + [dummy(f"{prefix}.dummy_left", pair[2], finger_w, length, "vss")] + inputs
              + [dummy(f"{prefix}.dummy_right", pair[2], finger_w, length, "vss")]
-             + degeneration + parts["XMFN"] + parts["XMTN"] + parts["XMKC"])
+             + degeneration + parts["XMFN"] + parts["XMTN"])
     upper = parts["XMHP"] + parts["XMLP"] + parts["XMLN"] + parts["XMHN"]
-
-    # kick capacitors, with the source nodes on their top plates
-    get = {d[0]: d for d in devices}
-    caps = [cap_module(f"{prefix}.{name}", value(get[name][3]["w"]), value(get[name][3]["l"]),
-                       net_of(prefix, mapping, get[name][1][0]), net_of(prefix, mapping, get[name][1][1]))
-            for name in ("XCKP", "XCKN")]
-    return [Slice(prefix, upper, lower), Slice(prefix + ".kick", [], caps)]
+    return [Slice(prefix, upper, lower)]
 
 
 def cmfb_slices(prefix, cell, mapping):
