@@ -47,11 +47,83 @@ of m2 and of the other pairs (the final cells read -71 mV and -32 to -36 mV ther
 | 14 by 14 um cap_cmim (about 0.3 pF) from run_b to each pair source, per cell unit, on the final cells | -31 mV | -12 to -16 mV |
 
 Only the footer size moves the dip, and halved footers drop 40 mV at slow, -40 C against the
-20 mV that the headroom allows, so none of these is taken (the shorter run_b resistor is kept for
-the settled level, see the CMFB range note). The hold switches would need to be near 100 ohm to
-share the charge within the edge. The capacitor from `run_b` onto each pair's source cancels the displacement on the mirror edges
-and halves the dip, but it keeps coupling after the footers are off, so the nodes settle 100 mV
-high in that trial, and in active mode it loads the degenerated source node, which adds to the
-footers' phase lead at 30 MHz. It would need a smaller capacitor with the sleep edges balanced
-again, a check of fc, the band edges and the gain at every corner, and new devices in the drawn
-biquad1, so it is not taken here.
+20 mV that the headroom allows. The hold switches would need to be near 100 ohm to share the
+charge within the edge. The capacitor from `run_b` onto each pair's source cancels the
+displacement on the mirror edges and halves the dip, but it keeps coupling after the footers are
+off, so the nodes settle 100 mV high in that trial.
+
+The textbook cure, a dummy device on each pair source with its gate on `run_b`, was tried next
+(in the same deck, on the cells of commit 66d2478, per side and per cell unit):
+
+| Dummy on sp and sn, gate on run_b | m2 | highest | end of the deck |
+|---|---|---|---|
+| none | -71 mV | +24 mV | +6 mV |
+| sg13_hv_nmos 75u/0.45u | -60 mV | +44 mV | +22 mV |
+| sg13_hv_nmos 150u/0.45u | -52 mV | +63 mV | +39 mV |
+| sg13_hv_nmos 250u/0.45u | -43 mV | +94 mV | +61 mV |
+| sg13_lv_nmos 150u/0.45u | -46 mV | +94 mV | +78 mV |
+
+It fails for a plain timing reason. The footer's channel is there while `run` falls from vdd to
+the source level plus a threshold, the first third of the edge, and the dummy's channel only forms
+once `run_b` has risen past the same level, the last third. In between the pair has already
+refilled its source from the held node. The dummy's charge then arrives late and raises the
+sources, the held nodes and vcm_hold together, and the hold follower sinks only about 1 uA, so the
+nodes stay high. The dummies also load `run_b`, so the headers cut later.
+
+## Kick capacitors, held back
+
+The cure that works gives each transconductor a kick line. A thick-oxide NMOS (XMKC, 40u/0.45u per cell unit) with
+its gate on `run` passes `run_b` onto it, and a 17 by 17 um cap_cmim (about 0.43 pF) couples it
+to each pair source (XCKP, XCKN). On sleep the kick line follows `run_b` up only while `run` is
+high, so it stops near (vdd - Vt)/2, at about the moment the footers cut, and puts back the charge
+that the footers' channels take off the sources within the same half nanosecond. The rest of the
+`run_b` swing never reaches the sources, so nothing arrives late. The kick lines load `run_b`
+during its first few hundred mV, and the run_b sleep resistor went from 3.0 to 2.0 um to keep the
+headers cutting with the footers. In active mode the kick line sits at `run_b`'s low level, and
+the capacitors load the degenerated source node. In power-down a small thin-oxide PMOS on `run`
+and NMOS on `run_b` (XMKP and XMKQ on sp, XMKN and XMKM on sn) tie the kick line to the sources
+once it has stopped. Left floating, or with the PMOS alone, it cost the powerdown testbench its
+operating point in gmin stepping at slow, with biquad1 extracted. All of these scale with the
+footers in cells/gen_gm.py (the capacitor by its area), and biquad1 places the NMOS devices in the
+lower row, the PMOS in the upper row and the two capacitors in a row of their own above each
+transconductor.
+
+In the shortened deck (schematic biquad1) the kick capacitors read, as the worst deviation of any node
+from its active level after the holds close:
+
+| Case | Worst |
+|---|---|
+| ff, 1.32 V, 125 C | 34.3 mV, a dip (71.1 mV without the kick lines) |
+| ss, 1.08 V, -40 C | 23.3 mV |
+| ss, 1.08 V, 125 C | 43.1 mV, a rise |
+| ff, 1.32 V, -40 C | 26.4 mV |
+| ff, 1.08 V, 125 C | 34.6 mV |
+| typical | 27.2 mV |
+
+A 14 um capacitor left -44 mV at fast with the old run_b resistor and -40 mV with 2.0 um, and a
+60 um pass with 1.8 um gave 34.8 mV. The ties came after these runs. The PMOS alone changed fast and
+ss, 1.08 V, 125 C by less than 1 mV there.
+
+## Results
+
+With biquad1 extracted and the rest on the schematic, on the cells of commit 434f7c3 with the
+NMOS ties added in the working tree (typical and trim on commit b916d1d and the working tree
+respectively). Both commits are reverted on the branch.
+
+| Command | Result |
+|---|---|
+| `signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 0 -j 1` | hold_error_mv 29.8 (68.7 before), idd_ua 4.502 (3.045 for the filter) |
+| `... powerdown --corner slow --samples 0 -j 1` | at ss, 1.08 V, 125 C 47.5 mV (47.9 before); at slow, -40 C no operating point in gmin or source stepping, so no figure |
+| `... powerdown --corner typical --samples 0 -j 1` | 26.8 mV (38.9 before), 35.1 mV at 125 C (44.2 before) |
+| `... trim --corner fast --samples 0 -j 1` | fc 29.79 MHz, gain -1.50 dB, band edges 20.06 and 44.24 MHz; at ff, 1.08 V, 125 C gain -2.19 dB (-1.41 before) |
+| `... trim --corner typical --samples 0 -j 1` | fc 30.20 MHz, gain -0.44 dB, band edges 20.34 and 44.83 MHz |
+| `signoff run signoff/biquad1.toml` | DRC, LVS and extraction pass, OPEN on biquad1_band only |
+
+The held level meets its rows wherever it was measured, but two things keep the change off the
+branch. The powerdown testbench still finds no operating point at slow, -40 C with the ties in
+place, although the same power-down state converges in gmin stepping in a deck without the
+controller. The capacitors also load the degenerated source node in active mode, and the gain at
+ff, 1.08 V, 125 C drops by 0.8 dB, below its -1.5 dB row, with fast itself at -1.50 dB. Smaller
+capacitors with a pass that starts the kick line earlier, or a kick line that is cut from the
+sources in active mode, are the next things to try, with the trim, cmfb and thd benches at every
+corner.
