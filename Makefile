@@ -114,13 +114,15 @@ $(SHEET)/thd_level.log: benches/thd.sp benches/thd_post.py benches/code_search.i
 	signoff sim $(DATASHEET) thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1 --out $(SHEET)/thd_level > $@.part
 	mv $@.part $@
 
-$(SHEET)/wake_%.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
+WAKE_BENCH := benches/wake.sp benches/wake_code.sp benches/wake_bench.py benches/wake_post.py
+
+$(SHEET)/wake_%.log: $(WAKE_BENCH) $(SHEET_INPUTS)
 	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) wake --corner $* -j 1 --out $(SHEET)/wake_$* > $@.part
 	mv $@.part $@
 
 # the slowest wake-up crossing that CI runs, ss, 1.08 V, 125 C
-$(SHEET)/wake_slow_hot.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
+$(SHEET)/wake_slow_hot.log: $(WAKE_BENCH) $(SHEET_INPUTS)
 	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) wake --corner slow --at temp=125 -j 1 --out $(SHEET)/wake_slow_hot > $@.part
 	mv $@.part $@
@@ -128,6 +130,12 @@ $(SHEET)/wake_slow_hot.log: benches/wake.sp benches/wake_post.py $(SHEET_INPUTS)
 $(SHEET)/powerdown_%.log: benches/powerdown.sp $(SHEET_INPUTS)
 	@mkdir -p $(SHEET)
 	signoff sim $(DATASHEET) powerdown --corner $* -j 1 --out $(SHEET)/powerdown_$* > $@.part
+	mv $@.part $@
+
+# two-tone IM3 of the transistors at typical, code 7, at two levels whose IM3 is third order
+$(SHEET)/im3.log: benches/datasheet/im3.sp benches/im3_post.py benches/thd_post.py $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
+	signoff sim $(DATASHEET) im3 --corner typical --at level=-28,-22 -j 1 --out $(SHEET)/im3 > $@.part
 	mv $@.part $@
 
 $(SHEET)/noise_%.log: benches/noise.sp benches/code_search.inc $(SHEET_INPUTS)
@@ -147,12 +155,17 @@ doc/thd_level.png: $(SHEET)/thd_level.log scripts/plot_datasheet.py
 	$(PLOT) thd $@ --title "THD at 30 MHz, typical" \
 	  $(foreach l,0.05 0.1 0.2 0.3 0.4,$(SHEET)/thd_level/spec/thd/typical_level_$(l)/post.log)
 
-doc/wake_envelope.png: $(foreach c,typical slow fast,$(SHEET)/wake_$(c).log) scripts/plot_datasheet.py
+doc/wake_envelope.png: $(foreach c,typical slow fast slow_hot,$(SHEET)/wake_$(c).log) scripts/plot_datasheet.py
 	$(PLOT) wake $@ --title "Wake from the power-down state" \
-	  $(foreach c,typical slow fast,$(c)=$(SHEET)/wake_$(c)/spec/wake/$(c)/wake_out.txt)
+	  $(foreach c,typical slow fast,$(c)=$(SHEET)/wake_$(c)/spec/wake/$(c)/wake_out.txt) \
+	  ss_1.08V_125C=$(SHEET)/wake_slow_hot/spec/wake/slow_temp_125.0/wake_out.txt
 
 doc/held_level.png: $(SHEET)/powerdown_fast.log scripts/plot_datasheet.py
 	$(PLOT) held $@ --title "Held levels over a 40 us sleep, fast" \
+	  fast=$(SHEET)/powerdown_fast/spec/powerdown/fast/held_out.txt
+
+doc/held_edge.png: $(SHEET)/powerdown_fast.log scripts/plot_datasheet.py
+	$(PLOT) held_edge $@ --title "Held levels at the sleep edge, fast" \
 	  fast=$(SHEET)/powerdown_fast/spec/powerdown/fast/held_out.txt
 
 doc/noise_density.png: $(foreach c,typical slow fast,$(SHEET)/noise_$(c).log) scripts/plot_datasheet.py
@@ -160,7 +173,7 @@ doc/noise_density.png: $(foreach c,typical slow fast,$(SHEET)/noise_$(c).log) sc
 	  $(foreach c,typical slow fast,$(c)=$(SHEET)/noise_$(c)/spec/noise/$(c)/noise_out.txt)
 
 plots: doc/response_corners.png doc/response_codes.png doc/thd_level.png doc/wake_envelope.png \
-  doc/held_level.png doc/noise_density.png
+  doc/held_level.png doc/held_edge.png doc/noise_density.png
 
 # The same filter woken as a conventional one, on a patched copy of the project (the patch says
 # what it changes), against the product's wake runs above.
