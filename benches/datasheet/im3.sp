@@ -13,7 +13,7 @@ I2n 0 inn dc 0 sin(0 {-amp/4/25} 31meg)
 * differential gain at 30 MHz, source open-circuit to output
 ac lin 1 30meg 30meg
 let gain = abs(v(outp) - v(outn))
-let gain_30 = gain[0]
+let gain_30 = gain
 * fixture amp is the differential peak-to-peak of the source; each tone's amplitude is amp/2
 let drive = 2*10^(level/20)/gain_30
 alterparam amp = $&drive
