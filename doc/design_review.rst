@@ -233,3 +233,102 @@ block on its schematic.
        (``gm_cell_output_conductance``), and the datasheet will state the rejection at 1 MHz and
        at DC.
      - ``function`` bench, and the cell testbench ``gm_cell_ac`` behind the pending row.
+
+Review of the whole specification built
+---------------------------------------
+
+The plan's design review, in its section "Review of the whole specification built", took the
+whole specification once it was built and passed every row, and found the cases RV9 to RV16 in the
+logs and waveforms of a clean-clone CI run and of two trial runs. Each was shown by a run. The
+figures in the last column come from the signoff run in .ci/run on a clean clone of commit
+4160d1f (run CI4 of the datasheet), with biquad1 extracted and every other block on its schematic,
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - RV9
+     - The start-up row with en high no longer powered up a running filter. With the controller in
+       the bench the clock started at the end of the ramp and reset was released 200 ns later, so
+       the row timed an ordinary wake after reset.
+     - serious
+     - The startup bench runs the clock from the start of the 10 us ramp and releases reset at
+       7 us (0.7 of the supply), so the filter is enabled while the supply still rises. The
+       controller's outputs leave through kit buffers on dvdd, so their level follows the ramp.
+       The old case (reset 200 ns after the ramp) stays as a second case, and ``startup_settle_us``
+       is the worse of the two.
+     - ``startup`` bench, rows ``startup_settle`` and ``startup_wake`` at every corner:
+       settling 0.467 us (typical), 0.500 us (slow) and 0.500 us (fast), the worse of the two cases each time (the power-on case settles 0.033 us after the ramp at every corner); wake after 50 us with en low 166.7, 166.7 and 200.0 ns.
+   * - RV10
+     - The held-level rows started 50 ns after the holds close and left out a dip of 68 to 76 mV
+       of the first node pair of biquad2 about 3 ns after the holds close at fast.
+     - serious
+     - The rows read from the moment the holds close (hold crossing half supply); the figure from
+       50 ns on is printed beside it as ``hold_settled_mv``. The dip was traced to the
+       transconductors' footers, which give up their channel charge onto the pair sources as
+       ``run`` falls, and not to the output followers. Dummy devices and kick capacitors were
+       tried; the best (29.8 mV) cost the DC operating point at slow and 0.8 dB of gain at ff,
+       1.08 V, 125 C, so it is not taken. The design note on the held nodes' dip has the attempts.
+     - ``powerdown`` bench, row ``hold_error``: 68.7 mV (6.98 mV from 50 ns on),
+       not met and pending. ``held`` bench, row ``hold_error_slow``: 25.9 mV, met; row
+       ``hold_error_mismatch``: 66.0 to 73.0 mV (10.7 to 23.3 mV from 50 ns on), not met and
+       pending.
+   * - RV11
+     - At ss, 1.08 V, 125 C the CMFB ran out of range: node pairs 20 to 79 mV below vcm, a held
+       level of 85.9 mV, and a wake whose output collapsed to -27 dB after it first settled.
+     - serious
+     - The CMFB's reference tails sat at a lower Vds than the cells' tails, so the master could
+       not follow them. The CMFB pair and its footers now run at the cells' densities, and the
+       slow-path hold switches are long so that the wider spread of the slow path does not kick
+       the held nodes. The design note on the CMFB's range has the figures.
+     - ``trim`` bench prints ``cm_error_mv`` at every corner and crossing row (own row
+       ``cm_error_slow_hot``, 20 mV): 0.94 (typical), 2.61 (slow), 4.00 (fast), 1.58 (ff, 1.32 V, -40 C), 2.30 (ff, 1.08 V, 125 C) and 4.26 mV (ss, 1.08 V, 125 C), and 1.69 to 16.35 mV over the 8 mismatch samples at typical. ``held`` bench, own row
+       ``hold_error_slow_hot``: 47.8 mV, met (33.1 mV from 50 ns on). Wake at that crossing: 200.0 ns at code 1, each of the four wakes to 89.0 mVpp and held within 1 dB to the end of its window, settling
+       with no collapse.
+   * - RV12
+     - ready was never checked against the transistor filter.
+     - serious
+     - The wake and startup benches record ready and print ``ready_margin_ns``, the time from the
+       output's settling within 1 dB to the rise of ready, the worst over every wake of the run.
+     - Own rows ``ready_margin``, ``ready_margin_slow_hot``, ``ready_margin_fast_cold``:
+       651.3 (typical), 643.1 (slow), 642.8 (fast), 642.8 (ss, 1.08 V, 125 C) and 642.9 ns (ff, 1.32 V, -40 C). ``ready_margin_startup``: -158.0 (typical), -1457.8 (slow) and -424.8 ns (fast), not met and pending, because in the
+       power-on case ready counts clock periods while the filter waits for its supply.
+   * - RV13
+     - With rst_n held low the controller's clock gate stayed open, and the routed controller drew
+       13.2 uA at fast.
+     - serious
+     - The gate is shut while rst_n is low and opened by its rise for the reset synchroniser. The
+       count flops clear without a reset of their own, which keeps the reset net free of buffers.
+       The powerdown bench counts the worse of reset released and reset held.
+     - ``powerdown`` bench, ``idd_ua`` at fast: 4.49 uA against 5 uA, of which 3.04 uA is the filter and 1.44 uA the controller with reset released (1.30 uA with reset held, against 13.2 uA in the review's trial before the fix). ``logic`` bench: reset held with
+       the clock running, failures 0.
+   * - RV14
+     - biquad1's own row was held on the schematic, because its testbench held undrawn cells.
+     - minor
+     - The testbench holds biquad1 alone: its bias lines from an NMOS diode on the PTAT reference,
+       vcm, enables and code from sources, and biquad2's input as its gate capacitance (252 fF a
+       side at typical, from the model bench's cell fit).
+     - ``signoff run signoff/biquad1.toml``: DRC, LVS, extraction and the planted fault pass, and the row biquad1_band reads 18.0 dB (typical), 18.9 dB (slow) and 16.1 dB (fast) against 10 dB on the extracted block: SIGNOFF PASS.
+   * - RV15
+     - The wake bench ran code 7 at every corner, and fast at -40 C (code 15) was never woken.
+     - minor
+     - The wake bench runs the trim search first and wakes at the code it chooses. An own row
+       wakes at ff, 1.32 V, -40 C.
+     - ``wake`` bench, rows ``wake`` and ``wake_fast_cold``: 166.7 ns (typical, code 7), 200.0 ns (slow, code 4), 200.0 ns (fast, code 7) and 200.0 ns at ff, 1.32 V, -40 C (code 15).
+   * - RV16
+     - The model's distortion was about twelve times below the transistors'.
+     - serious
+     - Each block alone at its swing in the filter (cell testbench ``block_thd``) showed that the
+       transconductors set the third harmonic, mostly as a charge term at 30 MHz that a DC fit
+       cannot see, and that the second harmonic comes from biquad1's extracted coupling of outp
+       and x2p onto the bias line vbn. The model carries both as equations fitted in the model
+       bench at each corner.
+     - ``model`` bench, own row ``model_thd`` (within 3 dB): +0.25 dB (typical), +0.69 dB (slow) and -0.53 dB (fast). The model's in-band
+       IM3 is still about 10.5 dB below the transistors': input intercept 10.6 dBV on the model
+       against 5.5 dBV from the datasheet's im3 bench (run T1; pending row ``model_im3``).

@@ -9,9 +9,9 @@ A conventional Gm-C filter restarts its bias lines and common-mode loops from ze
 wake-up. baffle-wake keeps its reference current flowing in power-down and holds every integrating
 node, CMFB node and bias gate at its operating level, so each wake-up starts from the operating
 point. Counted from the rise of en, through the controller's 2 to 3 clock periods, it settles to
-within 1 dB of its final envelope in 167 to 267 ns over the three corners, and in 567 ns at the
-slowest crossing that CI runs. A 4-bit trim scales every filter capacitor from 0.8
-to 1.25 of nominal and puts the centre within 30 MHz ±4% at every corner.
+within 1 dB of its final envelope in 167 to 200 ns at the three corners and at every crossing that
+CI runs, ss, 1.08 V, 125 C and ff, 1.32 V, -40 C among them. A 4-bit trim scales every filter
+capacitor from 0.8 to 1.25 of nominal and puts the centre within 30 MHz ±4% at every corner.
 
 ![Response at three corners](response_corners.png)
 
@@ -33,8 +33,8 @@ own pins are below. It runs from dvdd, which equals vdd.
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | 32 MHz system clock |
-| rst_n | in | asynchronous reset, low active; its release is synchronised |
-| ready | out | high once the filter has had 24 clock periods (750 ns) to wake |
+| rst_n | in | asynchronous reset, low active; while low the filter is powered down and the controller's clock is stopped; its release is synchronised |
+| ready | out | high once the filter has had 24 clock periods (750 ns) to wake; valid once the supply is within its range |
 | dvdd | supply | the controller's supply, equal to vdd |
 
 ## Use
@@ -56,38 +56,53 @@ more than gate leakage.
 **Load.** Each output may carry 2 pF to vss. Every figure below was measured with that load and with
 25 ohm of source resistance on each side.
 
-**Trim.** The code must be chosen per die. In our simulations the best code is 7 at typical, 4 at
-slow and 7 at fast, and code 15 at fast process, 1.32 V and -40 C, where Gm is highest. The response
-at codes 0, 7 and 15 is shown below.
+**Trim.** The code must be chosen per die. In run CI4 the trim search chose code 7 at typical, 4
+at slow and 7 at fast, code 15 at fast process, 1.32 V and -40 C, where Gm is highest, code 1 at
+ss, 1.08 V, 125 C and code 6 at ff, 1.08 V, 125 C. The response at codes 0, 7 and 15 is shown
+below.
 
 **Controller.** dvdd is the digital supply at the level of vdd, and clk is the 32 MHz system
 clock, which the benches drive through 200 ohm with 1 ns edges (0.2 ns in the controller's own
-current runs). rst_n must be low until dvdd is up, and its release takes two clock edges. en is synchronised by two flops, so the filter wakes and sleeps 2 to 3 clock periods
-(62.5 to 94 ns) after en moves, and ready rises 24 periods (750 ns) after the filter's own enable,
-which covers its slowest wake in CI with about 250 ns to spare. A pulse or gap of en shorter than a
-clock period is either taken as one period or ignored. The trim pins pass to the capacitor banks
-while the filter is powered down and are latched while it runs, so a change of the trim pins while
-the filter is active is taken when it goes to sleep. In power-down the controller stops the clock
-of every flop, and en starts it again without a clock edge. Its routed netlist as the kit's
-standard cells draws 1.45 uA from dvdd at fast, 1.32 V, 125 C, with the clock running or not,
-0.011 uA at typical and 0.001 uA at slow (`signoff sim benches/cells/cells.toml wake_ctrl_idd
---corner C`, routed netlist as transistors). The clock must keep running while en is high, because
-a stopped clock also stops the controller from putting the filter to sleep.
+current runs). rst_n must be low until dvdd is up, and its release takes two clock edges. While
+rst_n is low the controller holds the filter powered down and shuts its own clock gate, so every
+flop stays in reset whether the clock runs or not. en is synchronised by two flops, so the filter
+wakes and sleeps 2 to 3 clock periods (62.5 to 94 ns) after en moves. A pulse or gap of en shorter
+than a clock period is either taken as one period or ignored. The trim pins pass to the capacitor
+banks while the filter is powered down and are latched while it runs, so a change of the trim pins
+while the filter is active is taken when it goes to sleep. In power-down the controller stops the
+clock of every flop, and en starts it again without a clock edge. The clock must keep running
+while en is high, because a stopped clock also stops the controller from putting the filter to
+sleep.
+
+**ready.** ready rises 24 periods (750 ns) after the filter's own enable. In every wake of CI it
+rose at least 642.8 ns after the output had settled within 1 dB, at the three corners and at the
+crossings ss, 1.08 V, 125 C and ff, 1.32 V, -40 C (run CI4). ready counts clock periods and does
+not see the supply. In the power-on case of the startup bench, with rst_n released at 0.7 of the
+supply inside a 10 us ramp, it rose 158.0 ns (typical), 1457.8 ns (slow) and 424.8 ns (fast)
+before the output settled (run CI4), because the filter settles only as its supply nears its
+range. After a power-on the chip must therefore release rst_n only once the supply is within 1.08
+to 1.32 V, or ignore ready until then. This row is not met and stays on the pending list
+(`ready_margin_startup`).
 
 **Power-down.** With en low the supply current of vdd and dvdd together, without the reference
-current, is 4.49 uA at fast process, 1.32 V and 125 C: 3.03 uA for the filter and 1.46 uA for the
-controller with its clock running. The integrating nodes stay within 13.3 mV of their active common
-mode over a 40 us sleep at fast (19.0 mV at slow). A wake-up after a sleep of 0.1, 2 or 20 us
-settles within the time of the first one at the three corners. At ss, 1.08 V, 125 C the wake after
-the 20 us sleep is the slowest, 567 ns against 467 ns for the first one.
+current, is 4.49 uA at fast process, 1.32 V and 125 C (run CI4): 3.04 uA for the filter and 1.44
+uA for the controller's routed netlist as transistors with reset released and its clock running,
+against 1.30 uA with reset held low; the row counts the worse of the two. The integrating nodes
+are read against their active common mode over the whole 40 us sleep, from the moment the holds
+close. At fast the first node pair of biquad2 dips by 68.7 mV about 3 ns after the holds close,
+as the transconductors' footers give up their channel charge, so the held-level limit of 50 mV is
+missed there (pending row `hold_error`); from 50 ns after the holds close to the end of the sleep
+every node stays within 6.98 mV. Over the whole sleep the nodes stay within 25.9 mV at slow and
+47.8 mV at ss, 1.08 V, 125 C. Every wake-up after a sleep of 0.1, 2 or 20 us settles within
+200 ns at the three corners and the two wake crossings.
 
 ## Performance
 
 Min and max are over the three corners and the crossings that CI runs as rows of their own. Every
-figure in this table comes from CI's `signoff run` on commit 7c34673 (run CI3 below), with biquad1
-extracted, every other block on its schematic and the controller in d_cosim in the wake, power-down
-and start-up benches, unless the table names another run. The corners
-are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
+figure in this table comes from CI's `signoff run` on a clean clone of commit 4160d1f (run CI4
+below), with biquad1 extracted, every other block on its schematic and the controller in d_cosim
+in the wake, power-down and start-up benches, unless the table names another run. The corners are
+typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
 bcs passives). A crossing is named by process, supply and temperature.
 
 | Row | Limit | Min | Typical | Max | Status |
@@ -95,57 +110,68 @@ bcs passives). A crossing is named by process, supply and temperature.
 | Rejection at 6 and 150 MHz against 30 MHz, code 7 | 20 dB min | 25.7 dB (fast) | 27.4 dB | 27.4 dB (typical) | met |
 | Rejection at 1 MHz against 30 MHz, code 7 (run R1) | no limit | 35.6 dB (fast) | 39.8 dB | 42.4 dB (slow) | printed |
 | Rejection at DC against 30 MHz, code 7, read at 1 Hz (run R1) | no limit | 36.2 dB (fast) | 40.6 dB | 43.6 dB (slow) | printed |
-| Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.55 MHz (slow, code 4) | 29.75 MHz (code 7) | 30.08 MHz (fast, code 7) | met |
-| Centre frequency at code 7 | no limit | 27.19 MHz (slow) | 29.75 MHz | 30.08 MHz (fast) | printed |
+| Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.56 MHz (slow, code 4) | 29.76 MHz (code 7) | 30.08 MHz (fast, code 7) | met |
+| Centre frequency at code 7 | no limit | 27.20 MHz (slow) | 29.76 MHz | 30.08 MHz (fast) | printed |
 | Lower -3 dB edge, chosen code | 19.2 to 20.8 MHz | 19.81 MHz (slow) | 20.15 MHz | 20.35 MHz (fast) | met |
-| Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.93 MHz (typical) | 43.93 MHz | 44.45 MHz (fast) | met |
-| Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -1.36 dB (ff, 1.08 V, 125 C) | +0.46 dB | +0.97 dB (slow) | met |
-| THD at 200 mVpp and 30 MHz | 2% max | 0.072% (fast) | 0.090% | 0.200% (ss, 1.08 V, 125 C) | met |
-| Wake-up from en to within 1 dB of the final envelope | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 566.7 ns (ss, 1.08 V, 125 C) | met |
-| CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 59.7 deg (fast) | 64.1 deg | 69.2 deg (slow) | met |
-| Active power, typical only | 16 mW max | | 6.18 mW | | met |
+| Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.95 MHz (typical) | 43.95 MHz | 44.46 MHz (fast) | met |
+| Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -1.41 dB (ff, 1.08 V, 125 C) | +0.44 dB | +0.95 dB (slow) | met |
+| THD at 200 mVpp and 30 MHz | 2% max | 0.073% (fast) | 0.090% | 0.172% (slow) | met |
+| Wake-up from en to within 1 dB of the final envelope, chosen code | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 200.0 ns (slow, fast and both crossings) | met |
+| ready after the output settles, worst of four wakes | 0 ns min | 642.8 ns (fast, ss, 1.08 V, 125 C) | 651.3 ns | 651.3 ns (typical) | met |
+| ready after the output settles, worst of the power-on cases | 0 ns min | -1457.8 ns (slow) | -158.0 ns | -158.0 ns (typical) | not met, pending |
+| CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 57.0 deg (fast) | 61.4 deg | 65.6 deg (slow) | met |
+| Active power, typical only | 16 mW max | | 6.19 mW | | met |
 | Power-down current of vdd and dvdd without iref, fast only | 5 uA max | | | 4.49 uA | met |
-| Held level against active common mode, worst over a 40 us sleep | 50 mV max | 13.3 mV (fast) | | 19.0 mV (slow) | met |
+| Held level against active common mode, worst from the moment the holds close, fast | 50 mV max | | | 68.7 mV | not met, pending |
+| The same from 50 ns after the holds close, fast | printed | | | 6.98 mV | printed |
+| Held level, worst from the moment the holds close, slow and ss, 1.08 V, 125 C | 50 mV max | 25.9 mV (slow) | | 47.8 mV (ss, 1.08 V, 125 C) | met |
+| Active common mode of the worst node pair against vcm | 20 mV max at ss, 1.08 V, 125 C | 0.94 mV (typical) | 0.94 mV | 4.26 mV (ss, 1.08 V, 125 C) | met |
 | Dynamic range, 200 mVpp against noise from 20 to 45 MHz (stretch) | 50 dB min | 51.9 dB (fast) | 53.1 dB | 54.2 dB (slow) | met |
-| Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.4 deg (slow) | 58.8 deg | 81.4 deg (fast) | met |
-| Settling after a 10 us supply ramp with en high | 50 us max | 0.467 us (typical) | 0.467 us | 0.667 us (slow) | met |
-| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 200.0 ns (fast) | met |
-| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.72% (fast) | 0.82% | 1.06% (slow) | met |
+| Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.3 deg (slow) | 58.8 deg | 81.4 deg (fast) | met |
+| Settling after a 10 us supply ramp with en high, worse of two reset cases | 50 us max | 0.467 us (typical) | 0.467 us | 0.500 us (slow, fast) | met |
+| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical, slow) | 166.7 ns | 200.0 ns (fast) | met |
+| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.70% (fast) | 0.79% | 1.01% (slow) | met |
+| Model against transistors, THD at 200 mVpp and 30 MHz, code 7 (model) | -3 to 3 dB | -0.53 dB (fast) | +0.25 dB | +0.69 dB (slow) | met |
 | Controller bench failures and unknown outputs after reset (RTL) | 0 max | | 0, 0 | | met |
-| Controller setup and hold slack, slow and fast with 5% derate (routed) | 0 ns min | 0.081 ns hold | | 23.74 ns setup | met |
+| Controller setup and hold slack, slow and fast with 5% derate (routed) | 0 ns min | 0.080 ns hold | | 23.75 ns setup | met |
 | Controller routing, DRC and antenna violations (routed) | 0 max | | 0 | | met |
 
-The wake-up figure is the worst of four wake-ups in one run: from the DC power-down state, and after
-sleeps of 0.1, 2 and 20 us. It runs from the rise of en, through the controller, and is counted in
-whole periods of the 30 MHz tone, so it moves in steps of 33 ns. The start-up settling runs from the
-end of the supply ramp and includes the controller's reset release 200 ns later. The dynamic range is an estimate from `.noise`, because ngspice has no periodic noise
-analysis. The filter is continuous-time, so no clocked noise is left out of it. The rejection at
-1 MHz and at DC is measured against the gain at 30 MHz at code 7, as the rejection row is, and DC is
-read from the AC analysis at 1 Hz, where every capacitor is open.
+The wake-up figure is the worst of four wake-ups in one run, at the code that the trim search
+chooses for the corner: from the DC power-down state, and after sleeps of 0.1, 2 and 20 us. It
+runs from the rise of en, through the controller, and is counted in whole periods of the 30 MHz
+tone, so it moves in steps of 33 ns. The start-up settling runs from the end of the supply ramp
+and is the worse of two cases: reset released at 7 us inside the 10 us ramp with the clock running
+from its start, and reset released 200 ns after the ramp. The first settles 0.033 us after the
+ramp at every corner. The dynamic range is an estimate from `.noise`, because ngspice has no
+periodic noise analysis. The filter is continuous-time, so no clocked noise is left out of it. The
+rejection at 1 MHz and at DC is measured against the gain at 30 MHz at code 7, as the rejection row
+is, and DC is read from the AC analysis at 1 Hz, where every capacitor is open.
 
 Mismatch, with 8 fixed-seed samples in the same CI run:
 
 | Row | Corner | Samples | Limit | Status |
 |---|---|---|---|---|
-| THD at 200 mVpp | typical | 0.074 to 0.142% | 2% max | met |
-| Gain at 30 MHz | typical | +0.19 to +0.57 dB | -1.5 to 1.5 dB | met |
-| Centre frequency after trim | typical | 29.81 to 30.20 MHz | 28.8 to 31.2 MHz | met |
-| Held level over a 40 us sleep | fast | 12.1 to 31.9 mV | 50 mV max | met |
+| THD at 200 mVpp | typical | 0.081 to 0.148% | 2% max | met |
+| Gain at 30 MHz | typical | +0.21 to +0.59 dB | -1.5 to 1.5 dB | met |
+| Centre frequency after trim | typical | 29.86 to 30.26 MHz | 28.8 to 31.2 MHz | met |
+| Active common mode of the worst node pair against vcm | typical | 1.69 to 16.35 mV | printed | printed |
+| Held level from the moment the holds close | fast | 66.0 to 73.0 mV | 50 mV max | not met, pending |
+| Held level from 50 ns after the holds close | fast | 10.7 to 23.3 mV | printed | printed |
 
 ### Outside the corners
 
-Some crossings were run once outside CI and read beyond the table above. Most of them ran on the
-schematic of biquad1, before it was drawn.
+Some crossings were run once outside CI and read beyond the table above. They ran on the
+schematic of biquad1, before it was drawn, and on the cells of their commits.
 
 | Crossing | Figure | Run | Netlist |
 |---|---|---|---|
-| ss, 1.08 V, 125 C | held level 85.9 mV against 50 mV, not met (the CMFB runs out of range there) | `signoff sim signoff/baffle_wake.toml powerdown --corner slow --at temp=125`, commit 03cc706 | biquad1 extracted |
-| ss, 1.08 V, 125 C | THD 0.209%, wake-up 467 ns | crossing runs on commit ae8ab5d | schematic |
 | ff, 1.32 V, -40 C | centre frequency at code 7 36.71 MHz | crossing run on commit ae8ab5d | schematic |
 | ff, wcs passives, 1.32 V, 125 C | centre frequency at code 7 25.60 MHz | crossing run on commit ae8ab5d | schematic |
 | input common mode at vcm ±30 mV, typical and slow | every figure within the rows once the hold was repaired | crossing runs on commits ae8ab5d and ff73e4b | schematic |
 
-The document "Crossings and mismatch" records every one of these runs with its command.
+ss, 1.08 V, 125 C, once listed here with a held level of 85.9 mV, is now a CI crossing with its own
+rows, and meets them (table above). The document "Crossings and mismatch" records every one of
+these runs with its command.
 
 ## Curves
 
@@ -167,27 +193,46 @@ reads 0.015% at 50 mVpp, 0.090% at 200 mVpp and 0.33% at 400 mVpp. It grows 2.2 
 ![THD against output level](thd_level.png)
 
 The output envelope of a 100 mVpp tone at 30 MHz after en rises, for the first wake-up, which
-starts from the DC power-down state (run R5). The envelope is taken over each period of the tone,
-and the first 2 to 3 clock periods are the controller's. At slow the output overshoots by about
-1.1 dB before it settles.
+starts from the DC power-down state, at the code that the trim search chooses (runs R5 and R8).
+The envelope is taken over each period of the tone, and the first 2 to 3 clock periods are the
+controller's. At ss, 1.08 V, 125 C (code 1) the output first reaches 96.3 mVpp, +0.68 dB against
+its final 89.1 mVpp, 167 ns after en rises, swings by -0.29 and +0.58 dB over the next two
+periods, and stays within 0.25 dB of its final level from 267 ns to the end of the 1.5 us record.
+The collapse to -27 dB of its level 270 ns into this wake, which the design review found before
+the CMFB's range was repaired, is gone. At slow the output overshoots by 0.36 dB before it
+settles.
 
 ![Wake envelope](wake_envelope.png)
 
 Each integrating node against the active common mode of its pair, from 1.5 us through a 40 us sleep
 at fast (run R6). en falls at 2.0 us and the holds close 82 ns later, after the controller. The
-dashed lines are the 50 mV limit. Over the sleep the nodes stay within 13.3 mV, as in CI. Note the
-spike at the sleep edge. About 3 ns after the holds close, while the branches are cut, the first
-node of biquad2 (m2p, m2n) dips by 70 mV and the other nodes by 36 to 38 mV, and within the next
-2 to 6 ns they overshoot by 16 to 28 mV. The powerdown bench judges the held level from 50 ns after
-the holds close, so its figure leaves this edge out.
+dashed lines are the 50 mV limit. From 50 ns after the holds close the nodes stay within 6.98 mV,
+as in CI, and they settle 5 to 7 mV from their active level over the sleep.
 
 ![Held levels over a sleep](held_level.png)
 
-Two-tone intermodulation at 29 and 31 MHz against input level, on the Verilog-A model fitted at
-typical (run M1). The input intercept is 12.4 dBV and the output intercept 13.0 dBV per tone. The
-fit covers levels up to about -22 dBV per tone, and the model's distortion is about twelve times
-below the transistors' THD at 200 mVpp (0.0073% against 0.090%), so the intercept is an upper
-bound until the model carries more of the distortion.
+The same nodes over the first 300 ns after en falls (run R6). About 3 ns after the holds close,
+while the branches are being cut, the first node pair of biquad2 (m2p, m2n) dips by 68.7 mV and
+the other pairs by 31.6 to 35.9 mV; the second node pair of biquad2 then overshoots by 22.7 mV
+within the next 2 ns; every node is back within 15 mV of its level 5.6 ns after the holds close
+and within 10 mV after 13 ns. This edge
+is inside the held-level row, which misses at fast by it (pending row `hold_error`). Its cause,
+the footers' channel charge drawn through each pair from its held node as `run` falls, and the
+attempts on it are in the design note on the held nodes' dip.
+
+![Held levels at the sleep edge](held_edge.png)
+
+Two-tone intermodulation at 29 and 31 MHz against input level. On the transistors, with the im3
+bench at typical and code 7 (run T1), the larger of the products at 27 and 33 MHz reads
+-67.8 dBc at -28 dBV and -56.0 dBc at -22 dBV of output per tone (differential amplitude), and
+grows 2.97 dB for each dB of input, so it is third order there. That gives an input intercept of
+5.5 dBV and an output intercept of 5.9 dBV per tone at both levels. The products at 87 and 89 MHz
+read -69.5 and -56.9 dBc. On the Verilog-A model fitted at
+typical (run M1, below) the input intercept is 10.6 dBV and the output intercept 11.2 dBV, so the
+model's in-band products are about 10.5 dB too low, although its THD agrees with the transistors'
+within 0.7 dB at the three corners (row `model_thd`). The datasheet quotes the transistors'
+intercept; the model's in-band IM3 stays on the pending list (`model_im3`). The plot is the
+model's sweep.
 
 ![IM3 on the model](model_im3.png)
 
@@ -203,6 +248,11 @@ CI runs, and every figure on this page simulates its extraction.
 ![biquad1 layout](biquad1_layout.png)
 
 ## Wake-up against a conventional filter
+
+This comparison ran on commit 7c34673, before the CMFB's range was repaired at ss, 1.08 V, 125 C
+and before the wake bench took the trim search's code (it woke at code 7), and it was not rerun
+since; both columns below, the product's too, are of that commit. In run CI4 the product wakes in
+166.7 to 200.0 ns at every corner and wake crossing.
 
 To show what the holds buy, we woke the same filter as a conventional one would be woken. A patch
 applied to a copy of the project cuts the reference current together with en and never closes the
@@ -224,20 +274,22 @@ Both columns run from the rise of en through the controller, so each includes it
 periods. The conventional filter puts out almost nothing for the first few hundred nanoseconds while
 its bias lines and CMFB loops come up, and then settles within a few periods. It meets the 1 us row
 at these three corners too, with 100 ns to spare at slow. The holds buy a factor of 2.4 to 3.9
-there. The product also wakes within 267 ns after sleeps of 0.1, 2 and 20 us at the three corners
-(run R5), while the conventional copy was woken only from its DC power-down state.
+there. The product also woke within 267 ns after sleeps of 0.1, 2 and 20 us at the three corners
+on that commit, while the conventional copy was woken only from its DC power-down state.
 
-At ss, 1.08 V and 125 C, the slowest wake-up crossing in CI, the holds buy only a factor of 1.7
-(runs R8 and C1), and the product's wake after its 20 us sleep takes 566.7 ns. This is the crossing
-where the CMFB runs out of range and the held level misses its row (see "Outside the corners"). The
-plot below leaves this crossing out.
+At ss, 1.08 V and 125 C, the slowest wake-up crossing in CI then, the holds bought only a factor
+of 1.7 (the product's wake run and C1 on commit 7c34673), and the product's wake after its 20 us sleep took
+566.7 ns. That was the crossing where the CMFB ran out of range; since its repair the product
+wakes there in 200.0 ns (run CI4), but the conventional copy was not run again there. The plot
+below leaves this crossing out.
 
 ![Held against conventional wake](wake_conventional.png)
 
 `make conventional-wake` runs the product's and the copy's wake benches at the three corners and at
-ss, 1.08 V and 125 C (runs R5, R8 and C1), prints the table above from `benches/wake_compare.py`,
-and plots both envelopes at the three corners. The patch is
-`benches/conventional/conventional_wake.patch`.
+ss, 1.08 V and 125 C, prints the table above from `benches/wake_compare.py`, and plots both
+envelopes at the three corners. The patch is `benches/conventional/conventional_wake.patch`. On
+commit 7c34673 it ran the wake deck at code 7; since then the product's wake bench runs the trim
+search first, and the target has not been run with it.
 
 ## Runs
 
@@ -246,19 +298,28 @@ and plots both envelopes at the three corners. The patch is
 | CI | `signoff run signoff/baffle_wake.toml` in `.ci/run`, on a clean clone | 03cc706 | |
 | CI2 | the same, with the model, the controller and its flow | 271f86f | |
 | CI3 | the same, with the controller in the wake, power-down and start-up benches | 7c34673 | |
-| M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 37ede41 | |
+| CI4 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the held state's repairs, the controller in reset, start-up with the filter running, ready, biquad1 alone, the wake at the chosen code and the model's distortion | 4160d1f | 101.7 min for the whole of `.ci/run` (16.8 min wall) |
+| M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 0703f7b | |
+| T1 | `make build/datasheet/im3.log` (`... im3 --corner typical --at level=-28,-22 -j 1`) | 65406fe, cells of 4160d1f | 7.5 min |
 | R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | 9d2c7f6 | 10 s |
 | R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | 9d2c7f6 | 12 s |
 | R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 661d879 | 247 s |
-| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner) | 7c34673 | |
-| R6 | `make doc/held_level.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | 7c34673 | |
+| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner, the trim search and then the wake at its code) | aff243d, cells of 4160d1f | |
+| R6 | `make doc/held_level.png doc/held_edge.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | aff243d, cells of 4160d1f | |
 | R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | 9d2c7f6 | 15, 12 and 13 s |
-| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | 7c34673 | |
+| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | aff243d, cells of 4160d1f | |
 | C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | 7c34673 | |
 
 Every run simulates biquad1 extracted and every other block on its schematic, C1 with the patch
-applied, and R5, R6, R8 and C1 with the controller in d_cosim. R5, R6, R8 and C1 ran together with
-`make -j 9`, so their CPU times are not given. The cells, layout and design code of the older
-commits are those of 03cc706. Where a run repeats a CI figure it reads the same value. R1 gives
-0.456 dB of gain at typical, R4 0.0898% of THD at 200 mVpp, R5 166.7, 266.7 and 200 ns of wake-up,
-R8 566.7 ns, R6 3.03 uA of vdd current and 13.3 mV, and R7 53.1, 54.2 and 51.9 dB of dynamic range.
+applied, and R5, R6, R8 and C1 with the controller in d_cosim. R5, R6 and R8 ran together in one
+`make -j 7` with a first try of T1 that failed on its gain line: 37.6 min of CPU and 7.8 min of
+wall time for all of them. T1 then ran alone. R5, R6 and R8 read the same figures as CI4: 166.7,
+200.0 and 200.0 ns of wake-up at the three corners and 200.0 ns at ss, 1.08 V, 125 C, and 3.04 uA
+of filter current with 68.7 mV held level (6.98 mV from 50 ns on) at fast.
+
+R1 to R4 and R7 ran on the cells, layout and design code of 03cc706 and were not run again after
+the CMFB and hold changes that CI4 carries, so their figures differ a little from CI4's: R1 gives
+0.456 dB of gain at typical (0.444 dB in CI4), R4 0.0898% of THD at 200 mVpp (0.0904%), and R7
+53.1, 54.2 and 51.9 dB of dynamic range (the same in CI4 to 0.1 dB). M1 ran on the model cards that
+the model bench fitted at typical on 0703f7b, which carry the distortion terms of the model rows
+in CI4. C1 and the older CI runs are of the commits they name.

@@ -105,6 +105,13 @@ removed every second-order product. The mechanism therefore acts on the products
 only, across blocks, and is not found yet. It is not in the model, so the model's IM3 in the band
 is 8 to 10 dB low. All of these runs were outside CI, at typical, on decks that are not committed.
 
+The datasheet's im3 bench (`benches/datasheet/im3.sp` with `benches/im3_post.py`, run by
+`make build/datasheet/im3.log`) now makes the transistor check on committed decks, with the
+second tone as a current into each input through the source's 25 ohm. On commit 65406fe (the
+cells of 4160d1f, biquad1 extracted, typical, code 7) it read -67.8 dBc at -28 dBV and -56.0 dBc
+at -22 dBV of output per tone, an input intercept of 5.5 dBV and an output intercept of 5.9 dBV,
+and -69.5 and -56.9 dBc at 87 and 89 MHz: the model's in-band products are about 10.5 dB low.
+
 ![IM3 against input level](model_im3.png)
 
 ## Long spectrum

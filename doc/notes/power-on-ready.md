@@ -20,3 +20,12 @@ With reset released at 0.9 of the supply (9 us) and the count of 24, the margins
 The fix is not made yet. The two ways out are a rule that `rst_n` is released only once the
 supply is within its operating range, which the power-on reset of the chip must then meet, or a
 supply-good input from the analog side that holds `ready` low.
+
+Later, the signoff run in .ci/run on a clean clone of commit 4160d1f, which carries the CMFB's
+range repair and start-up records that end 5 us after the ramp in place of 15 us (to save CI
+time), read margins of -158.0 ns at typical, -1457.8 ns at slow and -424.8 ns at fast. The
+settling instant lies on the slow rise of the envelope with the supply: at typical the envelope
+climbs only about 8 mVpp per us where it crosses the 1 dB bound, so a change of 1 to 2 mVpp in the
+final envelope that the record ends on moves the instant by some 100 to 250 ns. Which of the two
+changes moved it was not run apart. The sign at typical is therefore not a figure to rely on
+either way: the row misses while `ready` counts periods inside a ramp.
