@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from benches import model_bench
@@ -28,36 +27,7 @@ class Corner:
         text = compose(deck, self.header, self.netlist, self.cells)
         if params:
             text = set_params(text, params)
-        if may_fail:
-            return run_search(self.folder, name, text, may_fail)
-        return model_bench.run_deck(self.folder, name, text)
-
-
-def run_search(folder, name, text, may_fail):
-    """Run a deck whose searches may fail the named measures; any other error is fatal."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    return check_log(name, log, result.returncode, may_fail)
-
-
-def check_log(name, log, returncode, may_fail=()):
-    """The log of a run, or an error for its first problem; failed measures in may_fail pass."""
-    allowed = {measure.lower() for measure in may_fail}
-    problems = []
-    for line in log.splitlines():
-        measure = re.match(r"^\s*error: measure\s+(\S+)", line, re.I)
-        if measure and measure.group(1).lower() in allowed:
-            continue
-        if re.search(r"^\s*error|timestep too small|transient op|simulation interrupted|"
-                     r"no such vector|can't evaluate", line, re.I):
-            problems.append(line)
-    if returncode != 0 or problems:
-        raise model_bench.SimulationError(f"{name}: {problems[0] if problems else f'exit {returncode}'}")
-    return log
+        return model_bench.run_deck(self.folder, name, text, may_fail)
 
 
 def netlist_cells(netlist):

@@ -18,29 +18,13 @@ import sys
 from pathlib import Path
 
 from benches import thd_post
+from benches.wake_post import read_columns  # time, output, time, source: the same four columns
 
 TONES = (29e6, 31e6)
 PRODUCTS = (27e6, 33e6)
 HIGH_PRODUCTS = (87e6, 89e6)
 WINDOW = (3e-6, 4e-6)
 SAMPLES = 20000
-
-
-def read_columns(path):
-    """Time, output and source columns of the bench's wrdata file."""
-    times, outputs, sources = [], [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise ValueError(f"{path}:{number}: expected four columns")
-        times.append(float(fields[0]))
-        outputs.append(float(fields[1]))
-        sources.append(float(fields[3]))
-    if len(times) < 2:
-        raise ValueError(f"{path}: no waveform")
-    return times, outputs, sources
 
 
 def tone_amplitude(samples, start, stop, frequency):

@@ -54,20 +54,34 @@ def spiceinit(folder, header_text):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(folder, name, text):
-    """Run one deck in the bench's folder; any ngspice error or failed measure is fatal."""
+def run_deck(folder, name, text, may_fail=()):
+    """Run one deck in the bench's folder and return its log.
+
+    Any ngspice error is fatal, and so is a failed measure unless may_fail names it (a search
+    whose failed steps are expected).
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*error|timestep too small|transient op|simulation interrupted|"
-                             r"no such vector|can't evaluate", line, re.I)]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit {result.returncode}"
-        raise SimulationError(f"{name}: {detail}")
+    return check_log(name, log, result.returncode, may_fail)
+
+
+def check_log(name, log, returncode, may_fail=()):
+    """The log of a run, or an error for its first problem; failed measures in may_fail pass."""
+    allowed = {measure.lower() for measure in may_fail}
+    problems = []
+    for line in log.splitlines():
+        measure = re.match(r"^\s*error: measure\s+(\S+)", line, re.I)
+        if measure and measure.group(1).lower() in allowed:
+            continue
+        if re.search(r"^\s*error|timestep too small|transient op|simulation interrupted|"
+                     r"no such vector|can't evaluate", line, re.I):
+            problems.append(line)
+    if returncode != 0 or problems:
+        raise SimulationError(f"{name}: {problems[0] if problems else f'exit {returncode}'}")
     return log
 
 

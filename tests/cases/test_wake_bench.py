@@ -1,6 +1,6 @@
 import pytest
 
-from benches import decks, model_bench, wake_bench
+from benches import model_bench, wake_bench
 
 
 def test_code_bits_least_significant_first():
@@ -20,13 +20,13 @@ def test_code_outside_the_trim_range_fails():
 
 def test_a_failed_search_measure_passes_and_others_fail():
     searched = "code 7: fc 2.9e7 Hz\nError: measure  flo  when(WHEN) : out of interval\nbest_code = 7\n"
-    assert decks.check_log("wake_code", searched, 0, ("flo", "fhi")) == searched
+    assert model_bench.check_log("wake_code", searched, 0, ("flo", "fhi")) == searched
     with pytest.raises(model_bench.SimulationError):
-        decks.check_log("wake_code", searched, 0)
+        model_bench.check_log("wake_code", searched, 0)
     with pytest.raises(model_bench.SimulationError):
-        decks.check_log("wake_code", "Error: measure  g30  when(WHEN) : out of interval\n", 0,
+        model_bench.check_log("wake_code", "Error: measure  g30  when(WHEN) : out of interval\n", 0,
                         ("flo", "fhi"))
     with pytest.raises(model_bench.SimulationError):
-        decks.check_log("wake_code", "doAnalyses: TRAN:  Timestep too small\n", 0, ("flo",))
+        model_bench.check_log("wake_code", "doAnalyses: TRAN:  Timestep too small\n", 0, ("flo",))
     with pytest.raises(model_bench.SimulationError):
-        decks.check_log("wake_code", "best_code = 7\n", 1, ("flo",))
+        model_bench.check_log("wake_code", "best_code = 7\n", 1, ("flo",))
