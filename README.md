@@ -226,8 +226,8 @@ testbench of the drivers alone
 divider in active mode and ties the follower's output to vcm there, so that no node floats.
 
 Further reading: `doc/datasheet.md` (the figures over corners, the curves and the comparison with
-a conventional wake-up), `doc/design_review.rst` (the review of the plan and of the first cut, and
-the run that covers each finding), `doc/crossings.md` (crossing and mismatch runs), `doc/notes/`
+a conventional wake-up), `doc/design_review.rst` (the review of the plan, of the first cut and of
+the whole specification built, and the run that covers each finding), `doc/crossings.md` (crossing and mismatch runs), `doc/notes/`
 (design failures met, with cause and fix), `doc/model.md` (the Verilog-A model, its fit and its
 agreement with the transistors), `doc/model_records.md` (IM3, long spectrum and wake on the
 model) and `doc/wake_ctrl.md` (the wake controller, its benches and its flow).
