@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 from benches import model_bench
@@ -85,3 +86,12 @@ def figure(log, name):
     if not math.isfinite(number):
         raise model_bench.SimulationError(f"{name} is {values[0]}")
     return number
+
+
+def command(name, main):
+    """Run a command bench's main and exit with its status; a failed run exits 1 with its reason."""
+    try:
+        sys.exit(main())
+    except (model_bench.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

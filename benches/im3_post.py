@@ -32,10 +32,7 @@ def tone_amplitude(samples, start, stop, frequency):
     cycles = (stop - start) * frequency
     if abs(cycles - round(cycles)) > 1e-6:
         raise ValueError(f"the window holds no whole number of periods of {frequency:g} Hz")
-    count = len(samples)
-    re = sum(x * math.cos(2 * math.pi * cycles * n / count) for n, x in enumerate(samples))
-    im = sum(x * math.sin(2 * math.pi * cycles * n / count) for n, x in enumerate(samples))
-    return 2 * math.hypot(re, im) / count
+    return thd_post.harmonic_amplitude(samples, round(cycles), 1)
 
 
 def db(value):

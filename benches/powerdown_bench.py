@@ -1,9 +1,7 @@
 """Command bench powerdown: the filter's sleep with wake_ctrl in d_cosim, and the controller's
 dvdd current with its routed netlist as transistors, reset released and reset held."""
 
-import sys
-
-from benches import decks, model_bench
+from benches import decks
 
 FILTER_DECK = decks.ROOT / "benches" / "powerdown.sp"
 CONTROLLER_DECK = decks.ROOT / "benches" / "wake_ctrl_sleep.sp"
@@ -69,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (model_bench.SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"powerdown: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.command("powerdown", main)

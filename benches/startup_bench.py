@@ -1,9 +1,7 @@
 """Command bench startup: power-on with en following the supply (reset released inside the ramp,
 and 200 ns after it) and with en late, each in an ngspice run of its own, then the figures."""
 
-import sys
-
-from benches import decks, model_bench, startup_post
+from benches import decks, startup_post
 
 DECKS = (("startup_on", decks.ROOT / "benches" / "startup.sp"),
          ("startup_reset", decks.ROOT / "benches" / "startup_reset.sp"),
@@ -18,8 +16,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (model_bench.SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.command("startup", main)

@@ -1,8 +1,6 @@
 """Command bench wake: the trim search at the corner, then the wake deck at the chosen code."""
 
-import sys
-
-from benches import decks, model_bench, wake_post
+from benches import decks, wake_post
 
 CODE_DECK = decks.ROOT / "benches" / "wake_code.sp"
 WAKE_DECK = decks.ROOT / "benches" / "wake.sp"
@@ -25,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (model_bench.SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.command("wake", main)

@@ -63,8 +63,9 @@ let filter_en_asleep_v = asleep
 echo filter_woke_v = $&filter_woke_v
 echo filter_en_asleep_v = $&filter_en_asleep_v
 echo supply_v = $&supply
-meas tran reset_fe max v(fe_r) from=100n to=1.3u
-meas tran reset_ready max v(ready_r) from=100n to=1.3u
+* the controller held in reset keeps its outputs low from the moment its supply is up
+meas tran reset_fe max v(fe_r) from=20n to=1.3u
+meas tran reset_ready max v(ready_r) from=20n to=1.3u
 let reset_filter_en_v = reset_fe
 let reset_ready_v = reset_ready
 echo reset_filter_en_v = $&reset_filter_en_v

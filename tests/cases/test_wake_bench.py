@@ -1,6 +1,6 @@
 import pytest
 
-from benches import model_bench, wake_bench
+from benches import decks, model_bench, wake_bench
 
 
 def test_code_bits_least_significant_first():
@@ -30,3 +30,17 @@ def test_a_failed_search_measure_passes_and_others_fail():
         model_bench.check_log("wake_code", "doAnalyses: TRAN:  Timestep too small\n", 0, ("flo",))
     with pytest.raises(model_bench.SimulationError):
         model_bench.check_log("wake_code", "best_code = 7\n", 1, ("flo",))
+
+
+def test_command_exits_with_the_bench_status_and_fails_on_an_error(capsys):
+    with pytest.raises(SystemExit) as done:
+        decks.command("wake", lambda: 0)
+    assert done.value.code == 0
+
+    def broken():
+        raise model_bench.SimulationError("wake: timestep too small")
+
+    with pytest.raises(SystemExit) as failed:
+        decks.command("wake", broken)
+    assert failed.value.code == 1
+    assert "timestep too small" in capsys.readouterr().err
