@@ -110,7 +110,7 @@ The wake and start-up runs, with the margin of `ready` after the settled output:
 
 The wake run times include the code search (about 30 s) and were taken on the shared machine beside other runs. The wake deck's largest time step is 1 ns. At 0.4 ns, as before, a typical run took about 14.5 min under the same load, and the wake and the margin were the same (166.7 and 651.1 ns), with the settled envelope 0.6% lower, because the 30 MHz peaks are sampled more coarsely. With reset released inside the ramp, `ready` rises about 0.91 us after reset, while the supply is at about 0.78 of its final value. At typical the output has settled by then, 108.6 ns before it, but at slow and fast it has not, so `ready_margin_startup` is missed there (design note on ready during a power-on). With reset released at 0.9 of the supply instead (9 us), the same runs read margins of 408.5 ns (slow) and 608.3 ns (fast). The settling after the ramp reads one tone period in this case, because the output has settled when the ramp ends.
 
-The signoff run in .ci/run on a clean clone of commit 4160d1f carries the CMFB's range repair at ss, 1.08 V, 125 C and start-up records that end 5 us after the ramp in place of 15 us. There the wake at ss, 1.08 V, 125 C reads 200.0 ns at code 1 with a `ready` margin of 642.8 ns, every wake margin is 642.8 ns or more, the power-on margins read -158.0 ns (typical), -1457.8 ns (slow) and -424.8 ns (fast), and `idd_ua` at fast reads 4.49 uA (3.04 uA filter, 1.44 uA controller with reset released, 1.30 uA with reset held). The power-on margin at typical changed sign between the two runs; the design note on ready during a power-on says why it moves so easily.
+The signoff run in .ci/run on a clean clone of commit 4160d1f (biquad1 extracted, every other filter cell its schematic, the controller in d_cosim and its `dvdd` currents from the routed netlist as transistors) carries the CMFB's range repair at ss, 1.08 V, 125 C and start-up records that end 5 us after the ramp in place of 15 us. There the wake at ss, 1.08 V, 125 C reads 200.0 ns at code 1 with a `ready` margin of 642.8 ns, every wake margin is 642.8 ns or more, the power-on margins read -158.0 ns (typical), -1457.8 ns (slow) and -424.8 ns (fast), and `idd_ua` at fast reads 4.49 uA (3.04 uA filter, 1.44 uA controller with reset released, 1.30 uA with reset held). The power-on margin at typical changed sign between the two runs; the design note on ready during a power-on says why it moves so easily.
 
 The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was also simulated alone with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`), on the netlist of commit b565684.
 

@@ -21,7 +21,8 @@ The fix is not made yet. The two ways out are a rule that `rst_n` is released on
 supply is within its operating range, which the power-on reset of the chip must then meet, or a
 supply-good input from the analog side that holds `ready` low.
 
-Later, the signoff run in .ci/run on a clean clone of commit 4160d1f, which carries the CMFB's
+Later, the signoff run in .ci/run on a clean clone of commit 4160d1f (biquad1 extracted, the rest
+schematic, the controller in d_cosim), which carries the CMFB's
 range repair and start-up records that end 5 us after the ramp in place of 15 us (to save CI
 time), read margins of -158.0 ns at typical, -1457.8 ns at slow and -424.8 ns at fast. The
 settling instant lies on the slow rise of the envelope with the supply: at typical the envelope
