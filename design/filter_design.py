@@ -17,6 +17,16 @@ TRIM_UNIT_SHARE = 0.03
 TRIM_BITS = 4
 NOMINAL_CODE = 7
 
+# input cells with their degeneration at half the loop cells' width
+# With the PTAT reference the loop cells' Gm/go falls from about 13 at -40 C to about 10 at 125 C,
+# so the node losses take about 2 dB of gain between the two. The more heavily degenerated input
+# cell gains about 6% of Gm against the loop cells from -40 to 125 C (gm_cell_ac at typical), which
+# gives back most of it over the two input cells. Per unit of current it has 0.60 of gm_cell's Gm
+# and 0.78 of its output conductance.
+INPUT_DEGENERATION = 0.5
+INPUT_GM_PER_UNIT = 0.60
+INPUT_GO_PER_UNIT = 0.78
+
 
 def butterworth_bandpass_poles(f_low=F_LOW, f_high=F_HIGH):
     """Pole pairs (alpha, beta) in rad/s of the second-order Butterworth low-pass mapped to a band-pass."""
@@ -124,12 +134,14 @@ def node_loads(loads, g_in, g_damp1, g_damp2, gm=GM):
     Outputs on node 1: input, damping and feedback cells; inputs on node 1: damping and forward
     cells. Node 2 carries the forward cell's output and the feedback cells' inputs.
     """
-    units_in, units_damp = g_in / gm, (g_damp1 / gm, g_damp2 / gm)
+    units_in, units_damp = g_in / gm / INPUT_GM_PER_UNIT, (g_damp1 / gm, g_damp2 / gm)
     outputs = {"b1n1": units_in + units_damp[0] + 1, "b1n2": 1.0,
                "b2n1": units_in + units_damp[1] + 2, "b2n2": 0.5}
+    conductances = dict(outputs, b1n1=outputs["b1n1"] - units_in * (1 - INPUT_GO_PER_UNIT),
+                        b2n1=outputs["b2n1"] - units_in * (1 - INPUT_GO_PER_UNIT))
     inputs = {"b1n1": units_damp[0] + 1, "b1n2": 1.0,
               "b2n1": units_damp[1] + 0.5, "b2n2": 2.0}
-    g = {node: (outputs[node] * loads["g_out_unit_us"] + loads["g_other_us"][node]) * 1e-6
+    g = {node: (conductances[node] * loads["g_out_unit_us"] + loads["g_other_us"][node]) * 1e-6
          for node in outputs}
     c = {node: (outputs[node] * loads["c_out_unit_ff"] + inputs[node] * loads["c_in_unit_ff"]
                 + loads["c_other_ff"][node]) * 1e-15 for node in outputs}
@@ -151,14 +163,16 @@ def calibrate(design, calibration):
     """Input cell and capacitor scale corrected by whole-filter runs at typical.
 
     The capacitors scale so that the nominal code lands on 30 MHz. Both input cells scale by half
-    the gain error in dB against the target, because the gain goes with the square of gm_in.
+    the gain error in dB against the target, because the gain goes with the square of gm_in. The
+    run's gm_in is its cell scale, in units of gm_cell's current.
     """
     capacitors = calibration["capacitors"]
     target_fc = F_CENTRE / math.sqrt(trim_scale(NOMINAL_CODE))
     cap_scale = capacitors["cap_scale"] * capacitors["fc_nominal_mhz"] * 1e6 / target_fc
     inputs = calibration["input_cells"]
     error_db = inputs["target_gain_db"] - inputs["gain_db"]
-    g_in_scale = inputs["gm_in"] * GM / design["biquads"][0]["g_in"] * 10 ** (error_db / 40)
+    g_in_run = inputs["gm_in"] * INPUT_GM_PER_UNIT * GM
+    g_in_scale = g_in_run / design["biquads"][0]["g_in"] * 10 ** (error_db / 40)
     return cap_scale, g_in_scale
 
 
@@ -169,7 +183,8 @@ def write_values(loads_file, out_dir, calibration_file=None):
     if calibration_file is not None and Path(calibration_file).exists():
         cap_scale, g_in_scale = calibrate(design, json.loads(Path(calibration_file).read_text()))
     b1, b2 = design["biquads"]
-    targets = {"gm_in": round(b1["g_in"] * g_in_scale / GM, 3),
+    targets = {"gm_in": {"scale": round(b1["g_in"] * g_in_scale / GM / INPUT_GM_PER_UNIT, 3),
+                         "degeneration": INPUT_DEGENERATION},
                "gm_half": 0.5,
                "gm_damp1": round(b1["g_damp"] / GM, 3),
                "gm_damp2": round(b2["g_damp"] / GM, 3)}

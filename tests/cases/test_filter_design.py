@@ -99,3 +99,29 @@ def test_trim_range_and_nominal_code():
     assert units == pytest.approx([0.3e-12, 0.6e-12, 1.2e-12, 2.4e-12])
     with pytest.raises(ValueError):
         fd.capacitor_bank(2e-12, 1.7e-12)
+
+
+def test_input_cells_count_their_current_on_the_nodes():
+    loads = {"g_out_unit_us": 100, "c_out_unit_ff": 100, "c_in_unit_ff": 0,
+             "g_other_us": dict.fromkeys(("b1n1", "b1n2", "b2n1", "b2n2"), 0),
+             "c_other_ff": dict.fromkeys(("b1n1", "b1n2", "b2n1", "b2n2"), 0)}
+    g, c = fd.node_loads(loads, 1.2e-3, 0, 0)
+    units = 1.2 / fd.INPUT_GM_PER_UNIT
+    # node 1 of biquad1: the input cell and the feedback cell
+    assert c["b1n1"] == pytest.approx((units + 1) * 100e-15)
+    assert g["b1n1"] == pytest.approx((units * fd.INPUT_GO_PER_UNIT + 1) * 100e-6)
+    assert g["b1n2"] == pytest.approx(100e-6)
+
+
+def test_calibrated_input_scale_is_in_units_of_current():
+    design = fd.design_filter([(0, 0), (0, 0)])
+    calibration = {"capacitors": {"cap_scale": 1.0, "fc_nominal_mhz": 30.0},
+                   "input_cells": {"gm_in": 2.0, "gain_db": 1.0, "target_gain_db": 1.0}}
+    _, g_in_scale = fd.calibrate(design, calibration)
+    scale = design["biquads"][0]["g_in"] * g_in_scale / fd.GM / fd.INPUT_GM_PER_UNIT
+    assert scale == pytest.approx(2.0)
+    # 2 dB short of the target asks for 1 dB more in each input cell
+    calibration["input_cells"]["gain_db"] = -1.0
+    _, g_in_scale = fd.calibrate(design, calibration)
+    scale = design["biquads"][0]["g_in"] * g_in_scale / fd.GM / fd.INPUT_GM_PER_UNIT
+    assert scale == pytest.approx(2.0 * 10 ** (1 / 20))
