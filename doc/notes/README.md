@@ -9,7 +9,7 @@ One note a design failure met on the way, with its cause and fix.
 | slow-operating-point.md | testbench fixture, whole filter |
 | thd-unsettled-fallback.md | thd testbench |
 | hold-kick-on-sleep.md | drivers, hold |
-| gain-spread-over-corners.md | gm_in, design code |
+| gain-spread-over-corners.md | gm_in, buffer, design code |
 | dc-operating-point-vcm.md | hold, cmfb, testbench fixture |
 | layout-finger-off-grid.md | biquad1 layout |
 | layout-mim-top-plate.md | biquad1 layout |

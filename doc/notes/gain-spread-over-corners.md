@@ -30,3 +30,66 @@ gm_in at 1.809. Runs after it, `signoff sim signoff/baffle_wake.toml trim --corn
 biquad1 extracted: +0.46 dB (typical), +0.97 dB (slow), -0.69 dB (fast), -0.37 dB (slow, 125 C)
 and -1.36 dB (fast, 1.08 V, 125 C). The margin at the low end is 0.14 dB; the design aim of
 ±0.75 dB still needs a higher Gm/go in the cells.
+
+## Narrowed at its temperature cause
+
+On the cells of commit 86f45a6 (biquad1 extracted, the rest schematic) the gain over the trim
+bench's rows ran from -1.41 dB at ff, 1.08 V, 125 C to +1.29 dB at ff, 1.32 V, -40 C, and over 8
+mismatch samples at ff, 1.08 V, 125 C it reached -1.536 dB, outside the -1.5 dB limit
+(`signoff sim signoff/baffle_wake.toml trim --corner fast --at vdd=1.08 --samples 8`). The trim
+bench splits it between the core and the buffer:
+
+| Run at the chosen code | core | buffer |
+|---|---|---|
+| ff, 1.32 V, -40 C | +2.50 dB | -1.21 dB |
+| typical | +1.83 dB | -1.39 dB |
+| ss, 1.08 V, 125 C | +0.79 dB | -1.72 dB |
+| ff, 1.08 V, 125 C | +0.17 dB | -1.58 dB |
+
+So 2.3 dB of the span is the core and 0.5 dB the buffer, and most of the core's part is
+temperature: at one process and supply the core moves about 2 dB between -40 and 125 C. The
+reference current is PTAT, which holds Gm, but the cells' output conductance grows with their
+current, so Gm/go falls from about 13 at -40 C to about 10 at 125 C (gm_cell_ac at fast and at
+slow). About 40% of each first node's damping is that conductance, and it does not track Gm.
+
+We tried to raise Gm/go first, in a scratch copy with the gm_cell testbench
+(`signoff sim benches/cells/cells.toml gm_cell_ac`), and found that neither device sets it alone:
+
+| gm_cell change, typical | go per side | Gm/go |
+|---|---|---|
+| none | 85.1 uS | 11.8 |
+| loads 320u/1u | 70.3 uS | 14.2 |
+| loads 1280u/4u, close to ideal | 56.2 uS | 17.8 |
+| pair 58.5u/1u | 73.5 uS | 11.9 (Gm falls to 0.88 mS) |
+
+Loads 240u/0.5u left the gain as it was and moved the active common mode up to 37 mV from vcm.
+A longer pair and longer loads together would reach about 20, but they add gate capacitance to
+every node and load gate, and the CMFB, the hold replica and the drawn biquad1 would follow. The
+buffer's loss is the follower's body effect. With its bulk on its source in an isolbox (kit
+diode model), the buffer read -0.48 to -0.86 dB and the whole span narrowed by only 0.1 dB, and
+a variant with a 150u follower lost its operating point at ss, 1.08 V, 125 C, so the buffer
+stays as it is.
+
+The cure taken works on the temperature cause. A more heavily degenerated transconductor gains
+Gm towards 125 C against gm_cell: with its degeneration at half the width, Gm falls 10.9% from
+-40 to 125 C at typical against 15.6% for gm_cell, and at slow it stays flat against -10.6%. The
+two input cells now have that degeneration, so the filter's gain at 30 MHz follows the node losses
+over temperature instead of against them. Runs on the schematic (`signoff sim
+signoff/baffle_wake.toml trim --corner fast,slow,typical --schematic`, in the scratch copy with
+the loop cells of 86f45a6):
+
+| Input cells | span over the rows |
+|---|---|
+| as before (scale 1.809) | -0.68 to +2.00 dB, 2.68 dB |
+| degeneration width 0.7, scale 2.35 | -2.27 to -0.28 dB, 1.99 dB |
+| degeneration width 0.5, scale 2.9 | -1.03 to +0.80 dB, 1.83 dB |
+| degeneration width 0.4, scale 3.4 | -1.21 to +0.41 dB, 1.62 dB |
+
+The width of 0.5 takes most of the gain back without the last 0.2 dB that 0.4 costs in current.
+It needs 1.6 times the current per mS, so the input cells scale from 1.809 to about 2.9 units,
+and active power at typical rises from 6.2 to 7.5 mW. THD stays far inside its limit (0.36% at
+slow and 0.16% at typical on the schematic), because the input cells see the filter's own input.
+The CMFB phase margin was 57.9 degrees and the dynamic range 51.4 dB at fast in the same copy. The
+design code counts the input cells by their current on the nodes (their Gm per unit of current is
+0.60 of gm_cell's and their output conductance 0.78), so the damping cells and the fixed
+capacitors follow.
