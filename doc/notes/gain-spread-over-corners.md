@@ -87,8 +87,9 @@ the loop cells of 86f45a6):
 
 The width of 0.5 takes most of the gain back without the last 0.2 dB that 0.4 costs in current.
 It needs 1.6 times the current per mS, so the input cells scale from 1.809 to about 2.9 units,
-and active power at typical rises from 6.2 to 7.5 mW. THD stays far inside its limit (0.36% at
-slow and 0.16% at typical on the schematic), because the input cells see the filter's own input.
+and active power at typical rises from 6.2 to 7.5 mW. THD rose to 0.36% at slow and 0.16% at
+typical on the schematic, far inside its 2% limit, because the input cells leave the ratio that
+gm_cell's degeneration was chosen at for the flattest Gm.
 The CMFB phase margin was 57.9 degrees and the dynamic range 51.4 dB at fast in the same copy. The
 design code counts the input cells by their current on the nodes (their Gm per unit of current is
 0.60 of gm_cell's and their output conductance 0.78), so the damping cells and the fixed
