@@ -1,5 +1,6 @@
 """Command bench model: block runs on transistors, fitted model cards, model against the whole filter."""
 
+import cmath
 import json
 import math
 import os
@@ -8,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import model_fit, thd_post
+from benches import im3_post, model_fit, thd_post
 
 ROOT = Path(__file__).resolve().parent.parent
 GM_CELLS = ("gm_cell", "gm_in", "gm_half", "gm_damp1", "gm_damp2")
@@ -29,6 +30,25 @@ SWING_MVPP = {"gm_cell": 292, "gm_in": 220, "gm_half": 235, "gm_damp1": 220, "gm
 OUTPUT_SWING_MVPP = {"gm_cell": 292, "gm_in": 235, "gm_half": 282, "gm_damp1": 220,
                      "gm_damp2": 235}
 NODE_SWING_MVPP = {"b1n1": 220, "b1n2": 292, "b2n1": 235, "b2n2": 282}
+
+# Two tones for the cells' cross terms and the IM3 row: the datasheet's tones and upper level.
+# The filter's record settles for 1 us, which reads the products within 0.1 dB of a 3 us settle.
+TWO_TONE_LEVEL_DBV = -22
+TWO_TONE_SETTLE = 1e-6
+TWO_TONE_WINDOW = 1e-6
+IM3_CORNER = "typical"
+
+# Differential node pairs of the whole filter, as the transistor decks name them.
+FILTER_NODES = {"in": ("inp", "inn"), "b1n1": ("xf.m1p", "xf.m1n"),
+                "b1n2": ("xf.xq1.x2p", "xf.xq1.x2n"), "b2n1": ("xf.m2p", "xf.m2n"),
+                "b2n2": ("xf.xq2.x2p", "xf.xq2.x2n")}
+
+# Each transconductor's use in the filter: its input node, its output node, and -1 where its
+# outputs meet the node reversed. The second feedback cell of biquad2 repeats gb2.
+USES = {"gi1": ("gm_in", "in", "b1n1", 1), "gd1": ("gm_damp1", "b1n1", "b1n1", -1),
+        "gb1": ("gm_cell", "b1n2", "b1n1", -1), "gf1": ("gm_cell", "b1n1", "b1n2", 1),
+        "gi2": ("gm_in", "b1n1", "b2n1", 1), "gd2": ("gm_damp2", "b2n1", "b2n1", -1),
+        "gb2": ("gm_cell", "b2n2", "b2n1", -1), "gf2": ("gm_half", "b2n1", "b2n2", 1)}
 
 class SimulationError(RuntimeError):
     pass
@@ -364,6 +384,109 @@ def read_two(path):
     return times, first, second
 
 
+# Cells at their use, two tones
+
+def node_phasors(figures, tones):
+    """Each node pair's differential phasors at the tones for the two-tone level, as
+    Re(x e^(j w t)), and the source's amplitude of each tone."""
+    gain, = model_fit.need(figures, "phasor.gain")
+    amplitude = 10 ** (TWO_TONE_LEVEL_DBV / 20) / gain
+    phasors = {}
+    for node in FILTER_NODES:
+        pair = []
+        for k in range(len(tones)):
+            re_part, im_part = model_fit.need(figures, f"phasor.{node}.tone{k}_re",
+                                              f"phasor.{node}.tone{k}_im")
+            # the source is a sine, so a node's sine phasor turns by -90 degrees
+            pair.append(-1j * complex(re_part, im_part) * amplitude)
+        phasors[node] = pair
+    return phasors, amplitude
+
+
+def sine_chain(name, start, pair, tones):
+    """Sources in series from start that put the phasor pair on the differential node name."""
+    lines, side_p, side_n = [], start, start
+    for k, (phasor, frequency) in enumerate(zip(pair, tones)):
+        sine = 1j * phasor / 2
+        amplitude, degrees = abs(sine), math.degrees(cmath.phase(sine))
+        end_p = f"{name}p" if k == len(tones) - 1 else f"{name}p{k}"
+        end_n = f"{name}n" if k == len(tones) - 1 else f"{name}n{k}"
+        lines += [f"V{name}p{k} {end_p} {side_p} sin(0 {amplitude:.6e} {frequency:g} 0 0 {degrees:.4f})",
+                  f"V{name}n{k} {end_n} {side_n} sin(0 {-amplitude:.6e} {frequency:g} 0 0 {degrees:.4f})"]
+        side_p, side_n = end_p, end_n
+    return lines
+
+
+def use_deck(header, netlist, phasors, cards, tones):
+    """Every transconductor at its use, inputs and outputs on the filter's two-tone phasors, on
+    transistors and as the model (cards without cross terms) side by side."""
+    lines = ["baffle-wake model: each transconductor at its use in the filter, two tones",
+             includes(header, netlist).rstrip(), cards.rstrip(),
+             "Vdd vdd 0 {vdd}",
+             "Bref 0 iref i=20u*(temper+273.15)/300.15",
+             "XBI iref vbn vbn_cm vbn_buf 0 bias",
+             "Vrun run 0 {vdd}", "Vrunb run_b 0 0",
+             f"Vcm vcm 0 {{{VCM_RATIO}*vdd}}", "Vact act 0 1", "Vline line 0 0"]
+    vectors = []
+    for use, (cell, source, node, sign) in USES.items():
+        lines.append(f"* {use}")
+        lines += sine_chain(f"i_{use}", "vcm", phasors[source], tones)
+        lines += sine_chain(f"o_{use}", "vcm", [sign * v for v in phasors[node]], tones)
+        for kind in ("t", "m"):
+            lines += [f"Vip_{kind}{use} ip_{kind}{use} i_{use}p 0",
+                      f"Vin_{kind}{use} in_{kind}{use} i_{use}n 0",
+                      f"Vop_{kind}{use} op_{kind}{use} o_{use}p 0",
+                      f"Von_{kind}{use} on_{kind}{use} o_{use}n 0"]
+            vectors.append(f"i(vop_{kind}{use})-i(von_{kind}{use})")
+        # Bench-only servo: the load gates for zero common-mode output current at the operating
+        # point, held through the transient by the 10 ms RC behind it.
+        lines += [f"Bcm_{use} gs_{use} 0 v=max(0, min({{vdd}}, 0.45*{{vdd}} + "
+                  f"1e5*(i(Vop_t{use}) + i(Von_t{use}))))",
+                  f"Rcm_{use} gs_{use} g_{use} 1meg", f"Ccm_{use} g_{use} 0 10n",
+                  f"Xt{use} ip_t{use} in_t{use} op_t{use} on_t{use} g_{use} vbn run run_b vdd 0 "
+                  f"{cell}",
+                  f"Nm{use} ip_m{use} in_m{use} op_m{use} on_m{use} vcm act line {cell}_m"]
+    stop = 0.2e-6 + TWO_TONE_WINDOW
+    lines += [".control", f"tran 0.05n {stop:.6g} 0 0.05n",
+              f"wrdata use_tone.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_cross(cells, phasors, records, tones):
+    """Cross terms of every transconductor type from its uses in the filter.
+
+    records holds, for each use in turn, the output current of the transistors and of the model
+    without cross terms; what the transistors' products exceed the model's by is fitted.
+    """
+    times, currents = records
+    products = model_fit.tone_products(tones)
+    grid = math.gcd(*(round(f) for f in (*tones, *products)))
+    periods = round(TWO_TONE_WINDOW * grid)
+    uses = {}
+    for k, (use, (cell, source, node, sign)) in enumerate(USES.items()):
+        excess, compared = [], []
+        for frequency in products:
+            order = round(frequency / grid)
+            on_transistors = model_fit.phasor(times, currents[2 * k], grid, periods, order,
+                                              20000 // periods)
+            on_model = model_fit.phasor(times, currents[2 * k + 1], grid, periods, order,
+                                        20000 // periods)
+            excess.append((on_transistors - on_model) / cells[cell]["gm"])
+            compared.append(f"{abs(on_transistors) * 1e9:.1f} nA at "
+                            f"{math.degrees(cmath.phase(on_transistors)):.0f} deg against "
+                            f"{abs(on_model) * 1e9:.1f} nA at "
+                            f"{math.degrees(cmath.phase(on_model)):.0f} deg")
+        print(f"{use} ({cell}): products on transistors against the model without cross "
+              f"terms, {compared[0]} and {compared[1]}")
+        uses.setdefault(cell, []).append(
+            (phasors[source], [sign * v for v in phasors[node]], excess))
+    terms = {}
+    for cell, cell_uses in uses.items():
+        terms[cell] = model_fit.cross_terms(cell_uses, tones)
+        cells[cell].update({name: terms[cell][name] for name in ("x21", "q21", "x12", "q12")})
+    return terms
+
+
 # Fits
 
 def fit_cells(figures, inputs, outputs):
@@ -449,7 +572,9 @@ def model_cards(cells, nodes, buffer, wake, line):
         cards.append(f".model {cell}_m bw_gm gm={p['gm']:.6e} c3={p['c3']:.6e} tz={p['tz']:.6e} "
                      f"t3={p['t3']:.6e} go={p['go']:.6e} co={p['co']:.6e} ci={p['ci']:.6e} "
                      f"cf={p['cf']:.6e} go3={p['go3']:.6e} qo3={p['qo3']:.6e} "
-                     f"gi3={p['gi3']:.6e} qi3={p['qi3']:.6e} kline={p['kline']:.6e}")
+                     f"gi3={p['gi3']:.6e} qi3={p['qi3']:.6e} kline={p['kline']:.6e} "
+                     + " ".join(f"{name}={p.get(name, 0.0):.6e}"
+                                for name in ("x21", "q21", "x12", "q12")))
     for bank, p in nodes.items():
         steps = " ".join(f"d{k}={v:.6e}" for k, v in enumerate(p["d"]))
         losses = " ".join(f"e{k}={v:.6e}" for k, v in enumerate(p["e"]))
@@ -500,9 +625,23 @@ def response_control(name, sweep="ac dec 200 8meg 110meg", after=()):
                       f"wrdata {name}_ac.txt gain", *after, ".endc", ".end"]) + "\n"
 
 
+def phasor_control(tones):
+    """Every node pair's differential phasor at each tone, per volt of source, and the gain."""
+    control = ["ac lin 1 30meg 30meg", "let g = abs(v(outp) - v(outn))",
+               "echo \"phasor.gain = $&g\""]
+    for k, frequency in enumerate(tones):
+        control.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for node, (p, n) in FILTER_NODES.items():
+            control += [f"let h = v({p}) - v({n})", "let h_re = real(h)", "let h_im = imag(h)",
+                        f"echo \"phasor.{node}.tone{k}_re = $&h_re\"",
+                        f"echo \"phasor.{node}.tone{k}_im = $&h_im\""]
+    return control
+
+
 def transistor_deck(header, netlist, code):
-    """The whole filter's response, and the impedance of the tails' bias line in it."""
-    line = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iline[acmag] = 1",
+    """The whole filter's response, its node phasors at the two tones, and the impedance of the
+    tails' bias line in it."""
+    line = [*phasor_control(im3_post.TONES), "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iline[acmag] = 1",
             "ac lin 1 30meg 30meg", "let z = v(xf.vbn)", "let z_re = real(z)",
             "let z_im = imag(z)", "echo \"line.z_re = $&z_re\"", "echo \"line.z_im = $&z_im\""]
     return (f"baffle-wake model: whole filter on transistors at code {code}\n"
@@ -565,6 +704,27 @@ def model_tone_deck(header_text, cards, code, amp):
             + model_fixture(header_text)
             + "Ven ens 0 {vdd}\n"
             + tone_control("model"))
+
+
+def two_tone_deck(title, body, name, params=None):
+    """The datasheet's im3 deck around a filter body, settled for TWO_TONE_SETTLE, with its
+    other parameters (ftone, spacing, window) from params."""
+    deck = (ROOT / "benches" / "datasheet" / "im3.sp").read_text()
+    if "\n.include benches/fixture.inc\n" not in deck:
+        raise SimulationError("benches/datasheet/im3.sp no longer includes the fixture")
+    deck = deck.split("\n", 1)[1].replace(".include benches/fixture.inc\n", body)
+    deck = deck.replace("im3_out.txt", f"{name}_im3.txt").replace("im3_tones.txt",
+                                                                  f"{name}_tones.txt")
+    settings = {"level": TWO_TONE_LEVEL_DBV, "settle": TWO_TONE_SETTLE, "window": TWO_TONE_WINDOW}
+    settings.update(params or {})
+    overrides = ".param " + " ".join(f"{key}={value:g}" for key, value in settings.items()) + "\n"
+    return f"{title}\n" + deck.replace("\n.control\n", "\n" + overrides + ".control\n", 1)
+
+
+def two_tone_im3(folder, name):
+    tones, window = im3_post.read_tones(folder / f"{name}_tones.txt")
+    return im3_post.im3(*im3_post.read_columns(folder / f"{name}_im3.txt"), tones=tones,
+                        window=window)
 
 
 def drive_for(response):
@@ -636,6 +796,13 @@ def main(cards_only=False):
     line = {"cline": cline, "gline": gline, "kout_p": coupling["outp"],
             "kout_n": coupling["outn"], "kx2_p": coupling["x2p"], "kx2_n": coupling["x2n"]}
     cards = model_cards(cells, nodes, buffer, wake, line)
+
+    # cross terms of the cells from their uses in the filter, against the cards without them
+    phasors, _ = node_phasors(transistor, im3_post.TONES)
+    run_deck(folder, "uses", use_deck(header, netlist, phasors, cards, im3_post.TONES))
+    cross = fit_cross(cells, phasors, read_columns(folder / "use_tone.txt", 2 * len(USES)),
+                      im3_post.TONES)
+    cards = model_cards(cells, nodes, buffer, wake, line)
     (folder / "model_cards.spice").write_text(cards)
     (folder / "model_fit.json").write_text(json.dumps(
         {"cells": cells, "nodes": nodes, "buffer": buffer, "wake": wake, "line": line}, indent=1,
@@ -657,6 +824,20 @@ def main(cards_only=False):
                                                    drive_for(response_m)))
     thd_t, swing_t = tone_thd(folder / "transistors_tone.txt")
     thd_m, swing_m = tone_thd(folder / "model_tone.txt")
+
+    # Two tones in the band, each filter from its own gain. The transistors' run takes most of
+    # the bench's time, so it runs at the corner of the IM3 row alone.
+    run_deck(folder, "model_two_tone", two_tone_deck(
+        "baffle-wake model: Verilog-A filter, two tones",
+        cards + f".include {ROOT / 'model' / 'bpf_model.spice'}\n" + model_fixture(header_text),
+        "model"))
+    im3_m = two_tone_im3(folder, "model")
+    im3_t = None
+    if os.environ.get("SIGNOFF_CORNER") == IM3_CORNER:
+        run_deck(folder, "transistors_two_tone", two_tone_deck(
+            "baffle-wake model: whole filter on transistors, two tones",
+            includes(header, netlist) + fixture_body(), "transistors"))
+        im3_t = two_tone_im3(folder, "transistors")
 
     for cell, p in cells.items():
         print(f"{cell}: gm {p['gm'] * 1e3:.4f} mS, lead {p['tz'] * 1e12:.1f} ps, "
@@ -689,6 +870,22 @@ def main(cards_only=False):
     print(f"thd_transistors_pct = {thd_t:.4f}")
     print(f"thd_model_pct = {thd_m:.4f}")
     print(f"thd_error_db = {model_fit.thd_error_db(thd_m, thd_t):.2f}")
+    for cell, terms in cross.items():
+        print(f"{cell}: cross terms x21 {terms['x21']:.4f} /V^2, q21 {terms['q21'] * 1e12:.1f} "
+              f"ps/V^2, x12 {terms['x12']:.4f} /V^2, q12 {terms['q12'] * 1e12:.1f} ps/V^2, "
+              f"left over {terms['residual'] * 100:.0f}% of the uses' excess")
+    for name, figures in (("transistors", im3_t), ("model", im3_m)):
+        if figures is None:
+            print(f"{name}: no two-tone run at this corner")
+            continue
+        print(f"{name}: two tones at {TWO_TONE_LEVEL_DBV} dBV out, IM3 "
+              f"{figures['im3_lower_dbc']:.2f} and {figures['im3_upper_dbc']:.2f} dBc at 27 and "
+              f"33 MHz, {figures['im3_high_dbc']:.2f} dBc at 87 and 89 MHz, IIP3 "
+              f"{figures['iip3_dbv']:.2f} dBV")
+    print(f"im3_model_dbc = {im3_m['im3_dbc']:.2f}")
+    if im3_t is not None:
+        print(f"im3_transistors_dbc = {im3_t['im3_dbc']:.2f}")
+        print(f"im3_error_db = {model_fit.im3_error_db(im3_m['im3_dbc'], im3_t['im3_dbc']):.2f}")
     return 0
 
 

@@ -112,6 +112,15 @@ def thd_error_db(thd_model, thd_transistors):
     return 20 * math.log10(thd_model / thd_transistors)
 
 
+def im3_error_db(im3_model_dbc, im3_transistors_dbc):
+    """Model IM3 against the transistors', in dB of the products against the tone; negative when
+    the model's products read low."""
+    for value in (im3_model_dbc, im3_transistors_dbc):
+        if not math.isfinite(value) or value >= 0:
+            raise ValueError(f"IM3 of {value} dBc is no product below its tone")
+    return im3_model_dbc - im3_transistors_dbc
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
@@ -305,3 +314,61 @@ def wake_fit(times, share, start):
         raise ValueError("the bias line does not recover")
     sign = -1.0 if numpy.median(s[tail] - 1) > 0 else 1.0
     return delay, rise, sign * math.exp(intercept), -1 / slope
+
+
+def tone_products(tones):
+    """The in-band third-order products 2 f1 - f2 and 2 f2 - f1 of two tones f1 < f2."""
+    low, high = tones
+    if not 0 < low < high < 2 * low:
+        raise ValueError(f"tones {low:g} and {high:g} Hz give no in-band products")
+    return 2 * low - high, 2 * high - low
+
+
+def triple_product(a, b, c, upper=False):
+    """Phasor of a b c at 2 f1 - f2 (or 2 f2 - f1), each signal a pair of phasors at f1, f2.
+
+    Signals are read as Re(x1 e^(j w1 t) + x2 e^(j w2 t)).
+    """
+    first, second = (1, 0) if upper else (0, 1)
+    conj = numpy.conj
+    return 0.25 * (a[first] * b[first] * conj(c[second]) + a[first] * conj(b[second]) * c[first]
+                   + conj(a[second]) * b[first] * c[first])
+
+
+def cross_terms(uses, tones, centre=F_FIT):
+    """x21, q21, x12, q12 of a transconductor from its uses in the filter.
+
+    Each use is (vd, vo, excess): the cell's input and output phasor pairs at the two tones, and
+    the pair of its output current's phasors at the lower and upper products that the cubic
+    terms without these leave over, divided by Gm. The terms give
+    gm (x21 vd^2 vo + x12 vd vo^2) + d/dt[gm (q21 vd^2 vo + q12 vd vo^2)], and the least-squares
+    fit over every use takes the smallest coefficients where the uses leave them free (a damping
+    cell, whose output is its input reversed, sees vd^2 vo and vd vo^2 alike).
+    """
+    if not uses:
+        raise ValueError("cross terms need at least one use of the cell")
+    omega = [2 * math.pi * f for f in tone_products(tones)]
+    rows, targets = [], []
+    for vd, vo, excess in uses:
+        if len(vd) != 2 or len(vo) != 2 or len(excess) != 2:
+            raise ValueError("each use needs phasors at both tones and both products")
+        for side, upper in enumerate((False, True)):
+            square = triple_product(vd, vd, vo, upper)
+            linear = triple_product(vd, vo, vo, upper)
+            turn = 1j * omega[side] / (2 * math.pi * centre)
+            rows.append([square, turn * square, linear, turn * linear])
+            targets.append(excess[side])
+    matrix = numpy.array(rows, dtype=complex)
+    target = numpy.array(targets, dtype=complex)
+    if not (numpy.all(numpy.isfinite(matrix)) and numpy.all(numpy.isfinite(target))):
+        raise ValueError("cross terms: a phasor is not a number")
+    if not numpy.any(numpy.abs(matrix) > 0):
+        raise ValueError("cross terms: the uses carry no swing")
+    real = numpy.vstack([matrix.real, matrix.imag])
+    solution = numpy.linalg.lstsq(real, numpy.concatenate([target.real, target.imag]),
+                                  rcond=1e-9)[0]
+    scale = 2 * math.pi * centre
+    fitted = matrix @ solution
+    spread = float(numpy.linalg.norm(fitted - target) / max(numpy.linalg.norm(target), 1e-30))
+    return {"x21": float(solution[0]), "q21": float(solution[1] / scale),
+            "x12": float(solution[2]), "q12": float(solution[3] / scale), "residual": spread}

@@ -18,16 +18,23 @@ module bw_gm(inp, inn, outp, outn, ref, act, line);
     parameter real qo3 = 0;                   // cubic term of the output charge per side, F/V^2
     parameter real gi3 = 0;                   // cubic term of the input conductance per side, S/V^2
     parameter real qi3 = 0;                   // cubic term of the input charge per side, F/V^2
+    parameter real x21 = 0;                   // Gm term in vd^2 vo, vo the cell's own output, 1/V^2
+    parameter real x12 = 0;                   // Gm term in vd vo^2, 1/V^2
+    parameter real q21 = 0;                   // lead term in vd^2 vo, s/V^2
+    parameter real q12 = 0;                   // lead term in vd vo^2, s/V^2
     parameter real goff = 1e-12 from (0:inf); // output conductance in power-down, S
 
-    real vd, id, lead, share, vp, vn, wp, wn;
+    real vd, vo, id, lead, share, vp, vn, wp, wn;
 
     analog begin
         // act is the share of tail current after a wake, 1 in steady state
         share = V(act);
         vd = V(inp, inn);
-        id = share * (1 + kline * V(line)) * gm * (vd + c3 * vd * vd * vd);
-        lead = share * (1 + kline * V(line)) * gm * (tz * vd + t3 * vd * vd * vd);
+        vo = V(outp, outn);
+        id = share * (1 + kline * V(line)) * gm
+             * (vd + c3 * vd * vd * vd + x21 * vd * vd * vo + x12 * vd * vo * vo);
+        lead = share * (1 + kline * V(line)) * gm
+               * (tz * vd + t3 * vd * vd * vd + q21 * vd * vd * vo + q12 * vd * vo * vo);
 
         // output current, out of outp less out of outn
         I(outp, ref) <+ -id / 2 - ddt(lead) / 2;

@@ -4,6 +4,7 @@ Each record takes the model cards that the model bench fitted at a corner (its m
 and runs the model alone:
 
     python3 scripts/model_records.py im3 CARDS OUT_DIR [--png doc/model_im3.png]
+    python3 scripts/model_records.py im3-spacing CARDS OUT_DIR
     python3 scripts/model_records.py spectrum CARDS OUT_DIR --noise-nv NV
     python3 scripts/model_records.py wake CARDS OUT_DIR
 """
@@ -24,6 +25,8 @@ from benches import model_bench, model_fit, wake_post  # noqa: E402
 TONES = (29e6, 31e6)
 PRODUCTS = (27e6, 33e6)
 LEVELS_DBV = (-46, -40, -34, -28, -22, -16)
+# lower tone, spacing and record window of the transistor records at each spacing
+SPACINGS = ((29.5e6, 0.5e6, 2e-6), (29e6, 2e6, 1e-6), (26e6, 8e6, 1e-6))
 SPECTRUM_TONE = 30e6
 SPECTRUM_US = 100
 SETTLE_US = 2
@@ -171,6 +174,24 @@ def im3(cards, folder, png=None):
     return 0
 
 
+def im3_spacing(cards, folder):
+    """The model in the datasheet's im3 deck at the tone spacings of the transistor records."""
+    body = (Path(cards).read_text() + f".include {ROOT / 'model' / 'bpf_model.spice'}\n"
+            + plain_capacitors(model_bench.model_fixture(corner_lines(cards))))
+    for low, spacing, window in SPACINGS:
+        name = f"spacing_{spacing / 1e6:g}mhz"
+        deck = model_bench.two_tone_deck(f"baffle-wake model: two tones {spacing / 1e6:g} MHz apart",
+                                         body, name, {"ftone": low, "spacing": spacing,
+                                                      "window": window})
+        model_bench.run_deck(folder, name, deck)
+        figures = model_bench.two_tone_im3(folder, name)
+        print(f"tones {low / 1e6:g} and {(low + spacing) / 1e6:g} MHz: IM3 "
+              f"{figures['im3_lower_dbc']:.2f} dBc at {(low - spacing) / 1e6:g} MHz, "
+              f"{figures['im3_upper_dbc']:.2f} dBc at {(low + 2 * spacing) / 1e6:g} MHz, "
+              f"im3_dbc {figures['im3_dbc']:.2f}")
+    return 0
+
+
 def plot_im3(inputs, outputs, products, iip3, oip3, png):
     import matplotlib
     matplotlib.use("Agg")
@@ -281,7 +302,7 @@ def wake(cards, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=("im3", "spectrum", "wake"))
+    parser.add_argument("record", choices=("im3", "im3-spacing", "spectrum", "wake"))
     parser.add_argument("cards")
     parser.add_argument("out")
     parser.add_argument("--png")
@@ -294,6 +315,8 @@ def main(argv=None):
     spiceinit(folder)
     if args.record == "im3":
         return im3(args.cards, folder, args.png)
+    if args.record == "im3-spacing":
+        return im3_spacing(args.cards, folder)
     if args.record == "spectrum":
         if args.noise_nv is None:
             raise ValueError("the spectrum needs --noise-nv from the noise bench")

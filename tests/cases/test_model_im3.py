@@ -1,0 +1,122 @@
+import cmath
+import math
+
+import numpy
+import pytest
+
+from benches import model_bench, model_fit
+
+TONES = (29e6, 31e6)
+CENTRE = 2 * math.pi * 30e6
+
+
+def excess(vd, vo, x21, q21, x12, q12):
+    """The two products' phasors of the cross terms with these coefficients, per unit Gm."""
+    out = []
+    for side, frequency in enumerate(model_fit.tone_products(TONES)):
+        upper = side == 1
+        w = 2 * math.pi * frequency
+        out.append((x21 + 1j * w * q21) * model_fit.triple_product(vd, vd, vo, upper)
+                   + (x12 + 1j * w * q12) * model_fit.triple_product(vd, vo, vo, upper))
+    return out
+
+
+def use(vd, turn, coefficients):
+    vo = [v * turn for v in vd]
+    return vd, vo, excess(vd, vo, *coefficients)
+
+
+def test_triple_product_of_a_cube():
+    u = (0.1 * cmath.exp(0.3j), 0.05 * cmath.exp(-1.1j))
+    lower = model_fit.triple_product(u, u, u)
+    upper = model_fit.triple_product(u, u, u, upper=True)
+    assert lower == pytest.approx(0.75 * u[0] ** 2 * u[1].conjugate())
+    assert upper == pytest.approx(0.75 * u[1] ** 2 * u[0].conjugate())
+
+
+def test_tone_products_and_tones_out_of_order():
+    assert model_fit.tone_products(TONES) == (27e6, 33e6)
+    with pytest.raises(ValueError):
+        model_fit.tone_products((31e6, 29e6))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cross_terms_recover_known_coefficients_of_either_sign(sign):
+    known = (sign * 0.04, sign * 500e-12, -sign * 0.03, sign * 400e-12)
+    vd = (0.09 * cmath.exp(-0.4j), 0.08 * cmath.exp(-0.9j))
+    uses = [use(vd, 0.7 * cmath.exp(-1.75j), known), use(vd, 1.5 * cmath.exp(-1.4j), known),
+            use(vd, 0.9 * cmath.exp(0.7j), known)]
+    terms = model_fit.cross_terms(uses, TONES)
+    for name, value in zip(("x21", "q21", "x12", "q12"), known):
+        assert terms[name] == pytest.approx(value, rel=1e-3)
+    assert terms["residual"] < 1e-6
+
+
+def test_a_damping_use_is_met_with_the_smallest_terms():
+    vd = (0.09 * cmath.exp(-0.4j), 0.085 * cmath.exp(-0.7j))
+    only = use(vd, -1, (0.02, 30e-12, 0.0, 0.0))
+    terms = model_fit.cross_terms([only], TONES)
+    # vd^2 vo and vd vo^2 are one term here, so the fit splits it evenly with opposite signs
+    assert terms["x21"] == pytest.approx(0.01, rel=1e-3)
+    assert terms["x12"] == pytest.approx(-0.01, rel=1e-3)
+    assert terms["residual"] < 1e-6
+
+
+def test_cross_terms_fail_without_uses_or_with_garbled_phasors():
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([], TONES)
+    vd = (0.1, 0.1)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([(vd, (0.1, 0.1), (float("nan"), 0.0))], TONES)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([(vd, (0.1,), (0.0, 0.0))], TONES)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([((0, 0), (0, 0), (1e-6, 1e-6))], TONES)
+
+
+def test_im3_error_sign_and_size():
+    assert model_fit.im3_error_db(-66.0, -56.0) == pytest.approx(-10.0)
+    assert model_fit.im3_error_db(-56.0, -66.0) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        model_fit.im3_error_db(3.0, -56.0)
+    with pytest.raises(ValueError):
+        model_fit.im3_error_db(-56.0, float("nan"))
+
+
+def test_sine_chain_puts_the_phasor_on_the_node():
+    pair = [0.08 * cmath.exp(-2.0j), 0.05 * cmath.exp(0.6j)]
+    lines = model_bench.sine_chain("x", "vcm", pair, TONES)
+    times = numpy.linspace(0, 1e-6, 4001)
+    sides = {"p": numpy.zeros_like(times), "n": numpy.zeros_like(times)}
+    for line in lines:
+        name, _, _, source = line.split(" ", 3)
+        fields = source[len("sin("):-1].split()
+        amplitude, frequency, degrees = float(fields[1]), float(fields[2]), float(fields[5])
+        side = "p" if name.startswith("Vxp") else "n"
+        sides[side] += amplitude * numpy.sin(2 * math.pi * frequency * times + math.radians(degrees))
+    wanted = sum((p * numpy.exp(2j * math.pi * f * times)).real for p, f in zip(pair, TONES))
+    assert numpy.allclose(sides["p"] - sides["n"], wanted, atol=1e-6)
+    assert numpy.allclose(sides["p"] + sides["n"], 0, atol=1e-12)
+
+
+def test_node_phasors_turn_a_sine_response_and_need_every_node():
+    figures = {"phasor.gain": 2.0}
+    for node in model_bench.FILTER_NODES:
+        for k in range(2):
+            figures[f"phasor.{node}.tone{k}_re"] = 1.0
+            figures[f"phasor.{node}.tone{k}_im"] = 0.0
+    phasors, amplitude = model_bench.node_phasors(figures, TONES)
+    assert amplitude == pytest.approx(10 ** (model_bench.TWO_TONE_LEVEL_DBV / 20) / 2)
+    # a sine in phase with the source is -j in Re(x e^(jwt))
+    assert phasors["b1n1"][0] == pytest.approx(-1j * amplitude)
+    del figures["phasor.b2n2.tone1_im"]
+    with pytest.raises(KeyError):
+        model_bench.node_phasors(figures, TONES)
+
+
+def test_two_tone_deck_takes_the_datasheet_deck_around_a_body():
+    deck = model_bench.two_tone_deck("title", "BODY\n", "model")
+    assert deck.startswith("title\n")
+    assert "BODY\n" in deck and ".include benches/fixture.inc" not in deck
+    assert "wrdata model_im3.txt" in deck and "> model_tones.txt" in deck
+    assert f"settle={model_bench.TWO_TONE_SETTLE:g}" in deck.split(".control")[0]

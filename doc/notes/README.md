@@ -26,3 +26,4 @@ One note a design failure met on the way, with its cause and fix.
 | model-distortion-dc-fit.md | Verilog-A model, model bench, model records |
 | cmfb-range-slow-hot.md | cmfb, drivers |
 | hold-sleep-edge-dip.md | gm cells, drivers, held-level window |
+| model-im3-output-swing.md | Verilog-A model, model bench, gm cells |
