@@ -230,6 +230,18 @@ $(RECORDS)/%/model_cards.spice: model extracted
 
 model-im3: $(call CARDS,typical)
 	$(PYTHON) scripts/model_records.py im3 $< $(RECORDS)/im3 --png doc/model_im3.png
+	$(PYTHON) scripts/model_records.py im3-spacing $< $(RECORDS)/im3_spacing
+
+# The transistors' two-tone IM3 at the spacings of the model's record, typical (about 8 minutes
+# of one core)
+.PHONY: model-im3-transistors
+model-im3-transistors: extracted
+	signoff sim $(DATASHEET) im3 --corner typical --at level=-22 --at ftone=29.5meg \
+	  --at spacing=0.5meg --at settle=1u --at window=2u -j 1 --out $(RECORDS)/im3_spacing_0.5
+	signoff sim $(DATASHEET) im3 --corner typical --at level=-22 --at settle=1u --at window=1u \
+	  -j 1 --out $(RECORDS)/im3_spacing_2
+	signoff sim $(DATASHEET) im3 --corner typical --at level=-22 --at ftone=26meg \
+	  --at spacing=8meg --at settle=1u --at window=1u -j 1 --out $(RECORDS)/im3_spacing_8
 
 # The model's input noise is sized from the transistors' output noise at 30 MHz (noise bench).
 model-spectrum: $(call CARDS,typical)
