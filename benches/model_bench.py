@@ -49,6 +49,7 @@ USES = {"gi1": ("gm_in", "in", "b1n1", 1), "gd1": ("gm_damp1", "b1n1", "b1n1", -
         "gb1": ("gm_cell", "b1n2", "b1n1", -1), "gf1": ("gm_cell", "b1n1", "b1n2", 1),
         "gi2": ("gm_in", "b1n1", "b2n1", 1), "gd2": ("gm_damp2", "b2n1", "b2n1", -1),
         "gb2": ("gm_cell", "b2n2", "b2n1", -1), "gf2": ("gm_half", "b2n1", "b2n2", 1)}
+USE_COUNT = {"gb2": 2}
 
 class SimulationError(RuntimeError):
     pass
@@ -437,7 +438,8 @@ def use_deck(header, netlist, phasors, cards, tones):
                       f"Vin_{kind}{use} in_{kind}{use} i_{use}n 0",
                       f"Vop_{kind}{use} op_{kind}{use} o_{use}p 0",
                       f"Von_{kind}{use} on_{kind}{use} o_{use}n 0"]
-            vectors.append(f"i(vop_{kind}{use})-i(von_{kind}{use})")
+            vectors += [f"i(vop_{kind}{use})-i(von_{kind}{use})",
+                        f"i(vip_{kind}{use})-i(vin_{kind}{use})"]
         # Bench-only servo: the load gates for zero common-mode output current at the operating
         # point, held through the transient by the 10 ms RC behind it.
         lines += [f"Bcm_{use} gs_{use} 0 v=max(0, min({{vdd}}, 0.45*{{vdd}} + "
@@ -452,6 +454,36 @@ def use_deck(header, netlist, phasors, cards, tones):
     return "\n".join(lines) + "\n"
 
 
+def use_products(times, record, tones):
+    """Phasors of a record at the two products, from the window of the use deck."""
+    products = model_fit.tone_products(tones)
+    grid = math.gcd(*(round(f) for f in (*tones, *products)))
+    periods = round(TWO_TONE_WINDOW * grid)
+    return [model_fit.phasor(times, record, grid, periods, round(f / grid), 20000 // periods)
+            for f in products]
+
+
+def summed_products(figures, records, tones, tone_db=TWO_TONE_LEVEL_DBV):
+    """The uses' product currents summed through the filter to its output, in dBc of each tone
+    out, for the transistor cells and the model's without cross terms: (lower, upper) each."""
+    times, currents = records
+    totals = {"transistors": [0j, 0j], "model": [0j, 0j]}
+    for k, (use, (cell, source, node, sign)) in enumerate(USES.items()):
+        for j, kind in enumerate(("transistors", "model")):
+            outputs = use_products(times, currents[4 * k + 2 * j], tones)
+            inputs = use_products(times, currents[4 * k + 2 * j + 1], tones)
+            for side in range(2):
+                into_node = complex(*model_fit.need(figures, f"transfer.{node}.product{side}_re",
+                                                    f"transfer.{node}.product{side}_im"))
+                into_source = complex(*model_fit.need(
+                    figures, f"transfer.{source}.product{side}_re",
+                    f"transfer.{source}.product{side}_im"))
+                totals[kind][side] += USE_COUNT.get(use, 1) * (
+                    into_node * sign * outputs[side] + into_source * inputs[side])
+    return {kind: [im3_post.db(abs(value)) - tone_db for value in pair]
+            for kind, pair in totals.items()}
+
+
 def fit_cross(cells, phasors, records, tones):
     """Cross terms of every transconductor type from its uses in the filter.
 
@@ -459,18 +491,12 @@ def fit_cross(cells, phasors, records, tones):
     without cross terms; what the transistors' products exceed the model's by is fitted.
     """
     times, currents = records
-    products = model_fit.tone_products(tones)
-    grid = math.gcd(*(round(f) for f in (*tones, *products)))
-    periods = round(TWO_TONE_WINDOW * grid)
     uses = {}
     for k, (use, (cell, source, node, sign)) in enumerate(USES.items()):
         excess, compared = [], []
-        for frequency in products:
-            order = round(frequency / grid)
-            on_transistors = model_fit.phasor(times, currents[2 * k], grid, periods, order,
-                                              20000 // periods)
-            on_model = model_fit.phasor(times, currents[2 * k + 1], grid, periods, order,
-                                        20000 // periods)
+        pairs = zip(use_products(times, currents[4 * k], tones),
+                    use_products(times, currents[4 * k + 2], tones))
+        for on_transistors, on_model in pairs:
             excess.append((on_transistors - on_model) / cells[cell]["gm"])
             compared.append(f"{abs(on_transistors) * 1e9:.1f} nA at "
                             f"{math.degrees(cmath.phase(on_transistors)):.0f} deg against "
@@ -638,17 +664,38 @@ def phasor_control(tones):
     return control
 
 
+def injection_sources():
+    return "".join(f"Ij_{node}p 0 {p} dc 0 ac 0\nIj_{node}n 0 {n} dc 0 ac 0\n"
+                   for node, (p, n) in FILTER_NODES.items())
+
+
+def injection_control(products):
+    """The output per unit of differential current into each node pair, at each product."""
+    control = ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0"]
+    for node in FILTER_NODES:
+        control += [f"alter @ij_{node}p[acmag] = 0.5", f"alter @ij_{node}n[acmag] = -0.5"]
+        for k, frequency in enumerate(products):
+            control += [f"ac lin 1 {frequency:g} {frequency:g}", "let h = v(outp) - v(outn)",
+                        "let h_re = real(h)", "let h_im = imag(h)",
+                        f"echo \"transfer.{node}.product{k}_re = $&h_re\"",
+                        f"echo \"transfer.{node}.product{k}_im = $&h_im\""]
+        control += [f"alter @ij_{node}p[acmag] = 0", f"alter @ij_{node}n[acmag] = 0"]
+    return control
+
+
 def transistor_deck(header, netlist, code):
-    """The whole filter's response, its node phasors at the two tones, and the impedance of the
-    tails' bias line in it."""
-    line = [*phasor_control(im3_post.TONES), "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @iline[acmag] = 1",
+    """The whole filter's response, its node phasors at the two tones, the output per current
+    into each node pair at the products, and the impedance of the tails' bias line in it."""
+    line = [*phasor_control(im3_post.TONES),
+            *injection_control(model_fit.tone_products(im3_post.TONES)),
+            "alter @iline[acmag] = 1",
             "ac lin 1 30meg 30meg", "let z = v(xf.vbn)", "let z_re = real(z)",
             "let z_im = imag(z)", "echo \"line.z_re = $&z_re\"", "echo \"line.z_im = $&z_im\""]
     return (f"baffle-wake model: whole filter on transistors at code {code}\n"
             f".param amp=0 ftone=30meg {code_params(code)}\n"
             + includes(header, netlist) + fixture_body()
             + "Ven ens 0 {vdd}\n"
-            + "Iline 0 xf.vbn dc 0 ac 0\n"
+            + "Iline 0 xf.vbn dc 0 ac 0\n" + injection_sources()
             + response_control("transistors", after=line))
 
 
@@ -800,8 +847,9 @@ def main(cards_only=False):
     # cross terms of the cells from their uses in the filter, against the cards without them
     phasors, _ = node_phasors(transistor, im3_post.TONES)
     run_deck(folder, "uses", use_deck(header, netlist, phasors, cards, im3_post.TONES))
-    cross = fit_cross(cells, phasors, read_columns(folder / "use_tone.txt", 2 * len(USES)),
-                      im3_post.TONES)
+    uses = read_columns(folder / "use_tone.txt", 4 * len(USES))
+    cross = fit_cross(cells, phasors, uses, im3_post.TONES)
+    summed = summed_products(transistor, uses, im3_post.TONES)
     cards = model_cards(cells, nodes, buffer, wake, line)
     (folder / "model_cards.spice").write_text(cards)
     (folder / "model_fit.json").write_text(json.dumps(
@@ -874,6 +922,9 @@ def main(cards_only=False):
         print(f"{cell}: cross terms x21 {terms['x21']:.4f} /V^2, q21 {terms['q21'] * 1e12:.1f} "
               f"ps/V^2, x12 {terms['x12']:.4f} /V^2, q12 {terms['q12'] * 1e12:.1f} ps/V^2, "
               f"left over {terms['residual'] * 100:.0f}% of the uses' excess")
+    print("uses' products summed through the filter: transistor cells "
+          f"{summed['transistors'][0]:.2f} and {summed['transistors'][1]:.2f} dBc, model cells "
+          f"without cross terms {summed['model'][0]:.2f} and {summed['model'][1]:.2f} dBc")
     for name, figures in (("transistors", im3_t), ("model", im3_m)):
         if figures is None:
             print(f"{name}: no two-tone run at this corner")

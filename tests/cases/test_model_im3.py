@@ -120,3 +120,79 @@ def test_two_tone_deck_takes_the_datasheet_deck_around_a_body():
     assert "BODY\n" in deck and ".include benches/fixture.inc" not in deck
     assert "wrdata model_im3.txt" in deck and "> model_tones.txt" in deck
     assert f"settle={model_bench.TWO_TONE_SETTLE:g}" in deck.split(".control")[0]
+
+
+def use_records(products_of):
+    """A use deck's record: for every use, transistor and model output and input currents, each
+    a sum of the two products with the phasors that products_of(use, column) gives."""
+    lower, upper = model_fit.tone_products(TONES)
+    times = numpy.arange(0, 1.2e-6, 0.05e-9)
+    currents = []
+    for use in model_bench.USES:
+        for column in range(4):
+            a, b = products_of(use, column)
+            currents.append(list((a * numpy.exp(2j * math.pi * lower * times)
+                                  + b * numpy.exp(2j * math.pi * upper * times)).real))
+    return list(times), currents
+
+
+def transfers(value):
+    figures = {}
+    for node in model_bench.FILTER_NODES:
+        for side in range(2):
+            figures[f"transfer.{node}.product{side}_re"] = value.real
+            figures[f"transfer.{node}.product{side}_im"] = value.imag
+    return figures
+
+
+def test_summed_products_count_orientation_and_repeats():
+    # 1 nA out of the transistor gb1 alone, which meets its node reversed, through 1 kohm
+    def products_of(use, column):
+        return (1e-9, 2e-9) if use == "gb1" and column in (0, 2) else (0, 0)
+    summed = model_bench.summed_products(transfers(1000 + 0j), use_records(products_of), TONES,
+                                         tone_db=0)
+    assert summed["transistors"][0] == pytest.approx(20 * math.log10(1e-6), abs=0.01)
+    assert summed["transistors"][1] == pytest.approx(20 * math.log10(2e-6), abs=0.01)
+
+    # gb2 stands twice in biquad2, and its reversed output cancels its own input's product
+    def repeated(use, column):
+        if use != "gb2":
+            return (0, 0)
+        return {0: (1e-9, 1e-9), 1: (3e-9, 3e-9), 2: (1e-9, 1e-9)}.get(column, (0, 0))
+    summed = model_bench.summed_products(transfers(1000 + 0j), use_records(repeated), TONES,
+                                         tone_db=0)
+    assert summed["transistors"][0] == pytest.approx(20 * math.log10(2 * 2e-6), abs=0.01)
+    assert summed["model"][0] == pytest.approx(20 * math.log10(2 * 1e-6), abs=0.01)
+
+
+def test_summed_products_of_a_silent_record_fail():
+    with pytest.raises(ValueError):
+        model_bench.summed_products(transfers(1000 + 0j), use_records(lambda use, column: (0, 0)),
+                                    TONES)
+
+
+def test_summed_products_need_every_transfer():
+    figures = transfers(1000 + 0j)
+    del figures["transfer.b2n2.product1_im"]
+    with pytest.raises(KeyError):
+        model_bench.summed_products(figures, use_records(lambda use, column: (1e-9, 1e-9)),
+                                    TONES)
+
+
+def test_fit_cross_takes_the_transistors_excess_over_the_model():
+    known = (0.05, 300e-12, -0.02, -100e-12)
+    phasors = {node: [0.1 * cmath.exp(-0.3j * k), 0.09 * cmath.exp(-0.3j * k - 0.2j)]
+               for k, node in enumerate(model_bench.FILTER_NODES)}
+    cells = {cell: {"gm": 1e-3} for cell, *_ in model_bench.USES.values()}
+
+    def products_of(use, column):
+        cell, source, node, sign = model_bench.USES[use]
+        if column != 0:
+            return (0, 0)
+        vo = [sign * v for v in phasors[node]]
+        lower, upper = excess(phasors[source], vo, *known)
+        return (1e-3 * lower, 1e-3 * upper)
+    model_bench.fit_cross(cells, phasors, use_records(products_of), TONES)
+    # gm_cell has three uses with different phases, so the terms are fixed by them
+    for name, value in zip(("x21", "q21", "x12", "q12"), known):
+        assert cells["gm_cell"][name] == pytest.approx(value, rel=2e-2)

@@ -8,7 +8,7 @@ parameter is fitted at each corner from block simulations on transistors, in the
 
 | Block | Equations |
 |---|---|
-| `bw_gm` | i = act (1 + kline vline) Gm (v + c3 v^3) + d/dt[act (1 + kline vline) Gm (tz v + t3 v^3)], split between the two outputs; go per side to vcm; co, ci to ground; cf from each input to the opposite output; go3 v^3 + d/dt(qo3 v^3) on each output and gi3 v^3 + d/dt(qi3 v^3) on each input, with v taken from vcm and the current returned to ground |
+| `bw_gm` | i = act (1 + kline vline) Gm (v + c3 v^3 + x21 v^2 vo + x12 v vo^2) + d/dt[act (1 + kline vline) Gm (tz v + t3 v^3 + q21 v^2 vo + q12 v vo^2)], with vo the cell's own differential output, split between the two outputs; go per side to vcm; co, ci to ground; cf from each input to the opposite output; go3 v^3 + d/dt(qo3 v^3) on each output and gi3 v^3 + d/dt(qi3 v^3) on each input, with v taken from vcm and the current returned to ground |
 | `bw_node` | per side C = c0 + d0 b0 + d1 b1 + d2 b2 + d3 b3 and G = g0 + e0 b0 + ... from the trim bits b; g3 v^3 + d/dt(q3 v^3) per side; hold switch of gh to the held level while `hold` is up |
 | `bw_buffer` | each output follows its input less the level shift, with differential gain a0 through gout per side |
 | `bw_wake` | trun dr/dt = en - r with trun = tdelay/ln 2; footers f = tanh step of r at one half, 10 to 90% in trise; tbias dl/dt = 1 - l - kick tbias df/dt; act = f l, hold = 1 - f; supply current ioff + (ion - ioff) f; vcm = 0.648 vdd through 18 kohm |
@@ -35,7 +35,9 @@ netlist, fits the cards and runs the model against the whole transistor filter.
 | wake | bias, drivers, hold, buffer and the four node pairs with their CMFB and banks, the paths between nodes open, 10 mV on every cell, from the power-down operating point | tdelay, trise, kick, tbias |
 | transistors | the whole filter at code 7, AC from 8 to 110 MHz, its active supply current, and the impedance of the bias line vbn at 30 MHz | ion, cline, gline |
 | powerdown | the whole filter's operating point with en low | ioff |
+| uses | every transconductor at its use in the filter, inputs and outputs driven with the whole filter's node phasors at 29 and 31 MHz (from the transistors deck, for -22 dBV out per tone), on transistors and as the model without cross terms, 1.2 us | x21, q21, x12, q12 from the products at 27 and 33 MHz |
 | transistors_tone, model_tone | the whole filter and the model at code 7, each driven for 200 mVpp at the output from its own gain at 30 MHz, 700 ns, THD from the last ten periods as in the thd bench | none |
+| transistors_two_tone, model_two_tone | the datasheet's im3 deck on the whole filter and on the model at code 7, tones at 29 and 31 MHz for -22 dBV out per tone from each one's own gain, 1 us to settle and a 1 us record; the transistors at typical only | none |
 
 The swings of the tone runs are those of the filter at 200 mVpp out at typical, code 7, which the
 thd bench prints: 220 to 292 mVpp at the cells' inputs and 220 to 292 mVpp on the nodes. Each
