@@ -22,18 +22,19 @@ event functions but gives wrong results with them.
 ground), because the drawn biquad1 couples its outp and x2p nets to that line and not their
 partners. The ripple that the signal puts on the line moves every cell's Gm by kline per volt,
 and the product of that ripple with the signal is the filter's differential HD2. The cubic terms
-give its HD3.
+give its HD3. The cross terms in v^2 vo and v vo^2 give the change of a cell's curvature with its
+own output swing, which sets most of the filter's two-tone IM3 in the band.
 
 ## Fit
 
-The model bench (`[[bench]] model`, `benches/model_bench.py`) runs six decks on the corner's
+The model bench (`[[bench]] model`, `benches/model_bench.py`) runs its decks on the corner's
 netlist, fits the cards and runs the model against the whole transistor filter.
 
 | Deck | What it measures | Card parameters |
 |---|---|---|
 | blocks | each transconductor with its outputs on sources at vcm and its load gates set by a secant search for zero common-mode current: complex Gm, input, output and reverse admittance at 30 MHz, and Gm with its bias line 1 mV up; each bank at all 16 codes at 30 MHz; the CMFB sense load; the buffer into 2 pF at 1 and 30 MHz; then two 30 MHz tone runs, the cells' inputs and the banks (code 7) at their swings in the filter, then the cells' outputs | gm, tz, go, co, ci, cf, kline; c0, d0..d3, g0, e0..e3; a0, gout, shift, ci; c3, t3, gi3, qi3 and the banks' g3, q3 from the third harmonic of the first tone run; go3, qo3 from the second |
 | wake | bias, drivers, hold, buffer and the four node pairs with their CMFB and banks, the paths between nodes open, 10 mV on every cell, from the power-down operating point | tdelay, trise, kick, tbias |
-| transistors | the whole filter at code 7, AC from 8 to 110 MHz, its active supply current, and the impedance of the bias line vbn at 30 MHz | ion, cline, gline |
+| transistors | the whole filter at code 7, AC from 8 to 110 MHz, its active supply current, every node pair's phasor at 29 and 31 MHz, the output per current into each node pair at 27 and 33 MHz, and the impedance of the bias line vbn at 30 MHz | ion, cline, gline |
 | powerdown | the whole filter's operating point with en low | ioff |
 | uses | every transconductor at its use in the filter, inputs and outputs driven with the whole filter's node phasors at 29 and 31 MHz (from the transistors deck, for -22 dBV out per tone), on transistors and as the model without cross terms, 1.2 us | x21, q21, x12, q12 from the products at 27 and 33 MHz |
 | transistors_tone, model_tone | the whole filter and the model at code 7, each driven for 200 mVpp at the output from its own gain at 30 MHz, 700 ns, THD from the last ten periods as in the thd bench | none |
@@ -51,32 +52,51 @@ the same node counts twice, and one to vbn goes to the model's bias line instead
 is the estimated wire loads of its schematic. The coupling cf shows up in both port runs as
 capacitance to ground, so it is taken out of co and ci before the cards are written.
 
+The tone runs drive a cell at its inputs or at its outputs, never both. In the filter both swing,
+and the cell's products in the band then move by 2 to 10 dB and by up to 100 degrees against
+the sum of the two (model records, two-tone IM3), because the pair's drains are the cell's
+outputs. The cross terms x21, q21, x12 and q12 carry this. The uses deck drives every
+transconductor with the whole filter's node phasors at 29 and 31 MHz, so each cell sees its own
+input and output as in the filter, and runs the model's cell beside it with the cards written so
+far. What the transistors' products at 27 and 33 MHz exceed the model's by is fitted by least
+squares over the uses of each cell type: three for gm_cell, two for gm_in and one for each other
+cell. A damping cell sees its input reversed at its output, so vd^2 vo and vd vo^2 are one term
+there, and the fit splits it evenly between them. The bench also prints the uses' products
+summed through the filter's transfer from each node pair to the output, which shows whether the
+cells alone account for the filter's products.
+
 Centre frequency is the geometric mean of the -3 dB edges, read from each AC sweep, and the bench
 prints `fc_error_pct`, the distance between the model's and the transistors' centre frequency in
 percent of the transistors'. It also prints `thd_error_db`, 20 log10 of the model's THD over the
-transistors', both from the tone decks of the same run. Each corner fits afresh and the bench
-writes no cache. It takes about 130 s of one core per corner, against 43 s before the tone decks
-(typical, one run each, `time` of the signoff sim below); the transistors' tone deck takes most
-of it.
+transistors', both from the tone decks of the same run, and `im3_error_db`, the model's IM3 less
+the transistors' in dB, from the two-tone decks. Each corner fits afresh and the bench writes no
+cache. It takes 340 s of one core at typical, where the transistors' two-tone deck alone takes
+150 s and the uses deck 37 s, and 195 s at slow and 175 s at fast (one run each, `time` of the
+signoff sim below), against 114 s at typical before the uses and two-tone decks.
 
 ## Agreement
 
-From `signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1` (the model
-benches of `make model-im3 model-spectrum model-wake`) on commit 0703f7b, biquad1 extracted and
-every other block schematic, code 7. The model figures come from the model, the others from the
-transistors.
+From `signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1` on commit
+8ef22df (typical in the run of `make model-im3`), biquad1 extracted and every other block
+schematic, code 7. The model figures come from the model, the others from the transistors.
 
 | Corner | Transistors fc | Model fc | fc_error_pct | Transistors THD | Model THD | thd_error_db |
 |---|---|---|---|---|---|---|
-| typical | 29.753 MHz | 29.998 MHz | 0.82 | 0.0898% | 0.0930% | +0.30 |
-| slow | 27.186 MHz | 27.475 MHz | 1.06 | 0.1169% | 0.1286% | +0.83 |
-| fast | 30.076 MHz | 30.293 MHz | 0.72 | 0.0722% | 0.0687% | -0.44 |
+| typical | 29.758 MHz | 29.993 MHz | 0.79 | 0.0904% | 0.0793% | -1.14 |
+| slow | 27.197 MHz | 27.472 MHz | 1.01 | 0.1189% | 0.1387% | +1.34 |
+| fast | 30.079 MHz | 30.288 MHz | 0.70 | 0.0730% | 0.0645% | -1.08 |
 
 | Corner | Lower edge, transistors / model | Upper edge, transistors / model |
 |---|---|---|
-| typical | 20.151 / 20.480 MHz | 43.932 / 43.939 MHz |
-| slow | 18.376 / 18.684 MHz | 40.219 / 40.402 MHz |
-| fast | 20.353 / 20.697 MHz | 44.445 / 44.340 MHz |
+| typical | 20.150 / 20.473 MHz | 43.947 / 43.940 MHz |
+| slow | 18.379 / 18.679 MHz | 40.245 / 40.403 MHz |
+| fast | 20.351 / 20.690 MHz | 44.458 / 44.340 MHz |
+
+The two-tone row `model_im3` compares the larger in-band product against the tone at 29 and 31
+MHz, -22 dBV out per tone. At typical the transistors read -56.04 dBc and the model -55.68 dBc,
+so `im3_error_db` is +0.36 dB. The bench runs the transistors' two-tone at typical only and
+prints the model's `im3_model_dbc` at every corner (-45.43 dBc at slow, -45.70 dBc at fast, where
+the datasheet's im3 bench reads -45.03 and -45.48 dBc on the transistors, model records).
 
 The model sits high on the lower edge at every corner, by 1.5 to 1.7%. That edge is set mostly by
 biquad1, the drawn block. With biquad1 as its schematic the transistor filter gives 30.73 MHz and
@@ -89,11 +109,12 @@ The transistors' THD at slow is read at code 7, where the thd bench's row reads 
 chosen code 4. The distortion terms were added in three steps, in runs of the bench before each
 was committed. The cells' cubic terms from the tone alone gave -1.99, -0.25 and -4.32 dB at
 typical, slow and fast. The outputs' and banks' terms gave -1.00, +0.32 and -1.45 dB. The bias
-line and the inputs' terms gave the figures above. At typical the model's HD2 and HD3 (0.062% and
-0.069%, long spectrum record) sit within 0.6 dB of the transistors' (0.058% and 0.068%, from the
-run behind the node harmonics in the model records). The model's two-tone IM3 in the band does
-not agree: it lies 8 to 10 dB below the transistors', through an effect of the tones' difference
-frequency that the model lacks (model records, two-tone IM3).
+line and the inputs' terms gave +0.30, +0.83 and -0.44 dB (commit 0703f7b), and at typical the
+model's HD2 and HD3 (0.062% and 0.069%, long spectrum record of that commit) sat within 0.6 dB of
+the transistors' (0.058% and 0.068%, from the run behind the node harmonics in the model
+records). Its in-band IM3 then lay about 10.5 dB below the transistors'. The cross terms, which
+carry the cells' output swing, bring the IM3 within 0.4 dB at each corner, and move the THD to
+the figures above, because they are fitted on the products in the band alone.
 
 Two steps mattered for the centre frequency, in runs of uncommitted versions of the bench. Taking
 the cells' gate-drain coupling out of the ground capacitances and placing it between the nodes

@@ -4,8 +4,11 @@ These runs are too long for CI, so they run the Verilog-A model alone, on the ca
 bench fitted at the corner. Each make target runs the model bench first
 (`signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1`), copies its
 `model_cards.spice`, then calls `scripts/model_records.py`. Every figure below comes from the
-model unless it is marked as a transistor figure. All of them ran at code 7 with
-`make -j2 model-im3 model-spectrum model-wake` on commit 0703f7b.
+model unless it is marked as a transistor figure. All of them ran at code 7. The two-tone record
+and the THD table below ran with `make model-im3` on commit 8ef22df, after the cells' cross
+terms came into the model. The long spectrum and the wakes ran with
+`make -j2 model-im3 model-spectrum model-wake` on commit 0703f7b, before them, and were not run
+again.
 
 ## Where the distortion comes from
 
@@ -48,69 +51,112 @@ remove it. The model carries the line and those couplings, so it gives the HD2 t
 
 | Figure at 200 mVpp, 30 MHz, code 7 | Typical | Slow | Fast |
 |---|---|---|---|
-| THD, transistors | 0.0898% | 0.1169% | 0.0722% |
-| THD, model | 0.0930% | 0.1286% | 0.0687% |
-| thd_error_db | +0.30 dB | +0.83 dB | -0.44 dB |
+| THD, transistors | 0.0904% | 0.1189% | 0.0730% |
+| THD, model | 0.0793% | 0.1387% | 0.0645% |
+| thd_error_db | -1.14 dB | +1.34 dB | -1.08 dB |
 
-These come from the model bench in the same make run (`thd_transistors_pct`, `thd_model_pct`,
-`thd_error_db`), each figure from its own tone deck in one run.
+These come from the model bench (`thd_transistors_pct`, `thd_model_pct`, `thd_error_db`), each
+figure from its own tone deck in one run, on commit 8ef22df: typical in the `make model-im3` run,
+slow and fast from `signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1`.
+Before the cross terms (commit 0703f7b) they read +0.30, +0.83 and -0.44 dB.
 
 ## Two-tone IM3
 
-`make model-im3`, typical. Two equal tones at 29 and 31 MHz are swept in level, and IM3 is the
-larger of the products at 27 and 33 MHz, from a 1 us window after 3 us. The input level is the
-differential amplitude of each tone at the source. The intercept is extrapolated from the points
-whose IM3 grows at 3 dB per dB, here every point up to -22 dBV.
+`make model-im3`, typical, on commit 8ef22df. Two equal tones at 29 and 31 MHz are swept in
+level, and IM3 is the larger of the products at 27 and 33 MHz, from a 1 us window after 3 us. The
+input level is the differential amplitude of each tone at the source. The intercept is
+extrapolated from the points whose IM3 grows at 3 dB per dB, here every point up to -22 dBV.
 
 | Output per tone | Input per tone | Each tone out | IM3 out | IM3 against tone |
 |---|---|---|---|---|
-| -46 dBV | -46.67 dBV | -46.06 dBV | -161.08 dBV | -115.02 dBc |
-| -40 dBV | -40.67 dBV | -40.06 dBV | -142.42 dBV | -102.36 dBc |
-| -34 dBV | -34.67 dBV | -34.06 dBV | -124.52 dBV | -90.46 dBc |
-| -28 dBV | -28.67 dBV | -28.06 dBV | -106.55 dBV | -78.49 dBc |
-| -22 dBV | -22.67 dBV | -22.05 dBV | -88.58 dBV | -66.52 dBc |
-| -16 dBV | -16.67 dBV | -16.05 dBV | -70.71 dBV | -54.66 dBc |
+| -46 dBV | -46.67 dBV | -46.06 dBV | -149.81 dBV | -103.75 dBc |
+| -40 dBV | -40.67 dBV | -40.06 dBV | -131.78 dBV | -91.73 dBc |
+| -34 dBV | -34.67 dBV | -34.06 dBV | -113.78 dBV | -79.73 dBc |
+| -28 dBV | -28.67 dBV | -28.05 dBV | -95.76 dBV | -67.71 dBc |
+| -22 dBV | -22.67 dBV | -22.03 dBV | -77.66 dBV | -55.63 dBc |
+| -16 dBV | -16.67 dBV | -15.93 dBV | -59.24 dBV | -43.31 dBc |
 
-The model gives an input intercept of 10.6 dBV and an output intercept of 11.2 dBV, differential
-amplitude per tone (12.4 and 13.0 dBV before the distortion terms). The intercept moved far less
-than the single-tone HD3 did, because the products at 27 and 33 MHz lie in the band: the cells'
-cubic charge gives a current in proportion to the product's frequency, three times less at 27
-MHz than at the 90 MHz harmonic. The cubic terms are fitted at each block's swing in the filter,
-which the -16 dBV point exceeds, so that point extrapolates the fit.
+The model gives an input intercept of 5.2 dBV and an output intercept of 5.8 dBV, differential
+amplitude per tone. The datasheet's im3 bench gave 5.5 and 5.9 dBV on the transistors (commit
+65406fe, -28 and -22 dBV a tone), and the model gave 10.6 and 11.2 dBV before the cross terms
+below (commit 0703f7b). The cubic terms are fitted at each block's swing in the filter, which the
+-16 dBV point exceeds, so that point extrapolates the fit.
 
-The transistors do not agree with this intercept. Two runs of the whole transistor filter with
-the record's two tones at -22.67 and -28.67 dBV per tone at the source (typical, code 7, 4 us, the
-same 1 us window) read the in-band products 8 to 10 dB above the model's, while the products at 87
-and 89 MHz agree within 1 dB. They ran with `signoff sim` on a deck that is not committed (the
-fixture's pins with the two tones of the record in place of the tone, biquad1 extracted), on the
-netlists of commit 0703f7b.
+### What sets the in-band products
 
-| Output per tone | IM3 at 27 / 33 MHz, transistors | IM3 at 27 / 33 MHz, model | 87 / 89 MHz, transistors | 87 / 89 MHz, model |
+The model's products in the band had read about 10.5 dB below the transistors', while its THD
+and its products at 87 and 89 MHz agreed within 1 dB. The beat of the tones lies inside the
+bandwidth of the CMFB loops, the tails' bias line and vcm, which the model does not carry, so
+these were the first suspects. Earlier runs had already left them out: clamping the common mode
+of every node pair to vcm with a bench-only 10 mS conductance, or holding vbn with 100 nF, left
+the in-band products as they were, and a time step four times shorter read the same products to
+0.01 dB (typical, decks not committed, netlists of commit 0703f7b).
+
+The tone spacing separates a slow state from a block's own curvature, because a state slower
+than the beat would make the products grow as the tones close in. On the transistors they do the
+opposite (`make model-im3-transistors`, here three runs of the datasheet's im3 bench at typical,
+code 7, -22 dBV out per tone, 1 us to settle, on commit e957113, biquad1 extracted):
+
+| Tones | Products | Transistors, lower / upper | Model before the cross terms | Model |
 |---|---|---|---|---|
-| -22 dBV | -61.3 / -56.5 dBc | -66.7 / -66.5 dBc | -66.1 / -57.4 dBc | -66.6 / -57.5 dBc |
-| -28 dBV | -71.7 / -68.2 dBc | -78.5 dBc (larger) | -79.0 / -70.0 dBc | |
+| 29.5 and 30 MHz | 29 and 30.5 MHz | -58.88 / -58.18 dBc | -68.41 dBc (larger) | -58.30 / -57.23 dBc |
+| 29 and 31 MHz | 27 and 33 MHz | -60.93 / -56.04 dBc | -67.37 dBc (larger) | -60.01 / -55.68 dBc |
+| 26 and 34 MHz | 18 and 42 MHz | -73.97 / -51.18 dBc | -58.06 dBc (larger) | -72.19 / -51.13 dBc |
 
-From the larger product the transistors give an input intercept of 5.5 dBV and an output
-intercept of 5.9 dBV at both levels, so their IM3 is third order, and the datasheet should quote
-these rather than the model's. The excess already shows at biquad1's nodes (-57 to -60 dBc
-against -66 to -71 dBc in the model). A gm_cell alone with its outputs held at vcm gives the
-model's in-band products within 1 dB (19.8 and 23.7 nA against 20.5 and 24.6 nA predicted at 73
-mV per tone). The same gm_cell with its outputs driven alone gives the model's products too
-(4.03 nA against 4.1 nA), and with inputs and outputs driven together the products stay within
-1 dB of the sum.
-A transistor run with a time step four times shorter read the same products to 0.01 dB, so they
-are not a numerical effect of the beat. Clamping the common mode of every node pair to vcm with a
-bench-only 10 mS conductance left them as they were, and so did holding vbn with 100 nF, which
-removed every second-order product. The mechanism therefore acts on the products in the band
-only, across blocks, and is not found yet. It is not in the model, so the model's IM3 in the band
-is 8 to 10 dB low. All of these runs were outside CI, at typical, on decks that are not committed.
+The model columns are `scripts/model_records.py im3-spacing` (commit 1dfa86f) on the cards of
+the model bench at typical, before the cross terms from a run on commit 86f45a6 and with them
+from the `make model-im3` run above.
+The 29 and 31 MHz run with 1 us to settle reads the same -56.04 dBc as the datasheet's run with 3
+us. With biquad1 as its schematic the transistors read -58.64 / -54.49 dBc (the datasheet's im3
+bench with `--schematic` on commit 86f45a6, its record read by the im3 post of commit e957113),
+so the layout does not set the products either.
 
-The datasheet's im3 bench (`benches/datasheet/im3.sp` with `benches/im3_post.py`, run by
-`make build/datasheet/im3.log`) now makes the transistor check on committed decks, with the
-second tone as a current into each input through the source's 25 ohm. On commit 65406fe (the
-cells of 4160d1f, biquad1 extracted, typical, code 7) it read -67.8 dBc at -28 dBV and -56.0 dBc
-at -22 dBV of output per tone, an input intercept of 5.5 dBV and an output intercept of 5.9 dBV,
-and -69.5 and -56.9 dBc at 87 and 89 MHz: the model's in-band products are about 10.5 dB low.
+Each transconductor was then run alone at its use, with its inputs and its outputs driven with
+the whole filter's node phasors at the two tones (the model bench's uses deck, typical, on commit
+8ef22df). The transistor cells' product currents, summed through the filter's transfer from
+each node pair to the output, give -58.98 and -55.82 dBc, against -60.93 and -56.04 dBc from the
+whole filter. The model's cells without the cross terms give -66.49 and -66.67 dBc the same way.
+So the cells at their use account for the whole filter's products, and no state between them
+adds to them.
+
+| Use | Transistors at 27 / 33 MHz | Model without cross terms |
+|---|---|---|
+| gm_in, input of biquad1 | 30.8 nA at 176 deg / 31.9 nA at -173 deg | 49.5 nA at 113 deg / 43.0 nA at 122 deg |
+| gm_damp1 | 21.2 nA at 102 deg / 20.5 nA at 86 deg | 15.5 nA at 116 deg / 16.3 nA at 101 deg |
+| gm_cell, feedback of biquad1 | 90.2 nA at 75 deg / 91.7 nA at 54 deg | 73.3 nA at 40 deg / 75.2 nA at 25 deg |
+| gm_cell, forward of biquad1 | 6.9 nA at 136 deg / 11.2 nA at 121 deg | 22.6 nA at 36 deg / 18.9 nA at 44 deg |
+| gm_in, input of biquad2 | 82.2 nA at 156 deg / 76.7 nA at 131 deg | 104.7 nA at 111 deg / 104.2 nA at 89 deg |
+| gm_damp2 | 24.9 nA at 158 deg / 27.2 nA at 125 deg | 18.8 nA at 174 deg / 22.4 nA at 141 deg |
+| gm_cell, feedback of biquad2 (each of two) | 72.2 nA at 121 deg / 80.8 nA at 82 deg | 57.0 nA at 86 deg / 65.3 nA at 54 deg |
+| gm_half, forward of biquad2 | 11.3 nA at 147 deg / 13.1 nA at 118 deg | 20.7 nA at 102 deg / 20.8 nA at 79 deg |
+
+A cell driven at its inputs alone, or at its outputs alone, gives the model's products within
+1 dB (earlier runs of a gm_cell, model records of commit 0703f7b). At its use, where both swing,
+the products move by 2 to 10 dB and by 14 to 100 degrees. The pair's drains are the cell's outputs,
+so the output swing changes the current that the square of the input steers. The model's
+products cancelled between the cells where the transistors' do not.
+
+`bw_gm` now carries two cross terms, in vd^2 vo and vd vo^2, each with a part in phase and one in
+quadrature (model document). The bench fits them for each cell type by least squares over its
+uses, on what the transistors' products exceed the model's. gm_cell has three uses and keeps 16%
+of their excess unfitted at typical. A damping cell sees its input reversed at its output, so
+both terms are one there, and the fit splits it evenly. With the terms the model reads within
+1.2 dB of the transistors at all three spacings, though they are fitted at 2 MHz only.
+
+| Corner | Transistors, 27 / 33 MHz | Model, 27 / 33 MHz | im3_error_db |
+|---|---|---|---|
+| typical | -60.93 / -56.04 dBc | -60.01 / -55.68 dBc | +0.36 |
+| slow | -49.02 / -45.03 dBc | -49.40 / -45.43 dBc | -0.40 |
+| fast | -45.48 / -46.01 dBc | -45.70 / -46.44 dBc | -0.22 |
+
+Typical is the model bench's own row (`model_im3`, in the `make model-im3` run above). At slow
+and fast the model bench runs no transistor two-tone, so those columns are the datasheet's im3
+bench (`signoff sim benches/datasheet/datasheet.toml im3 --corner CORNER --at level=-22 --at
+settle=1u --at window=1u -j 1`, commit a17cdbf) against the model bench's `im3_model_dbc` on
+commit 8ef22df, the figure in the last column their difference. The cross terms move the model's
+products at 87 and 89 MHz from 1 dB of the transistors' to 3.5 dB below them at typical (-60.46
+against -56.91 dBc), and its THD from +0.25 to -1.14 dB, because the terms are fitted on the
+products in the band alone.
 
 ![IM3 against input level](model_im3.png)
 
