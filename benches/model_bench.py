@@ -412,8 +412,9 @@ def sine_chain(name, start, pair, tones):
         amplitude, degrees = abs(sine), math.degrees(cmath.phase(sine))
         end_p = f"{name}p" if k == len(tones) - 1 else f"{name}p{k}"
         end_n = f"{name}n" if k == len(tones) - 1 else f"{name}n{k}"
-        lines += [f"V{name}p{k} {end_p} {side_p} sin(0 {amplitude:.6e} {frequency:g} 0 0 {degrees:.4f})",
-                  f"V{name}n{k} {end_n} {side_n} sin(0 {-amplitude:.6e} {frequency:g} 0 0 {degrees:.4f})"]
+        wave = f"{frequency:g} 0 0 {degrees:.4f})"
+        lines += [f"V{name}p{k} {end_p} {side_p} sin(0 {amplitude:.6e} {wave}",
+                  f"V{name}n{k} {end_n} {side_n} sin(0 {-amplitude:.6e} {wave}"]
         side_p, side_n = end_p, end_n
     return lines
 
@@ -487,8 +488,9 @@ def summed_products(figures, records, tones, tone_db=TWO_TONE_LEVEL_DBV):
 def fit_cross(cells, phasors, records, tones):
     """Cross terms of every transconductor type from its uses in the filter.
 
-    records holds, for each use in turn, the output current of the transistors and of the model
-    without cross terms; what the transistors' products exceed the model's by is fitted.
+    records holds, for each use in turn, the output and input currents of the transistors and
+    then of the model without cross terms; what the transistors' products at the outputs exceed
+    the model's by is fitted.
     """
     times, currents = records
     uses = {}

@@ -180,9 +180,9 @@ def im3_spacing(cards, folder):
             + plain_capacitors(model_bench.model_fixture(corner_lines(cards))))
     for low, spacing, window in SPACINGS:
         name = f"spacing_{spacing / 1e6:g}mhz"
-        deck = model_bench.two_tone_deck(f"baffle-wake model: two tones {spacing / 1e6:g} MHz apart",
-                                         body, name, {"ftone": low, "spacing": spacing,
-                                                      "window": window})
+        title = f"baffle-wake model: two tones {spacing / 1e6:g} MHz apart"
+        deck = model_bench.two_tone_deck(title, body, name, {"ftone": low, "spacing": spacing,
+                                                             "window": window})
         model_bench.run_deck(folder, name, deck)
         figures = model_bench.two_tone_im3(folder, name)
         print(f"tones {low / 1e6:g} and {(low + spacing) / 1e6:g} MHz: IM3 "

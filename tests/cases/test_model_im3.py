@@ -93,7 +93,8 @@ def test_sine_chain_puts_the_phasor_on_the_node():
         fields = source[len("sin("):-1].split()
         amplitude, frequency, degrees = float(fields[1]), float(fields[2]), float(fields[5])
         side = "p" if name.startswith("Vxp") else "n"
-        sides[side] += amplitude * numpy.sin(2 * math.pi * frequency * times + math.radians(degrees))
+        phase = 2 * math.pi * frequency * times + math.radians(degrees)
+        sides[side] += amplitude * numpy.sin(phase)
     wanted = sum((p * numpy.exp(2j * math.pi * f * times)).real for p, f in zip(pair, TONES))
     assert numpy.allclose(sides["p"] - sides["n"], wanted, atol=1e-6)
     assert numpy.allclose(sides["p"] + sides["n"], 0, atol=1e-12)
