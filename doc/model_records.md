@@ -90,7 +90,11 @@ bandwidth of the CMFB loops, the tails' bias line and vcm, which the model does 
 these were the first suspects. Earlier runs had already left them out: clamping the common mode
 of every node pair to vcm with a bench-only 10 mS conductance, or holding vbn with 100 nF, left
 the in-band products as they were, and a time step four times shorter read the same products to
-0.01 dB (typical, decks not committed, netlists of commit 0703f7b).
+0.01 dB (typical, decks not committed, netlists of commit 0703f7b). Holding vcm, vcm_hold, the
+three bias lines and the integrating node of every CMFB loop with 100 nF each, bench-only, moved
+them by 0.2 dB (-58.49 / -54.67 dBc against -58.64 / -54.49 dBc, the datasheet's im3 deck with
+biquad1 as its schematic and the capacitors added in a copy that is not committed, typical, on
+the netlists of commit 86f45a6).
 
 The tone spacing separates a slow state from a block's own curvature, because a state slower
 than the beat would make the products grow as the tones close in. On the transistors they do the
