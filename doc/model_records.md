@@ -144,8 +144,9 @@ products cancelled between the cells where the transistors' do not.
 quadrature (model document). The bench fits them for each cell type by least squares over its
 uses, on what the transistors' products exceed the model's. gm_cell has three uses and keeps 16%
 of their excess unfitted at typical. A damping cell sees its input reversed at its output, so
-both terms are one there, and the fit splits it evenly. With the terms the model reads within
-1.2 dB of the transistors at all three spacings, though they are fitted at 2 MHz only.
+both terms are one there, and the fit splits it evenly. With the terms the model's larger
+product lies within 1 dB of the transistors' at all three spacings, though the terms are fitted
+at 2 MHz only.
 
 | Corner | Transistors, 27 / 33 MHz | Model, 27 / 33 MHz | im3_error_db |
 |---|---|---|---|
@@ -159,8 +160,8 @@ bench (`signoff sim benches/datasheet/datasheet.toml im3 --corner CORNER --at le
 settle=1u --at window=1u -j 1`, commit a17cdbf) against the model bench's `im3_model_dbc` on
 commit 8ef22df, the figure in the last column their difference. The cross terms move the model's
 products at 87 and 89 MHz from 1 dB of the transistors' to 3.5 dB below them at typical (-60.46
-against -56.91 dBc), and its THD from +0.25 to -1.14 dB, because the terms are fitted on the
-products in the band alone.
+against -56.91 dBc), and its THD error from +0.25 dB (the model bench on commit 86f45a6) to
+-1.14 dB, because the terms are fitted on the products in the band alone.
 
 ![IM3 against input level](model_im3.png)
 

@@ -24,7 +24,7 @@ The model's products cancelled between cells where the transistors' do not.
 The fix is a pair of cross terms in `bw_gm`, in vd^2 vo and vd vo^2 with vo the cell's own
 output, each with a part in phase and one in quadrature. The model bench fits them for each cell
 type from the cells at their uses in the filter, on what the transistors' products exceed the
-model's. With them the model reads within 1.2 dB of the transistors at all three spacings, though
-the terms are fitted at 2 MHz only, and within 0.4 dB at typical, slow and fast. The THD error
+model's. With them the model's larger product lies within 1 dB of the transistors' at all three
+spacings, though the terms are fitted at 2 MHz only, and within 0.4 dB at typical, slow and fast. The THD error
 moved from within 0.7 dB to within 1.4 dB. The runs and their commits are in the model records
 (two-tone IM3).
