@@ -17,15 +17,20 @@ TRIM_UNIT_SHARE = 0.03
 TRIM_BITS = 4
 NOMINAL_CODE = 7
 
-# input cells with their degeneration at half the loop cells' width
+# input cells with a narrower pair and a shorter degeneration than the loop cells
 # With the PTAT reference the loop cells' Gm/go falls from about 13 at -40 C to about 10 at 125 C,
-# so the node losses take about 2 dB of gain between the two. The more heavily degenerated input
-# cell gains about 6% of Gm against the loop cells from -40 to 125 C (gm_cell_ac at typical), which
-# gives back most of it over the two input cells. Per unit of current it has 0.60 of gm_cell's Gm
-# and 0.78 of its output conductance.
-INPUT_DEGENERATION = 0.5
-INPUT_GM_PER_UNIT = 0.60
-INPUT_GO_PER_UNIT = 0.78
+# so the node losses take about 2 dB of gain between the two. A denser pair over a 0.7 um
+# degeneration gains Gm towards 125 C against gm_cell (from -40 to 125 C, 6% at typical and fast,
+# 10% at slow, gm_cell_ac), which gives back most of that over the two input cells. Its Gm error
+# over 400 mVpp stays within 1.9% (gm_cell_linearity). A pair of 0.684 gained more, but the whole
+# filter then found no DC operating point at slow without the transient fallback. The sizes are
+# per unit of gm_cell's current, and per unit the cell has 0.972 of gm_cell's Gm and 0.96 of its
+# output conductance at typical.
+INPUT_PAIR_WIDTH = 0.75
+INPUT_DEGENERATION_WIDTH = 0.70
+INPUT_DEGENERATION_LENGTH = 0.7
+INPUT_GM_PER_UNIT = 0.972
+INPUT_GO_PER_UNIT = 0.96
 
 
 def butterworth_bandpass_poles(f_low=F_LOW, f_high=F_HIGH):
@@ -184,7 +189,9 @@ def write_values(loads_file, out_dir, calibration_file=None):
         cap_scale, g_in_scale = calibrate(design, json.loads(Path(calibration_file).read_text()))
     b1, b2 = design["biquads"]
     targets = {"gm_in": {"scale": round(b1["g_in"] * g_in_scale / GM / INPUT_GM_PER_UNIT, 3),
-                         "degeneration": INPUT_DEGENERATION},
+                         "pair_width": INPUT_PAIR_WIDTH,
+                         "degeneration_width": INPUT_DEGENERATION_WIDTH,
+                         "degeneration_length": INPUT_DEGENERATION_LENGTH},
                "gm_half": 0.5,
                "gm_damp1": round(b1["g_damp"] / GM, 3),
                "gm_damp2": round(b2["g_damp"] / GM, 3)}
