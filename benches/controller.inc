@@ -1,6 +1,7 @@
 * wake_ctrl in d_cosim between the bench pins and the filter
 * The bench pins tr0..tr3 and en drive the controller, which drives the filter's
-* en and trim. The deck that includes this drives dvdd, clk through 200 ohm and rst_n.
+* en and trim. The deck that includes this drives dvdd, clk through 200 ohm, rst_n and
+* supply_good.
 * The controller runs in Icarus, because its cells as transistors take about 27 ms a time step
 * against about 8 ms for the filter, and the powerdown bench with them did not finish within
 * signoff's 30-minute limit on a run at typical. The powerdown bench measures their dvdd current
@@ -15,10 +16,11 @@
 XWclk clk 0 cparasitic c=50f
 XWrst rst_n 0 cparasitic c=20f
 XWen en 0 cparasitic c=20f
+XWsg supply_good 0 cparasitic c=20f
 
-Apins [tr3 tr2 tr1 tr0 en rst_n clk] [d_tr3 d_tr2 d_tr1 d_tr0 d_en d_rst d_clk] pin_bridge
+Apins [supply_good tr3 tr2 tr1 tr0 en rst_n clk] [d_sg d_tr3 d_tr2 d_tr1 d_tr0 d_en d_rst d_clk] pin_bridge
 .model pin_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2}
-Actrl [d_tr3 d_tr2 d_tr1 d_tr0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
+Actrl [d_sg d_tr3 d_tr2 d_tr1 d_tr0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
 .model wake_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/wake_ctrl_cosim.vvp"]
 
 * Each output leaves through a kit buffer on dvdd, so its level follows dvdd while the supply

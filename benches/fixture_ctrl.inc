@@ -20,6 +20,11 @@ Rclk clks clk 200
 Vrst rsts 0 pwl(0 0 {rst_release} 0 {rst_release+1n} {dvdd})
 Rrst rsts rst_n 1k
 
+* The supply is in range from the operating point on, so the supervisor's supply_good is high
+* throughout.
+Vsg sgs 0 {dvdd}
+Rsg sgs supply_good 1k
+
 XF inp inn outp outn filter_en ft0 ft1 ft2 ft3 iref vcm vdd 0 bpf
 Clp outp 0 2p
 Cln outn 0 2p

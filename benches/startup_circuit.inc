@@ -1,14 +1,33 @@
-* startup circuit: supply ramp, reference, source, pins, wake_ctrl in d_cosim and the filter
+* startup circuit: supply ramp, supervisor, reference, source, pins, wake_ctrl in d_cosim and the filter
 * The deck that includes this sets amp, ftone, b0..b3, late (en low until 50 us), the release of
-* reset (rst_release), the start of the clock (clock_start) and of the tone (tone_start).
+* reset (rst_release), the start of the clock (clock_start) and of the tone (tone_start), and the
+* start of a supply dip (dip_start, beyond the run for none).
 
 .include cells/biquad1.spice
 .include cells/biquad2.spice
 .include cells/bpf.spice
 
-* supply ramp and a reference current that comes up with it
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+* supply ramp, and the dip: down to dip_low in dip_fall, held for dip_hold, and back in dip_fall
+.param dip_low=0.85 dip_fall=1u dip_hold=1u
+Vdd vdd 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start+dip_fall} {dip_low}
++ {dip_start+dip_fall+dip_hold} {dip_low} {dip_start+2*dip_fall+dip_hold} {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u {dvdd} {dip_start} {dvdd} {dip_start+dip_fall} {dip_low}
++ {dip_start+dip_fall+dip_hold} {dip_low} {dip_start+2*dip_fall+dip_hold} {dvdd})
+
+* chip supply supervisor
+* supply_good rises as vdd crosses sg_rise upward and falls sg_fall_delay after vdd crosses sg_fall
+* downward, with 1 ns edges at the dvdd level through 1 kohm. The thresholds sit at the bottom of
+* the supervisor's allowed window and the fall at its longest delay, the latest ready and the
+* earliest filter for these benches.
+.param sg_rise=1.04 sg_fall=1.04 sg_fall_delay=20n
+.param sg_on={10u*sg_rise/vdd}
+.param sg_off={dip_start+dip_fall*(vdd-sg_fall)/(vdd-dip_low)+sg_fall_delay}
+.param sg_back={dip_start+dip_fall+dip_hold+dip_fall*(sg_rise-dip_low)/(vdd-dip_low)}
+Vsgp sgp 0 pwl(0 0 {sg_on} 0 {sg_on+1n} 1 {sg_off} 1 {sg_off+1n} 0 {sg_back} 0 {sg_back+1n} 1)
+Bsg sgs 0 v=v(sgp)*v(dvdd)
+Rsg sgs supply_good 1k
+
+* reference current that comes up with the supply
 Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 
 * source at the filter's own common mode, 25 ohm a side

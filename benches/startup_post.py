@@ -1,6 +1,9 @@
 """Start-up figures of the startup bench: settling after the supply ramp with en high, the late
-wake, and the margin from each settling to the rise of ready."""
+wake, and the margin from each settling to the rise of ready; and the supply dip of the brownout
+bench."""
 
+import bisect
+import math
 import os
 import sys
 from pathlib import Path
@@ -67,6 +70,92 @@ def read_power_on(folder, name):
     ready_times, ready, reset = wake_post.read_columns(folder / f"{name}_ready.txt")
     same_points(times, ready_times, f"{name}_ready.txt")
     return power_on(times, outputs, supply, ready, reset)
+
+
+def dip_start(times, supply, share=0.999):
+    """First time after the ramp at which the supply falls below its final value."""
+    start = ramp_end(times, supply, share)
+    final = supply[-1]
+    for t, v in zip(times, supply):
+        if t > start and v < share * final:
+            return t
+    raise ValueError("the supply never dips after the ramp")
+
+
+def fall_after(times, values, threshold, start, stop):
+    """First downward crossing of threshold within (start, stop], or None."""
+    return wake_post.rise_after(times, [-v for v in values], -threshold, start, stop)
+
+
+def level_at(times, values, t):
+    k = bisect.bisect_left(times, t)
+    if k >= len(times):
+        raise ValueError("instant after the record")
+    return values[k]
+
+
+def invalid_ready(times, outputs, ready, threshold, start, final):
+    """Time from start to the end of the record during which ready is high while the output
+    envelope of that tone period lies more than 1 dB from the final envelope."""
+    period = 1 / wake_post.F_TONE
+    windows = wake_post.envelope(times, outputs, start, times[-1], period)
+    bad = [end - period for end, level in windows
+           if level <= 0 or abs(20 * math.log10(level / final)) > wake_post.WINDOW_DB]
+    total = 0.0
+    for k in range(1, len(times)):
+        if ready[k - 1] < threshold and ready[k] < threshold:
+            continue
+        middle = (times[k - 1] + times[k]) / 2
+        index = bisect.bisect_right(bad, middle) - 1
+        if index >= 0 and middle < bad[index] + period:
+            total += times[k] - times[k - 1]
+    return total
+
+
+def dip(times, outputs, supply, ready, supply_good):
+    """Figures of a supply dip with en high and ready high before it.
+
+    Returns the ready margin after the dip (from the output settling for good, read from the
+    start of the dip, to the next rise of ready), the time with ready high on an unsettled output,
+    the final envelope, the fall of ready and the rise of supply_good, both from the dip's start.
+    """
+    begin = dip_start(times, supply)
+    threshold = supply[-1] / 2
+    if level_at(times, ready, begin) < threshold:
+        raise ValueError("ready is not high as the supply starts to dip")
+    wake, final = wake_post.wake_time(times, outputs, begin, times[-1])
+    fall = fall_after(times, ready, threshold, begin, times[-1])
+    if fall is None:
+        raise ValueError("ready never falls in the dip")
+    good_fall = fall_after(times, supply_good, threshold, begin, times[-1])
+    if good_fall is None:
+        raise ValueError("supply_good never falls in the dip")
+    good_rise = wake_post.rise_after(times, supply_good, threshold, good_fall, times[-1])
+    if good_rise is None:
+        raise ValueError("supply_good never rises after the dip")
+    margin = wake_post.ready_margin(begin + wake, times, ready, threshold, fall, times[-1])
+    invalid = invalid_ready(times, outputs, ready, threshold, begin, final)
+    return margin, invalid, final, fall - begin, good_rise - begin, begin + wake - good_rise
+
+
+def read_dip(folder):
+    times, outputs, supply = wake_post.read_columns(folder / "startup_dip.txt")
+    ready_times, ready, supply_good = wake_post.read_columns(folder / "startup_dip_ready.txt")
+    same_points(times, ready_times, "startup_dip_ready.txt")
+    return dip(times, outputs, supply, ready, supply_good)
+
+
+def dip_main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    margin, invalid, final, fall, good_rise, recovery = read_dip(folder)
+    print(f"dip: ready fell {fall * 1e9:.1f} ns after the supply began to fall, supply_good rose again "
+          f"at {good_rise * 1e9:.1f} ns, the output settled to {2 * final * 1e3:.1f} mVpp "
+          f"{recovery * 1e9:.1f} ns after that and ready rose {margin * 1e9:.1f} ns after it")
+    print(f"dip_ready_fall_ns = {fall * 1e9:.1f}")
+    print(f"dip_recovery_ns = {recovery * 1e9:.1f}")
+    print(f"ready_invalid_dip_ns = {invalid * 1e9:.1f}")
+    print(f"ready_margin_dip_ns = {margin * 1e9:.1f}")
+    return 0
 
 
 def main():

@@ -2,7 +2,7 @@ baffle-wake startup, reset late: power-on with a 10 us supply ramp, en following
 * The clock starts as the ramp ends and reset is released 200 ns later, so the filter wakes from
 * the power-down state on a settled supply. The run starts from zero (uic), and the tone starts
 * where the figure starts, so the ramp takes long steps.
-.param amp=0.1 ftone=30meg b0=1 b1=1 b2=1 b3=0 late=0
+.param amp=0.1 ftone=30meg b0=1 b1=1 b2=1 b3=0 dip_start=1 late=0
 .param rst_release=10.2u clock_start=10u tone_start=10u
 .include benches/startup_circuit.inc
 

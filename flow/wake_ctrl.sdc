@@ -14,11 +14,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# en and rst_n are asynchronous and each passes its own two flops, so no path starts at them.
+# en, rst_n and supply_good are asynchronous and each passes two flops, so no path starts at them.
 # The trim pins come from a register on the same clock.
-set_false_path -from [get_ports {en rst_n}]
+set_false_path -from [get_ports {en rst_n supply_good}]
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {trim[*]}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en rst_n trim[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en rst_n supply_good trim[*]}]
 
 # outputs to the filter's drivers and to the chip
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]

@@ -4,15 +4,18 @@
 // then moves filter_en, the drivers' one enable, on a single clock edge. The trim pins pass into
 // filter_trim through latches that are open only while filter_en is low, so a trim change made
 // while the filter runs waits for the next sleep. ready rises WAKE_CYCLES clock periods after
-// filter_en and falls with it. When the filter sleeps and en is low, an OR gate holds the clock of
-// every flop high, and en releases it again without needing a clock edge. The gate also stays
-// shut while rst_n is low, because every flop but the count is then held by its reset.
+// filter_en and falls with it. supply_good from the chip's supply supervisor acts as a second
+// reset, so a supply below the filter's range puts the filter to sleep and restarts the wake once
+// the supply is back. When the filter sleeps and en is low, an OR gate holds the clock of every
+// flop high, and en releases it again without needing a clock edge. The gate also stays shut in
+// reset, because every flop but the count is then held by its reset.
 
 module wake_ctrl #(
     parameter int WAKE_CYCLES = 24
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       supply_good,
     input  logic       en,
     input  logic [3:0] trim,
     output logic       filter_en,
@@ -22,6 +25,7 @@ module wake_ctrl #(
 
     localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
 
+    logic                  reset_n;
     logic                  gate_closed;
     logic                  gated_clk;
     logic [1:0]            reset_sync;
@@ -38,18 +42,22 @@ module wake_ctrl #(
     // so they cannot cut a pulse. en acts at any time. Its rise releases the clock as a falling
     // edge. A fall of en with every state bit low can make one early rising edge, at which every
     // flop but the first synchroniser already has D equal to Q.
-    // A rise of rst_n opens the gate for the reset synchroniser, again as a falling edge. A fall
-    // of rst_n shuts it only through core_rst_n, so the edge that shutting can make reaches flops
+    // A release of reset opens the gate for the reset synchroniser, again as a falling edge. Reset
+    // shuts it only through core_rst_n, so the edge that shutting can make reaches flops
     // that are already held by their reset, and the count, which is cleared before it is used.
     assign active      = core_rst_n & (en | en_sync[0] | en_sync[1] | filter_en);
-    assign releasing   = rst_n & ~core_rst_n;
+    assign releasing   = reset_n & ~core_rst_n;
     assign gate_closed = ~(active | releasing);
 
     sg13g2_or2_1 clock_gate (.A(clk), .B(gate_closed), .X(gated_clk));
 
     // reset release
-    always_ff @(posedge gated_clk or negedge rst_n)
-        if (!rst_n) reset_sync <= 2'b00;
+    // A low supply_good of any length resets the controller like rst_n. The trim latches keep
+    // rst_n alone, because filter_en is low in either reset and holds them open.
+    assign reset_n = rst_n & supply_good;
+
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign core_rst_n = reset_sync[1];

@@ -22,11 +22,14 @@ Vtrim0 trim0 0 pwl(0 {dvdd} 500n {dvdd} 501n 0)
 Vtrim1 trim1 0 pwl(0 0 500n 0 501n {dvdd})
 Vtrim2 trim2 0 pwl(0 {dvdd} 500n {dvdd} 501n 0)
 Vtrim3 trim3 0 pwl(0 0 500n 0 501n {dvdd})
+* supervisor: supply_good falls at 1850 ns in the second active time
+Vsg sgs 0 pwl(0 {dvdd} 1850n {dvdd} 1851n 0)
+Rsg sgs sg 1k
 
 * controller
-Apins [trim3 trim2 trim1 trim0 en rst clk] [d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] pin_bridge
+Apins [sg trim3 trim2 trim1 trim0 en rst clk] [d_sg d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] pin_bridge
 .model pin_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2}
-Actrl [d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
+Actrl [d_sg d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
 .model wake_ctrl_model d_cosim simulation="ivlng" sim_args=["@VVP@"]
 
 * The outputs switch in 20 ps behind 1.8 kohm, the output resistance of the kit's smallest
@@ -182,6 +185,20 @@ if run_again > 1701n + 2 * period & run_again < 1701n + 3 * period + 20n
   let passes = passes + 1
 else
   echo FAIL: no second wake within three periods
+end
+
+* supply_good falling: the holds close at once and run falls after them
+let hold_cut = -1
+meas tran hold_cut when v(hold)=$&half rise=2
+let run_cut = -1
+meas tran run_cut when v(run)=$&half fall=2
+let cut_delay = hold_cut - 1851n
+echo supply cut latency $&cut_delay
+let checks = checks + 1
+if hold_cut > 1851n & hold_cut < 1871n & run_cut > hold_cut
+  let passes = passes + 1
+else
+  echo FAIL: holds not closed within 20 ns of supply_good falling, or run fell before them
 end
 
 let failures = checks - passes

@@ -31,11 +31,13 @@ Vtrim0 trim0 0 {dvdd}
 Vtrim1 trim1 0 {dvdd}
 Vtrim2 trim2 0 {dvdd}
 Vtrim3 trim3 0 0
+Vsgs sgs 0 {dvdd}
+Rsg sgs sg 1k
 
 * controller
-Apins [trim3 trim2 trim1 trim0 en rst clk] [d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] pin_bridge
+Apins [sg trim3 trim2 trim1 trim0 en rst clk] [d_sg d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] pin_bridge
 .model pin_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2}
-Actrl [d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
+Actrl [d_sg d_trim3 d_trim2 d_trim1 d_trim0 d_en d_rst d_clk] [d_ready d_ft3 d_ft2 d_ft1 d_ft0 d_fe] wake_ctrl_model
 .model wake_ctrl_model d_cosim simulation="ivlng" sim_args=["@VVP@"]
 
 * outputs as in the drivers run: 20 ps behind 1.8 kohm

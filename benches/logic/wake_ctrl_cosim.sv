@@ -2,14 +2,15 @@
 `timescale 1ns / 1ps
 
 module wake_ctrl_cosim (
-    input  logic [6:0] pins,
+    input  logic [7:0] pins,
     output logic [5:0] drive
 );
 
-    // pins = {trim[3:0], en, rst_n, clk}, drive = {ready, filter_trim[3:0], filter_en}
+    // pins = {supply_good, trim[3:0], en, rst_n, clk}, drive = {ready, filter_trim[3:0], filter_en}
     wake_ctrl core (
         .clk(pins[0]),
         .rst_n(pins[1]),
+        .supply_good(pins[7]),
         .en(pins[2]),
         .trim(pins[6:3]),
         .filter_en(drive[0]),

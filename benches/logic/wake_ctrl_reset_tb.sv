@@ -8,6 +8,7 @@ module wake_ctrl_reset_tb;
     logic       clk = 1'b0;
     logic       clock_running = 1'b0;
     logic       rst_n;
+    logic       supply_good;
     logic       en;
     logic [3:0] trim;
     logic       filter_en;
@@ -16,7 +17,7 @@ module wake_ctrl_reset_tb;
     logic       in_reset_window = 1'b0;
 
     wake_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .trim(trim),
+        .clk(clk), .rst_n(rst_n), .supply_good(supply_good), .en(en), .trim(trim),
         .filter_en(filter_en), .filter_trim(filter_trim), .ready(ready)
     );
 
@@ -43,21 +44,37 @@ module wake_ctrl_reset_tb;
     initial begin
         // power-up with unknown inputs and no clock, then reset alone
         rst_n = 1'bx;
+        supply_good = 1'bx;
         en = 1'bx;
         trim = 4'bx;
         #5 rst_n = 1'b0;
         #2 in_reset_window = 1'b1;
         #100;
 
-        // inputs settle, the clock starts, reset is released
+        // inputs settle, the clock starts, reset is released before the supply is good
+        supply_good = 1'b0;
         en = 1'b0;
         trim = 4'd10;
         clock_running = 1'b1;
         #(4 * PERIOD) rst_n = 1'b1;
+        #(4 * PERIOD) supply_good = 1'b1;
         #(10 * PERIOD);
 
         // one wake and one sleep
         en = 1'b1;
+        #(30 * PERIOD);
+        en = 1'b0;
+        #(10 * PERIOD);
+
+        // supply dip in mid-wake, and one with the clock stopped
+        en = 1'b1;
+        #(8 * PERIOD) supply_good = 1'b0;
+        #(5 * PERIOD) supply_good = 1'b1;
+        #(30 * PERIOD);
+        clock_running = 1'b0;
+        #7 supply_good = 1'b0;
+        #100 supply_good = 1'b1;
+        #100 clock_running = 1'b1;
         #(30 * PERIOD);
         en = 1'b0;
         #(10 * PERIOD);

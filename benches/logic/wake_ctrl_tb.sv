@@ -10,6 +10,7 @@ module wake_ctrl_tb;
     logic       clk = 1'b0;
     logic       clock_running = 1'b1;
     logic       rst_n;
+    logic       supply_good = 1'b1;
     logic       en = 1'b0;
     logic [3:0] trim = 4'd0;
     logic       filter_en;
@@ -17,7 +18,7 @@ module wake_ctrl_tb;
     logic       ready;
 
     wake_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .trim(trim),
+        .clk(clk), .rst_n(rst_n), .supply_good(supply_good), .en(en), .trim(trim),
         .filter_en(filter_en), .filter_trim(filter_trim), .ready(ready)
     );
 
@@ -51,6 +52,7 @@ module wake_ctrl_tb;
     always @(posedge en) en_rise_time = $realtime;
     always @(negedge en) en_fall_time = $realtime;
     always @(negedge rst_n) reset_time = $realtime;
+    always @(negedge supply_good) reset_time = $realtime;
     always @(posedge dut.gated_clk) gated_edges++;
     always @(posedge ready) begin
         ready_rises++;
@@ -90,6 +92,11 @@ module wake_ctrl_tb;
     int outputs_in_reset = 0;
     always #1 if (held_in_reset && {filter_en, filter_trim, ready} !== 6'b0) outputs_in_reset++;
 
+    // filter_en and ready while supply_good is held low
+    bit supply_held = 1'b0;
+    int outputs_without_supply = 0;
+    always #1 if (supply_held && {filter_en, ready} !== 2'b0) outputs_without_supply++;
+
     // steady checks every 5 ns
     always #5 if (watching) begin
         check(^{filter_en, filter_trim, ready} !== 1'bx, "unknown output");
@@ -128,6 +135,30 @@ module wake_ctrl_tb;
         check(gated_edges == edges, {label, ": the gated clock still runs in power-down"});
     endtask
 
+    // after a release of reset or supply_good with en high: filter_en 4 to 5 periods later, then
+    // ready WAKE_CYCLES periods after it
+    task automatic expect_restart(input string label);
+        int rises = enable_rises;
+        int readies = ready_rises;
+        real start = $realtime;
+        wait_periods(5.5);
+        check(enable_rises == rises + 1, {label, ": filter_en did not rise once"});
+        check(enable_rise_time - start >= 4.0 * PERIOD - SLACK && enable_rise_time - start <= 5.0 * PERIOD + SLACK,
+              {label, ": filter_en not 4 to 5 periods after the release"});
+        check(ready_rises == readies, {label, ": ready rose with filter_en"});
+        wait_periods(WAKE_CYCLES + 1);
+        check(ready_rises == readies + 1 && ready_rise_time - enable_rise_time > WAKE_CYCLES * PERIOD - SLACK
+              && ready_rise_time - enable_rise_time < WAKE_CYCLES * PERIOD + SLACK,
+              {label, ": ready not WAKE_CYCLES periods after filter_en"});
+    endtask
+
+    // supply_good falling: filter_en and ready low at once, and the trim latches open
+    task automatic expect_supply_cut(input string label);
+        #1;
+        check(filter_en === 1'b0 && ready === 1'b0, {label, ": filter_en or ready not low at once"});
+        check(filter_trim === trim, {label, ": filter_trim does not follow trim"});
+    endtask
+
     task automatic phase_to(input real offset);
         // offset in ns after the next rising edge of clk
         @(posedge clk);
@@ -140,6 +171,7 @@ module wake_ctrl_tb;
 
     initial begin
         rst_n = 1'b1;
+        supply_good = 1'b0;
         #1 rst_n = 1'b0;
         trim = 4'd5;
 
@@ -154,7 +186,25 @@ module wake_ctrl_tb;
         watching = 1'b1;
         wait_periods(6);
         check(filter_en === 1'b0, "after reset: filter_en high with en low");
-        expect_clock_stopped("after reset");
+        expect_clock_stopped("after reset, supply_good low");
+
+        // power-on: reset released, en high and the clock running, supply_good still low
+        en = 1'b1;
+        supply_held = 1'b1;
+        edges = gated_edges;
+        wait_periods(40);
+        supply_held = 1'b0;
+        check(outputs_without_supply == 0, "power-on with supply_good low: filter_en or ready rose");
+        check(gated_edges == edges, "power-on with supply_good low: the gated clock runs");
+        trim = 4'd6;
+        #1;
+        check(filter_trim === 4'd6, "power-on with supply_good low: trim latches not open");
+        phase_to(9.0);
+        supply_good = 1'b1;
+        expect_restart("supply_good rising at power-on");
+        en = 1'b0;
+        expect_sleep("after the power-on");
+        expect_clock_stopped("after the power-on");
 
         // normal wake and sleep, at several phases of en against the clock
         for (int step = 0; step < 8; step++) begin
@@ -375,6 +425,101 @@ module wake_ctrl_tb;
             wait_periods(WAKE_CYCLES + 2);
             check(ready === 1'b1, "clock restarted while asleep: no ready");
         end
+        en = 1'b0;
+        expect_sleep("clock restarted");
+        expect_clock_stopped("clock restarted");
+
+        // supply_good falling during a wake, at several points of the count, and while ready
+        for (int step = 0; step < WAKE_CYCLES + 8; step += 6) begin
+            trim = 4'(step % 16);
+            phase_to(4.0);
+            en = 1'b1;
+            expect_wake($sformatf("supply dip %0d periods into a wake", step));
+            wait_periods(step);
+            phase_to(5.0 + 4.0 * (step / 6));
+            supply_good = 1'b0;
+            expect_supply_cut($sformatf("supply dip %0d periods into a wake", step));
+            supply_held = 1'b1;
+            edges = gated_edges;
+            trim = 4'(15 - step % 16);
+            wait_periods(10);
+            supply_held = 1'b0;
+            check(outputs_without_supply == 0, "supply dip: filter_en or ready rose while supply_good was low");
+            check(gated_edges == edges, "supply dip: the gated clock runs while supply_good is low");
+            check(filter_trim === 4'(15 - step % 16), "supply dip: trim latches not open");
+            phase_to(13.0);
+            supply_good = 1'b1;
+            expect_restart($sformatf("supply back after a dip %0d periods into a wake", step));
+            en = 1'b0;
+            expect_sleep("after a supply dip");
+            expect_clock_stopped("after a supply dip");
+        end
+
+        // supply_good pulses shorter than one period while ready: the same as a long dip
+        en = 1'b1;
+        expect_wake("short supply pulses");
+        wait_periods(WAKE_CYCLES + 2);
+        for (int step = 0; step < 24; step++) begin
+            width = 2.0 + (step % 3) * 12.0;
+            phase = (step / 3) * PERIOD / 8.0 + 0.3;
+            phase_to(phase);
+            supply_good = 1'b0;
+            expect_supply_cut("short supply pulse");
+            #(width - 1.0);
+            supply_good = 1'b1;
+            expect_restart($sformatf("short supply pulse of %0.1f ns at %0.2f ns", width, phase));
+        end
+        en = 1'b0;
+        expect_sleep("short supply pulses");
+        expect_clock_stopped("short supply pulses");
+
+        // supply_good low during a sleep: no output moves, and the clock stays stopped after it
+        rises = enable_rises;
+        readies = ready_rises;
+        trim = 4'd3;
+        phase_to(20.0);
+        supply_good = 1'b0;
+        expect_supply_cut("supply low asleep");
+        wait_periods(8);
+        phase_to(3.0);
+        supply_good = 1'b1;
+        wait_periods(6);
+        check(enable_rises == rises && ready_rises == readies, "supply low asleep: filter_en or ready rose");
+        expect_clock_stopped("supply low asleep");
+        en = 1'b1;
+        expect_wake("after a supply low asleep");
+        wait_periods(WAKE_CYCLES + 2);
+        check(ready === 1'b1, "after a supply low asleep: no ready");
+
+        // supply_good low with reset held: outputs stay at their reset values
+        phase_to(6.0);
+        rst_n = 1'b0;
+        #1;
+        held_in_reset = 1'b1;
+        edges = gated_edges;
+        wait_periods(3);
+        supply_good = 1'b0;
+        wait_periods(5);
+        supply_good = 1'b1;
+        wait_periods(5);
+        held_in_reset = 1'b0;
+        check(outputs_in_reset == 0, "supply low with reset held: an output left its reset value");
+        check(gated_edges == edges, "supply low with reset held: the gated clock runs");
+        trim = 4'd8;
+        phase_to(14.0);
+        rst_n = 1'b1;
+        expect_restart("released from reset after a supply low");
+
+        // supply_good low with the clock stopped: outputs low at once, wake once both are back
+        wait (clk === 1'b1);
+        #3 clock_running = 1'b0;
+        #100 supply_good = 1'b0;
+        expect_supply_cut("supply low with the clock stopped");
+        #500 supply_good = 1'b1;
+        #1000;
+        check(filter_en === 1'b0 && ready === 1'b0, "supply low with the clock stopped: outputs rose without a clock");
+        clock_running = 1'b1;
+        expect_restart("clock restarted after a supply low");
         en = 1'b0;
         expect_sleep("end");
         expect_clock_stopped("end");

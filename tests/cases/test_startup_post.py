@@ -146,3 +146,105 @@ def test_main_without_a_power_on_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         startup_post.main()
+
+
+# supply dip with en high
+
+DIP = 2.5e-6
+
+
+def dip_run(tau, ready_fall, ready_rise, cut=2.6e-6, back=3.1e-6, stop=4.2e-6, amplitude=0.05):
+    """Ramp to RAMP, a dip from DIP to 0.85 V and back by 3.1 us; the tone stops at cut and
+    rises again with tau from back; ready high from 2.2 us to ready_fall and again from ready_rise."""
+    times, _, supply = power_on(stop, tau)
+    outputs, ready, good = [], [], []
+    for index, t in enumerate(times):
+        if t < cut:
+            level = amplitude
+        elif t < back:
+            level = 0.0
+        else:
+            level = amplitude * (1 - math.exp(-(t - back) / tau))
+        outputs.append(level * math.sin(2 * math.pi * F * t))
+        if DIP <= t < DIP + 0.2e-6:
+            supply[index] = 1.2 - 0.35 * (t - DIP) / 0.2e-6
+        elif DIP + 0.2e-6 <= t < DIP + 0.4e-6:
+            supply[index] = 0.85
+        elif DIP + 0.4e-6 <= t < DIP + 0.6e-6:
+            supply[index] = 0.85 + 0.35 * (t - DIP - 0.4e-6) / 0.2e-6
+        ready.append(1.2 if 2.2e-6 <= t < ready_fall or t >= ready_rise else 0.0)
+        good.append(1.2 if 1e-6 <= t < 2.55e-6 or t >= 3.05e-6 else 0.0)
+    return times, outputs, supply, ready, good
+
+
+def test_dip_start_found():
+    times, _, supply, _, _ = dip_run(50e-9, 2.56e-6, 3.9e-6)
+    assert startup_post.dip_start(times, supply) == pytest.approx(DIP, abs=2e-9)
+
+
+def test_dip_margin_from_the_settling_after_the_supply_returns():
+    for tau, ready_rise in ((50e-9, 3.9e-6), (100e-9, 3.6e-6)):
+        times, outputs, supply, ready, good = dip_run(tau, 2.56e-6, ready_rise)
+        margin, invalid, final, fall, good_rise, recovery = startup_post.dip(times, outputs, supply, ready, good)
+        settled = 3.1e-6 + expected(tau)
+        assert final == pytest.approx(0.05, rel=0.01)
+        assert ready_rise - settled - 2 / F <= margin <= ready_rise - settled
+        assert invalid == 0
+        assert fall == pytest.approx(0.06e-6, abs=2e-9)
+        assert good_rise == pytest.approx(0.55e-6, abs=2e-9)
+        assert settled - 3.05e-6 <= recovery <= settled - 3.05e-6 + 2 / F
+
+
+def test_dip_ready_before_settling_is_negative():
+    times, outputs, supply, ready, good = dip_run(200e-9, 2.56e-6, 3.3e-6)
+    margin, _, _, _, _, _ = startup_post.dip(times, outputs, supply, ready, good)
+    assert margin < -200e-9
+
+
+def test_dip_counts_ready_high_on_a_lost_output():
+    # the tone stops at 2.6 us, and ready falls 100 ns or 250 ns later
+    for late, expected_ns in ((2.7e-6, 100e-9), (2.85e-6, 250e-9)):
+        times, outputs, supply, ready, good = dip_run(50e-9, late, 3.9e-6)
+        _, invalid, _, _, _, _ = startup_post.dip(times, outputs, supply, ready, good)
+        assert expected_ns - 1 / F <= invalid <= expected_ns + 1 / F
+
+
+def test_dip_counts_ready_rising_too_early():
+    times, outputs, supply, ready, good = dip_run(100e-9, 2.56e-6, 3.15e-6)
+    _, invalid, _, _, _, _ = startup_post.dip(times, outputs, supply, ready, good)
+    settled = 3.1e-6 + expected(100e-9)
+    assert settled - 3.15e-6 - 1 / F <= invalid <= settled - 3.15e-6 + 2 / F
+
+
+def test_dip_without_a_fall_of_ready_or_supply_good_fails():
+    times, outputs, supply, ready, good = dip_run(50e-9, 2.56e-6, 3.9e-6)
+    always = [1.2 if t >= 2.2e-6 else 0.0 for t in times]
+    with pytest.raises(ValueError):
+        startup_post.dip(times, outputs, supply, always, good)
+    with pytest.raises(ValueError):
+        startup_post.dip(times, outputs, supply, ready, [1.2] * len(times))
+    with pytest.raises(ValueError):
+        startup_post.dip(times, outputs, supply, [0.0] * len(times), good)
+
+
+def test_dip_without_a_dip_fails():
+    times, outputs, supply = power_on(3.5e-6, 50e-9)
+    with pytest.raises(ValueError):
+        startup_post.dip_start(times, supply)
+
+
+def test_dip_main_prints_the_figures_and_fails_without_files(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        startup_post.dip_main()
+    times, outputs, supply, ready, good = dip_run(50e-9, 2.56e-6, 3.9e-6)
+    write_columns(tmp_path / "startup_dip.txt", times, outputs, supply)
+    write_columns(tmp_path / "startup_dip_ready.txt", times, ready, good)
+    startup_post.dip_main()
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    settled = 3.1e-6 + expected(50e-9)
+    assert float(lines["ready_margin_dip_ns"]) * 1e-9 == pytest.approx(3.9e-6 - settled, abs=2 / F)
+    assert float(lines["ready_invalid_dip_ns"]) == 0
+    (tmp_path / "startup_dip_ready.txt").write_text("garbled\n")
+    with pytest.raises(ValueError):
+        startup_post.dip_main()
