@@ -3,7 +3,7 @@ wake, and the margin from each settling to the rise of ready; and the supply dip
 bench."""
 
 import bisect
-import math
+import collections
 import os
 import sys
 from pathlib import Path
@@ -95,20 +95,35 @@ def level_at(times, values, t):
 
 
 def invalid_ready(times, outputs, ready, threshold, start, final):
-    """Time from start to the end of the record during which ready is high while the output
-    envelope of that tone period lies more than 1 dB from the final envelope."""
+    """Time from start to the end of the record during which ready is high while the envelope of
+    the tone period that ends at that instant lies more than 1 dB from the final envelope.
+
+    Each instant looks back one period, so a period that ends while ready is high is judged as a
+    whole, and what the output does after ready falls is not ready's claim.
+    """
     period = 1 / wake_post.F_TONE
-    windows = wake_post.envelope(times, outputs, start, times[-1], period)
-    bad = [end - period for end, level in windows
-           if level <= 0 or abs(20 * math.log10(level / final)) > wake_post.WINDOW_DB]
+    low = final * 10 ** (-wake_post.WINDOW_DB / 20)
+    high = final * 10 ** (wake_post.WINDOW_DB / 20)
+    highest, lowest = collections.deque(), collections.deque()
     total = 0.0
-    for k in range(1, len(times)):
+    for k, t in enumerate(times):
+        while highest and outputs[highest[-1]] <= outputs[k]:
+            highest.pop()
+        highest.append(k)
+        while lowest and outputs[lowest[-1]] >= outputs[k]:
+            lowest.pop()
+        lowest.append(k)
+        while times[highest[0]] < t - period:
+            highest.popleft()
+        while times[lowest[0]] < t - period:
+            lowest.popleft()
+        if k == 0 or t <= start or t - period < times[0]:
+            continue
         if ready[k - 1] < threshold and ready[k] < threshold:
             continue
-        middle = (times[k - 1] + times[k]) / 2
-        index = bisect.bisect_right(bad, middle) - 1
-        if index >= 0 and middle < bad[index] + period:
-            total += times[k] - times[k - 1]
+        level = (outputs[highest[0]] - outputs[lowest[0]]) / 2
+        if not low <= level <= high:
+            total += t - times[k - 1]
     return total
 
 
