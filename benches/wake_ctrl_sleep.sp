@@ -25,7 +25,12 @@ Ren ens en 1k
 Rtrim trims trim 1k
 Rrst_held 0 rst_held 1k
 
-XC clk en fe ready rst ft0 ft1 ft2 ft3 trim trim trim 0 dvdd 0 wake_ctrl
+* supervisor: supply_good rises with a 1 ns edge as the supply ramp crosses 1.04 V
+Vsg sgs 0 pwl(0 0 {20n*1.04/dvdd} 0 {20n*1.04/dvdd+1n} {dvdd})
+Rsg sgs sg 1k
+Rsg_held sgs sg_held 1k
+
+XC clk en fe ready rst sg ft0 ft1 ft2 ft3 trim trim trim 0 dvdd 0 wake_ctrl
 XDR fe ft0 ft1 ft2 ft3 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers
 Cready ready 0 20f
 Crun run 0 6p
@@ -38,7 +43,7 @@ Ct2 t2 0 0.1p
 Ct3 t3 0 0.1p
 
 * held in reset
-XCR clk en fe_r ready_r rst_held ft0_r ft1_r ft2_r ft3_r trim trim trim 0 dvdd_reset 0 wake_ctrl
+XCR clk en fe_r ready_r rst_held sg_held ft0_r ft1_r ft2_r ft3_r trim trim trim 0 dvdd_reset 0 wake_ctrl
 XDRR fe_r ft0_r ft1_r ft2_r ft3_r run_r run_b_r hold_r hold_b_r t0_r t1_r t2_r t3_r vdd 0 drivers
 Cready_r ready_r 0 20f
 Crun_r run_r 0 6p

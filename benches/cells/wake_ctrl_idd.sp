@@ -25,7 +25,11 @@ Rrst rsts rst 1k
 Ren ens en 1k
 Rtrim trims trim 1k
 
-XC clk en fe ready rst ft0 ft1 ft2 ft3 trim 0 trim 0 dvdd 0 wake_ctrl
+* supervisor: supply_good rises with a 1 ns edge as the supply ramp crosses 1.04 V
+Vsg sgs 0 pwl(0 0 {20n*1.04/dvdd} 0 {20n*1.04/dvdd+1n} {dvdd})
+Rsg sgs sg 1k
+
+XC clk en fe ready rst sg ft0 ft1 ft2 ft3 trim 0 trim 0 dvdd 0 wake_ctrl
 XDR fe ft0 ft1 ft2 ft3 run run_b hold hold_b t0 t1 t2 t3 vdd 0 drivers
 Cready ready 0 20f
 Crun run 0 6p

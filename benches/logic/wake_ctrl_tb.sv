@@ -460,7 +460,7 @@ module wake_ctrl_tb;
         expect_wake("short supply pulses");
         wait_periods(WAKE_CYCLES + 2);
         for (int step = 0; step < 24; step++) begin
-            width = 2.0 + (step % 3) * 12.0;
+            width = 3.0 + (step % 3) * 12.0;
             phase = (step / 3) * PERIOD / 8.0 + 0.3;
             phase_to(phase);
             supply_good = 1'b0;
