@@ -27,8 +27,9 @@ Vsgp sgp 0 pwl(0 0 {sg_on} 0 {sg_on+1n} 1 {sg_off} 1 {sg_off+1n} 0 {sg_back} 0 {
 Bsg sgs 0 v=v(sgp)*v(dvdd)
 Rsg sgs supply_good 1k
 
-* reference current that comes up with the supply
-Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
+* reference current that comes up with the supply and holds its value from 1.0 V up, as the
+* chip's reference generator would once it has its headroom
+Bref 0 iref i=20u*(temper+273.15)/300.15*min(v(vdd)/1.0, 1)
 
 * source at the filter's own common mode, 25 ohm a side
 Ecm cm 0 vcm 0 1

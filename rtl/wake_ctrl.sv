@@ -23,22 +23,7 @@ module wake_ctrl #(
     output logic       ready
 );
 
-    // The count is a 5-bit LFSR with XNOR feedback from bits 4 and 2, which runs through 31
-    // states from zero, so WAKE_CYCLES may be 2 to 31.
-    localparam int COUNT_BITS = 5;
-
-    // written in the Verilog-2005 form, because the flow's Yosys reader takes no other
-    function [COUNT_BITS-1:0] count_after;
-        input integer steps;
-        integer step;
-        begin
-            count_after = '0;
-            for (step = 0; step < steps; step = step + 1)
-                count_after = {count_after[3:0], ~(count_after[4] ^ count_after[2])};
-        end
-    endfunction
-
-    localparam logic [COUNT_BITS-1:0] COUNT_DONE = count_after(WAKE_CYCLES - 1);
+    localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
 
     logic                  reset_n;
     logic                  gate_closed;
@@ -86,18 +71,17 @@ module wake_ctrl #(
         end else begin
             en_sync   <= {en_sync[0], en};
             filter_en <= en_sync[1];
-            ready     <= filter_en & en_sync[1] & (ready | count == COUNT_DONE);
+            ready     <= filter_en & en_sync[1] & (count == COUNT_BITS'(WAKE_CYCLES - 1));
         end
 
     // The count has no reset of its own, which keeps the reset net within one cell's fanout. It
     // clears on every edge until filter_en and en_sync[1] are both high, and that takes two edges
-    // after reset at least. An LFSR in place of a binary counter saves the incrementer and its hold,
-    // whose leakage counts in power-down, so the count runs on and ready holds itself once set.
+    // after reset at least.
     always_ff @(posedge gated_clk)
         if (!(filter_en & en_sync[1]))
             count <= '0;
-        else
-            count <= {count[3:0], ~(count[4] ^ count[2])};
+        else if (count != COUNT_BITS'(WAKE_CYCLES - 1))
+            count <= count + 1'b1;
 
     // trim latches
     // Latches in place of enabled flops save four multiplexers and the clock edge after the sleep
