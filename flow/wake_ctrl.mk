@@ -9,6 +9,10 @@ export SDC_FILE      = $(WAKE_CTRL_ROOT)/flow/wake_ctrl.sdc
 # Port buffers stay out, because every cell leaks into the power-down current at fast, 125 C.
 export DONT_BUFFER_PORTS = 1
 
+# The double-drive AOI that synthesis picked for one count bit leaks twice the single one, with
+# slack to spare.
+export DONT_USE_CELLS += sg13g2_a21oi_2
+
 # floorplan
 # The kit's power grid needs a core of about 55 um for its TopMetal1 straps, more than the
 # cells need.
@@ -34,6 +38,11 @@ export CTS_BUF_DISTANCE = 100
 # The tree drives ten flops at 32 MHz, and its buffers leak in power-down, so it takes the
 # smallest one.
 export CTS_BUF_LIST = sg13g2_buf_1
+
+# ORFS's own CTS arguments with the dummy load left out, because the inverter that CTS adds to
+# balance the leaves leaks 17 nA in power-down at fast, 125 C.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load
 
 # Timing repair after the tree runs in POST_CTS_TCL with the propagated clock. ORFS unsets
 # SDC_FILE by then, so the path goes under a name of our own.

@@ -2,9 +2,11 @@
 
 wake_ctrl sits between the filter's `en` and `trim` pins and the drivers cell. It runs on the 32 MHz system clock from the digital supply `dvdd`, a corner parameter equal to `vdd`. The pin `en` passes two synchroniser flops, and one more flop then moves `filter_en`, the drivers' single enable, on one clock edge. The drivers make the fine order of `run` and the holds from that one input, so the controller never times them in clock periods. The trim pins pass into `filter_trim` through four latches that are open while `filter_en` is low and closed while it is high, so a code written while the filter runs is taken as it goes to sleep. `ready` rises 24 clock periods (750 ns) after `filter_en`. The worst wake in CI is 566.7 ns from `en` at slow process, 1.08 V, 125 C, 2 to 3 periods of it in the controller, so the filter's own part is at most about 505 ns. The first version counted 16 periods (500 ns), which that crossing showed to be too few once the controller was in the wake bench.
 
+`ready` claims a settled output, so it must follow the supply as well as the clock. The input `supply_good` comes from the chip's supply supervisor and is high while `vdd` is within the filter's working range. It acts as a second reset: while it is low the controller is held exactly as with `rst_n` low, so the filter sleeps and `ready` is low, and once it rises the wake starts again from the reset synchroniser. The section on supply good gives its requirement and the reasons for taking it from the chip.
+
 In power-down an OR gate in front of the clock tree holds the clock of every flop high. Its second input is high in two cases only: while reset is released and `en` and every state bit are low, and while `rst_n` is low. The state bits change just after a rising edge of `clk`, while `clk` is high and already holds the gate's output, so they never cut a clock pulse. `en` acts at any time. Its rise releases the clock with a falling edge, so the first rising edge that the flops see is a whole one from `clk`. A short `en` pulse that falls again while `clk` is low can give one early rising edge, but at that edge every flop except the first synchroniser has D equal to Q, so only the synchroniser can change, and that is its job. The gate and the trim latches are the kit's cells (`sg13g2_or2_1`, `sg13g2_dllrq_1`), placed in the RTL so that synthesis cannot restructure the clock path.
 
-Reset is asserted asynchronously by `rst_n` and released through two flops of its own, whose output `core_rst_n` resets the synchroniser, `filter_en` and `ready`. The trim latches take `rst_n` itself. While `rst_n` is low the clock gate is shut, because every flop that drives an output is held by its reset then. A rise of `rst_n` opens the gate for the two reset flops, again with a falling edge, and the gate shuts after their second edge unless `en` is high. A fall of `rst_n` shuts the gate only through `core_rst_n`, so the edge that shutting can make reaches flops that their reset already holds. The count has no reset. It is cleared on every edge until `filter_en` and the second synchroniser flop are both high, which is at least two edges after reset, and leaving out its reset keeps the reset net within the fanout of one cell, so the flow adds no buffers to it.
+Reset is asserted asynchronously by `rst_n` or `supply_good` (an AND of the two) and released through two flops of its own, whose output `core_rst_n` resets the synchroniser, `filter_en` and `ready`. The trim latches take `rst_n` itself, so a low `supply_good` leaves them open with `filter_en` low and they follow the trim pins. While `rst_n` is low the clock gate is shut, because every flop that drives an output is held by its reset then. A release of reset opens the gate for the two reset flops, again with a falling edge, and the gate shuts after their second edge unless `en` is high. Reset shuts the gate only through `core_rst_n`, so the edge that shutting can make reaches flops that their reset already holds. The count has no reset. It is cleared on every edge until `filter_en` and the second synchroniser flop are both high, which is at least two edges after reset, and leaving out its reset keeps the reset net within the fanout of one cell, so the flow adds no buffers to it.
 
 A first version gated with the kit's latch-based cell (`sg13g2_lgcp_1`) and kept the trim code in enabled flops. The gate's latch toggles with `clk` even when shut and drew 0.56 uA from `dvdd` at fast, 1.32 V, 125 C, and the flow added 16 hold buffers because the clock uncertainty also applied to hold. That netlist drew 3.05 uA in power-down at fast, so it could not join the filter within the specification's 5 uA (design note on the controller's leakage).
 
@@ -12,6 +14,7 @@ A first version gated with the kit's latch-based cell (`sg13g2_lgcp_1`) and kept
 |---|---|---|
 | clk | in | 32 MHz system clock |
 | rst_n | in | asynchronous reset, low active |
+| supply_good | in | high while the supply is within the working range, from the chip's supervisor; low acts as a reset |
 | en | in | asynchronous enable pin |
 | trim[3:0] | in | trim pins |
 | filter_en | out | to the drivers' `en` |
@@ -21,6 +24,35 @@ A first version gated with the kit's latch-based cell (`sg13g2_lgcp_1`) and kept
 ## Timing
 
 For example, with `en` rising 1 ns before a clock edge, the first synchroniser flop takes it at that edge, the second one period later, and `filter_en` rises at the third edge, about 63 ns after `en`. With `en` rising just after an edge the delay is almost 94 ns. From `en` to `filter_en` is therefore 2 to 3 clock periods (62.5 to 93.75 ns) in both directions, and `en` to `ready` is at most 27 periods (844 ns). When reset is released with `en` already high, the two reset flops take the first two edges and the synchroniser the next three, so `filter_en` rises 4 to 5 periods (125 to 156 ns) after `rst_n`.
+
+## Supply good
+
+The filter only settles once its supply is high enough, while a count of clock periods knows nothing of the supply, so `ready` needs a supply condition. We measured where the filter stops working with the supply floor bench (`benches/supply_floor.sp`). It takes the code that the trim search chooses at the corner's own supply, keeps it, and steps `vdd` down in 10 mV steps, with the reference current at its full value, until the gain at 30 MHz leaves 1 dB of its value at the corner's supply. The lowest supply that still passes is the floor.
+
+| Corner | Code | Floor |
+|---|---|---|
+| typical | 7 | 0.95 V |
+| slow (ss, 1.08 V, -40 C) | 4 | 1.02 V |
+| fast (ff, 1.32 V, 125 C) | 7 | 0.99 V |
+| ss, 1.08 V, 125 C | 1 | 1.00 V |
+| ff, 1.32 V, -40 C | 15 | 0.92 V |
+
+Below the floor the gain drops steeply. At slow it reads -0.49 dB at 1.02 V and -3.0 dB at 1.01 V against its value at 1.08 V, and 17.6 dB down at 0.98 V. A supply-good threshold must therefore lie between 1.02 V and 1.08 V, a window of 60 mV (±2.9% around 1.05 V) that has to hold over process, temperature and mismatch.
+
+We weighed a detector of the IP's own against an input from the chip. The IP has no voltage reference of its own, only the PTAT current `iref`, so a detector would compare a divided `vdd` with the gate-source voltage of an NMOS that carries a share of `iref`. For an LV NMOS of 2/1 um at 1 uA (PTAT), `benches/supply_detector.sp` reads 270 mV at typical, 349 mV at slow, 264 mV at ss, 125 C, 175 mV at fast and 260 mV at ff, -40 C. With the divider set for a trip at 1.06 V at typical, the trip point would move from 0.69 V (fast) to 1.37 V (slow), about ±0.35 V against the window of ±30 mV. Trimming one corner leaves the temperature drift of the threshold voltage, so a detector that fits needs a bandgap, which the chip's supply supervisor already has. `supply_good` is therefore an input from that supervisor, with these requirements:
+
+| Parameter | Requirement |
+|---|---|
+| Rising threshold | `vdd` between 1.04 and 1.08 V |
+| Falling threshold | between 1.04 V and the rising threshold |
+| Delay from `vdd` above the rising threshold to `supply_good` high | any, no minimum |
+| Delay from `vdd` below the falling threshold to `supply_good` low | 20 ns at most, for a supply that falls by up to 1 V/us |
+| Low pulse | 3 ns at least, with edges of 1 ns at most |
+| Level | CMOS on `dvdd`, as `rst_n` |
+
+The 20 mV from the floor to the lowest threshold keep the filter working while `supply_good` falls: at 1 V/us, 20 ns is the time from 1.04 V to 1.02 V. For a faster supply fall the supervisor must be correspondingly faster. The low pulse is set by the kit flop's reset pulse width (2.1 ns at a 1.26 ns edge in the slow Liberty) behind the AND that joins the two resets.
+
+When `supply_good` rises with `rst_n` and `en` high, `filter_en` rises 4 to 5 periods (125 to 156 ns) later, as after a release of `rst_n`, and `ready` 24 periods after that.
 
 ## Bad inputs
 
@@ -36,8 +68,14 @@ Each case has one defined outcome, and the logic bench checks it.
 | reset while active | every output low at once, with or without a clock, and the filter wakes again after release if `en` is high |
 | reset held with the clock running | every output low, and the gated clock held high without an edge, whatever `en` and `trim` do |
 | clock stopped, high or low | every output holds, and `en` is followed within 3 periods once the clock runs again |
+| `supply_good` low at power-on | `filter_en` and `ready` low and the clock gate shut, whatever `rst_n`, `en` and the clock do, with the trim latches open |
+| `supply_good` falling during a wake or while `ready` | `filter_en` and `ready` low at once, so the drivers close the holds and the filter sleeps, and the wake starts again when it rises |
+| `supply_good` low during a sleep | no output moves, and after its rise the gate opens for the two reset flops only |
+| `supply_good` low with reset held | every output stays at its reset value |
+| `supply_good` low with the clock stopped | `filter_en` and `ready` low at once and low until the clock runs with `supply_good` high, then `filter_en` follows `en` 4 to 5 periods later |
+| `supply_good` pulse shorter than one period | the same as a long low: outputs low at once, and `filter_en` high again 4 to 5 periods after the pulse ends |
 
-A pulse shorter than one period can be sampled at one edge at most, so these cases can end either way, but never with `ready` high or a `filter_en` pulse shorter than a period. Note that a stopped clock also stops the controller from putting the filter to sleep. Reset still works then.
+An `en` pulse shorter than one period can be sampled at one edge at most, so these cases can end either way, but never with `ready` high or a `filter_en` pulse shorter than a period. Note that a stopped clock also stops the controller from putting the filter to sleep. Reset still works then.
 
 ## Verification
 
@@ -61,7 +99,7 @@ The wake, powerdown and startup benches put the controller between their `en` an
 
 The wake bench (`benches/wake_bench.py`) first runs the trim bench's code search at its corner on the filter alone (`benches/wake_code.sp`), because a d_cosim deck cannot run the AC searches and the transient in one ngspice run, and then wakes the filter four times at that code (`benches/wake.sp`). Both the wake and the startup bench record `ready` after its buffer and print `ready_margin_ns`, the time from the instant at which the output envelope settles within 1 dB for good (the instant that the wake figure ends at) to the rise of `ready`, the smallest over every wake of the run. A wake without a rise of `ready` is an error.
 
-The startup bench runs three power-on cases, each as a deck of its own (`benches/startup_bench.py`), with a 10 us supply ramp:
+The startup bench (`benches/startup_bench.py`) first runs the same code search as the wake bench at its corner and then three power-on cases at that code, each as a deck of its own, with a 10 us supply ramp:
 
 | Case | en | Clock | rst_n released | Figure |
 |---|---|---|---|---|
@@ -69,7 +107,11 @@ The startup bench runs three power-on cases, each as a deck of its own (`benches
 | reset after the ramp | follows the supply | from 10 us | at 10.2 us | `startup_settle_reset_us` |
 | late wake | low until 50 us | from 49 us | at 10.2 us | `startup_wake_ns` |
 
-In the first case the filter is enabled while the supply still rises. `startup_settle_us` is the worse of the first two, each from the end of the ramp. The clock and `rst_n` pins follow `dvdd` there, as the chip's clock and power-on reset would. For the margin of `ready` the first case takes the settling instant from windows that start as reset rises, because there the output can settle before the ramp ends.
+The clock, `rst_n` and `supply_good` follow `dvdd` there, as the chip's clock, power-on reset and supervisor would. `supply_good` rises with a 1 ns edge through 1 kohm as the ramp crosses 1.04 V, the lowest threshold that the requirement allows and so the earliest `ready`. In the first case the controller therefore leaves reset only then, and the filter wakes while the supply still rises from 1.04 V to its final value. The reference current comes up with the supply and holds its value from 1.0 V up. `startup_settle_us` is the worse of the first two, each from the end of the ramp. For the margin of `ready` the first case takes the settling instant from windows that start as reset rises, because there the output can settle before the ramp ends.
+
+The brownout bench (`benches/brownout_bench.py`) runs the code search and then `benches/startup_dip.sp` on the same circuit: the power-on of the second case, and at 11.5 us, with `ready` high, a dip of `vdd` and `dvdd` to 0.85 V in 1 us, 1 us there and 1 us back. `supply_good` falls 20 ns after the supply crosses 1.04 V on the way down, the longest delay allowed, and rises as it crosses 1.04 V on the way up. It prints `ready_margin_dip_ns`, from the output settling for good, read from the start of the dip, to the rise of `ready` after it, and `ready_invalid_dip_ns`, the time from the start of the dip on during which `ready` is high while the envelope of the tone period that ends at that instant lies more than 1 dB from the final envelope. A dip in which `ready` or `supply_good` never falls is an error.
+
+The supply floor bench (`benches/supply_floor.sp`) runs the code search on the filter alone and then AC runs at 30 MHz with `vdd` stepped down, as described under supply good. Its row holds the floor below the supervisor's lowest threshold.
 
 The powerdown bench (`benches/powerdown_bench.py`) adds the controller's `dvdd` current to the filter's `vdd` current in `idd_ua`. The current comes from a second run at the same corner and sample (`benches/wake_ctrl_sleep.sp`) with the routed netlist as the kit's standard cells. One controller wakes the drivers cell for a few clock periods, puts it to sleep and then stays in power-down with the clock running. A second one on its own `dvdd` source sees the same pins with `rst_n` held low throughout. The bench prints both currents and counts the worse. The controller's outputs drive only gates, so no steady current passes between the two supplies and they add. The trim bench sets its codes on the filter's pins, because its AC searches need the filter active, where the controller's latches are closed.
 

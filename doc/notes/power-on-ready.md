@@ -17,9 +17,9 @@ count delays `ready` on every wake and takes two more flops of leakage in power-
 With reset released at 0.9 of the supply (9 us) and the count of 24, the margins were
 408.5 ns at slow and 608.3 ns at fast.
 
-The fix is not made yet. The two ways out are a rule that `rst_n` is released only once the
-supply is within its operating range, which the power-on reset of the chip must then meet, or a
-supply-good input from the analog side that holds `ready` low.
+The two ways out were a rule that `rst_n` is released only once the supply is within its
+operating range, which the power-on reset of the chip must then meet, or a supply-good input
+that holds `ready` low.
 
 Later, the signoff run in .ci/run on a clean clone of commit 4160d1f (biquad1 extracted, the rest
 schematic, the controller in d_cosim), which carries the CMFB's
@@ -30,3 +30,30 @@ climbs only about 8 mVpp per us where it crosses the 1 dB bound, so a change of 
 final envelope that the record ends on moves the instant by some 100 to 250 ns. Which of the two
 changes moved it was not run apart. The sign at typical is therefore not a figure to rely on
 either way: the row misses while `ready` counts periods inside a ramp.
+
+## Fix: supply_good
+
+The controller now has the input `supply_good` from the chip's supply supervisor, joined with
+`rst_n` into one reset, so the controller stays in reset until the supply reaches the
+supervisor's threshold and the filter wakes from its power-down state on a supply within its
+working range. The controller document gives the requirement on the supervisor (rising and
+falling threshold within 1.04 to 1.08 V, fall within 20 ns) and the reasons for an input
+rather than a detector of the IP's own. The supply floor bench found that the gain at 30 MHz
+stays within 1 dB of its value at the corner's supply down to 1.02 V at slow, the highest floor
+of the five corners and crossings run, and that an NMOS threshold detector would move by about
+±0.35 V over the corners (`signoff sim signoff/baffle_wake.toml supply_floor --corner CORNER`,
+`--samples 0`, commit 7e1705c, biquad1 extracted, the rest schematic).
+
+The startup benches now drive `supply_good` as a supervisor at the bottom of its window would:
+it rises as the ramp crosses 1.04 V with no delay, and in the dip it falls 20 ns after the
+supply crosses 1.04 V on the way down. They also power up at the code that the trim search
+chooses at the corner, as the wake bench does, where they used code 7 at every corner before.
+The reference current in these benches comes up with the supply and holds its value from
+1.0 V up, where it used to follow the supply all the way to its final value. With a reference
+that followed the supply through a dip from 1.32 V, the dip bench at fast read 91 ns of `ready`
+high on an output already 1.04 dB low at 1.07 V, because the filter's Gm followed the reference
+down (`brownout --corner fast`, on commit ffc4d9c).
+
+The power-on case with reset released at 0.7 of the ramp is unchanged: `rst_n` still rises at
+7 us. The filter now wakes 4 to 5 periods after `supply_good` rises, and `ready` rises 24
+periods after that, once the supply is near its final value. RESULTS_TABLE
