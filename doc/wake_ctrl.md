@@ -81,9 +81,9 @@ An `en` pulse shorter than one period can be sampled at one edge at most, so the
 
 The logic bench (`bash benches/logic/run_logic.sh`, through `signoff sim signoff/baffle_wake.toml logic`) runs three parts:
 
-- a self-checking Icarus testbench with wakes and sleeps at 8 phases of `en` against the clock, 24 short pulses and 24 short gaps, aborted wakes, trim changes, resets, reset held with the clock running and stopped clocks, which prints `failures`,
-- a reset test in Icarus that starts with unknown inputs and no clock and counts every output bit that is ever unknown after reset (`unknown_outputs`),
-- the controller in ngspice's d_cosim (Icarus) driving the transistor drivers cell at typical, with 20 ps bridge edges behind 1.8 kohm, the output resistance of the kit's smallest flip-flop, which checks `run`, `run_b`, the holds and `t0` to `t3` and prints `failures`.
+- a self-checking Icarus testbench with wakes and sleeps at 8 phases of `en` against the clock, 24 short pulses and 24 short gaps, aborted wakes, trim changes, resets, reset held with the clock running and stopped clocks, and every `supply_good` case of the table above (low at power-on, falling at six points of a wake and while `ready`, 24 pulses of 3, 15 and 27 ns at 8 phases, low during a sleep, with reset held and with the clock stopped), which prints `failures`,
+- a reset test in Icarus that starts with unknown inputs, `supply_good` among them, and no clock, releases reset before `supply_good` rises, dips `supply_good` in a wake with the clock running and stopped, and counts every output bit that is ever unknown after reset (`unknown_outputs`),
+- the controller in ngspice's d_cosim (Icarus) driving the transistor drivers cell at typical, with 20 ps bridge edges behind 1.8 kohm, the output resistance of the kit's smallest flip-flop, which checks `run`, `run_b`, the holds and `t0` to `t3`, and that the holds close within 20 ns of a fall of `supply_good` and before `run` falls, and prints `failures`.
 
 The Icarus runs take the kit's own Verilog models of the clock gate and the trim latches. The d_cosim deck with the drivers loads them with an estimate of the filter's gate and wire load (6 pF on `run` and `run_b`, 0.3 pF on the holds, 0.1 pF on each trim line). A second d_cosim deck (`benches/logic/cosim_model.sp`) has the controller drive the Verilog-A filter model, fitted at typical by the model bench's own fit, with a 100 mVpp, 30 MHz tone: after each of two wakes it checks that every period of the output from the rise of `ready` to the sleep stays within 1 dB of the settled amplitude, and that `ready` stays low and the output quiet during the sleep. On the merge of the controller with the model it read 108 mVpp within 0.3 mV over both wakes, with `ready` 577 ns after `en` (`signoff sim signoff/baffle_wake.toml logic --corner typical`, model).
 
@@ -91,7 +91,7 @@ The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchron
 
 ## Flow
 
-`flow/run_flow.sh` takes the RTL through the kit's stock OpenROAD flow in `$FLOW_HOME`, with its run-time files under `build/flow`. It repairs at the slow and fast corners together, times both with a 5% derate on a propagated clock, routes, fills and runs the kit's DRC deck. The deck's 13 global density rules are counted apart (`density_rules_missed`), because they hold over a whole die and not over a 110 um block. The flow takes about one minute on one thread.
+`flow/run_flow.sh` takes the RTL through the kit's stock OpenROAD flow in `$FLOW_HOME`, with its run-time files under `build/flow`. It repairs at the slow and fast corners together, times both with a 5% derate on a propagated clock, routes, fills and runs the kit's DRC deck. The deck's 13 global density rules are counted apart (`density_rules_missed`), because they hold over a whole die and not over a 110 um block. The flow takes about one minute on one thread. Three settings are there for the power-down current only: the clock tree is built without the dummy load that CTS adds to balance its leaves, its root buffer is removed after CTS so that the clock gate drives the two leaf buffers itself, and the double-drive `sg13g2_a21oi_2` is not used.
 
 ## In the whole circuit
 
@@ -119,47 +119,48 @@ A d_cosim deck can run one analysis only, because Icarus cannot start again with
 
 ## Results
 
-The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-j 1` and `--samples 0` on the tree of commit b565684 (the start-up run at typical on f88addd, whose benches and RTL are the same). biquad1 is its extraction and every other filter cell its schematic, and in the wake, powerdown and startup benches the controller is its RTL in d_cosim, except for the `dvdd` currents, which come from the routed netlist as transistors.
+The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-j 1` and `--samples 0`. biquad1 is its extraction and every other filter cell its schematic, and in the wake, powerdown, startup and brownout benches the controller is its RTL in d_cosim, except for the `dvdd` currents, which come from the routed netlist as transistors. The run times are CPU times on the shared machine, each with its code search (about 30 s).
 
-| Figure | Value | Source | Command |
+| Figure | Value | Source | Run |
 |---|---|---|---|
-| logic bench failures (Icarus, d_cosim with the drivers, d_cosim with the model) | 0, 0, 0 | RTL, drivers schematic, model | `logic --corner typical` |
+| logic bench failures (Icarus, d_cosim with the drivers, d_cosim with the model) | LOGIC_FAILURES | RTL, drivers schematic, model | `logic --corner typical`, LOGIC_COMMIT, 1.6 min |
 | unknown outputs after reset | 0 | RTL | the same |
-| worst setup slack, slow and fast | 23.75 ns | routed, OpenRCX SPEF | `flow --corner typical` |
-| worst hold slack, slow and fast | 0.080 ns | routed, OpenRCX SPEF | the same |
+| `supply_good` falling to the holds closing, d_cosim with the drivers | CUT_LATENCY | RTL, drivers schematic | the same |
+| worst setup slack, slow and fast | 23.84 ns | routed, OpenRCX SPEF | `flow --corner typical`, db08747, 1.2 min |
+| worst hold slack, slow and fast | 0.086 ns | routed, OpenRCX SPEF | the same |
 | routing DRC, kit deck without density, antennas | 0 | routed | the same |
-| cells | 50, of which 11 flops, 4 latches, 3 clock buffers and 6 tie cells | routed | the same |
-| `dvdd` in power-down at fast, reset released | 1.44 uA | routed netlist | `powerdown --corner fast` |
-| `dvdd` in power-down at fast, reset held, clock running | 1.30 uA | routed netlist | the same |
-| power-down current at fast, `vdd` and `dvdd` (`idd_ua`) | 4.48 uA (3.03 filter, 1.44 controller) | filter and routed netlist | the same |
+| cells | 48, of which 11 flops, 4 latches, 2 clock buffers and 6 tie cells | routed | the same |
+| `dvdd` in power-down at fast, reset released | 1.437 uA | routed netlist | `benches/wake_ctrl_sleep.sp` at fast, db08747, 2.4 min |
+| `dvdd` in power-down at fast, reset held, clock running | 1.284 uA | routed netlist | the same |
 
-The wake and start-up runs, with the margin of `ready` after the settled output:
+The `dvdd` currents come from the powerdown bench's controller deck run on its own, through a configuration that adds it as a bench beside `signoff/baffle_wake.toml` (`build/ctrl_sleep.toml`, not committed). The same deck on the netlist of commit 86f45a6 read 1.443 and 1.302 uA. The powerdown bench itself was not run in this step, so `idd_ua` was not measured on the new netlist. With the filter's 3.04 uA of CI4 it would be 4.48 uA.
 
-| Run | Code | Wake or settling | `ready` margin | Run time |
-|---|---|---|---|---|
-| wake, typical | 7 | 166.7 ns | 651.1 ns | 10.0 min |
-| wake, ff, 1.32 V, -40 C | 15 | 200.0 ns | 642.8 ns | 9.7 min |
-| wake, ss, 1.08 V, 125 C | 2 | 466.7 ns | 376.4 ns | 10.2 min |
-| start-up, typical, reset at 0.7 of the ramp | 7 | 0.033 us | 108.6 ns | 7.6 min |
-| start-up, typical, reset 200 ns after the ramp | 7 | 0.467 us | 629.5 ns | 5.0 min |
-| start-up, typical, late wake | 7 | 166.7 ns | 679.5 ns | 1.0 min |
-| start-up, slow, reset at 0.7 of the ramp | 7 | 0.033 us | -1457.8 ns | 11.6 min for the three cases |
-| start-up, slow, reset 200 ns after the ramp | 7 | 0.567 us | 529.6 ns | |
-| start-up, slow, late wake | 7 | 266.7 ns | 579.7 ns | |
-| start-up, fast, reset at 0.7 of the ramp | 7 | 0.033 us | -191.6 ns | 13.6 min for the three cases |
-| start-up, fast, reset 200 ns after the ramp | 7 | 0.467 us | 629.5 ns | |
-| start-up, fast, late wake | 7 | 200.0 ns | 646.0 ns | |
+Start-up at the chosen code, with the supervisor's `supply_good` (the three cases of one run share its code):
 
-The wake run times include the code search (about 30 s) and were taken on the shared machine beside other runs. The wake deck's largest time step is 1 ns. At 0.4 ns, as before, a typical run took about 14.5 min under the same load, and the wake and the margin were the same (166.7 and 651.1 ns), with the settled envelope 0.6% lower, because the 30 MHz peaks are sampled more coarsely. With reset released inside the ramp, `ready` rises about 0.91 us after reset, while the supply is at about 0.78 of its final value. At typical the output has settled by then, 108.6 ns before it, but at slow and fast it has not, so `ready_margin_startup` is missed there (design note on ready during a power-on). With reset released at 0.9 of the supply instead (9 us), the same runs read margins of 408.5 ns (slow) and 608.3 ns (fast). The settling after the ramp reads one tone period in this case, because the output has settled when the ramp ends.
+| Corner | Code | Settling after the ramp, worse case | `ready` margin, reset at 0.7 of the ramp | reset after the ramp | late wake | Run time | Commit |
+|---|---|---|---|---|---|---|---|
+| typical | 7 | 0.467 us | 631.2 ns | 629.5 ns | 679.4 ns | 5.4 min | 33c1214 |
+| slow | 4 | 0.500 us | 500.0 ns | 596.1 ns | 646.4 ns | 5.5 min | db08747 |
+| fast | 7 | 0.500 us | 583.3 ns | 629.3 ns | 646.2 ns | 5.3 min | db08747 |
+| ss, 1.08 V, 125 C | 1 | 0.533 us | 533.4 ns | 562.8 ns | 646.1 ns | 5.1 min | db08747 |
+| ff, 1.32 V, -40 C | 15 | 0.500 us | 616.6 ns | 595.9 ns | 679.6 ns | 5.9 min | 33c1214 |
 
-The signoff run in .ci/run on a clean clone of commit 4160d1f (biquad1 extracted, every other filter cell its schematic, the controller in d_cosim and its `dvdd` currents from the routed netlist as transistors) carries the CMFB's range repair at ss, 1.08 V, 125 C and start-up records that end 5 us after the ramp in place of 15 us. There the wake at ss, 1.08 V, 125 C reads 200.0 ns at code 1 with a `ready` margin of 642.8 ns, every wake margin is 642.8 ns or more, the power-on margins read -158.0 ns (typical), -1457.8 ns (slow) and -424.8 ns (fast), and `idd_ua` at fast reads 4.49 uA (3.04 uA filter, 1.44 uA controller with reset released, 1.30 uA with reset held). The power-on margin at typical changed sign between the two runs; the design note on ready during a power-on says why it moves so easily.
+In the power-on case the filter wakes 4 to 5 periods after `supply_good` rises. At slow, for example, `supply_good` rises at 9.63 us, `filter_en` at 9.78 us, the output is within 1 dB for good from 10.03 us and `ready` rises at 10.53 us. The settling after the ramp reads one tone period in that case, because the output has settled when the ramp ends.
 
-The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was also simulated alone with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`), on the netlist of commit b565684.
+The supply dip of the brownout bench, with `vdd` and `dvdd` down to 0.85 V and back:
 
-| Corner | en to run | en to hold on sleep | run to ready | dvdd, clock running | dvdd, clock stopped |
-|---|---|---|---|---|---|
-| typical | 95.4 ns | 91.2 ns | 744.3 ns | 0.011 uA | 0.009 uA |
-| slow | 102.4 ns | 93.1 ns | 737.6 ns | 0.002 uA | 0.001 uA |
-| fast | 93.3 ns | 90.5 ns | 746.2 ns | 1.43 uA | 1.43 uA |
+| Corner | Code | `ready` low after the dip starts | `supply_good` back to settled output | `ready` margin after the dip | `ready` high on an unsettled output | Run time | Commit |
+|---|---|---|---|---|---|---|---|
+| typical | 7 | 475.1 ns | 228.0 ns | 668.8 ns | 0 ns | 2.1 min | db08747 |
+| slow | 4 | 190.5 ns | 213.0 ns | 681.8 ns | 0 ns | 2.1 min | db08747 |
+| fast | 7 | 614.8 ns | 265.2 ns | 614.1 ns | 0 ns | 2.4 min | 33c1214 |
 
-The bench ramps both supplies from zero with reset low, because at slow, -40 C ngspice found no DC operating point for the flops. The delays are at half supply and include the drivers. At fast the current is the leakage of the eleven flops and the rest of the thin-oxide cells at 125 C, and the gated clock adds nothing. That is above the plan's 1.0 uA for the controller (pending row `wake_ctrl_leakage`), but the power-down row holds.
+So through the dip `ready` falls 20 ns after the supply crosses 1.04 V, the filter sleeps, and after the supply is back the output settles some 210 to 270 ns after `supply_good` rises and at least 614 ns before `ready` rises again. The supply floor runs (`supply_floor`, commit 7e1705c) took 0.7 to 1.8 min each.
+
+The wake rows were not rerun in this step, because `supply_good` is high there from the operating point on and the RTL leaves every other timing as it was. Their figures from the signoff run in .ci/run on a clean clone of commit 4160d1f are the latest: the wake at ss, 1.08 V, 125 C reads 200.0 ns at code 1 with a `ready` margin of 642.8 ns, and every wake margin is 642.8 ns or more.
+
+The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was also simulated alone with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`), on the netlist of commit db08747.
+
+IDD_TABLE
+
+The bench ramps both supplies from zero with reset low, because at slow, -40 C ngspice found no DC operating point for the flops, and raises `supply_good` as the ramp crosses 1.04 V. The delays are at half supply and include the drivers. At fast the current is the leakage of the eleven flops and the rest of the thin-oxide cells at 125 C, and the gated clock adds nothing. That is above the plan's 1.0 uA for the controller (pending row `wake_ctrl_leakage`), but the power-down row holds.

@@ -56,4 +56,20 @@ down (`brownout --corner fast`, on commit ffc4d9c).
 
 The power-on case with reset released at 0.7 of the ramp is unchanged: `rst_n` still rises at
 7 us. The filter now wakes 4 to 5 periods after `supply_good` rises, and `ready` rises 24
-periods after that, once the supply is near its final value. RESULTS_TABLE
+periods after that, once the supply is near its final value.
+The margin of the power-on case now reads (`signoff sim signoff/baffle_wake.toml startup
+--corner CORNER`, `--samples 0`, biquad1 extracted, the rest schematic, the controller's RTL in
+d_cosim):
+
+| Corner | Code | `ready` margin, reset at 0.7 of the ramp | Worst of the three cases | Commit |
+|---|---|---|---|---|
+| typical | 7 | 631.2 ns | 629.5 ns | 33c1214 |
+| slow | 4 | 500.0 ns | 500.0 ns | db08747 |
+| fast | 7 | 583.3 ns | 583.3 ns | db08747 |
+| ss, 1.08 V, 125 C | 1 | 533.4 ns | 533.4 ns | db08747 |
+| ff, 1.32 V, -40 C | 15 | 616.6 ns | 595.9 ns | 33c1214 |
+
+So `ready_margin_startup` is met at every corner and both crossings, against -1457.8 ns at slow
+before. In the dip to 0.85 V with `en` high (`brownout`), `ready` falls 20 ns after the supply
+crosses 1.04 V, stays low through the dip, and rises again 614 to 682 ns after the output has
+settled at typical, slow and fast, with no time of `ready` high on an output more than 1 dB off.
