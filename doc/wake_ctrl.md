@@ -4,9 +4,9 @@ wake_ctrl sits between the filter's `en` and `trim` pins and the drivers cell. I
 
 `ready` claims a settled output, so it must follow the supply as well as the clock. The input `supply_good` comes from the chip's supply supervisor and is high while `vdd` is within the filter's working range. It acts as a second reset: while it is low the controller is held exactly as with `rst_n` low, so the filter sleeps and `ready` is low, and once it rises the wake starts again from the reset synchroniser. The section on supply good gives its requirement and the reasons for taking it from the chip.
 
-In power-down an OR gate in front of the clock tree holds the clock of every flop high. Its second input is high in two cases only: while reset is released and `en` and every state bit are low, and while `rst_n` is low. The state bits change just after a rising edge of `clk`, while `clk` is high and already holds the gate's output, so they never cut a clock pulse. `en` acts at any time. Its rise releases the clock with a falling edge, so the first rising edge that the flops see is a whole one from `clk`. A short `en` pulse that falls again while `clk` is low can give one early rising edge, but at that edge every flop except the first synchroniser has D equal to Q, so only the synchroniser can change, and that is its job. The gate and the trim latches are the kit's cells (`sg13g2_or2_1`, `sg13g2_dllrq_1`), placed in the RTL so that synthesis cannot restructure the clock path.
+In power-down an OR gate in front of the clock tree holds the clock of every flop high. Its second input is high in two cases only: while reset is released and `en` and every state bit are low, and while `rst_n` or `supply_good` is low. The state bits change just after a rising edge of `clk`, while `clk` is high and already holds the gate's output, so they never cut a clock pulse. `en` acts at any time. Its rise releases the clock with a falling edge, so the first rising edge that the flops see is a whole one from `clk`. A short `en` pulse that falls again while `clk` is low can give one early rising edge, but at that edge every flop except the first synchroniser has D equal to Q, so only the synchroniser can change, and that is its job. The gate and the trim latches are the kit's cells (`sg13g2_or2_1`, `sg13g2_dllrq_1`), placed in the RTL so that synthesis cannot restructure the clock path.
 
-Reset is asserted asynchronously by `rst_n` or `supply_good` (an AND of the two) and released through two flops of its own, whose output `core_rst_n` resets the synchroniser, `filter_en` and `ready`. The trim latches take `rst_n` itself, so a low `supply_good` leaves them open with `filter_en` low and they follow the trim pins. While `rst_n` is low the clock gate is shut, because every flop that drives an output is held by its reset then. A release of reset opens the gate for the two reset flops, again with a falling edge, and the gate shuts after their second edge unless `en` is high. Reset shuts the gate only through `core_rst_n`, so the edge that shutting can make reaches flops that their reset already holds. The count has no reset. It is cleared on every edge until `filter_en` and the second synchroniser flop are both high, which is at least two edges after reset, and leaving out its reset keeps the reset net within the fanout of one cell, so the flow adds no buffers to it.
+Reset is asserted asynchronously by a low on `rst_n` or `supply_good`, joined in one AND gate, and released through two flops of its own, whose output `core_rst_n` resets the synchroniser, `filter_en` and `ready`. The trim latches take `rst_n` itself, so a low `supply_good` leaves them open with `filter_en` low and they follow the trim pins. While either is low the clock gate is shut, because every flop that drives an output is held by its reset then. A release of reset opens the gate for the two reset flops, again with a falling edge, and the gate shuts after their second edge unless `en` is high. Reset shuts the gate only through `core_rst_n`, so the edge that shutting can make reaches flops that their reset already holds. The count has no reset. It is cleared on every edge until `filter_en` and the second synchroniser flop are both high, which is at least two edges after reset, and leaving out its reset keeps the reset net within the fanout of one cell, so the flow adds no buffers to it.
 
 A first version gated with the kit's latch-based cell (`sg13g2_lgcp_1`) and kept the trim code in enabled flops. The gate's latch toggles with `clk` even when shut and drew 0.56 uA from `dvdd` at fast, 1.32 V, 125 C, and the flow added 16 hold buffers because the clock uncertainty also applied to hold. That netlist drew 3.05 uA in power-down at fast, so it could not join the filter within the specification's 5 uA (design note on the controller's leakage).
 
@@ -27,7 +27,7 @@ For example, with `en` rising 1 ns before a clock edge, the first synchroniser f
 
 ## Supply good
 
-The filter only settles once its supply is high enough, while a count of clock periods knows nothing of the supply, so `ready` needs a supply condition. We measured where the filter stops working with the supply floor bench (`benches/supply_floor.sp`). It takes the code that the trim search chooses at the corner's own supply, keeps it, and steps `vdd` down in 10 mV steps, with the reference current at its full value, until the gain at 30 MHz leaves 1 dB of its value at the corner's supply. The lowest supply that still passes is the floor.
+The filter only settles once its supply is high enough, while a count of clock periods knows nothing of the supply, so `ready` needs a supply condition. We measured where the filter stops working with the supply floor bench (`benches/supply_floor.sp`, `signoff sim signoff/baffle_wake.toml supply_floor --corner CORNER`, commit 7e1705c, biquad1 extracted, the rest schematic). It takes the code that the trim search chooses at the corner's own supply, keeps it, and steps `vdd` down in 10 mV steps, with the reference current at its full value, until the gain at 30 MHz leaves 1 dB of its value at the corner's supply. The lowest supply that still passes is the floor.
 
 | Corner | Code | Floor |
 |---|---|---|
@@ -39,7 +39,7 @@ The filter only settles once its supply is high enough, while a count of clock p
 
 Below the floor the gain drops steeply. At slow it reads -0.49 dB at 1.02 V and -3.0 dB at 1.01 V against its value at 1.08 V, and 17.6 dB down at 0.98 V. A supply-good threshold must therefore lie between 1.02 V and 1.08 V, a window of 60 mV (±2.9% around 1.05 V) that has to hold over process, temperature and mismatch.
 
-We weighed a detector of the IP's own against an input from the chip. The IP has no voltage reference of its own, only the PTAT current `iref`, so a detector would compare a divided `vdd` with the gate-source voltage of an NMOS that carries a share of `iref`. For an LV NMOS of 2/1 um at 1 uA (PTAT), `benches/supply_detector.sp` reads 270 mV at typical, 349 mV at slow, 264 mV at ss, 125 C, 175 mV at fast and 260 mV at ff, -40 C. With the divider set for a trip at 1.06 V at typical, the trip point would move from 0.69 V (fast) to 1.37 V (slow), about ±0.35 V against the window of ±30 mV. Trimming one corner leaves the temperature drift of the threshold voltage, so a detector that fits needs a bandgap, which the chip's supply supervisor already has. `supply_good` is therefore an input from that supervisor, with these requirements:
+We weighed a detector of the IP's own against an input from the chip. The IP has no voltage reference of its own, only the PTAT current `iref`, so a detector would compare a divided `vdd` with the gate-source voltage of an NMOS that carries a share of `iref`. For an LV NMOS of 2/1 um at 1 uA (PTAT), `benches/supply_detector.sp` reads 270 mV at typical, 349 mV at slow, 264 mV at ss, 125 C, 175 mV at fast and 260 mV at ff, -40 C (plain ngspice with the model lines of signoff's deck for each corner in front, on the deck of commit ffc4d9c, outside CI, mismatch not run). With the divider set for a trip at 1.06 V at typical, the trip point would move from 0.69 V (fast) to 1.37 V (slow), about ±0.35 V against the window of ±30 mV. Trimming one corner leaves the temperature drift of the threshold voltage, so a detector that fits needs a bandgap, which the chip's supply supervisor already has. `supply_good` is therefore an input from that supervisor, with these requirements:
 
 | Parameter | Requirement |
 |---|---|
@@ -87,7 +87,7 @@ The logic bench (`bash benches/logic/run_logic.sh`, through `signoff sim signoff
 
 The Icarus runs take the kit's own Verilog models of the clock gate and the trim latches. The d_cosim deck with the drivers loads them with an estimate of the filter's gate and wire load (6 pF on `run` and `run_b`, 0.3 pF on the holds, 0.1 pF on each trim line). A second d_cosim deck (`benches/logic/cosim_model.sp`) has the controller drive the Verilog-A filter model, fitted at typical by the model bench's own fit, with a 100 mVpp, 30 MHz tone: after each of two wakes it checks that every period of the output from the rise of `ready` to the sleep stays within 1 dB of the settled amplitude, and that `ready` stays low and the output quiet during the sleep. On the merge of the controller with the model it read 108 mVpp within 0.3 mV over both wakes, with `ready` 577 ns after `en` (`signoff sim signoff/baffle_wake.toml logic --corner typical`, model).
 
-The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchroniser flops from `en`. The logic bench reports 42 failures in Icarus, 4 in d_cosim with the drivers and none with the model on it (the patch applied to a copy of commit b565684, `signoff sim signoff/baffle_wake.toml logic --corner typical`).
+The planted fault `tests/faults/wake_ctrl_single_sync.patch` feeds both synchroniser flops from `en`. The logic bench reported 42 failures in Icarus, 4 in d_cosim with the drivers and none with the model on it (the patch applied to a copy of commit b565684, `signoff sim signoff/baffle_wake.toml logic --corner typical`). With the `supply_good` cases the Icarus testbench alone reports 92 failures on it (the patch applied to a copy of the RTL of commit eb876e4 and run with iverilog by hand, the two d_cosim decks not run).
 
 ## Flow
 
@@ -123,9 +123,9 @@ The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| logic bench failures (Icarus, d_cosim with the drivers, d_cosim with the model) | LOGIC_FAILURES | RTL, drivers schematic, model | `logic --corner typical`, LOGIC_COMMIT, 1.6 min |
+| logic bench failures (Icarus, d_cosim with the drivers, d_cosim with the model) | 0, 0, 0 | RTL, drivers schematic, model | `logic --corner typical`, eb876e4, 1.6 min |
 | unknown outputs after reset | 0 | RTL | the same |
-| `supply_good` falling to the holds closing, d_cosim with the drivers | CUT_LATENCY | RTL, drivers schematic | the same |
+| `supply_good` falling to the holds closing, d_cosim with the drivers | 3.1 ns | RTL, drivers schematic | the same |
 | worst setup slack, slow and fast | 23.84 ns | routed, OpenRCX SPEF | `flow --corner typical`, db08747, 1.2 min |
 | worst hold slack, slow and fast | 0.086 ns | routed, OpenRCX SPEF | the same |
 | routing DRC, kit deck without density, antennas | 0 | routed | the same |
@@ -143,7 +143,7 @@ Start-up at the chosen code, with the supervisor's `supply_good` (the three case
 | slow | 4 | 0.500 us | 500.0 ns | 596.1 ns | 646.4 ns | 5.5 min | db08747 |
 | fast | 7 | 0.500 us | 583.3 ns | 629.3 ns | 646.2 ns | 5.3 min | db08747 |
 | ss, 1.08 V, 125 C | 1 | 0.533 us | 533.4 ns | 562.8 ns | 646.1 ns | 5.1 min | db08747 |
-| ff, 1.32 V, -40 C | 15 | 0.500 us | 616.6 ns | 595.9 ns | 679.6 ns | 5.9 min | 33c1214 |
+| ff, 1.32 V, -40 C | 15 | 0.500 us | 616.6 ns | 595.9 ns | 679.6 ns | 5.9 min | 33c1214, and the same on db08747 |
 
 In the power-on case the filter wakes 4 to 5 periods after `supply_good` rises. At slow, for example, `supply_good` rises at 9.63 us, `filter_en` at 9.78 us, the output is within 1 dB for good from 10.03 us and `ready` rises at 10.53 us. The settling after the ramp reads one tone period in that case, because the output has settled when the ramp ends.
 
@@ -161,6 +161,10 @@ The wake rows were not rerun in this step, because `supply_good` is high there f
 
 The routed netlist as the kit's standard cells (`cells/wake_ctrl.spice`, written by `make wake-ctrl-netlist`) was also simulated alone with the drivers cell in `benches/cells/wake_ctrl_idd.sp` (`signoff sim benches/cells/cells.toml wake_ctrl_idd --corner CORNER`), on the netlist of commit db08747.
 
-IDD_TABLE
+| Corner | en to run | en to hold on sleep | run to ready | dvdd, clock running | dvdd, clock stopped | Run time |
+|---|---|---|---|---|---|---|
+| typical | 95.3 ns | 91.1 ns | 744.3 ns | 0.011 uA | 0.009 uA | 2.3 min |
+| slow | 102.3 ns | 93.0 ns | 737.6 ns | 0.002 uA | 0.001 uA | 2.7 min |
+| fast | 93.3 ns | 90.5 ns | 746.2 ns | 1.43 uA | 1.43 uA | 2.5 min |
 
 The bench ramps both supplies from zero with reset low, because at slow, -40 C ngspice found no DC operating point for the flops, and raises `supply_good` as the ramp crosses 1.04 V. The delays are at half supply and include the drivers. At fast the current is the leakage of the eleven flops and the rest of the thin-oxide cells at 125 C, and the gated clock adds nothing. That is above the plan's 1.0 uA for the controller (pending row `wake_ctrl_leakage`), but the power-down row holds.
