@@ -132,8 +132,9 @@ The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-
 | cells | 48, of which 11 flops, 4 latches, 2 clock buffers and 6 tie cells | routed | the same |
 | `dvdd` in power-down at fast, reset released | 1.437 uA | routed netlist | `benches/wake_ctrl_sleep.sp` at fast, db08747, 2.4 min |
 | `dvdd` in power-down at fast, reset held, clock running | 1.284 uA | routed netlist | the same |
+| power-down current at fast, `vdd` and `dvdd` (`idd_ua`) | 4.481 uA (3.044 filter, 1.437 controller) | filter and routed netlist | `powerdown --corner fast`, ff1747c, 5.2 min |
 
-The `dvdd` currents come from the powerdown bench's controller deck run on its own, through a configuration that adds it as a bench beside `signoff/baffle_wake.toml` (`build/ctrl_sleep.toml`, not committed). The same deck on the netlist of commit 86f45a6 read 1.443 and 1.302 uA. The powerdown bench itself was not run in this step, so `idd_ua` was not measured on the new netlist. With the filter's 3.04 uA of CI4 it would be 4.48 uA.
+The `dvdd` currents come from the powerdown bench's controller deck run on its own, through a configuration that adds it as a bench beside `signoff/baffle_wake.toml` (`build/ctrl_sleep.toml`, not committed). The same deck on the netlist of commit 86f45a6 read 1.443 and 1.302 uA. The whole powerdown bench at fast on commit ff1747c (5.2 min) read the same 1.437 and 1.284 uA, the filter's 3.044 uA, and `idd_ua` of 4.481 uA against 4.49 uA in CI4.
 
 Start-up at the chosen code, with the supervisor's `supply_good` (the three cases of one run share its code):
 
