@@ -54,3 +54,5 @@ whose netlists were not committed. The LFSR saves the incrementer's gates, but i
 leaks far more in power-down than the NAND and NOR gates of the binary counter, whose inputs are
 low there. The last line is the routed netlist of `cells/wake_ctrl.spice`: 48 cells, eleven of
 them flops, four latches and two clock buffers, 6.6 nA below the netlist before `supply_good`.
+The whole powerdown bench at fast on commit ff1747c read 1.437 uA for the controller and
+4.481 uA for `idd_ua`, against 4.49 uA before `supply_good`.
