@@ -50,7 +50,7 @@ We weighed a detector of the IP's own against an input from the chip. The IP has
 | Low pulse | 3 ns at least, with edges of 1 ns at most |
 | Level | CMOS on `dvdd`, as `rst_n` |
 
-The 20 mV from the floor to the lowest threshold keep the filter working while `supply_good` falls: at 1 V/us, 20 ns is the time from 1.04 V to 1.02 V. For a faster supply fall the supervisor must be correspondingly faster. The low pulse is set by the kit flop's reset pulse width (2.1 ns at a 1.26 ns edge in the slow Liberty) behind the AND that joins the two resets.
+The 20 mV from the floor to the lowest threshold keep the filter working while `supply_good` falls: at 1 V/us, 20 ns is the time from 1.04 V to 1.02 V. For a faster supply fall the supervisor must be correspondingly faster. The low pulse is set by the kit flop's reset pulse width (2.1 ns at a 1.26 ns edge in the slow Liberty) behind the AND that joins the two resets. It is read from the Liberty and was not simulated on the transistors, while the logic bench takes pulses of 3 ns and more.
 
 When `supply_good` rises with `rst_n` and `en` high, `filter_en` rises 4 to 5 periods (125 to 156 ns) later, as after a release of `rst_n`, and `ready` 24 periods after that.
 
