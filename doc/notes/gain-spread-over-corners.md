@@ -70,27 +70,46 @@ diode model), the buffer read -0.48 to -0.86 dB and the whole span narrowed by o
 a variant with a 150u follower lost its operating point at ss, 1.08 V, 125 C, so the buffer
 stays as it is.
 
-The cure taken works on the temperature cause. A more heavily degenerated transconductor gains
-Gm towards 125 C against gm_cell: with its degeneration at half the width, Gm falls 10.9% from
--40 to 125 C at typical against 15.6% for gm_cell, and at slow it stays flat against -10.6%. The
-two input cells now have that degeneration, so the filter's gain at 30 MHz follows the node losses
-over temperature instead of against them. Runs on the schematic (`signoff sim
-signoff/baffle_wake.toml trim --corner fast,slow,typical --schematic`, in the scratch copy with
-the loop cells of 86f45a6):
+The cure taken works on the temperature cause. The input cells are given a Gm that rises towards
+125 C against gm_cell's, so the filter's gain at 30 MHz follows the node losses over temperature
+instead of falling with them. Each variant below ran in the gm_cell testbench
+(`signoff sim benches/cells/cells.toml gm_cell_ac --at temp=-40` and `--at temp=125`, and
+`gm_cell_linearity` for the Gm error over 400 mVpp) with the sizes given per unit of current:
 
-| Input cells | span over the rows |
-|---|---|
-| as before (scale 1.809) | -0.68 to +2.00 dB, 2.68 dB |
-| degeneration width 0.7, scale 2.35 | -2.27 to -0.28 dB, 1.99 dB |
-| degeneration width 0.5, scale 2.9 | -1.03 to +0.80 dB, 1.83 dB |
-| degeneration width 0.4, scale 3.4 | -1.21 to +0.41 dB, 1.62 dB |
+| Pair, degeneration | Gm 125 C / -40 C, typical, fast, slow | Gm error, typical, fast, slow |
+|---|---|---|
+| 29.25u/0.5u, 7.28u/1u (gm_cell) | 0.844, 0.827, 0.894 | 0.42%, 0.58%, 0.92% |
+| 29.25u/0.5u, 3.64u/1u | 0.891, 0.866, 1.007 | 11.5% at typical |
+| 14.625u/0.5u, 2.5u/0.5u | 0.989, 0.933, 1.180 | 0.38%, 2.0%, 7.4% |
+| 20u/0.5u, 4.4u/0.7u | 0.900, 0.873, 1.011 | 0.85%, 1.76%, 1.77% |
+| 21.94u/0.5u, 5.1u/0.7u | 0.898, 0.873, 0.983 | 1.16%, 1.91%, 0.73% |
 
-The width of 0.5 takes most of the gain back without the last 0.2 dB that 0.4 costs in current.
-It needs 1.6 times the current per mS, so the input cells scale from 1.809 to about 2.9 units,
-and active power at typical rises from 6.2 to 7.5 mW. THD rose to 0.36% at slow and 0.16% at
-typical on the schematic, far inside its 2% limit, because the input cells leave the ratio that
-gm_cell's degeneration was chosen at for the flattest Gm.
-The CMFB phase margin was 57.9 degrees and the dynamic range 51.4 dB at fast in the same copy. The
-design code counts the input cells by their current on the nodes (their Gm per unit of current is
-0.60 of gm_cell's and their output conductance 0.78), so the damping cells and the fixed
-capacitors follow.
+A narrower degeneration alone gains the temperature slope but leaves the ratio at which gm_cell's
+Gm is flattest. In the whole filter (scale 2.9, biquad1 extracted) it narrowed the span to 1.84 dB,
+but THD rose from 0.09 to 0.20% at typical and the in-band IM3 from -56 to -40 dBc (model bench,
+transistors' two-tone, commit cf98805), so it was dropped. A denser pair over a shorter
+degeneration gains the slope and keeps the Gm flat. With the 20u pair the whole filter found no
+DC operating point at slow without the transient fallback (trim bench, gmin and source stepping
+failed), and the 21.94u pair with the 5.1u/0.7u degeneration converges at every corner, so that is
+the one taken (cells/gm_in.spice: pair width 0.75, degeneration width 0.70 and length 0.7 um
+against gm_cell's). Its Gm per unit of current is 0.972 of gm_cell's and its output conductance
+0.96, which the design code uses to count it on the nodes, and the cells scale from 1.809 to 1.85
+units.
+
+Runs of the trim bench (`signoff sim signoff/baffle_wake.toml trim --corner fast,slow,typical`,
+biquad1 extracted, with the loop cells of 86f45a6), as the gain at the chosen code:
+
+| Input cells | lowest | highest | span |
+|---|---|---|---|
+| as before (scale 1.809) | -1.41 dB, ff, 1.08 V, 125 C | +1.29 dB, ff, 1.32 V, -40 C | 2.70 dB |
+| degeneration 3.64u/1u, scale 2.955 | -0.95 dB, the same | +0.89 dB, the same | 1.84 dB |
+| pair 21.94u, degeneration 5.1u/0.7u, scale 1.85 | -0.88 dB, the same | +0.87 dB, the same | 1.75 dB |
+
+The span's centre lies within 0.01 dB of 0 dB with the last cells, so the calibration keeps the
+run's gain at typical (+0.39 dB). With the same cells the function, thd, cmfb, power, noise and
+model benches at the three corners read: rejection 25.7 dB at least, THD 0.077% (typical) to
+0.175% (slow), CMFB phase margin 57.0 degrees at least, active power 6.21 mW at typical, dynamic
+range 51.8 dB at fast, and no operating point from the transient fallback (commit 3f9583e). The
+8 mismatch samples at ff, 1.08 V, 125 C, which reached -1.536 dB before, are a row of their own now.
+The spread left is the buffer's 0.5 dB and the supply's share at fast, 125 C (the core loses
+0.57 dB between 1.32 and 1.08 V there), which the design aim of ±1.0 dB now takes.
