@@ -53,15 +53,16 @@ XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u
 
 * sleep stage, run down and run_b up through matched poly resistors
 * Each nanosecond that the footers or the headers conduct alone moves every held node by about
-* 50 mV. The footers cut when run has fallen as far as run_b must rise to cut the headers (within
-* about 50 mV at every corner), so the two gate lines are given mirror-image RC edges instead of
-* transistor-limited ones. The resistors set the time constants (about 0.7 ns at typical), and
-* the wide thin-oxide switches keep their own on-resistance, which does not track between NMOS
-* and PMOS, below a tenth of them. The length of XRP balances the kick between slow, 1.08 V,
-* 125 C, where the nodes kick up most, and fast, -40 C, where the headers cut early.
+* 50 mV, so the two gate lines get RC edges whose cut-off instants stay together over corners
+* instead of transistor-limited ones. The wide thin-oxide switches keep their own on-resistance,
+* which does not track between NMOS and PMOS, below a tenth of the resistors. run now carries
+* only the thin-oxide footer switches, about a fifth of run_b's load, and the headers' loads still
+* drain their source nodes into the held nodes after the headers cut. XRN is set so that the
+* footers cut late by that charge: 32u balances ff, 1.32 V, 125 C, where the spread over the
+* nodes is widest (24u left +60 mV and 44u -113 mV there, in a shortened sleep deck).
 XNO1 run_r sleep_n vss vss sg13_lv_nmos w=200u l=0.13u as=68p ad=68p ps=400.7u pd=400.7u
 XPO2 run_b_r sleep_p vdd vdd sg13_lv_pmos w=400u l=0.13u as=136p ad=136p ps=800.7u pd=800.7u
-XRN run run_r vss rppd w=10u l=3.8u b=0
+XRN run run_r vss rppd w=10u l=32u b=0
 XRP run_b run_b_r vss rppd w=10u l=3.0u b=0
 
 * hold = not (en and en_d), so hold opens after run on wake

@@ -516,11 +516,11 @@ def gm_slice(prefix, cell, mapping):
     length = value(pair[3]["l"])
     inputs = interleave(parts["XMP"], parts["XMN"])
     degeneration = interleave(parts["XMDP"], parts["XMDN"])
-    lower = (parts["XMTP"] + parts["XMFP"]
+    lower = (parts["XMFD"] + parts["XMTP"] + parts["XMFP"] + parts["XMSP"]
              + [dummy(f"{prefix}.dummy_left", pair[2], finger_w, length, "vss")] + inputs
              + [dummy(f"{prefix}.dummy_right", pair[2], finger_w, length, "vss")]
-             + degeneration + parts["XMFN"] + parts["XMTN"])
-    upper = parts["XMHP"] + parts["XMLP"] + parts["XMLN"] + parts["XMHN"]
+             + degeneration + parts["XMSN"] + parts["XMFN"] + parts["XMTN"])
+    upper = parts["XMFU"] + parts["XMHP"] + parts["XMLP"] + parts["XMLN"] + parts["XMHN"]
     return [Slice(prefix, upper, lower)]
 
 
