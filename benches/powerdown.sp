@@ -4,7 +4,7 @@ baffle-wake powerdown: vdd current in power-down and the held levels over a 40 u
 * Each is the worst deviation from the moment the holds close (hold crossing half supply) to the end
 * of the sleep, and in the DC power-down state, the operating point at the start, with the
 * controller in reset and its trim latches at code 0. The same figure from 50 ns after the holds
-* close is printed beside it for the datasheet. benches/powerdown_bench.py runs this deck and adds
+* close is printed beside it for the datasheet, and from 100 ns for the hold follower's recovery. benches/powerdown_bench.py runs this deck and adds
 * the controller's dvdd current from benches/wake_ctrl_sleep.sp; the bench held runs it alone for
 * the held-level rows that do not need the current. Here the clock stops after
 * 3 us, once the filter sleeps, because in d_cosim the controller draws no current and its edges
@@ -38,11 +38,13 @@ echo "idd_filter_ua = $&idd_filter_ua"
 let half = vdd_level/2
 meas tran hold_closed when v(xf.hold)=$&half rise=1 td=2u
 let settled_from = hold_closed + 50n
+let recovered_from = hold_closed + 100n
 echo "holds closed $&hold_closed s, settled from $&settled_from s"
 
 * integrating nodes against the active common mode of their pair
 let worst = 0
 let worst_settled = 0
+let worst_recovered = 0
 let worst_dc = 0
 let k = 0
 foreach pair m1 xq1.x2 m2 xq2.x2
@@ -61,16 +63,26 @@ foreach pair m1 xq1.x2 m2 xq2.x2
     if abs(bottom - cm_active) > error_settled
       let error_settled = abs(bottom - cm_active)
     end
+    meas tran top max v(xf.{$pair}{$side}) from=$&recovered_from to=42u
+    meas tran bottom min v(xf.{$pair}{$side}) from=$&recovered_from to=42u
+    let error_recovered = abs(top - cm_active)
+    if abs(bottom - cm_active) > error_recovered
+      let error_recovered = abs(bottom - cm_active)
+    end
     let error_dc = abs(held_dc[k] - cm_active)
     let error_mv = error*1e3
     let error_settled_mv = error_settled*1e3
+    let error_recovered_mv = error_recovered*1e3
     let error_dc_mv = error_dc*1e3
-    echo "node $pair$side: active $&cm_active V, worst $&error_mv mV, from 50 ns $&error_settled_mv mV, DC $&error_dc_mv mV"
+    echo "node $pair$side: active $&cm_active V, worst $&error_mv mV, from 50 ns $&error_settled_mv mV, from 100 ns $&error_recovered_mv mV, DC $&error_dc_mv mV"
     if error > worst
       let worst = error
     end
     if error_settled > worst_settled
       let worst_settled = error_settled
+    end
+    if error_recovered > worst_recovered
+      let worst_recovered = error_recovered
     end
     if error_dc > worst_dc
       let worst_dc = error_dc
@@ -88,10 +100,15 @@ end
 if worst_dc > worst_settled
   let worst_settled = worst_dc
 end
+if worst_dc > worst_recovered
+  let worst_recovered = worst_dc
+end
 let hold_error_mv = worst*1e3
 let hold_settled_mv = worst_settled*1e3
+let hold_recovered_mv = worst_recovered*1e3
 echo "hold_error_mv = $&hold_error_mv"
 echo "hold_settled_mv = $&hold_settled_mv"
+echo "hold_recovered_mv = $&hold_recovered_mv"
 
 * held levels against the active common mode of their pair, for the datasheet's plot
 let cm = (v(xf.m1p) + v(xf.m1n))/2

@@ -5,8 +5,8 @@ from benches import decks
 
 FILTER_DECK = decks.ROOT / "benches" / "powerdown.sp"
 CONTROLLER_DECK = decks.ROOT / "benches" / "wake_ctrl_sleep.sp"
-FILTER_FIGURES = ("idd_filter_ua", "hold_sleep_mv", "hold_settled_mv", "hold_dc_mv", "hold_error_mv",
-                  "vcmfb_hold_error_mv")
+FILTER_FIGURES = ("idd_filter_ua", "hold_sleep_mv", "hold_settled_mv", "hold_recovered_mv", "hold_dc_mv",
+                  "hold_error_mv", "vcmfb_hold_error_mv")
 
 
 def total_current(filter_ua, controller_ua):

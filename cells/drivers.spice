@@ -55,14 +55,14 @@ XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u
 * Each nanosecond that the footers or the headers conduct alone moves every held node by about
 * 50 mV, so the two gate lines get RC edges whose cut-off instants stay together over corners
 * instead of transistor-limited ones. The wide thin-oxide switches keep their own on-resistance,
-* which does not track between NMOS and PMOS, below a tenth of the resistors. run now carries
-* only the thin-oxide footer switches, about a fifth of run_b's load, and the headers' loads still
-* drain their source nodes into the held nodes after the headers cut. XRN is set so that the
-* footers cut late by that charge: 32u balances ff, 1.32 V, 125 C, where the spread over the
-* nodes is widest (24u left +60 mV and 44u -113 mV there, in a shortened sleep deck).
+* which does not track between NMOS and PMOS, below a tenth of the resistors. run carries only
+* the thin-oxide footer switches, about a fifth of run_b's load, and the loads still drain their
+* source nodes into the held nodes after the headers cut. XRN makes the footers cut late by
+* about that charge. At ff, 1.32 V, 125 C, where the nodes spread most, 24u left the held nodes
+* 50 mV high, 32u 45 mV low and 28u within 30 mV (shortened sleep deck, biquad1 extracted).
 XNO1 run_r sleep_n vss vss sg13_lv_nmos w=200u l=0.13u as=68p ad=68p ps=400.7u pd=400.7u
 XPO2 run_b_r sleep_p vdd vdd sg13_lv_pmos w=400u l=0.13u as=136p ad=136p ps=800.7u pd=800.7u
-XRN run run_r vss rppd w=10u l=32u b=0
+XRN run run_r vss rppd w=10u l=29u b=0
 XRP run_b run_b_r vss rppd w=10u l=3.0u b=0
 
 * hold = not (en and en_d), so hold opens after run on wake

@@ -26,13 +26,15 @@ XMDN sn inn sp vss sg13_lv_nmos w=7.28u l=1u ng=1 as=2.475p ad=2.475p ps=15.24u 
 
 * footers between tail drain and pair source
 * Placed here, the drop comes out of tail Vds and never shifts the mirror's Vgs. Each footer is a
-* pair: a thin-oxide switch on run next to the pair's source, which cuts the tail on the sleep
-* edge, and the thick-oxide device below it, whose gate run_f falls only once the switch is off.
-* The thick device's channel charge, about six times the switch's, then lands on fp and tp and
-* no longer pulls the held nodes down through the pair. The thick device still blocks the
-* leakage in power-down. The channel capacitance on the degenerated source node gives Gm a phase
-* lead of about 2.5 degrees at 30 MHz, so 300u is a compromise between that lead and the drop at
-* slow, 18 mV plus 6 mV for the switch.
+* thick-oxide device on the pair's side and a thin-oxide switch on run below it. The switch cuts
+* the tail on the sleep edge with about a sixth of the thick device's channel charge. The thick
+* device's gate run_f then falls over several ns, slow against the holds' RC, so its charge
+* leaves the pair's source no faster than the holds bring it back. Placed the other way round,
+* fp is pulled to ground as the switch opens and is charged again from the held nodes through
+* the switch's leakage, which held every node 28 mV low for 300 ns at fast. The thick device
+* blocks the leakage in power-down. The channel capacitance on the degenerated source node gives
+* Gm a phase lead of about 2.5 degrees at 30 MHz, so 300u is a compromise between that lead and
+* the drop at slow, 18 mV plus 6 mV for the switch.
 XMSP sp run fp vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMSN sn run fn vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMFP fp run_f tp vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
@@ -40,7 +42,7 @@ XMFN fn run_f tn vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=
 
 * run_f, an inverter on run_b
 * XMFU brings the thick footers on with run_b's wake edge. On sleep XMFD only starts to pull
-* run_f down once run_b has cut XMFU, with the headers, and takes a few ns.
+* run_f down once run_b has cut XMFU and the headers.
 XMFU run_f run_b vdd vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMFD run_f run_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
