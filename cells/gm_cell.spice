@@ -26,15 +26,14 @@ XMDN sn inn sp vss sg13_lv_nmos w=7.28u l=1u ng=1 as=2.475p ad=2.475p ps=15.24u 
 
 * footers between tail drain and pair source
 * Placed here, the drop comes out of tail Vds and never shifts the mirror's Vgs. Each footer is a
-* thick-oxide device on the pair's side and a thin-oxide switch on run below it. The switch cuts
-* the tail on the sleep edge with about a sixth of the thick device's channel charge. The thick
-* device's gate run_f then falls over several ns, slow against the holds' RC, so its charge
-* leaves the pair's source no faster than the holds bring it back. Placed the other way round,
-* fp is pulled to ground as the switch opens and is charged again from the held nodes through
-* the switch's leakage, which held every node 28 mV low for 300 ns at fast. The thick device
-* blocks the leakage in power-down. The channel capacitance on the degenerated source node gives
-* Gm a phase lead of about 2.5 degrees at 30 MHz, so 300u is a compromise between that lead and
-* the drop at slow, 18 mV plus 6 mV for the switch.
+* thin-oxide switch on run next to the pair's source and a thick-oxide device below it. The switch
+* cuts the tail on the sleep edge with about a sixth of the thick device's channel charge, and
+* run_f only falls once it is open, so the thick device's charge lands on fp and tp and never
+* pulls the held nodes down through the pair. The thick device blocks the switch's leakage in
+* power-down. With the order reversed the thick device's charge reached the pair's source again
+* (all nodes 90 mV low at fast). The channel capacitance on the degenerated source node gives Gm
+* a phase lead of about 2.5 degrees at 30 MHz, so 300u is a compromise between that lead and the
+* drop at slow, 18 mV plus 6 mV for the switch.
 XMSP sp run fp vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMSN sn run fn vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMFP fp run_f tp vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
