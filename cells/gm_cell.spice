@@ -33,9 +33,10 @@ XMDN sn inn sp vss sg13_lv_nmos w=7.28u l=1u ng=1 as=2.475p ad=2.475p ps=15.24u 
 * power-down. With the order reversed the thick device's charge reached the pair's source again
 * (all nodes 90 mV low at fast). The channel capacitance on the degenerated source node gives Gm
 * a phase lead of about 2.5 degrees at 30 MHz, so 300u is a compromise between that lead and the
-* drop at slow, 18 mV plus 6 mV for the switch.
-XMSP sp run fp vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMSN sn run fn vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* drop at slow, 18 mV plus 9 mV for the switch. The switch's own capacitance on that node costs
+* gain as well, 0.04 dB at ff, 1.08 V, 125 C for 25u against 0.14 dB for 40u.
+XMSP sp run fp vss sg13_lv_nmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMSN sn run fn vss sg13_lv_nmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMFP fp run_f tp vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 XMFN fn run_f tn vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
