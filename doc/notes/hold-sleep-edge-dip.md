@@ -127,3 +127,44 @@ ff, 1.08 V, 125 C drops by 0.8 dB, below its -1.5 dB row, with fast itself at -1
 capacitors with a pass that starts the kick line earlier, or a kick line that is cut from the
 sources in active mode, are the next things to try, with the trim, cmfb and thd benches at every
 corner.
+
+## Split footers
+
+The fix keeps the footers' charge off the pair's source instead of returning it. Each footer is
+now two devices in series: a thin-oxide switch (sg13_lv_nmos 25u/0.13u per side and cell unit) on
+`run`, next to the pair's source, and below it the thick-oxide device of before (300u/0.45u), whose
+gate is a local line `run_f`. Each transconductor drives `run_f` from `run_b` through an inverter
+of its own (XMFU 16u, XMFD 1u). XMFU brings the thick devices on with the wake edge, and on the
+sleep edge XMFD starts to pull `run_f` down only once `run_b` has cut XMFU, so the thick devices'
+gates move after the switch has opened. Their channel charge then lands on the node between the
+two devices and on the tail, and never reaches the held nodes. A channel charge goes with
+L^2/(mu Ron), so the switch carries about a sixth of the thick device's charge for the same drop.
+The thick devices still block the switches' leakage in power-down.
+
+The switch takes the thick footer's place on `run`, which now carries about a fifth of `run_b`'s
+load. The sleep resistor on `run` (XRN in the drivers) was lengthened to keep the cut-off
+instants together. It is set by a second effect as well. With the footers clean, the loads still
+drain their source nodes (hp, hn) into the held nodes after the headers cut, which used to be
+hidden under the footers' dip, so the footers must cut a little late to balance that charge.
+
+The tries, each in the shortened deck (1.9 us of sleep, en through 1 kohm without the
+controller) at ff, 1.32 V, 125 C unless named, as the worst deviation of any node from its active
+level after the holds close:
+
+| Change | Worst | What it showed |
+|---|---|---|
+| thin-oxide switches on the footers (40u) and on the headers (lv PMOS 120u on `run_b`), thick headers on a local `run_h`, schematic biquad1, drivers unchanged | 147.2 mV, every node high; slow 73.1 mV, ss, 1.08 V, 125 C 105.5 mV | the dip is gone (-3 to -13 mV), but `run` now falls in 0.2 ns against 0.8 ns for `run_b` |
+| the same, XRN 10u and 12.5u | 122.7 and 110.2 mV | |
+| the same, both sleep resistors 1u (transistor-limited edges) | 95.5 mV; slow 71.5 mV, ss, 1.08 V, 125 C 101.8 mV | the lv PMOS switch's own channel charge is nearly that of the thick header (PMOS mobility), so the header side was put back as before |
+| switches on the footers only (40u), XRN 8u, 12u, 16u, 24u, 32u, 44u, schematic biquad1 | 162.0, 139.7, 113.3, 59.6, 25.7, 112.8 mV | from high to low as the footers cut later |
+| the same, XRN 32u, at ss, 1.08 V, -40 C, ss, 1.08 V, 125 C and ff, 1.32 V, -40 C | 31.7, 29.0 and 34.9 mV | |
+| the same, XRN 34u and 36u | 35.6 and 50.3 mV (36u: 24.9 mV at slow) | |
+| powerdown testbench (held bench), XRN 32u, biquad1 extracted | 45.0 mV (28.9 mV from 50 ns); slow 27.6 mV; ss, 1.08 V, 125 C 24.7 mV | the extracted `run` wiring delays the cut, so m2 dips 44 mV and every node sits 28 mV low for 300 ns |
+| thick device next to the pair's source and the switch below it, biquad1 extracted, XRN 20u, 26u, 32u | 100.8, 141.4 and 182.1 mV, every node low | the thick device's charge reaches the held nodes again, more slowly |
+| switch next to the source, biquad1 extracted, XRN 24u, 28u, 32u | 49.5, 30.0 and 45.0 mV | |
+| held bench, switch 40u, XRN 29u | 27.3 mV at fast, 32.4 mV at slow, 33.1 mV at ss, 1.08 V, 125 C | gain at ff, 1.08 V, 125 C -1.54 dB (trim bench), 0.13 dB below the cells before |
+| trim bench at ff, 1.08 V, 125 C with schematic biquad1: switch 25u, 30u, 40u, 80u, thick device 360u, and the cells before | -0.72, -0.76, -0.81, -0.99, -1.10 and -0.68 dB | the gain follows the capacitance that the footer hangs on the degenerated source node |
+| switch 25u, biquad1 extracted, XRN 29u, 36u, 43u | 65.9, 38.0 and 40.7 mV | |
+
+The switch is 25u with XRN 39u. The switch adds 9 mV of drop at slow, -40 C to the thick device's
+18 mV, so the tail loses that much of its headroom.
