@@ -1,12 +1,13 @@
 # Hold: the held nodes dip as the footers cut
 
-The held-level figure now starts as the holds close. With that window the powerdown testbench at
-fast reads 68.7 mV (hold_error_mv, commit fa28cb9), against 7.0 mV from 50 ns after the holds
+The held-level figure starts as the holds close. With that window the powerdown testbench at
+fast read 68.7 mV (hold_error_mv, commit fa28cb9), against 7.0 mV from 50 ns after the holds
 close (hold_settled_mv), and over 8 mismatch samples 67.0 to 71.9 mV (3.3 to 26.9 mV settled,
-`signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8`). At slow it reads
+`signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8`). At slow it read
 25.9 mV and at ss, 1.08 V, 125 C 47.9 mV. About 3 ns after the holds close, the first node pair of biquad2 (m2p,
-m2n) dips 69 mV and the other pairs 32 to 36 mV, common mode on both sides, and all of them
-overshoot by 10 to 25 mV over the next 2 to 5 ns.
+m2n) dipped 69 mV and the other pairs 32 to 36 mV, common mode on both sides, and all of them
+overshot by 10 to 25 mV over the next 2 to 5 ns. The footers are now split in two (section "Split
+footers" below), and the same window reads 34.0 mV at fast.
 
 ## Cause
 
@@ -165,6 +166,7 @@ level after the holds close:
 | held bench, switch 40u, XRN 29u | 27.3 mV at fast, 32.4 mV at slow, 33.1 mV at ss, 1.08 V, 125 C | gain at ff, 1.08 V, 125 C -1.54 dB (trim bench), 0.13 dB below the cells before |
 | trim bench at ff, 1.08 V, 125 C with schematic biquad1: switch 25u, 30u, 40u, 80u, thick device 360u, and the cells before | -0.72, -0.76, -0.81, -0.99, -1.10 and -0.68 dB | the gain follows the capacitance that the footer hangs on the degenerated source node |
 | switch 25u, biquad1 extracted, XRN 29u, 36u, 43u | 65.9, 38.0 and 40.7 mV | |
+| held bench, switch 25u, XRN 39u | 30.6 mV at fast; 36.3 mV at ss, 1.08 V, 125 C, and 23.6 mV there from 100 ns after the holds close | the nodes at ss, 1.08 V, 125 C stay high because the follower's class-A sink is slow |
 
-The switch is 25u with XRN 39u. The switch adds 9 mV of drop at slow, -40 C to the thick device's
+The switch is 25u with XRN 42u. The switch adds 9 mV of drop at slow, -40 C to the thick device's
 18 mV, so the tail loses that much of its headroom.
