@@ -9,7 +9,7 @@ from the cells' SPICE files, so a change of size in a cell only needs a rebuild.
 
 ## Floorplan
 
-The block is a column of slices, 365 by 842 um (gm_in as calibrated at 1.809). From the bottom up they are the node 1 capacitor
+The block is a column of slices, 390 by 865 um (gm_in as calibrated at 1.809, with the split footers). From the bottom up they are the node 1 capacitor
 bank (capbank_b1n1) with its switches, gm_in, gm_damp1, cmfb_node1 with its capacitors, the two
 gm_cell instances, cmfb_node2, and the node 2 bank (capbank_b1n2) on top, so each bank sits next
 to the cells of its own node.
@@ -44,7 +44,7 @@ A net that leaves its slice, and every port, runs on a vertical Metal5 spine at 
   node spines sits either side of a supply or vcm spine. The first placement put outp and outn
   tracks side by side, which coupled 140 fF between them. The split brought that to 37 fF.
 
-Every N+ active outside NWell lies within 11.2 um of a substrate tie (the LU.b limit is 20 um),
+Every N+ active outside NWell lies within 12.5 um of a substrate tie (the LU.b limit is 20 um),
 as `make kit-rules` measures on the GDS in CI (see the kit rules document, section "Result on
 biquad1").
 

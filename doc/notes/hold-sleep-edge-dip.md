@@ -170,3 +170,26 @@ level after the holds close:
 
 The switch is 25u with XRN 42u. The switch adds 9 mV of drop at slow, -40 C to the thick device's
 18 mV, so the tail loses that much of its headroom.
+
+Results of the final cells (commit b694c8d), biquad1 extracted and the rest schematic, each
+`signoff sim signoff/baffle_wake.toml BENCH --corner CORNER --samples 0 -j 1` with the crossing
+named:
+
+| Bench and case | Figure | Before the split footers |
+|---|---|---|
+| held, fast | 34.0 mV from the holds closing, 16.9 mV from 100 ns | 68.7 mV |
+| held, fast, 8 mismatch samples (`--samples 8 -j 2`) | 28.3 to 38.1 mV, 19.2 to 25.3 mV from 100 ns | 66.0 to 73.0 mV |
+| held, ss, 1.08 V, 125 C | 29.8 mV, 15.4 mV from 100 ns | 47.8 mV, 31 to 33 mV from 100 ns |
+| held, slow | 32.7 mV, 29.7 mV from 100 ns | 25.9 mV |
+| powerdown, fast | idd_filter_ua 2.992, idd_ua 4.435 | 3.044 and 4.49 |
+| trim, ff, 1.08 V, 125 C | gain -1.45 dB, fc 30.15 MHz | -1.41 dB |
+| trim, typical | gain +0.38 dB, band edges 20.05 and 43.77 MHz | +0.44 dB, 43.95 MHz |
+| thd, typical, slow, fast and ss, 1.08 V, 125 C | 0.068%, 0.144%, 0.059% and 0.128% | 0.090%, 0.172%, 0.073% |
+| cmfb, typical, slow, fast and ff, 1.08 V, 125 C | 60.9, 64.9, 56.5 and 59.6 deg | 61.4, 65.6, 57.0 deg |
+| holdloop, typical, slow, fast | 58.7, 56.3 and 81.8 deg | 58.8, 56.3, 81.4 deg |
+| wake, ss, 1.08 V, 125 C | 300.0 ns, ready 518.1 ns after | 200.0 ns |
+
+The first wake at ss, 1.08 V, 125 C, from the DC power-down state, takes 100 ns longer than
+before. We take it to come from the thick footers, which now come on through XMFU, a thick-oxide
+PMOS at its weakest there, but did not check it further. The wakes after a sleep edge, including
+the two that follow it by 40 and 130 ns, take 166.7 to 266.7 ns there.
