@@ -169,7 +169,9 @@ level after the holds close:
 | held bench, switch 25u, XRN 39u | 30.6 mV at fast; 36.3 mV at ss, 1.08 V, 125 C, and 23.6 mV there from 100 ns after the holds close | the nodes at ss, 1.08 V, 125 C stay high because the follower's class-A sink is slow |
 
 The switch is 25u with XRN 42u. The switch adds 9 mV of drop at slow, -40 C to the thick device's
-18 mV, so the tail loses that much of its headroom.
+18 mV, so the tail loses that much of its headroom. In the cell testbench gm_cell_linearity at
+ss, 1.08 V, 125 C the tails now sit 31 mV inside triode at rest (17 mV before) and the Gm error
+over 400 mVpp is 2.32% (1.50% before), while THD there is 0.128%.
 
 Results of the final cells (commit b694c8d), biquad1 extracted and the rest schematic, each
 `signoff sim signoff/baffle_wake.toml BENCH --corner CORNER --samples 0 -j 1` with the crossing
