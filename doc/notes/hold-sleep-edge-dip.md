@@ -190,8 +190,18 @@ named:
 | cmfb, typical, slow, fast and ff, 1.08 V, 125 C | 60.9, 64.9, 56.5 and 59.6 deg | 61.4, 65.6, 57.0 deg |
 | holdloop, typical, slow, fast | 58.7, 56.3 and 81.8 deg | 58.8, 56.3, 81.4 deg |
 | wake, ss, 1.08 V, 125 C | 300.0 ns, ready 518.1 ns after | 200.0 ns |
+| wake, typical | 166.7 ns, ready 651.5 ns after | 166.7 ns, 651.3 ns |
+| wake, fast | 200.0 ns, ready 642.8 ns after | 200.0 ns |
+| wake, ff, 1.32 V, -40 C | 200.0 ns, ready 618.0 ns after | 200.0 ns |
 
 The first wake at ss, 1.08 V, 125 C, from the DC power-down state, takes 100 ns longer than
 before. We take it to come from the thick footers, which now come on through XMFU, a thick-oxide
 PMOS at its weakest there, but did not check it further. The wakes after a sleep edge, including
 the two that follow it by 40 and 130 ns, take 166.7 to 266.7 ns there.
+
+The hold follower is unchanged, and its sink stays class A. At ss, 1.08 V, 125 C the held level
+from 100 ns after the holds close is 15.4 mV nominal and 14.8 to 25.5 mV over the 8 samples
+(`held --corner slow --at temp=125 --samples 8`), so the smaller kick meets the row there, but a
+kick of 0.15 V still takes microseconds to pull back (hold_recovery_high_kick on the pending
+list). A sink that only a kick turns on was weighed against the power-down current and not
+built, because the filter's share at fast is 2.99 uA against the 3.05 uA that the total allows.
