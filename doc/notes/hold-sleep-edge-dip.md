@@ -193,6 +193,7 @@ named:
 | wake, typical | 166.7 ns, ready 651.5 ns after | 166.7 ns, 651.3 ns |
 | wake, fast | 200.0 ns, ready 642.8 ns after | 200.0 ns |
 | wake, ff, 1.32 V, -40 C | 200.0 ns, ready 618.0 ns after | 200.0 ns |
+| wake, slow | 200.0 ns, ready 643.0 ns after | 200.0 ns |
 
 The first wake at ss, 1.08 V, 125 C, from the DC power-down state, takes 100 ns longer than
 before. We take it to come from the thick footers, which now come on through XMFU, a thick-oxide
