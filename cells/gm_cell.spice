@@ -25,11 +25,26 @@ XMDP sp inp sn vss sg13_lv_nmos w=7.28u l=1u ng=1 as=2.475p ad=2.475p ps=15.24u 
 XMDN sn inn sp vss sg13_lv_nmos w=7.28u l=1u ng=1 as=2.475p ad=2.475p ps=15.24u pd=15.24u
 
 * footers between tail drain and pair source
-* Placed here, the drop comes out of tail Vds and never shifts the mirror's Vgs. The channel
-* capacitance lands on the degenerated source node and gives Gm a phase lead of about 2.5 degrees
-* at 30 MHz, so 300u is a compromise between that lead and the 20 mV drop at slow.
-XMFP sp run tp vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
-XMFN sn run tn vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* Placed here, the drop comes out of tail Vds and never shifts the mirror's Vgs. Each footer is a
+* thin-oxide switch on run next to the pair's source and a thick-oxide device below it. The switch
+* cuts the tail on the sleep edge with about a sixth of the thick device's channel charge, and
+* run_f only falls once it is open, so the thick device's charge lands on fp and tp and never
+* pulls the held nodes down through the pair. The thick device blocks the switch's leakage in
+* power-down. With the order reversed the thick device's charge reached the pair's source again
+* (all nodes 90 mV low at fast). The channel capacitance on the degenerated source node gives Gm
+* a phase lead of about 2.5 degrees at 30 MHz, so 300u is a compromise between that lead and the
+* drop at slow, 18 mV plus 9 mV for the switch. The switch's own capacitance on that node costs
+* gain as well, 0.04 dB at ff, 1.08 V, 125 C for 25u against 0.14 dB for 40u.
+XMSP sp run fp vss sg13_lv_nmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMSN sn run fn vss sg13_lv_nmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMFP fp run_f tp vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+XMFN fn run_f tn vss sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+
+* run_f, an inverter on run_b
+* XMFU brings the thick footers on with run_b's wake edge. On sleep XMFD only starts to pull
+* run_f down once run_b has cut XMFU and the headers.
+XMFU run_f run_b vdd vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMFD run_f run_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tails, 250 uA mirrors of the bias diode with the same 4u fingers
 XMTP tp vbn vss vss sg13_lv_nmos w=100u l=1u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u

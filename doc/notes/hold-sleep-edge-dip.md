@@ -1,12 +1,13 @@
 # Hold: the held nodes dip as the footers cut
 
-The held-level figure now starts as the holds close. With that window the powerdown testbench at
-fast reads 68.7 mV (hold_error_mv, commit fa28cb9), against 7.0 mV from 50 ns after the holds
+The held-level figure starts as the holds close. With that window the powerdown testbench at
+fast read 68.7 mV (hold_error_mv, commit fa28cb9), against 7.0 mV from 50 ns after the holds
 close (hold_settled_mv), and over 8 mismatch samples 67.0 to 71.9 mV (3.3 to 26.9 mV settled,
-`signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8`). At slow it reads
+`signoff sim signoff/baffle_wake.toml powerdown --corner fast --samples 8`). At slow it read
 25.9 mV and at ss, 1.08 V, 125 C 47.9 mV. About 3 ns after the holds close, the first node pair of biquad2 (m2p,
-m2n) dips 69 mV and the other pairs 32 to 36 mV, common mode on both sides, and all of them
-overshoot by 10 to 25 mV over the next 2 to 5 ns.
+m2n) dipped 69 mV and the other pairs 32 to 36 mV, common mode on both sides, and all of them
+overshot by 10 to 25 mV over the next 2 to 5 ns. The footers are now split in two (section "Split
+footers" below), and the same window reads 34.0 mV at fast.
 
 ## Cause
 
@@ -127,3 +128,81 @@ ff, 1.08 V, 125 C drops by 0.8 dB, below its -1.5 dB row, with fast itself at -1
 capacitors with a pass that starts the kick line earlier, or a kick line that is cut from the
 sources in active mode, are the next things to try, with the trim, cmfb and thd benches at every
 corner.
+
+## Split footers
+
+The fix keeps the footers' charge off the pair's source instead of returning it. Each footer is
+now two devices in series: a thin-oxide switch (sg13_lv_nmos 25u/0.13u per side and cell unit) on
+`run`, next to the pair's source, and below it the thick-oxide device of before (300u/0.45u), whose
+gate is a local line `run_f`. Each transconductor drives `run_f` from `run_b` through an inverter
+of its own (XMFU 16u, XMFD 1u). XMFU brings the thick devices on with the wake edge, and on the
+sleep edge XMFD starts to pull `run_f` down only once `run_b` has cut XMFU, so the thick devices'
+gates move after the switch has opened. Their channel charge then lands on the node between the
+two devices and on the tail, and never reaches the held nodes. A channel charge goes with
+L^2/(mu Ron), so the switch carries about a sixth of the thick device's charge for the same drop.
+The thick devices still block the switches' leakage in power-down.
+
+The switch takes the thick footer's place on `run`, which now carries about a fifth of `run_b`'s
+load. The sleep resistor on `run` (XRN in the drivers) was lengthened to keep the cut-off
+instants together. It is set by a second effect as well. With the footers clean, the loads still
+drain their source nodes (hp, hn) into the held nodes after the headers cut, which used to be
+hidden under the footers' dip, so the footers must cut a little late to balance that charge.
+
+The tries, each in the shortened deck (1.9 us of sleep, en through 1 kohm without the
+controller) at ff, 1.32 V, 125 C unless named, as the worst deviation of any node from its active
+level after the holds close:
+
+| Change | Worst | What it showed |
+|---|---|---|
+| thin-oxide switches on the footers (40u) and on the headers (lv PMOS 120u on `run_b`), thick headers on a local `run_h`, schematic biquad1, drivers unchanged | 147.2 mV, every node high; slow 73.1 mV, ss, 1.08 V, 125 C 105.5 mV | the dip is gone (-3 to -13 mV), but `run` now falls in 0.2 ns against 0.8 ns for `run_b` |
+| the same, XRN 10u and 12.5u | 122.7 and 110.2 mV | |
+| the same, both sleep resistors 1u (transistor-limited edges) | 95.5 mV; slow 71.5 mV, ss, 1.08 V, 125 C 101.8 mV | the lv PMOS switch's own channel charge is nearly that of the thick header (PMOS mobility), so the header side was put back as before |
+| switches on the footers only (40u), XRN 8u, 12u, 16u, 24u, 32u, 44u, schematic biquad1 | 162.0, 139.7, 113.3, 59.6, 25.7, 112.8 mV | from high to low as the footers cut later |
+| the same, XRN 32u, at ss, 1.08 V, -40 C, ss, 1.08 V, 125 C and ff, 1.32 V, -40 C | 31.7, 29.0 and 34.9 mV | |
+| the same, XRN 34u and 36u | 35.6 and 50.3 mV (36u: 24.9 mV at slow) | |
+| powerdown testbench (held bench), XRN 32u, biquad1 extracted | 45.0 mV (28.9 mV from 50 ns); slow 27.6 mV; ss, 1.08 V, 125 C 24.7 mV | the extracted `run` wiring delays the cut, so m2 dips 44 mV and every node sits 28 mV low for 300 ns |
+| thick device next to the pair's source and the switch below it, biquad1 extracted, XRN 20u, 26u, 32u | 100.8, 141.4 and 182.1 mV, every node low | the thick device's charge reaches the held nodes again, more slowly |
+| switch next to the source, biquad1 extracted, XRN 24u, 28u, 32u | 49.5, 30.0 and 45.0 mV | |
+| held bench, switch 40u, XRN 29u | 27.3 mV at fast, 32.4 mV at slow, 33.1 mV at ss, 1.08 V, 125 C | gain at ff, 1.08 V, 125 C -1.54 dB (trim bench), 0.13 dB below the cells before |
+| trim bench at ff, 1.08 V, 125 C with schematic biquad1: switch 25u, 30u, 40u, 80u, thick device 360u, and the cells before | -0.72, -0.76, -0.81, -0.99, -1.10 and -0.68 dB | the gain follows the capacitance that the footer hangs on the degenerated source node |
+| switch 25u, biquad1 extracted, XRN 29u, 36u, 43u | 65.9, 38.0 and 40.7 mV | |
+| held bench, switch 25u, XRN 39u | 30.6 mV at fast; 36.3 mV at ss, 1.08 V, 125 C, and 23.6 mV there from 100 ns after the holds close | the nodes at ss, 1.08 V, 125 C stay high because the follower's class-A sink is slow |
+
+The switch is 25u with XRN 42u. The switch adds 9 mV of drop at slow, -40 C to the thick device's
+18 mV, so the tail loses that much of its headroom. In the cell testbench gm_cell_linearity at
+ss, 1.08 V, 125 C the tails now sit 31 mV inside triode at rest (17 mV before) and the Gm error
+over 400 mVpp is 2.32% (1.50% before), while THD there is 0.128%.
+
+Results of the final cells (commit b694c8d), biquad1 extracted and the rest schematic, each
+`signoff sim signoff/baffle_wake.toml BENCH --corner CORNER --samples 0 -j 1` with the crossing
+named:
+
+| Bench and case | Figure | Before the split footers |
+|---|---|---|
+| held, fast | 34.0 mV from the holds closing, 16.9 mV from 100 ns | 68.7 mV |
+| held, fast, 8 mismatch samples (`--samples 8 -j 2`) | 28.3 to 38.1 mV, 19.2 to 25.3 mV from 100 ns | 66.0 to 73.0 mV |
+| held, ss, 1.08 V, 125 C | 29.8 mV, 15.4 mV from 100 ns | 47.8 mV, 31 to 33 mV from 100 ns |
+| held, slow | 32.7 mV, 29.7 mV from 100 ns | 25.9 mV |
+| powerdown, fast | idd_filter_ua 2.992, idd_ua 4.435 | 3.044 and 4.49 |
+| trim, ff, 1.08 V, 125 C | gain -1.45 dB, fc 30.15 MHz | -1.41 dB |
+| trim, typical | gain +0.38 dB, band edges 20.05 and 43.77 MHz | +0.44 dB, 43.95 MHz |
+| thd, typical, slow, fast and ss, 1.08 V, 125 C | 0.068%, 0.144%, 0.059% and 0.128% | 0.090%, 0.172%, 0.073% |
+| cmfb, typical, slow, fast and ff, 1.08 V, 125 C | 60.9, 64.9, 56.5 and 59.6 deg | 61.4, 65.6, 57.0 deg |
+| holdloop, typical, slow, fast | 58.7, 56.3 and 81.8 deg | 58.8, 56.3, 81.4 deg |
+| wake, ss, 1.08 V, 125 C | 300.0 ns, ready 518.1 ns after | 200.0 ns |
+| wake, typical | 166.7 ns, ready 651.5 ns after | 166.7 ns, 651.3 ns |
+| wake, fast | 200.0 ns, ready 642.8 ns after | 200.0 ns |
+| wake, ff, 1.32 V, -40 C | 200.0 ns, ready 618.0 ns after | 200.0 ns |
+| wake, slow | 200.0 ns, ready 643.0 ns after | 200.0 ns |
+
+The first wake at ss, 1.08 V, 125 C, from the DC power-down state, takes 100 ns longer than
+before. We take it to come from the thick footers, which now come on through XMFU, a thick-oxide
+PMOS at its weakest there, but did not check it further. The wakes after a sleep edge, including
+the two that follow it by 40 and 130 ns, take 166.7 to 266.7 ns there.
+
+The hold follower is unchanged, and its sink stays class A. At ss, 1.08 V, 125 C the held level
+from 100 ns after the holds close is 15.4 mV nominal and 14.8 to 25.5 mV over the 8 samples
+(`held --corner slow --at temp=125 --samples 8`), so the smaller kick meets the row there, but a
+kick of 0.15 V still takes microseconds to pull back (hold_recovery_high_kick on the pending
+list). A sink that only a kick turns on was weighed against the power-down current and not
+built, because the filter's share at fast is 2.99 uA against the 3.05 uA that the total allows.
