@@ -16,7 +16,8 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
              cmfb x2, capbank x2  cmfb x2, capbank x2
                  ▲       ▲            ▲       ▲           ▲
  iref ───► bias ─┴── vbn lines (no current from vdd) ─────┘
- en, clk, rst_n ──► wake_ctrl ──► filter_en ──► drivers ── run, run_b, hold, hold_b
+ en, clk, rst_n,
+ supply_good ─────► wake_ctrl ──► filter_en ──► drivers ── run, run_b, hold, hold_b
  trim[3:0] ───────► (trim latches) ──────────────────────── capacitor bank switches
                         └──► ready
  hold ────────────── vcm (CMFB reference), vcm_hold, vcmfb_hold
@@ -189,15 +190,24 @@ has these pins of its own:
 |---|---|---|
 | clk | in | 32 MHz system clock |
 | rst_n | in | asynchronous reset, low active, released through two flops |
-| ready | out | high 24 clock periods (750 ns) after the filter is enabled |
+| supply_good | in | high while vdd is above the supervisor's threshold; a low resets the controller, puts the filter to sleep and holds ready low |
+| ready | out | high 24 clock periods (750 ns) after the filter is enabled, low while supply_good is low |
 | dvdd | supply | the controller's supply, equal to vdd |
 
 The filter wakes and sleeps 2 to 3 clock periods after `en` moves. A trim code written while the
 filter runs is taken when it goes to sleep. While `rst_n` is low the controller holds the filter
 powered down and stops its own clock, so a chip that keeps it in reset draws no more than in an
-ordinary sleep. `ready` counts clock periods, so it means a settled output only once the supply is
-within 1.08 to 1.32 V: after a power-on reset released while the supply still ramps, the chip must
-wait for its own supply-good before it trusts `ready` (pending row `ready_margin_startup`).
+ordinary sleep.
+
+The chip's supply supervisor drives `supply_good`. Its rising and falling thresholds must lie
+within 1.04 to 1.08 V (falling at or below rising), because the filter keeps its gain within 1 dB
+down to 1.02 V at the slowest corner. It may rise with no delay, must fall within 20 ns for supply
+falls up to 1 V/us, and its low pulses must last at least 3 ns with edges of at most 1 ns. `iref`
+must hold its value while `supply_good` is high. After a power-on or a supply dip the filter wakes
+4 to 5 clock periods after `supply_good` rises, and `ready` rises 24 periods later. A detector of
+the IP's own was weighed and not built: a threshold from a device's Vgs moves by about ±0.35 V over
+the corners, against the 40 mV between the filter's lowest working supply and 1.08 V
+(`doc/wake_ctrl.md`).
 
 ## Design
 
@@ -212,16 +222,20 @@ run at typical with biquad1 extracted (`design/calibration.json`). The generated
 `cells/gen_capbank.py`. Every other cell is hand-written SPICE.
 
 The transconductor is an NMOS pair with split tails and triode degeneration gated by the inputs.
+The two input cells have a narrower pair over a shorter degeneration than the loop cells, so that
+their Gm rises towards 125 C against the loop cells' and the gain at 30 MHz follows the node
+losses, which grow with temperature as the cells' Gm/go falls (design note on the gain spread).
 Each capacitor bank is built from equal unit MIM capacitors, the trim LSB, with bottom-plate
-switches for the trim bits. In power-down, thick-oxide footers and headers in series with the
+switches for the trim bits. In power-down, footers and thick-oxide headers in series with the
 current sources cut every branch, while the bias lines stay at their level because they are gate
-lines of the reference diode. The CMFB gate lines are held at the level of a replica load, and
-every capacitor node at the output of a follower on vcm. The drivers close the holds before they
-cut the branches on sleep, and cut `run` and `run_b` with mirror-image resistor-limited edges so
-that footers and headers turn off together and do not kick the held nodes. On wake the footers
-and headers are meant to turn on before the holds open; at ss, 1.08 V, -40 C the slower `run`
-edge now reaches 90% of vdd about 1.4 ns after `hold` falls (about 16 against 14.6 ns), in a
-testbench of the drivers alone
+lines of the reference diode. Each footer is a thin-oxide switch on `run` next to the pair's
+source, over a thick-oxide device that blocks its leakage and turns off only after the switch, so
+that the thick device's channel charge never reaches the held nodes (design note on the held
+nodes' dip). The CMFB gate lines are held at the level of a replica load, and every capacitor node
+at the output of a follower on vcm. The drivers close the holds before they cut the branches on
+sleep, and time the cut of `run` against `run_b` with resistor-limited edges. On wake the footers
+and headers are meant to turn on before the holds open; in a testbench of the drivers alone at
+ss, 1.08 V, -40 C the slower `run` edge reaches 90% of vdd about 1.4 ns after `hold` falls
 (pending row `drivers_wake_order`; the wake rows are met). The hold cell switches in the stiff vcm
 divider in active mode and ties the follower's output to vcm there, so that no node floats.
 

@@ -34,7 +34,8 @@ own pins are below. It runs from dvdd, which equals vdd.
 |---|---|---|
 | clk | in | 32 MHz system clock |
 | rst_n | in | asynchronous reset, low active; while low the filter is powered down and the controller's clock is stopped; its release is synchronised |
-| ready | out | high once the filter has had 24 clock periods (750 ns) to wake; valid once the supply is within its range |
+| supply_good | in | from the chip's supply supervisor, high while vdd is above its threshold; a low acts as a reset |
+| ready | out | high once the filter has had 24 clock periods (750 ns) to wake; low while supply_good is low |
 | dvdd | supply | the controller's supply, equal to vdd |
 
 ## Use
@@ -74,15 +75,28 @@ clock of every flop, and en starts it again without a clock edge. The clock must
 while en is high, because a stopped clock also stops the controller from putting the filter to
 sleep.
 
-**ready.** ready rises 24 periods (750 ns) after the filter's own enable. In every wake of CI it
-rose at least 642.8 ns after the output had settled within 1 dB, at the three corners and at the
-crossings ss, 1.08 V, 125 C and ff, 1.32 V, -40 C (run CI4). ready counts clock periods and does
-not see the supply. In the power-on case of the startup bench, with rst_n released at 0.7 of the
-supply inside a 10 us ramp, it rose 158.0 ns (typical), 1457.8 ns (slow) and 424.8 ns (fast)
-before the output settled (run CI4), because the filter settles only as its supply nears its
-range. After a power-on the chip must therefore release rst_n only once the supply is within 1.08
-to 1.32 V, or ignore ready until then. This row is not met and stays on the pending list
-(`ready_margin_startup`).
+**Supply good.** The chip's supply supervisor drives supply_good, which joins rst_n in front of the
+reset synchroniser. While it is low the controller is held as in reset: filter_en and ready are
+low, the filter sleeps and the clock gate is shut, while the trim latches keep their code. The
+supervisor must meet the following, because the filter keeps its gain at 30 MHz within 1 dB of its
+value down to 1.02 V at slow and 1.01 V at ss, 1.08 V, 125 C (rows supply_floor):
+
+| Requirement | Value |
+|---|---|
+| Rising and falling thresholds | within 1.04 to 1.08 V, falling at or below rising |
+| Delay of the fall | 20 ns at most for supply falls up to 1 V/us |
+| Delay of the rise | none needed |
+| Low pulse | 3 ns at least, with edges of 1 ns at most |
+| iref | holds its value while supply_good is high |
+
+A detector of the IP's own was weighed against this input. A threshold taken from a device's Vgs
+at a PTAT share of iref moves by about ±0.35 V over the corners, against the 40 mV between the
+filter's lowest working supply and 1.08 V, so the threshold is left to the chip's supervisor,
+which has a bandgap to compare against.
+
+**ready.** ready rises 24 periods (750 ns) after the filter's own enable, and after a power-on or
+a supply dip the filter is enabled 4 to 5 periods after supply_good rises. The figures of ready
+against the settled output are under Performance.
 
 **Power-down.** With en low the supply current of vdd and dvdd together, without the reference
 current, is 4.49 uA at fast process, 1.32 V and 125 C (run CI4): 3.04 uA for the filter and 1.44
