@@ -127,7 +127,7 @@ let held_m2p = v(xf.m2p) - cm_m2
 let held_m2n = v(xf.m2n) - cm_m2
 let held_x22p = v(xf.xq2.x2p) - cm_x22
 let held_x22n = v(xf.xq2.x2n) - cm_x22
-wrdata held_out.txt held_m1p held_m1n held_x21p held_x21n held_m2p held_m2n held_x22p held_x22n
+wrdata held_out.txt held_m1p held_m1n held_x21p held_x21n held_m2p held_m2n held_x22p held_x22n v(xf.hold)
 
 * CMFB gate lines against their active level
 let worst = 0

@@ -332,3 +332,88 @@ unless another run is named.
      - ``model`` bench, own row ``model_thd`` (within 3 dB): +0.25 dB (typical), +0.69 dB (slow) and -0.53 dB (fast). The model's in-band
        IM3 is still about 10.5 dB below the transistors': input intercept 10.6 dBV on the model
        against 5.5 dBV from the datasheet's im3 bench (run T1; pending row ``model_im3``).
+
+Review of the held state made robust
+------------------------------------
+
+The plan's design review, in its section "Review of the held state made robust", read the landed
+circuit after a clean-clone CI run and found the cases RV17 to RV23 in its logs and waveforms.
+The figures in the last column come from the signoff run in .ci/run on a clean clone named in the
+datasheet's run list (run CI7), with biquad1 extracted and every other block on its schematic,
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - RV17
+     - The held level at fast, read from the moment the holds close, was 68.7 mV against 50 mV
+       (66.0 to 73.0 mV over 8 mismatch samples): every node pair dipped about 3 ns after the
+       holds closed, as the thick-oxide footers gave up their channel charge through the pairs.
+     - serious
+     - Each footer is split into a thin-oxide switch on run next to the pair's source and the
+       thick-oxide device below it, whose gate is a local line run_f that falls only after the
+       switch has opened. The switch carries about a sixth of the thick device's charge, and the
+       thick device's charge lands between the two. The run sleep resistor is set so that the
+       footers cut a little after the headers, which balances the loads' charge. The wake bench
+       wakes 40 and 130 ns after a sleep edge.
+     - ``held`` and ``powerdown`` benches, rows ``hold_error``, ``hold_error_mismatch``,
+       ``hold_error_slow``, ``hold_error_slow_hot``; ``wake`` bench with six wakes. The design aim
+       of 25 mV is not reached (pending note ``hold_sleep_edge_dip``).
+   * - RV18
+     - At ss, 1.08 V, 125 C the held level passed by 2.2 mV, every node was still 31 to 33 mV off
+       100 ns after the holds closed, and mismatch was not run there.
+     - serious
+     - The smaller kick of the split footers leaves the nodes within 20 mV from 100 ns on. The
+       hold follower is unchanged: a sink that only a kick turns on was not built, so a larger
+       kick still takes microseconds (pending note ``hold_recovery_high_kick``).
+     - ``held`` bench at ss, 1.08 V, 125 C, own rows ``hold_recovered_slow_hot`` and
+       ``hold_error_mismatch_slow_hot`` (8 samples).
+   * - RV19
+     - The gain at ff, 1.08 V, 125 C was -1.41 dB, 0.09 dB inside its row, and over 8 mismatch
+       samples there it reached -1.54 dB. The span over the rows was 2.7 dB, 2.3 dB of it from the
+       core, whose node losses grow with temperature as the cells' Gm/go falls.
+     - serious
+     - The input cells have a narrower pair over a shorter degeneration, so their Gm rises towards
+       125 C against the loop cells' and the gain follows the node losses. Longer loads and a
+       longer pair, and a follower with its bulk on its source, were tried and not taken (design
+       note on the gain spread).
+     - ``trim`` bench at every corner and crossing, own row ``gain_mismatch_fast_low_supply``
+       (8 samples at ff, 1.08 V, 125 C).
+   * - RV20
+     - The start-up benches ran code 7 at every corner.
+     - serious
+     - The startup bench runs the trim search first and powers up at the code it chooses. Own
+       rows at ss, 1.08 V, 125 C and ff, 1.32 V, -40 C.
+     - ``startup`` bench, rows ``startup_settle_slow_hot``, ``startup_settle_fast_cold``,
+       ``ready_margin_startup_slow_hot``, ``ready_margin_startup_fast_cold``.
+   * - RV21
+     - ready rose up to 1.46 us before the output was valid on a power-on with reset released
+       inside the supply ramp.
+     - serious
+     - An input supply_good from the chip's supervisor joins rst_n in front of the reset
+       synchroniser, so ready stays low and its count restarts while the supply is below the
+       supervisor's threshold (1.04 to 1.08 V). A detector of the IP's own was weighed and not
+       built (controller document). A supply dip to 0.85 V with en high is a bench case.
+     - ``startup`` bench, row ``ready_margin_startup`` unchanged; ``brownout`` bench, own rows
+       ``ready_margin_dip`` and ``ready_invalid_dip``; ``supply_floor`` bench, own rows
+       ``supply_floor`` and ``supply_floor_slow_hot``; ``logic`` bench with the supply_good cases;
+       ``flow`` bench on the larger controller.
+   * - RV22
+     - The model's in-band IM3 was about 10.5 dB below the transistors'.
+     - serious
+     - Two tones at 0.5, 2 and 8 MHz spacing on the transistors, and with the slow states held,
+       showed that each transconductor's own curvature with its own output swing sets the product,
+       not a slow state. The model's transconductor carries cross terms in the input and output
+       swings, fitted from every cell at its use in the filter (model records).
+     - ``model`` bench, own row ``model_im3``.
+   * - RV23
+     - ``make conventional-wake`` stopped because its patch no longer applied.
+     - minor
+     - The patch follows the wake bench as it is now, and the comparison was rerun.
+     - ``make conventional-wake`` at the three corners and ss, 1.08 V, 125 C (datasheet run C2).

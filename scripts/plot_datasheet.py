@@ -113,36 +113,45 @@ EN_FALLS_US = 2.0
 HELD_NODES = ["m1p", "m1n", "xq1.x2p", "xq1.x2n", "m2p", "m2n", "xq2.x2p", "xq2.x2n"]
 
 
-def held_traces(ax, inputs, first_us, last_us, scale):
-    """Each held node against its active level between first_us and last_us, time in 1/scale s."""
+def holds_close(times, hold):
+    """First instant after en falls at which the hold line crosses half its swing upwards."""
+    half = (max(hold) + min(hold)) / 2
+    for k in range(1, len(times)):
+        if times[k] * 1e6 >= EN_FALLS_US and hold[k - 1] < half <= hold[k]:
+            return times[k - 1] + (half - hold[k - 1]) / (hold[k] - hold[k - 1]) * (
+                times[k] - times[k - 1])
+    raise ValueError("the holds never close after en falls")
+
+
+def held_traces(ax, inputs, length_us, scale):
+    """Each held node against its active level for length_us from the moment the holds close."""
     for label, path in labelled(inputs):
-        data = columns(path, 2 * len(HELD_NODES))
-        keep = [k for k, t in enumerate(data[0]) if first_us <= t * 1e6 <= last_us]
+        data = columns(path, 2 * len(HELD_NODES) + 2)
+        closed = holds_close(data[0], data[-1])
+        keep = [k for k, t in enumerate(data[0]) if 0 <= (t - closed) * 1e6 <= length_us]
         if not keep:
-            raise ValueError(f"{path}: no points between {first_us} and {last_us} us")
+            raise ValueError(f"{path}: no points after the holds close")
         for index, name in enumerate(HELD_NODES):
-            ax.plot([(data[0][k] - EN_FALLS_US * 1e-6) * scale for k in keep],
+            ax.plot([(data[0][k] - closed) * scale for k in keep],
                     [data[2 * index + 1][k] * 1e3 for k in keep], lw=0.8,
                     label=f"{label} {name}" if len(inputs) > 1 else name)
     for limit in (-50, 50):
         ax.axhline(limit, color="tab:red", lw=0.8, ls="--")
-    ax.axvline(0, color="0.7", lw=0.8, ls="--")
     ax.set_ylabel("Node against active level (mV)")
     ax.legend(fontsize=6, ncol=4)
 
 
 def held(inputs, title):
     fig, ax = figure(title)
-    # from 0.5 us before the sleep, once the wake at the start has settled
-    held_traces(ax, inputs, EN_FALLS_US - 0.5, math.inf, 1e6)
-    ax.set_xlabel("Time after en falls (us)")
+    held_traces(ax, inputs, math.inf, 1e6)
+    ax.set_xlabel("Time after the holds close (us)")
     return fig
 
 
 def held_edge(inputs, title):
     fig, ax = figure(title)
-    held_traces(ax, inputs, EN_FALLS_US - 0.02, EN_FALLS_US + 0.3, 1e9)
-    ax.set_xlabel("Time after en falls (ns)")
+    held_traces(ax, inputs, 0.3, 1e9)
+    ax.set_xlabel("Time after the holds close (ns)")
     return fig
 
 
