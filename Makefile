@@ -179,11 +179,11 @@ plots: doc/response_corners.png doc/response_codes.png doc/thd_level.png doc/wak
 # what it changes), against the product's wake runs above.
 CONVENTIONAL := build/conventional
 
-$(CONVENTIONAL)/tree/.patched: benches/conventional/conventional_wake.patch $(SHEET_INPUTS) benches/wake.sp $(COSIM_VVP)
+$(CONVENTIONAL)/tree/.patched: benches/conventional/conventional_wake.patch $(SHEET_INPUTS) benches/wake.sp $(COSIM_VVP) $(MODEL_OSDI)
 	rm -rf $(CONVENTIONAL)/tree
 	mkdir -p $(CONVENTIONAL)/tree/build
 	git ls-files | tar -cf - -T - | tar -xf - -C $(CONVENTIONAL)/tree
-	cp -r build/gds build/extracted build/logic $(CONVENTIONAL)/tree/build/
+	cp -r build/gds build/extracted build/logic build/model $(CONVENTIONAL)/tree/build/
 	cd $(CONVENTIONAL)/tree && patch -p1 --quiet < ../../../benches/conventional/conventional_wake.patch
 	touch $@
 
