@@ -9,7 +9,7 @@ from the cells' SPICE files, so a change of size in a cell only needs a rebuild.
 
 ## Floorplan
 
-The block is a column of slices, 390 by 865 um (gm_in as calibrated at 1.809, with the split footers). From the bottom up they are the node 1 capacitor
+The block is a column of slices, 395 by 865 um (gm_in at scale 1.85 with its denser pair, and the split footers). From the bottom up they are the node 1 capacitor
 bank (capbank_b1n1) with its switches, gm_in, gm_damp1, cmfb_node1 with its capacitors, the two
 gm_cell instances, cmfb_node2, and the node 2 bank (capbank_b1n2) on top, so each bank sits next
 to the cells of its own node.
