@@ -10,6 +10,9 @@ from benches import wake_post
 # the conventional deck records 10 us after its enable edge
 RECORD = 9.9e-6
 
+# the wake deck's own log in the wake command bench's folder
+DECK_LOG = "wake.log"
+
 
 def settle_time(times, outputs, start, stop, final, f_tone=wake_post.F_TONE):
     """Time from start until the envelope stays within 1 dB of final, to one period.
@@ -35,7 +38,7 @@ def settle_time(times, outputs, start, stop, final, f_tone=wake_post.F_TONE):
 
 def product_wake(folder):
     """First wake, its final level and the worst of every wake, from a product wake run."""
-    wake_post.check_log(Path(folder) / "run.log")
+    wake_post.check_log(Path(folder) / DECK_LOG)
     times, outputs, enables = wake_post.read_columns(Path(folder) / "wake_out.txt")
     results = wake_post.wake_times(times, outputs, enables)
     first, final = results[0]
@@ -44,7 +47,7 @@ def product_wake(folder):
 
 def conventional_wake(folder, final, record=RECORD):
     """Wake of the conventional copy's single enable against the product's final level."""
-    wake_post.check_log(Path(folder) / "run.log")
+    wake_post.check_log(Path(folder) / DECK_LOG)
     times, outputs, enables = wake_post.read_columns(Path(folder) / "wake_out.txt")
     rising, _ = wake_post.edges(times, enables)
     if len(rising) != 1:

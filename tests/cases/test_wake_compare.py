@@ -23,7 +23,7 @@ def write_run(folder, wakes, stop, amplitude=0.05, vdd=1.2, log="run ok\n"):
         value = level * math.sin(2 * math.pi * F * t)
         lines.append(f" {t:.6e} {value:.6e} {t:.6e} {enable:.6e}")
     (folder / "wake_out.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text(log)
+    (folder / wake_compare.DECK_LOG).write_text(log)
     return folder
 
 
@@ -97,7 +97,7 @@ def test_short_record_fails(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     (tmp_path / "conventional").mkdir()
-    (tmp_path / "conventional" / "run.log").write_text("run ok\n")
+    (tmp_path / "conventional" / wake_compare.DECK_LOG).write_text("run ok\n")
     with pytest.raises(FileNotFoundError):
         wake_compare.compare(product(tmp_path), tmp_path / "conventional", record=4e-6)
 
