@@ -36,6 +36,9 @@ NODE_SWING_MVPP = {"b1n1": 220, "b1n2": 292, "b2n1": 235, "b2n2": 282}
 TWO_TONE_LEVEL_DBV = -22
 TWO_TONE_SETTLE = 1e-6
 TWO_TONE_WINDOW = 1e-6
+# The CMFB loops of the uses deck settle in 370 ns at slow after a step.
+USE_SETTLE = 0.5e-6
+USE_STEP = 0.1e-9
 IM3_CORNER = "typical"
 
 # Differential node pairs of the whole filter, as the transistor decks name them.
@@ -419,38 +422,63 @@ def sine_chain(name, start, pair, tones):
     return lines
 
 
-def use_deck(header, netlist, phasors, cards, tones):
+def use_deck(header, netlist, phasors, cards, tones, wiring):
     """Every transconductor at its use, inputs and outputs on the filter's two-tone phasors, on
-    transistors and as the model (cards without cross terms) side by side."""
+    transistors and as the model (cards without cross terms) side by side.
+
+    The transistor cells' node pairs keep a common mode of their own, as in the filter: every
+    phasor source of a node hangs from one centre node, which carries the node's CMFB loop,
+    bank and wiring, so the cells' even-order common-mode currents move it as in the filter.
+    """
     lines = ["baffle-wake model: each transconductor at its use in the filter, two tones",
              includes(header, netlist).rstrip(), cards.rstrip(),
              "Vdd vdd 0 {vdd}",
              "Bref 0 iref i=20u*(temper+273.15)/300.15",
              "XBI iref vbn vbn_cm vbn_buf 0 bias",
              "Vrun run 0 {vdd}", "Vrunb run_b 0 0",
+             "Vhold hold 0 0", "Vholdb hold_b 0 {vdd}",
              f"Vcm vcm 0 {{{VCM_RATIO}*vdd}}", "Vact act 0 1", "Vline line 0 0"]
+    lines += [f"Vt{bit} t{bit} 0 {'{vdd}' if value else 0}"
+              for bit, value in enumerate(model_fit.bits(NOMINAL_CODE))]
+
+    # node pairs: centre, CMFB sense, bank and wiring on the node's own phasors
+    centre = {"in": "vcm"}
+    for node, (cmfb, _) in NODES.items():
+        centre[node] = f"c_{node}"
+        lines.append(f"* node {node}")
+        lines += sine_chain(f"n_{node}", f"c_{node}", phasors[node], tones)
+        lines += [f"X{node}_cm n_{node}p n_{node}n vcm fb_{node} fb_{node} vbn_cm run run_b "
+                  f"hold hold_b vdd 0 {cmfb}",
+                  f"X{node}_k n_{node}p n_{node}n t0 t1 t2 t3 hold hold_b vcm vdd 0 "
+                  f"capbank_{node}",
+                  f"Cw{node}p n_{node}p 0 {wiring[node]:.6e}",
+                  f"Cw{node}n n_{node}n 0 {wiring[node]:.6e}"]
+    lines += ["XBU n_b2n1p n_b2n1n bop bon vbn_buf run_b vdd 0 buffer",
+              f"Clp bop 0 {LOAD}", f"Cln bon 0 {LOAD}"]
+
     vectors = []
     for use, (cell, source, node, sign) in USES.items():
         lines.append(f"* {use}")
-        lines += sine_chain(f"i_{use}", "vcm", phasors[source], tones)
-        lines += sine_chain(f"o_{use}", "vcm", [sign * v for v in phasors[node]], tones)
+        starts = {"t": (centre[source], centre[node]), "m": ("vcm", "vcm")}
         for kind in ("t", "m"):
-            lines += [f"Vip_{kind}{use} ip_{kind}{use} i_{use}p 0",
-                      f"Vin_{kind}{use} in_{kind}{use} i_{use}n 0",
-                      f"Vop_{kind}{use} op_{kind}{use} o_{use}p 0",
-                      f"Von_{kind}{use} on_{kind}{use} o_{use}n 0"]
+            lines += sine_chain(f"i_{kind}{use}", starts[kind][0], phasors[source], tones)
+            lines += sine_chain(f"o_{kind}{use}", starts[kind][1],
+                                [sign * v for v in phasors[node]], tones)
+            lines += [f"Vip_{kind}{use} ip_{kind}{use} i_{kind}{use}p 0",
+                      f"Vin_{kind}{use} in_{kind}{use} i_{kind}{use}n 0",
+                      f"Vop_{kind}{use} op_{kind}{use} o_{kind}{use}p 0",
+                      f"Von_{kind}{use} on_{kind}{use} o_{kind}{use}n 0"]
             vectors += [f"i(vop_{kind}{use})-i(von_{kind}{use})",
                         f"i(vip_{kind}{use})-i(vin_{kind}{use})"]
-        # Bench-only servo: the load gates for zero common-mode output current at the operating
-        # point, held through the transient by the 10 ms RC behind it.
-        lines += [f"Bcm_{use} gs_{use} 0 v=max(0, min({{vdd}}, 0.45*{{vdd}} + "
-                  f"1e5*(i(Vop_t{use}) + i(Von_t{use}))))",
-                  f"Rcm_{use} gs_{use} g_{use} 1meg", f"Ccm_{use} g_{use} 0 10n",
-                  f"Xt{use} ip_t{use} in_t{use} op_t{use} on_t{use} g_{use} vbn run run_b vdd 0 "
-                  f"{cell}",
+        lines += [f"Xt{use} ip_t{use} in_t{use} op_t{use} on_t{use} fb_{node} vbn run run_b "
+                  f"vdd 0 {cell}",
                   f"Nm{use} ip_m{use} in_m{use} op_m{use} on_m{use} vcm act line {cell}_m"]
-    stop = 0.2e-6 + TWO_TONE_WINDOW
-    lines += [".control", f"tran 0.05n {stop:.6g} 0 0.05n",
+        # the repeated cell adds its common-mode current to the node without a record
+        for copy in range(1, USE_COUNT.get(use, 1)):
+            lines.append(f"Xt{use}_{copy} i_t{use}p i_t{use}n o_t{use}p o_t{use}n fb_{node} vbn "
+                         f"run run_b vdd 0 {cell}")
+    stop = USE_SETTLE + TWO_TONE_WINDOW
+    lines += [".control", f"tran {USE_STEP:g} {stop:.6g} 0 {USE_STEP:g}",
               f"wrdata use_tone.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -848,7 +876,8 @@ def main(cards_only=False):
 
     # cross terms of the cells from their uses in the filter, against the cards without them
     phasors, _ = node_phasors(transistor, im3_post.TONES)
-    run_deck(folder, "uses", use_deck(header, netlist, phasors, cards, im3_post.TONES))
+    run_deck(folder, "uses", use_deck(header, netlist, phasors, cards, im3_post.TONES,
+                                      wiring))
     uses = read_columns(folder / "use_tone.txt", 4 * len(USES))
     cross = fit_cross(cells, phasors, uses, im3_post.TONES)
     summed = summed_products(transistor, uses, im3_post.TONES)
