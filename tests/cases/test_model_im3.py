@@ -115,6 +115,47 @@ def test_node_phasors_turn_a_sine_response_and_need_every_node():
         model_bench.node_phasors(figures, TONES)
 
 
+def use_phasors():
+    return {node: [0.08 * cmath.exp(0.4j * k), 0.05 * cmath.exp(-0.7j * k)]
+            for k, node in enumerate(model_bench.FILTER_NODES)}
+
+
+def deck_elements(deck):
+    return {line.split()[0]: line.split()[1:] for line in deck.splitlines()
+            if line and line[0] in "VXNC"}
+
+
+def test_use_deck_hangs_transistor_uses_on_their_node_centres():
+    wiring = {"b1n1": 450e-15, "b1n2": 260e-15, "b2n1": 30e-15, "b2n2": 20e-15}
+    deck = model_bench.use_deck("header.spice", "cells.spice", use_phasors(), "", TONES, wiring)
+    elements = deck_elements(deck)
+
+    # gb1 reads b1n2 and drives b1n1; its model twin hangs from vcm
+    assert elements["Vi_tgb1p0"][1] == "c_b1n2"
+    assert elements["Vo_tgb1n0"][1] == "c_b1n1"
+    assert elements["Vi_mgb1p0"][1] == "vcm"
+    assert elements["Vo_mgb1p0"][1] == "vcm"
+    assert elements["Vi_tgi1p0"][1] == "vcm"
+
+    # the loads of each transistor cell follow the CMFB of the node that it drives
+    assert elements["Xtgb1"][4] == "fb_b1n1"
+    assert elements["Xtgf1"][4] == "fb_b1n2"
+    assert elements["Xb2n1_cm"][:4] == ["n_b2n1p", "n_b2n1n", "vcm", "fb_b2n1"]
+    assert float(elements["Cwb1n1p"][2]) == pytest.approx(450e-15)
+    assert float(elements["Cwb2n2n"][2]) == pytest.approx(20e-15)
+
+    # the second feedback cell of biquad2 stands on the same sources without a record
+    assert elements["Xtgb2_1"][:4] == ["i_tgb2p", "i_tgb2n", "o_tgb2p", "o_tgb2n"]
+    assert "Xtgb2_2" not in elements
+    assert deck.count("i(vop_") == len(model_bench.USES) * 2
+
+
+def test_use_deck_needs_the_wiring_of_every_node():
+    wiring = {"b1n1": 450e-15, "b1n2": 260e-15, "b2n1": 30e-15}
+    with pytest.raises(KeyError):
+        model_bench.use_deck("header.spice", "cells.spice", use_phasors(), "", TONES, wiring)
+
+
 def test_two_tone_deck_takes_the_datasheet_deck_around_a_body():
     deck = model_bench.two_tone_deck("title", "BODY\n", "model")
     assert deck.startswith("title\n")
