@@ -40,6 +40,9 @@ TWO_TONE_WINDOW = 1e-6
 USE_SETTLE = 0.5e-6
 USE_STEP = 0.1e-9
 IM3_CORNER = "typical"
+# The model's products lie 60 dB under its tones, and at ngspice's default tolerances its two-tone
+# run read them up to 0.9 dB high. The model runs in seconds, so it takes much tighter ones.
+MODEL_OPTIONS = ".option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"
 
 # Differential node pairs of the whole filter, as the transistor decks name them.
 FILTER_NODES = {"in": ("inp", "inn"), "b1n1": ("xf.m1p", "xf.m1n"),
@@ -755,7 +758,7 @@ def model_fixture(header_text):
     """The fixture around the model: the corner's supply and temperature, no kit devices."""
     keep = [line for line in header_text.splitlines()
             if line.lower().startswith((".param", ".temp"))]
-    lines = []
+    lines = [MODEL_OPTIONS]
     for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
         if not line.lower().startswith(".include"):
             lines.append(line)

@@ -238,3 +238,15 @@ def test_fit_cross_takes_the_transistors_excess_over_the_model():
     # gm_cell has three uses with different phases, so the terms are fixed by them
     for name, value in zip(("x21", "q21", "x12", "q12"), known):
         assert cells["gm_cell"][name] == pytest.approx(value, rel=2e-2)
+
+
+def test_model_fixture_takes_the_corner_and_tight_tolerances():
+    header = (".lib /somewhere/cornerMOSlv.lib mos_tt\n.option seed=1 method=gear reltol=1e-4\n"
+              ".temp 27\n.param vdd=1.2\n")
+    text = model_bench.model_fixture(header)
+    lines = text.splitlines()
+    assert model_bench.MODEL_OPTIONS in lines
+    assert ".temp 27" in lines and ".param vdd=1.2" in lines
+    assert not any(line.startswith((".lib", ".include")) for line in lines)
+    assert "reltol=1e-4" not in text
+    assert " bpf_model" in text and " bpf\n" not in text
