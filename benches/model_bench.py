@@ -516,12 +516,14 @@ def summed_products(figures, records, tones, tone_db=TWO_TONE_LEVEL_DBV):
             for kind, pair in totals.items()}
 
 
-def fit_cross(cells, phasors, records, tones):
+def fit_cross(cells, phasors, records, tones, figures):
     """Cross terms of every transconductor type from its uses in the filter.
 
     records holds, for each use in turn, the output and input currents of the transistors and
     then of the model without cross terms; what the transistors' products at the outputs exceed
-    the model's by is fitted.
+    the model's by is fitted. Each product is weighed by the size of the whole filter's transfer
+    from the cell's output node to its output (figures of the transistors deck), times the
+    number of cells at that use, so the fit leaves its residual where it reaches the output least.
     """
     times, currents = records
     uses = {}
@@ -537,8 +539,11 @@ def fit_cross(cells, phasors, records, tones):
                             f"{math.degrees(cmath.phase(on_model)):.0f} deg")
         print(f"{use} ({cell}): products on transistors against the model without cross "
               f"terms, {compared[0]} and {compared[1]}")
+        weights = [USE_COUNT.get(use, 1) * abs(complex(*model_fit.need(
+            figures, f"transfer.{node}.product{side}_re", f"transfer.{node}.product{side}_im")))
+            for side in range(2)]
         uses.setdefault(cell, []).append(
-            (phasors[source], [sign * v for v in phasors[node]], excess))
+            (phasors[source], [sign * v for v in phasors[node]], excess, weights))
     terms = {}
     for cell, cell_uses in uses.items():
         terms[cell] = model_fit.cross_terms(cell_uses, tones)
@@ -882,7 +887,7 @@ def main(cards_only=False):
     run_deck(folder, "uses", use_deck(header, netlist, phasors, cards, im3_post.TONES,
                                       wiring))
     uses = read_columns(folder / "use_tone.txt", 4 * len(USES))
-    cross = fit_cross(cells, phasors, uses, im3_post.TONES)
+    cross = fit_cross(cells, phasors, uses, im3_post.TONES, transistor)
     summed = summed_products(transistor, uses, im3_post.TONES)
     cards = model_cards(cells, nodes, buffer, wake, line)
     (folder / "model_cards.spice").write_text(cards)
@@ -955,7 +960,8 @@ def main(cards_only=False):
     for cell, terms in cross.items():
         print(f"{cell}: cross terms x21 {terms['x21']:.4f} /V^2, q21 {terms['q21'] * 1e12:.1f} "
               f"ps/V^2, x12 {terms['x12']:.4f} /V^2, q12 {terms['q12'] * 1e12:.1f} ps/V^2, "
-              f"left over {terms['residual'] * 100:.0f}% of the uses' excess")
+              f"left over {terms['residual'] * 100:.0f}% of the uses' excess, weighed at the "
+              "output")
     print("uses' products summed through the filter: transistor cells "
           f"{summed['transistors'][0]:.2f} and {summed['transistors'][1]:.2f} dBc, model cells "
           f"without cross terms {summed['model'][0]:.2f} and {summed['model'][1]:.2f} dBc")

@@ -338,9 +338,10 @@ def triple_product(a, b, c, upper=False):
 def cross_terms(uses, tones, centre=F_FIT):
     """x21, q21, x12, q12 of a transconductor from its uses in the filter.
 
-    Each use is (vd, vo, excess): the cell's input and output phasor pairs at the two tones, and
-    the pair of its output current's phasors at the lower and upper products that the cubic
-    terms without these leave over, divided by Gm. The terms give
+    Each use is (vd, vo, excess) or (vd, vo, excess, weights): the cell's input and output phasor
+    pairs at the two tones, the pair of its output current's phasors at the lower and upper
+    products that the cubic terms without these leave over, divided by Gm, and the weight of each
+    product in the fit (1 unless given). The terms give
     gm (x21 vd^2 vo + x12 vd vo^2) + d/dt[gm (q21 vd^2 vo + q12 vd vo^2)], and the least-squares
     fit over every use takes the smallest coefficients where the uses leave them free (a damping
     cell, whose output is its input reversed, sees vd^2 vo and vd vo^2 alike).
@@ -349,15 +350,21 @@ def cross_terms(uses, tones, centre=F_FIT):
         raise ValueError("cross terms need at least one use of the cell")
     omega = [2 * math.pi * f for f in tone_products(tones)]
     rows, targets = [], []
-    for vd, vo, excess in uses:
-        if len(vd) != 2 or len(vo) != 2 or len(excess) != 2:
+    for use in uses:
+        vd, vo, excess = use[:3]
+        weights = use[3] if len(use) > 3 else (1.0, 1.0)
+        if len(vd) != 2 or len(vo) != 2 or len(excess) != 2 or len(weights) != 2:
             raise ValueError("each use needs phasors at both tones and both products")
+        if not all(weight >= 0 for weight in weights):
+            raise ValueError("cross terms: a weight must not be negative")
         for side, upper in enumerate((False, True)):
             square = triple_product(vd, vd, vo, upper)
             linear = triple_product(vd, vo, vo, upper)
             turn = 1j * omega[side] / (2 * math.pi * centre)
-            rows.append([square, turn * square, linear, turn * linear])
-            targets.append(excess[side])
+            weight = weights[side]
+            rows.append([weight * square, weight * turn * square, weight * linear,
+                         weight * turn * linear])
+            targets.append(weight * excess[side])
     matrix = numpy.array(rows, dtype=complex)
     target = numpy.array(targets, dtype=complex)
     if not (numpy.all(numpy.isfinite(matrix)) and numpy.all(numpy.isfinite(target))):

@@ -62,6 +62,28 @@ def test_a_damping_use_is_met_with_the_smallest_terms():
     assert terms["residual"] < 1e-6
 
 
+@pytest.mark.parametrize("heavy", [0, 1])
+def test_cross_terms_follow_the_heavier_uses(heavy):
+    sets = [(0.05, 300e-12, -0.02, -100e-12), (-0.03, -150e-12, 0.04, 200e-12)]
+    vd = (0.1 * cmath.exp(0.4j), 0.09 * cmath.exp(-0.5j))
+    uses = []
+    for k, coefficients in enumerate(sets):
+        weight = 1.0 if k == heavy else 1e-4
+        for turn in (cmath.exp(1.2j), -0.8, 1.3 * cmath.exp(-2.0j)):
+            uses.append((*use(vd, turn, coefficients), (weight, weight)))
+    terms = model_fit.cross_terms(uses, TONES)
+    for name, value in zip(("x21", "q21", "x12", "q12"), sets[heavy]):
+        assert terms[name] == pytest.approx(value, rel=1e-2)
+
+
+def test_cross_terms_refuse_a_negative_or_missing_weight():
+    vd = (0.1, 0.1)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([(*use(vd, -1, (0.05, 0, 0, 0)), (1.0, -1.0))], TONES)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([(*use(vd, -1, (0.05, 0, 0, 0)), (1.0,))], TONES)
+
+
 def test_cross_terms_fail_without_uses_or_with_garbled_phasors():
     with pytest.raises(ValueError):
         model_fit.cross_terms([], TONES)
@@ -234,7 +256,8 @@ def test_fit_cross_takes_the_transistors_excess_over_the_model():
         vo = [sign * v for v in phasors[node]]
         lower, upper = excess(phasors[source], vo, *known)
         return (1e-3 * lower, 1e-3 * upper)
-    model_bench.fit_cross(cells, phasors, use_records(products_of), TONES)
+    model_bench.fit_cross(cells, phasors, use_records(products_of), TONES,
+                          transfers(1000 + 0j))
     # gm_cell has three uses with different phases, so the terms are fixed by them
     for name, value in zip(("x21", "q21", "x12", "q12"), known):
         assert cells["gm_cell"][name] == pytest.approx(value, rel=2e-2)
