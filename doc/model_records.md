@@ -165,6 +165,44 @@ against -56.91 dBc), and its THD error from +0.25 dB (the model bench on commit 
 
 ![IM3 against input level](model_im3.png)
 
+### After the input cells were resized
+
+The resized input cells (commit 3f9583e) lowered the transistors' in-band IM3 to -62.56 and
+-61.83 dBc, and the model no longer followed. The runs below are all
+`signoff sim signoff/baffle_wake.toml model --corner typical --samples 0 -j 1`, biquad1 extracted
+and every other block schematic, code 7, -22 dBV out per tone. The transistor filter reads the
+same in each of them, because the changes are to the fit and the model's decks alone.
+
+| Commit | Change | Transistor cells summed, 27 / 33 MHz | Model, 27 / 33 MHz | im3_error_db |
+|---|---|---|---|---|
+| c81b190 | none | -60.21 / -59.61 dBc | -59.41 / -58.49 dBc | +3.34 |
+| b465c7c | uses deck with each node pair's common mode | -62.17 / -60.80 dBc | -61.04 / -59.78 dBc | +2.05 |
+| 070c3cc | model's decks at tight tolerances | -62.17 / -60.80 dBc | -61.93 / -60.30 dBc | +1.53 |
+| cfc497f | cross terms weighed by the transfer to the output | -62.17 / -60.80 dBc | -62.50 / -60.89 dBc | +0.94 |
+
+The first column sums the transistor cells' product currents in the uses deck through the
+filter's transfer from each node pair to the output. The design note on the node pairs' common
+mode gives the cause of each step and the runs outside the bench behind it. With every block as
+its schematic the bench on commit b465c7c (with `--schematic`) read -60.06 / -59.22 dBc on the
+transistor filter, -59.88 / -58.68 dBc for its cells summed and +1.40 dB for the row.
+
+On commit cfc497f at each corner (model figures from the model, the others from the
+transistors):
+
+| Corner | fc_error_pct | thd_error_db | Transistors' IM3, 27 / 33 MHz | Model's IM3, 27 / 33 MHz | im3_error_db | CPU time |
+|---|---|---|---|---|---|---|
+| typical | 0.788 | -0.23 | -62.56 / -61.83 dBc | -62.50 / -60.89 dBc | +0.94 | 296 s |
+| slow | 0.981 | +1.98 | not run | -47.74 / -44.35 dBc | not measured | 181 s |
+| fast | 0.727 | -1.46 | not run | -44.98 / -45.40 dBc | not measured | 163 s |
+
+The CPU time is the user time of the signoff sim, with three of these runs at once on the
+machine. On commit c81b190 the same command at typical took 344 s, in part beside other runs, so
+these figures carry a few tens of seconds of the machine's load. The uses deck alone takes 63 s at
+typical against 37 s before, and the model's two-tone deck at its tighter tolerances runs in
+under 3 s. At 87 and 89 MHz the model reads -61.74 dBc against the transistors' -60.27 dBc at typical.
+The datasheet's im3 bench was not run on the resized cells, so the model's products at slow and
+fast have no transistor figure to stand against.
+
 ## Long spectrum
 
 `make model-spectrum`, typical. The model runs for 102 us with a 200 mVpp tone at 30 MHz at the
