@@ -46,7 +46,19 @@ transistor two-tone deck reads the same to 0.01 dB at reltol 1e-5 or half the st
 THD moved by less than 0.01 dB. The model's decks now run at gear, reltol 1e-6, abstol 1e-15 and
 vntol 1e-9, which costs about 2 s.
 
+## Weighing the uses at the output
+
+With both fixes the row read +1.53 dB (model -61.93 and -60.30 dBc, commit 070c3cc). The model's
+cells at their uses then summed to -62.04 and -60.51 dBc against the transistor cells' -62.17 and
+-60.80 dBc. The fit of gm_cell over its three uses leaves 16% of their excess, and it had taken
+every use alike, although the feedback cells' nodes reach the output far more strongly than the
+forward cell's. The fit now weighs each product by the size of the whole filter's transfer from
+the cell's output node to the output, times the number of cells at the use. The row reads +0.94
+dB (model -62.50 and -60.89 dBc, commit cfc497f), and the THD error moved from +0.03, +1.56 and
+-1.75 dB to -0.23, +1.98 and -1.46 dB at typical, slow and fast.
+
 ## What is left
+
 
 With biquad1 extracted, the transistor cells' sum still reads 0.4 and 1.0 dB above the whole
 filter. With every block as its schematic the gap is 0.2 and 0.5 dB (transistor filter -60.06 and
