@@ -4,9 +4,10 @@ These runs are too long for CI, so they run the Verilog-A model alone, on the ca
 bench fitted at the corner. Each make target runs the model bench first
 (`signoff sim signoff/baffle_wake.toml model --corner CORNER --samples 0 -j 1`), copies its
 `model_cards.spice`, then calls `scripts/model_records.py`. Every figure below comes from the
-model unless it is marked as a transistor figure. All of them ran at code 7. The two-tone record
-and the THD table below ran with `make model-im3` on commit 8ef22df, after the cells' cross
-terms came into the model. The long spectrum and the wakes ran with
+model unless it is marked as a transistor figure. All of them ran at code 7. The level sweep of the
+two-tone record ran on the cards of commit cfc497f, after the input cells were resized. The THD
+table and the rest of the two-tone record ran with `make model-im3` on commit 8ef22df, on the
+input cells before the resize, after the cells' cross terms came into the model. The long spectrum and the wakes ran with
 `make -j2 model-im3 model-spectrum model-wake` on commit 0703f7b, before them, and were not run
 again.
 
@@ -62,25 +63,30 @@ Before the cross terms (commit 0703f7b) they read +0.30, +0.83 and -0.44 dB.
 
 ## Two-tone IM3
 
-`make model-im3`, typical, on commit 8ef22df. Two equal tones at 29 and 31 MHz are swept in
-level, and IM3 is the larger of the products at 27 and 33 MHz, from a 1 us window after 3 us. The
-input level is the differential amplitude of each tone at the source. The intercept is
-extrapolated from the points whose IM3 grows at 3 dB per dB, here every point up to -22 dBV.
+`scripts/model_records.py im3` on the cards of the model bench at typical on commit cfc497f (the
+run in the last table of this section, not through `make model-im3`). Two equal tones at 29 and
+31 MHz are swept in level, and IM3 is the larger of the products at 27 and 33 MHz, from a 1 us
+window after 3 us. The input level is the differential amplitude of each tone at the source. The
+intercept is extrapolated from the points whose IM3 grows at 3 dB per dB, here every point up to
+-22 dBV.
 
 | Output per tone | Input per tone | Each tone out | IM3 out | IM3 against tone |
 |---|---|---|---|---|
-| -46 dBV | -46.67 dBV | -46.06 dBV | -149.81 dBV | -103.75 dBc |
-| -40 dBV | -40.67 dBV | -40.06 dBV | -131.78 dBV | -91.73 dBc |
-| -34 dBV | -34.67 dBV | -34.06 dBV | -113.78 dBV | -79.73 dBc |
-| -28 dBV | -28.67 dBV | -28.05 dBV | -95.76 dBV | -67.71 dBc |
-| -22 dBV | -22.67 dBV | -22.03 dBV | -77.66 dBV | -55.63 dBc |
-| -16 dBV | -16.67 dBV | -15.93 dBV | -59.24 dBV | -43.31 dBc |
+| -46 dBV | -46.62 dBV | -46.05 dBV | -154.70 dBV | -108.65 dBc |
+| -40 dBV | -40.62 dBV | -40.05 dBV | -136.96 dBV | -96.90 dBc |
+| -34 dBV | -34.62 dBV | -34.05 dBV | -119.00 dBV | -84.94 dBc |
+| -28 dBV | -28.62 dBV | -28.06 dBV | -100.97 dBV | -72.91 dBc |
+| -22 dBV | -22.62 dBV | -22.06 dBV | -82.94 dBV | -60.88 dBc |
+| -16 dBV | -16.62 dBV | -16.06 dBV | -64.84 dBV | -48.78 dBc |
 
-The model gives an input intercept of 5.2 dBV and an output intercept of 5.8 dBV, differential
-amplitude per tone. The datasheet's im3 bench gave 5.5 and 5.9 dBV on the transistors (commit
-65406fe, -28 and -22 dBV a tone), and the model gave 10.6 and 11.2 dBV before the cross terms
-below (commit 0703f7b). The cubic terms are fitted at each block's swing in the filter, which the
--16 dBV point exceeds, so that point extrapolates the fit.
+The model gives an input intercept of 7.81 dBV and an output intercept of 8.37 dBV, differential
+amplitude per tone, where the transistors' two-tone deck of the same bench run gives an input
+intercept of 8.53 dBV from its one level. This record runs the model at reltol 1e-6, as the
+bench's own model decks now do, and at -22 dBV it reads the bench's figure within 0.01 dB. On the
+input cells before the resize (`make model-im3` on commit 8ef22df) the model gave 5.2 and 5.8
+dBV, and the datasheet's im3 bench 5.5 and 5.9 dBV on the transistors (commit 65406fe, -28 and
+-22 dBV a tone). The cubic terms are fitted at each block's swing in the filter, which the -16
+dBV point exceeds, so that point extrapolates the fit.
 
 ### What sets the in-band products
 
