@@ -44,7 +44,9 @@ model's cells at their uses, summed through the model's own transfers and driven
 phasors, give -62.03 and -60.38 dBc, so once converged the model's filter is its cells' sum. The
 transistor two-tone deck reads the same to 0.01 dB at reltol 1e-5 or half the step, and the model's
 THD moved by less than 0.01 dB. The model's decks now run at gear, reltol 1e-6, abstol 1e-15 and
-vntol 1e-9, which costs about 2 s.
+vntol 1e-9, which costs about 2 s. The records' two-tone level sweep has run at these
+tolerances all along, and on the cards of commit cfc497f it reads the bench's figure within
+0.01 dB (Records on the model, Two-tone IM3).
 
 ## Weighing the uses at the output
 
