@@ -192,6 +192,18 @@ mode gives the cause of each step and the runs outside the bench behind it. With
 its schematic the bench on commit b465c7c (with `--schematic`) read -60.06 / -59.22 dBc on the
 transistor filter, -59.88 / -58.68 dBc for its cells summed and +1.40 dB for the row.
 
+The rows `model_fc` and `model_thd` stayed met at every corner through these steps (the same
+command with `--corner slow` and `--corner fast`, which was not run on commit c81b190):
+
+| Commit | thd_error_db, typical / slow / fast | fc_error_pct, typical / slow / fast |
+|---|---|---|
+| c81b190 | -0.75 / not run / not run | 0.788 / not run / not run |
+| b465c7c | +0.03 / +1.58 / -1.58 | 0.788 / 0.981 / 0.727 |
+| 070c3cc | +0.03 / +1.56 / -1.75 | 0.788 / 0.981 / 0.727 |
+| cfc497f | -0.23 / +1.98 / -1.46 | 0.788 / 0.981 / 0.727 |
+
+The schematic run on commit b465c7c read fc_error_pct 0.303 and thd_error_db +2.74 at typical.
+
 On commit cfc497f at each corner (model figures from the model, the others from the
 transistors):
 
