@@ -62,6 +62,28 @@ def test_a_damping_use_is_met_with_the_smallest_terms():
     assert terms["residual"] < 1e-6
 
 
+@pytest.mark.parametrize("heavy", [0, 1])
+def test_cross_terms_follow_the_heavier_uses(heavy):
+    sets = [(0.05, 300e-12, -0.02, -100e-12), (-0.03, -150e-12, 0.04, 200e-12)]
+    vd = (0.1 * cmath.exp(0.4j), 0.09 * cmath.exp(-0.5j))
+    uses = []
+    for k, coefficients in enumerate(sets):
+        weight = 1.0 if k == heavy else 1e-4
+        for turn in (cmath.exp(1.2j), -0.8, 1.3 * cmath.exp(-2.0j)):
+            uses.append((*use(vd, turn, coefficients), (weight, weight)))
+    terms = model_fit.cross_terms(uses, TONES)
+    for name, value in zip(("x21", "q21", "x12", "q12"), sets[heavy]):
+        assert terms[name] == pytest.approx(value, rel=1e-2)
+
+
+def test_cross_terms_refuse_a_negative_or_missing_weight():
+    vd = (0.1, 0.1)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([(*use(vd, -1, (0.05, 0, 0, 0)), (1.0, -1.0))], TONES)
+    with pytest.raises(ValueError):
+        model_fit.cross_terms([(*use(vd, -1, (0.05, 0, 0, 0)), (1.0,))], TONES)
+
+
 def test_cross_terms_fail_without_uses_or_with_garbled_phasors():
     with pytest.raises(ValueError):
         model_fit.cross_terms([], TONES)
@@ -113,6 +135,47 @@ def test_node_phasors_turn_a_sine_response_and_need_every_node():
     del figures["phasor.b2n2.tone1_im"]
     with pytest.raises(KeyError):
         model_bench.node_phasors(figures, TONES)
+
+
+def use_phasors():
+    return {node: [0.08 * cmath.exp(0.4j * k), 0.05 * cmath.exp(-0.7j * k)]
+            for k, node in enumerate(model_bench.FILTER_NODES)}
+
+
+def deck_elements(deck):
+    return {line.split()[0]: line.split()[1:] for line in deck.splitlines()
+            if line and line[0] in "VXNC"}
+
+
+def test_use_deck_hangs_transistor_uses_on_their_node_centres():
+    wiring = {"b1n1": 450e-15, "b1n2": 260e-15, "b2n1": 30e-15, "b2n2": 20e-15}
+    deck = model_bench.use_deck("header.spice", "cells.spice", use_phasors(), "", TONES, wiring)
+    elements = deck_elements(deck)
+
+    # gb1 reads b1n2 and drives b1n1; its model twin hangs from vcm
+    assert elements["Vi_tgb1p0"][1] == "c_b1n2"
+    assert elements["Vo_tgb1n0"][1] == "c_b1n1"
+    assert elements["Vi_mgb1p0"][1] == "vcm"
+    assert elements["Vo_mgb1p0"][1] == "vcm"
+    assert elements["Vi_tgi1p0"][1] == "vcm"
+
+    # the loads of each transistor cell follow the CMFB of the node that it drives
+    assert elements["Xtgb1"][4] == "fb_b1n1"
+    assert elements["Xtgf1"][4] == "fb_b1n2"
+    assert elements["Xb2n1_cm"][:4] == ["n_b2n1p", "n_b2n1n", "vcm", "fb_b2n1"]
+    assert float(elements["Cwb1n1p"][2]) == pytest.approx(450e-15)
+    assert float(elements["Cwb2n2n"][2]) == pytest.approx(20e-15)
+
+    # the second feedback cell of biquad2 stands on the same sources without a record
+    assert elements["Xtgb2_1"][:4] == ["i_tgb2p", "i_tgb2n", "o_tgb2p", "o_tgb2n"]
+    assert "Xtgb2_2" not in elements
+    assert deck.count("i(vop_") == len(model_bench.USES) * 2
+
+
+def test_use_deck_needs_the_wiring_of_every_node():
+    wiring = {"b1n1": 450e-15, "b1n2": 260e-15, "b2n1": 30e-15}
+    with pytest.raises(KeyError):
+        model_bench.use_deck("header.spice", "cells.spice", use_phasors(), "", TONES, wiring)
 
 
 def test_two_tone_deck_takes_the_datasheet_deck_around_a_body():
@@ -193,7 +256,20 @@ def test_fit_cross_takes_the_transistors_excess_over_the_model():
         vo = [sign * v for v in phasors[node]]
         lower, upper = excess(phasors[source], vo, *known)
         return (1e-3 * lower, 1e-3 * upper)
-    model_bench.fit_cross(cells, phasors, use_records(products_of), TONES)
+    model_bench.fit_cross(cells, phasors, use_records(products_of), TONES,
+                          transfers(1000 + 0j))
     # gm_cell has three uses with different phases, so the terms are fixed by them
     for name, value in zip(("x21", "q21", "x12", "q12"), known):
         assert cells["gm_cell"][name] == pytest.approx(value, rel=2e-2)
+
+
+def test_model_fixture_takes_the_corner_and_tight_tolerances():
+    header = (".lib /somewhere/cornerMOSlv.lib mos_tt\n.option seed=1 method=gear reltol=1e-4\n"
+              ".temp 27\n.param vdd=1.2\n")
+    text = model_bench.model_fixture(header)
+    lines = text.splitlines()
+    assert model_bench.MODEL_OPTIONS in lines
+    assert ".temp 27" in lines and ".param vdd=1.2" in lines
+    assert not any(line.startswith((".lib", ".include")) for line in lines)
+    assert "reltol=1e-4" not in text
+    assert " bpf_model" in text and " bpf\n" not in text
