@@ -201,61 +201,52 @@ capacitors and the highest band) to code 15.
 ![Response at three codes](response_codes.png)
 
 THD at 30 MHz against the differential output level, at typical with the trimmed code (run R4). It
-reads 0.015% at 50 mVpp, 0.090% at 200 mVpp and 0.33% at 400 mVpp. It grows 2.2 times from 50 to
-100 mVpp and 3.7 times from 200 to 400 mVpp.
+reads 0.0036% at 50 mVpp, 0.049% at 200 mVpp and 0.22% at 400 mVpp. It grows 3.5 times from 50 to
+100 mVpp and 4.5 times from 200 to 400 mVpp, so it is third order over the range.
 
 ![THD against output level](thd_level.png)
 
 The output envelope of a 100 mVpp tone at 30 MHz after en rises, for the first wake-up, which
 starts from the DC power-down state, at the code that the trim search chooses (runs R5 and R8).
 The envelope is taken over each period of the tone, and the first 2 to 3 clock periods are the
-controller's. At ss, 1.08 V, 125 C (code 1) the output first reaches 96.3 mVpp, +0.68 dB against
-its final 89.1 mVpp, 167 ns after en rises, swings by -0.29 and +0.58 dB over the next two
-periods, and stays within 0.25 dB of its final level from 267 ns to the end of the 1.5 us record.
-The collapse to -27 dB of its level 270 ns into this wake, which the design review found before
-the CMFB's range was repaired, is gone. At slow the output overshoots by 0.36 dB before it
-settles.
+controller's. The first wake settles within 1 dB in 166.7 ns at the three corners and in 200.0 ns
+at ss, 1.08 V, 125 C (code 1), where the wakes after a sleep of 2 or 20 us take 233.3 ns.
 
 ![Wake envelope](wake_envelope.png)
 
-Each integrating node against the active common mode of its pair, from 1.5 us through a 40 us sleep
-at fast (run R6). en falls at 2.0 us and the holds close 82 ns later, after the controller. The
-dashed lines are the 50 mV limit. From 50 ns after the holds close the nodes stay within 6.98 mV,
-as in CI, and they settle 5 to 7 mV from their active level over the sleep.
+Each integrating node against the active common mode of its pair, from the moment the holds close
+through the rest of a 40 us sleep at fast (run R6). en falls at 2.0 us and the holds close 82 ns
+later, after the controller. The dashed lines are the 50 mV limit. From 50 ns after the holds
+close the nodes stay within 19.5 mV, and they settle 6 to 8 mV above their active level by the end
+of the sleep.
 
 ![Held levels over a sleep](held_level.png)
 
-The same nodes over the first 300 ns after en falls (run R6). About 3 ns after the holds close,
-while the branches are being cut, the first node pair of biquad2 (m2p, m2n) dips by 68.7 mV and
-the other pairs by 31.6 to 35.9 mV; the second node pair of biquad2 then overshoots by 22.7 mV
-within the next 2 ns; every node is back within 15 mV of its level 5.6 ns after the holds close
-and within 10 mV after 13 ns. This edge
-is inside the held-level row, which misses at fast by it (pending row `hold_error`). Its cause,
-the footers' channel charge drawn through each pair from its held node as `run` falls, and the
-attempts on it are in the design note on the held nodes' dip.
+The same nodes over the first 300 ns after the holds close (run R6). Within 3 ns the second node
+pair of biquad2 kicks up by 25.1 mV, and about 7 ns after the holds close the first node pair of
+biquad2 (m2p, m2n) dips by 36.5 mV, the worst of the sleep, which sets the held-level figure at
+fast. From 20 ns on every node lies within 19 mV of its level. Before the footers were split the
+same edge dipped by 68.7 mV (design note on the held nodes' dip).
 
 ![Held levels at the sleep edge](held_edge.png)
 
-Two-tone intermodulation at 29 and 31 MHz against input level. On the transistors, with the im3
-bench at typical and code 7 (run T1), the larger of the products at 27 and 33 MHz reads
--67.8 dBc at -28 dBV and -56.0 dBc at -22 dBV of output per tone (differential amplitude), and
-grows 2.97 dB for each dB of input, so it is third order there. That gives an input intercept of
-5.5 dBV and an output intercept of 5.9 dBV per tone at both levels. The products at 87 and 89 MHz
-read -69.5 and -56.9 dBc. On the Verilog-A model fitted at
-typical (run M1, below) the input intercept is 10.6 dBV and the output intercept 11.2 dBV, so the
-model's in-band products are about 10.5 dB too low, although its THD agrees with the transistors'
-within 0.7 dB at the three corners (row `model_thd`). The datasheet quotes the transistors'
-intercept; the model's in-band IM3 stays on the pending list (`model_im3`). The plot is the
-model's sweep.
+Two-tone intermodulation at 29 and 31 MHz. On the transistors at typical and code 7, in the model
+bench of run CI7, the larger of the products at 27 and 33 MHz reads -59.8 dBc at -22 dBV of output
+per tone (differential amplitude), which gives an input intercept of 7.6 dBV. The products at 87
+and 89 MHz read -60.2 dBc. The Verilog-A model fitted in the same run reads -58.7 dBc and an input
+intercept of 6.8 dBV, within 1.1 dB of the transistors (row `model_im3`). The plot is the model's
+sweep against level (model records). The datasheet's own im3 bench (run T1) was not run again on
+the resized input cells, and its figures of -56.0 dBc and 5.5 dBV are of the cells before.
 
 ![IM3 on the model](model_im3.png)
 
 Differential output noise density at the trimmed code over the passband (run R7). At 30 MHz it is
-32.0 nV/rtHz at typical, 27.9 at slow and 37.3 at fast.
+31.9 nV/rtHz at typical, 27.4 at slow and 37.4 at fast.
 
 ![Output noise density](noise_density.png)
 
-The layout of biquad1 with its two capacitor banks, 365 by 842 um, drawn from the kit's PCells
+
+The layout of biquad1 with its two capacitor banks, 395 by 865 um, drawn from the kit's PCells
 (`make layout-png`). It passes the kit's DRC with no error and matches its schematic in LVS in the
 CI runs, and every figure on this page simulates its extraction.
 
@@ -263,47 +254,35 @@ CI runs, and every figure on this page simulates its extraction.
 
 ## Wake-up against a conventional filter
 
-This comparison ran on commit 7c34673, before the CMFB's range was repaired at ss, 1.08 V, 125 C
-and before the wake bench took the trim search's code (it woke at code 7), and it was not rerun
-since; both columns below, the product's too, are of that commit. In run CI4 the product wakes in
-166.7 to 200.0 ns at every corner and wake crossing.
-
 To show what the holds buy, we woke the same filter as a conventional one would be woken. A patch
 applied to a copy of the project cuts the reference current together with en and never closes the
 holds, and the wake bench of the copy starts every integrating node and CMFB line from zero. The
 bias lines start from zero by themselves, because the reference diode carries no current in
 power-down. vcm still comes from its always-on string, so the conventional case is given a head
-start there. The copy records one wake-up for 10 us after en rises, and a wake-up that had not
-settled by the end of the record would read as "more than" that time. The product's figure is its
-first wake-up, which also starts from the DC power-down state.
+start there. The copy runs the trim search as the product's wake bench does, then records one
+wake-up for 10 us after en rises, and a wake-up that had not settled by the end of the record
+would read as "more than" that time. The product's figure is its first wake-up, which also starts
+from the DC power-down state, and the worst of its six wakes is given beside it (run C2).
 
-| Corner | baffle-wake | Conventional | Ratio |
-|---|---|---|---|
-| typical | 166.7 ns | 600 ns | 3.6 |
-| slow | 233.3 ns | 900 ns | 3.9 |
-| fast | 166.7 ns | 400 ns | 2.4 |
-| ss, 1.08 V, 125 C | 466.7 ns | 800 ns | 1.7 |
+| Corner | baffle-wake, first wake | worst of six | Conventional | Ratio |
+|---|---|---|---|---|
+| typical | 166.7 ns | 166.7 ns | 600.0 ns | 3.6 |
+| slow | 166.7 ns | 200.0 ns | 866.7 ns | 5.2 |
+| fast | 166.7 ns | 200.0 ns | 400.0 ns | 2.4 |
+| ss, 1.08 V, 125 C | 200.0 ns | 233.3 ns | 566.7 ns | 2.8 |
 
 Both columns run from the rise of en through the controller, so each includes its 2 to 3 clock
 periods. The conventional filter puts out almost nothing for the first few hundred nanoseconds while
 its bias lines and CMFB loops come up, and then settles within a few periods. It meets the 1 us row
-at these three corners too, with 100 ns to spare at slow. The holds buy a factor of 2.4 to 3.9
-there. The product also woke within 267 ns after sleeps of 0.1, 2 and 20 us at the three corners
-on that commit, while the conventional copy was woken only from its DC power-down state.
-
-At ss, 1.08 V and 125 C, the slowest wake-up crossing in CI then, the holds bought only a factor
-of 1.7 (the product's wake run and C1 on commit 7c34673), and the product's wake after its 20 us sleep took
-566.7 ns. That was the crossing where the CMFB ran out of range; since its repair the product
-wakes there in 200.0 ns (run CI4), but the conventional copy was not run again there. The plot
-below leaves this crossing out.
+at these corners too, with 133 ns to spare at slow. The holds buy a factor of 2.4 to 5.2, and the
+product also wakes within its worst figure after sleeps of 40 ns to 20 us, while the conventional
+copy was woken only from its DC power-down state.
 
 ![Held against conventional wake](wake_conventional.png)
 
 `make conventional-wake` runs the product's and the copy's wake benches at the three corners and at
 ss, 1.08 V and 125 C, prints the table above from `benches/wake_compare.py`, and plots both
-envelopes at the three corners. The patch is `benches/conventional/conventional_wake.patch`. On
-commit 7c34673 it ran the wake deck at code 7; since then the product's wake bench runs the trim
-search first, and the target has not been run with it.
+envelopes at the three corners. The patch is `benches/conventional/conventional_wake.patch`.
 
 ## Runs
 
@@ -313,27 +292,26 @@ search first, and the target has not been run with it.
 | CI2 | the same, with the model, the controller and its flow | 271f86f | |
 | CI3 | the same, with the controller in the wake, power-down and start-up benches | 7c34673 | |
 | CI4 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the held state's repairs, the controller in reset, start-up with the filter running, ready, biquad1 alone, the wake at the chosen code and the model's distortion | 4160d1f | 101.7 min for the whole of `.ci/run` (16.8 min wall) |
+| CI7 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the split footers, the input cells that follow the node losses, supply_good, the start-up at the chosen code, the supply dip and floor, and the model's IM3 | CI7_COMMIT | CI7_CPU |
 | M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 0703f7b | |
 | T1 | `make build/datasheet/im3.log` (`... im3 --corner typical --at level=-28,-22 -j 1`) | 65406fe, cells of 4160d1f | 7.5 min |
-| R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | 9d2c7f6 | 10 s |
-| R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | 9d2c7f6 | 12 s |
-| R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | 661d879 | 247 s |
-| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner, the trim search and then the wake at its code) | aff243d, cells of 4160d1f | |
-| R6 | `make doc/held_level.png doc/held_edge.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | aff243d, cells of 4160d1f | |
-| R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | 9d2c7f6 | 15, 12 and 13 s |
-| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | aff243d, cells of 4160d1f | |
-| C1 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | 7c34673 | |
+| R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | f55841e, cells of bfe51cc | |
+| R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | f55841e, cells of bfe51cc | |
+| R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | f55841e, cells of bfe51cc | |
+| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner, the trim search and then the wake at its code) | 4933d02, cells of bfe51cc | |
+| R6 | `make doc/held_level.png doc/held_edge.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | f55841e, cells of bfe51cc | |
+| R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | f55841e, cells of bfe51cc | |
+| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | 4933d02, cells of bfe51cc | |
+| C2 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | 4933d02 and f55841e, cells of bfe51cc | 13.2 min for the four copies |
 
-Every run simulates biquad1 extracted and every other block on its schematic, C1 with the patch
-applied, and R5, R6, R8 and C1 with the controller in d_cosim. R5, R6 and R8 ran together in one
-`make -j 7` with a first try of T1 that failed on its gain line: 37.6 min of CPU and 7.8 min of
-wall time for all of them. T1 then ran alone. R5, R6 and R8 read the same figures as CI4: 166.7,
-200.0 and 200.0 ns of wake-up at the three corners and 200.0 ns at ss, 1.08 V, 125 C, and 3.04 uA
-of filter current with 68.7 mV held level (6.98 mV from 50 ns on) at fast.
+Every run simulates biquad1 extracted and every other block on its schematic, C2 with the patch
+applied, and R5, R6, R8 and C2 with the controller in d_cosim. R5 and R8 ran in one `make -j4
+conventional-wake`, 44.1 min of CPU with a first try of the copies that stopped at once for want of
+the compiled model (fixed in 4933d02), and C2's copies then ran in 13.2 min of CPU and 3.6 min of
+wall time. R1 to R4, R6 and R7 ran in one `make -j4 plots`, 10.5 min of CPU. The cells, layout and
+design code are the same in all of them as in CI7, so they read the same figures where they
+overlap: 166.7 ns of first wake-up at typical and 36.5 mV of held level at fast.
 
-R1 to R4 and R7 ran on the cells, layout and design code of 03cc706 and were not run again after
-the CMFB and hold changes that CI4 carries, so their figures differ a little from CI4's: R1 gives
-0.456 dB of gain at typical (0.444 dB in CI4), R4 0.0898% of THD at 200 mVpp (0.0904%), and R7
-53.1, 54.2 and 51.9 dB of dynamic range (the same in CI4 to 0.1 dB). M1 ran on the model cards that
-the model bench fitted at typical on 0703f7b, which carry the distortion terms of the model rows
-in CI4. C1 and the older CI runs are of the commits they name.
+M1 and T1 ran on the cells of the commits they name and were not run again on the resized input
+cells. The model's IM3 of this page comes from the model bench in CI7. CI, CI2 and CI3 are of the
+commits they name.

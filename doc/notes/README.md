@@ -28,3 +28,4 @@ One note a design failure met on the way, with its cause and fix.
 | hold-sleep-edge-dip.md | gm cells, drivers, held-level window |
 | model-im3-output-swing.md | Verilog-A model, model bench, gm cells |
 | model-im3-node-common-mode.md | Verilog-A model, model bench, model records |
+| conventional-wake-patch.md | conventional wake comparison |
