@@ -18,7 +18,9 @@ Ven ens 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 * active, then the sleep
 save i(vdd) v(xf.hold) v(xf.m1p) v(xf.m1n) v(xf.xq1.x2p) v(xf.xq1.x2n) v(xf.m2p) v(xf.m2n)
 + v(xf.xq2.x2p) v(xf.xq2.x2n) v(xf.cm11) v(xf.cm12) v(xf.cm21) v(xf.cm22) v(xf.vcm_hold) v(vcm)
-tran 2n 42u
+* The step limit of 10 ns lets the quiet sleep run in long steps, while the truncation error keeps
+* the sleep edge resolved: with a 2 ns limit the held level at fast read within 0.02 mV of this.
+tran 2n 42u 0 10n
 
 * DC power-down state, the first point
 let held_dc = vector(12)

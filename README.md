@@ -26,89 +26,102 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 ## Results
 
 The figures below come from the `signoff run signoff/baffle_wake.toml` inside `.ci/run`, on a
-clean clone of commit 4160d1f on 2026-12-25 (run CI4 of the datasheet). biquad1 is drawn, and
+clean clone of commit 5aeb437 on 2026-12-25 (run CI7 of the datasheet). biquad1 is drawn, and
 every bench simulates its extraction (capacitance only, with the fingers merged and couplings under
-2 fF lumped to ground, `make extracted`); every other block is its schematic. The wake, power-down
-and start-up benches drive the filter through the controller `wake_ctrl` in d_cosim, and the
-power-down current adds the controller's `dvdd` current from its routed netlist as transistors.
+2 fF lumped to ground, `make extracted`); every other block is its schematic. The wake, power-down,
+start-up and supply-dip benches drive the filter through the controller `wake_ctrl` in d_cosim, and
+the power-down current adds the controller's `dvdd` current from its routed netlist as transistors.
 Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs resistors and capacitors;
 fast is ff, 1.32 V, 125 C with bcs resistors and capacitors. Mismatch rows take 8 fixed-seed
-samples. That run ended SIGNOFF OPEN for baffle_wake, with three rows missed and listed in
-`signoff/pending`, and SIGNOFF PASS for biquad1.
+samples. That run ended SIGNOFF PASS for baffle_wake, with every row met, and SIGNOFF PASS for
+biquad1.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Rejection at 6 and 150 MHz, code 7 | 20 dB min | 27.4 dB | 27.0 dB | 25.7 dB | met |
-| Centre frequency after trim | 28.8 to 31.2 MHz | 29.76 MHz (code 7) | 29.56 MHz (code 4) | 30.08 MHz (code 7) | met |
-| Centre frequency at code 7 | printed | 29.76 MHz | 27.20 MHz | 30.08 MHz | printed |
-| Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | +0.44 dB | +0.95 dB | -0.70 dB | met |
-| THD at 200 mVpp, 30 MHz | 2% max | 0.090% | 0.172% | 0.073% | met |
-| THD, 8 mismatch samples | 2% max | 0.081 to 0.148% | | | met |
+| Rejection at 6 and 150 MHz, code 7 | 20 dB min | 27.4 dB | 27.0 dB | 25.6 dB | met |
+| Centre frequency after trim | 28.8 to 31.2 MHz | 29.71 MHz (code 7) | 29.53 MHz (code 4) | 30.04 MHz (code 7) | met |
+| Centre frequency at code 7 | printed | 29.71 MHz | 27.16 MHz | 30.04 MHz | printed |
+| Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | +0.33 dB | +0.11 dB | -0.28 dB | met |
+| THD at 200 mVpp, 30 MHz | 2% max | 0.049% | 0.148% | 0.053% | met |
+| THD, 8 mismatch samples | 2% max | 0.056 to 0.091% | | | met |
 | Wake-up from en to 1 dB of final envelope, trimmed code | 1000 ns max | 166.7 ns | 200.0 ns | 200.0 ns | met |
-| CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 61.4 deg | 65.6 deg | 57.0 deg | met |
-| Active power | 16 mW max | 6.19 mW | | | met |
-| Power-down current, vdd and dvdd, reference excluded | 5 uA max | | | 4.49 uA | met |
-| Held level against active common mode, worst from the moment the holds close | 50 mV max | | | 68.7 mV | **missed**, pending |
-| Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.1 dB | 54.2 dB | 51.9 dB | met |
-| Model against transistors, centre frequency at code 7 | 3% max | 0.79% | 1.01% | 0.70% | met (model) |
-| Model against transistors, THD at 200 mVpp, code 7 | -3 to 3 dB | +0.25 dB | +0.69 dB | -0.53 dB | met (model) |
+| CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 60.9 deg | 64.9 deg | 56.5 deg | met |
+| Active power | 16 mW max | 6.18 mW | | | met |
+| Power-down current, vdd and dvdd, reference excluded | 5 uA max | | | 4.43 uA | met |
+| Held level against active common mode, worst from the moment the holds close | 50 mV max | | | 36.5 mV | met |
+| Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.2 dB | 54.3 dB | 51.9 dB | met |
+| Model against transistors, centre frequency at code 7 | 3% max | 0.74% | 0.97% | 0.63% | met (model) |
+| Model against transistors, THD at 200 mVpp, code 7 | -3 to 3 dB | -1.47 dB | +2.61 dB | -2.31 dB | met (model) |
+| Model against transistors, in-band IM3 at -22 dBV a tone, code 7 | -3 to 3 dB | +1.10 dB | | | met (model) |
 | Controller bench failures: Icarus, d_cosim with the drivers, d_cosim with the model | 0 max | 0, 0, 0 | | | met (RTL) |
 | Controller outputs unknown after reset | 0 max | 0 | | | met (RTL) |
-| Controller flow, worst setup and hold slack at slow and fast, 5% derate | 0 ns min | 23.75, 0.080 ns | | | met (routed) |
+| Controller flow, worst setup and hold slack at slow and fast, 5% derate | 0 ns min | 23.84, 0.086 ns | | | met (routed) |
 | Controller flow, routing DRC, kit deck and antennas | 0 max | 0 | | | met (routed) |
 
-The wake figure is the worst of four wake-ups in one run, at the code that the trim search chooses
-for the corner: from the power-down operating point, and after sleeps of 0.1, 2 and 20 us. It runs
-from the rise of `en`, so it includes the controller's 2 to 3 clock periods (62.5 to 94 ns) before
-the filter is enabled, and it is counted in whole periods of the 30 MHz tone. Of the 4.49 uA in
-power-down, 3.04 uA is the filter's and 1.44 uA the controller's leakage with reset released and
-its clock running (1.30 uA with reset held low, the row counting the worse). The held level is read
-over the whole sleep, from the moment the holds close: at fast it misses by 18.7 mV on a dip of the
-first node pair of biquad2 about 3 ns after the holds close, while from 50 ns on it stays within
-6.98 mV (the design note on the held nodes' dip traces the dip to the transconductors' footers and
-lists the attempts). The dynamic range is an estimate from `.noise`, as ngspice has no periodic
-noise analysis; the filter is continuous-time, so no clocked noise is missing from it.
+The wake figure is the worst of six wake-ups in one run, at the code that the trim search chooses
+for the corner: from the power-down operating point, after sleeps of 0.1, 2 and 20 us, and after
+sleeps of 40 and 130 ns, which end while the held nodes still recover from the sleep edge. It
+runs from the rise of `en`, so it includes the controller's 2 to 3 clock periods (62.5 to 94 ns)
+before the filter is enabled, and it is counted in whole periods of the 30 MHz tone. Of the 4.43 uA
+in power-down, 2.99 uA is the filter's and 1.44 uA the controller's leakage with reset released and
+its clock running (1.28 uA with reset held low, the row counting the worse). The held level is read
+over the whole 40 us sleep from the moment the holds close. Its worst is a dip of biquad2's first
+node pair about 7 ns after the holds close, and from 50 ns on the nodes stay within 19.5 mV. The
+dynamic range is an estimate from `.noise`, as ngspice has no periodic noise analysis; the filter
+is continuous-time, so no clocked noise is missing from it.
 
 Rows that the project adds, from the same run and on the same netlists: review cases, crossings
 that the corners above miss, and mismatch where matching decides a figure.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Lower -3 dB edge at the chosen code | 19.2 to 20.8 MHz | 20.15 (typical), 19.81 (slow), 20.35 MHz (fast) | met |
-| Upper -3 dB edge at the chosen code | 43.2 to 46.8 MHz | 43.95 (typical), 44.12 (slow), 44.46 MHz (fast) | met |
-| Hold follower loop phase margin in power-down, codes 0 and 15 | 45 deg min | 58.8 (typical), 56.3 (slow), 81.4 deg (fast) | met |
-| Start-up: settled within 1 dB after a 10 us supply ramp, en high, worse of reset released at 0.7 of the ramp and after it | 50 us max | 0.467 (typical), 0.500 (slow), 0.500 us (fast) | met |
-| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 (typical), 166.7 (slow), 200.0 ns (fast) | met |
-| ready after the output settles, worst of four wakes | 0 ns min | 651.3 (typical), 643.1 (slow), 642.8 ns (fast) | met |
-| ready after the output settles, worst of three power-on cases | 0 ns min | -158.0 (typical), -1457.8 (slow), -424.8 ns (fast) | **missed**, pending |
-| Held level from the moment the holds close, slow | 50 mV max | 25.9 mV | met |
-| Held level from the moment the holds close, 8 mismatch samples, fast | 50 mV max | 66.0 to 73.0 mV (10.7 to 23.3 mV from 50 ns on) | **missed**, pending |
-| Gain at 30 MHz, 8 mismatch samples, typical | -1.5 to 1.5 dB | +0.21 to +0.59 dB | met |
-| Centre frequency after trim, 8 mismatch samples, typical | 28.8 to 31.2 MHz | 29.86 to 30.26 MHz | met |
-| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.132% | met |
-| Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.93 dB (code 1) | met |
-| Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 200.0 ns | met |
-| ready after the output settles, ss, 1.08 V, 125 C | 0 ns min | 642.8 ns | met |
-| Held level from the moment the holds close, ss, 1.08 V, 125 C | 50 mV max | 47.8 mV | met |
-| Active common mode of the worst node pair against vcm, ss, 1.08 V, 125 C | 20 mV max | 4.26 mV | met |
-| Centre frequency after trim, ff, 1.32 V, -40 C | 28.8 to 31.2 MHz | 29.77 MHz (code 15) | met |
+| Lower -3 dB edge at the chosen code | 19.2 to 20.8 MHz | 20.13 (typical), 19.81 (slow), 20.34 MHz (fast) | met |
+| Upper -3 dB edge at the chosen code | 43.2 to 46.8 MHz | 43.82 (typical), 44.02 (slow), 44.36 MHz (fast) | met |
+| Hold follower loop phase margin in power-down, codes 0 and 15 | 45 deg min | 58.6 (typical), 56.3 (slow), 81.9 deg (fast) | met |
+| Start-up: settled within 1 dB after a 10 us supply ramp, en high, worse of reset released at 0.7 of the ramp and after it | 50 us max | 0.467 (typical), 0.500 (slow), 0.467 us (fast) | met |
+| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 (typical), 266.7 (slow), 200.0 ns (fast) | met |
+| ready after the output settles, worst of six wakes | 0 ns min | 651.4 (typical), 643.0 (slow), 642.7 ns (fast) | met |
+| ready after the output settles, worst of three power-on cases | 0 ns min | 629.6 (typical), 433.6 (slow), 616.9 ns (fast) | met |
+| ready after the output settles, supply dip to 0.85 V with en high | 0 ns min | 669.6 (typical), 649.2 (slow), 647.6 ns (fast) | met |
+| ready high while the output is more than 1 dB off, supply dip | 0 ns max | 0 ns at the three corners | met |
+| Lowest supply with the gain within 1 dB | 1.04 V max | 0.95 (typical), 1.02 (slow), 0.92 V (fast), 1.01 V (ss, 1.08 V, 125 C) | met |
+| Held level from the moment the holds close, slow | 50 mV max | 32.3 mV | met |
+| Held level from the moment the holds close, 8 mismatch samples, fast | 50 mV max | 30.9 to 45.1 mV | met |
+| Gain at 30 MHz, 8 mismatch samples, typical | -1.5 to 1.5 dB | +0.16 to +0.53 dB | met |
+| Gain at 30 MHz, 8 mismatch samples, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.95 to -0.71 dB | met |
+| Centre frequency after trim, 8 mismatch samples, typical | 28.8 to 31.2 MHz | 29.76 to 30.24 MHz | met |
+| THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.139% | met |
+| Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.11 dB (code 1) | met |
+| Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 233.3 ns | met |
+| ready after the output settles, ss, 1.08 V, 125 C | 0 ns min | 609.6 ns | met |
+| Held level from the moment the holds close, ss, 1.08 V, 125 C | 50 mV max | 29.6 mV | met |
+| Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | 16.2 mV | met |
+| Held level from the moment the holds close, 8 mismatch samples, ss, 1.08 V, 125 C | 50 mV max | 26.6 to 33.6 mV | met |
+| Active common mode of the worst node pair against vcm, ss, 1.08 V, 125 C | 20 mV max | 2.66 mV | met |
+| Start-up settling and ready margin, ss, 1.08 V, 125 C (code 1) | 50 us max, 0 ns min | 0.500 us, 596.3 ns | met |
+| Centre frequency after trim, ff, 1.32 V, -40 C | 28.8 to 31.2 MHz | 29.73 MHz (code 15) | met |
 | Wake-up at code 15, ff, 1.32 V, -40 C | 1000 ns max | 200.0 ns | met |
-| ready after the output settles, ff, 1.32 V, -40 C | 0 ns min | 642.9 ns | met |
-| Gain at 30 MHz, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -1.41 dB (code 6) | met |
-| CMFB phase margin, ff, 1.08 V, 125 C | 45 deg min | 60.3 deg | met |
+| ready after the output settles, ff, 1.32 V, -40 C | 0 ns min | 642.8 ns | met |
+| Start-up settling and ready margin, ff, 1.32 V, -40 C (code 15) | 50 us max, 0 ns min | 0.467 us, 616.6 ns | met |
+| Gain at 30 MHz, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.88 dB (code 6) | met |
+| CMFB phase margin, ff, 1.08 V, 125 C | 45 deg min | 59.6 deg | met |
 
-The trim bench prints the active common mode of every node pair against vcm at every corner and
-crossing row: 0.94 mV at typical, 2.61 mV at slow, 4.00 mV at fast and at most 16.35 mV over the
-mismatch samples. ready rises 24 clock periods after the filter's enable; in a power-on with reset
-released inside the supply ramp it rises before the filter has its supply, which is why that row
-misses (see Use). No bench of that run took its operating point from ngspice's transient fallback.
-The other crossings (the passive corners against the transistors, the input common mode at vcm
-±30 mV) were run outside CI, mostly on the schematic before biquad1 was drawn; `doc/crossings.md`
-records every run with its command and commit.
+Over every corner and crossing that the trim bench runs, the gain at the chosen code spans -0.88
+(ff, 1.08 V, 125 C) to +0.81 dB (ff, 1.32 V, -40 C), within the design aim of ±1.0 dB; it spanned
+2.7 dB before the input cells were resized. The trim bench prints the active common mode of every
+node pair against vcm at every corner and crossing row: 1.69 mV at typical, 2.19 mV at slow and
+5.04 mV at fast. ready rises 24 clock periods after the filter's enable, and `supply_good` holds
+it low while the supply is below the supervisor's threshold (see Use). In the supply-floor bench
+at slow, the steps at 1.03 and 1.02 V, below the supply range, took their operating points from
+ngspice's transient fallback; no other bench of that run did. The other crossings (the passive
+corners against the transistors, the input common mode at vcm ±30 mV) were run outside CI, mostly
+on the schematic before biquad1 was drawn; `doc/crossings.md` records every run with its command
+and commit.
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI prints. Among it: the
-three missed rows above, the CMFB gate lines' held level, the cell figures that miss the plan, the
-controller's leakage against the plan's budget, and the model's wake and in-band IM3.
+hold follower's class-A sink, the held level's design aim of 25 mV, the CMFB gate lines' held
+level, the cell figures that miss the plan, the controller's leakage against the plan's budget,
+and the model's wake.
 
 ![Response at typical](doc/response_typical.png)
 
@@ -118,13 +131,12 @@ extracted, on the cells of commit 03cc706).
 ## biquad1 layout
 
 biquad1, the first biquad with its two capacitor banks, is drawn by `layout/biquad1.py` from the
-kit's PCells, 365 by 842 um. `signoff run signoff/biquad1.toml` in the same CI run gave: DRC zero
+kit's PCells, 395 by 865 um. `signoff run signoff/biquad1.toml` in the same CI run gave: DRC zero
 errors in the kit's deck, LVS matched, extraction capacitance only, the planted layout fault
-caught, and its own row met on the extracted block (18.0, 18.9 and 16.1 dB of band rejection at
-typical, slow and fast against 10 dB), so it ends SIGNOFF PASS. Its
-testbench holds biquad1 alone, with its bias lines from an NMOS diode on the reference current,
+caught, and its own row met on the extracted block (18.0, 18.9 and 16.0 dB of band rejection at
+typical, slow and fast against 10 dB), so it ends SIGNOFF PASS. Its testbench holds biquad1 alone, with its bias lines from an NMOS diode on the reference current,
 vcm, enables and code from sources, and biquad2's input as its gate capacitance. Our own measurement of two kit
-rules (`make kit-rules`, in CI) finds every N+ active within 11.2 um of a substrate tie (LU.b,
+rules (`make kit-rules`, in CI) finds every N+ active within 12.5 um of a substrate tie (LU.b,
 20 um) and every wide-metal space within its rule, the closest a Metal5 space of exactly the
 0.600 um that M5.f asks. `doc/biquad1_layout.md` gives the
 floorplan, the matching and the extraction, and `doc/kit_rules.md` the rule script.
