@@ -339,7 +339,7 @@ Review of the held state made robust
 The plan's design review, in its section "Review of the held state made robust", read the landed
 circuit after a clean-clone CI run and found the cases RV17 to RV23 in its logs and waveforms.
 The figures in the last column come from the signoff run in .ci/run on a clean clone named in the
-datasheet's run list (run CI7), with biquad1 extracted and every other block on its schematic,
+datasheet's run list (run CI8), with biquad1 extracted and every other block on its schematic,
 unless another run is named.
 
 .. list-table::
@@ -362,9 +362,11 @@ unless another run is named.
        thick device's charge lands between the two. The run sleep resistor is set so that the
        footers cut a little after the headers, which balances the loads' charge. The wake bench
        wakes 40 and 130 ns after a sleep edge.
-     - ``held`` and ``powerdown`` benches, rows ``hold_error``, ``hold_error_mismatch``,
-       ``hold_error_slow``, ``hold_error_slow_hot``; ``wake`` bench with six wakes. The design aim
-       of 25 mV is not reached (pending note ``hold_sleep_edge_dip``).
+     - ``held`` and ``powerdown`` benches: ``hold_error`` 36.5 mV at fast (68.7 mV before),
+       ``hold_error_mismatch`` 30.9 to 45.1 mV, ``hold_error_slow`` 32.3 mV,
+       ``hold_error_slow_hot`` 29.7 mV, all against 50 mV. ``wake`` bench with six wakes:
+       166.7 to 233.3 ns at every corner and crossing, ready 609.6 ns or more after the output
+       settles. The design aim of 25 mV is not reached (pending note ``hold_sleep_edge_dip``).
    * - RV18
      - At ss, 1.08 V, 125 C the held level passed by 2.2 mV, every node was still 31 to 33 mV off
        100 ns after the holds closed, and mismatch was not run there.
@@ -372,8 +374,8 @@ unless another run is named.
      - The smaller kick of the split footers leaves the nodes within 20 mV from 100 ns on. The
        hold follower is unchanged: a sink that only a kick turns on was not built, so a larger
        kick still takes microseconds (pending note ``hold_recovery_high_kick``).
-     - ``held`` bench at ss, 1.08 V, 125 C, own rows ``hold_recovered_slow_hot`` and
-       ``hold_error_mismatch_slow_hot`` (8 samples).
+     - ``held`` bench at ss, 1.08 V, 125 C: own row ``hold_recovered_slow_hot`` 16.2 mV
+       against 20 mV, ``hold_error_mismatch_slow_hot`` 26.6 to 33.6 mV over 8 samples against 50 mV.
    * - RV19
      - The gain at ff, 1.08 V, 125 C was -1.41 dB, 0.09 dB inside its row, and over 8 mismatch
        samples there it reached -1.54 dB. The span over the rows was 2.7 dB, 2.3 dB of it from the
@@ -383,15 +385,16 @@ unless another run is named.
        125 C against the loop cells' and the gain follows the node losses. Longer loads and a
        longer pair, and a follower with its bulk on its source, were tried and not taken (design
        note on the gain spread).
-     - ``trim`` bench at every corner and crossing, own row ``gain_mismatch_fast_low_supply``
-       (8 samples at ff, 1.08 V, 125 C).
+     - ``trim`` bench: -0.88 dB (ff, 1.08 V, 125 C) to +0.81 dB (ff, 1.32 V, -40 C) over every
+       corner and crossing; own row ``gain_mismatch_fast_low_supply`` -0.95 to -0.71 dB over 8
+       samples; THD 0.049 to 0.148%, active power 6.18 mW.
    * - RV20
      - The start-up benches ran code 7 at every corner.
      - serious
      - The startup bench runs the trim search first and powers up at the code it chooses. Own
        rows at ss, 1.08 V, 125 C and ff, 1.32 V, -40 C.
-     - ``startup`` bench, rows ``startup_settle_slow_hot``, ``startup_settle_fast_cold``,
-       ``ready_margin_startup_slow_hot``, ``ready_margin_startup_fast_cold``.
+     - ``startup`` bench: settling 0.500 us and ready 596.3 ns after the output at ss, 1.08 V,
+       125 C (code 1), 0.467 us and 616.6 ns at ff, 1.32 V, -40 C (code 15).
    * - RV21
      - ready rose up to 1.46 us before the output was valid on a power-on with reset released
        inside the supply ramp.
@@ -400,10 +403,12 @@ unless another run is named.
        synchroniser, so ready stays low and its count restarts while the supply is below the
        supervisor's threshold (1.04 to 1.08 V). A detector of the IP's own was weighed and not
        built (controller document). A supply dip to 0.85 V with en high is a bench case.
-     - ``startup`` bench, row ``ready_margin_startup`` unchanged; ``brownout`` bench, own rows
-       ``ready_margin_dip`` and ``ready_invalid_dip``; ``supply_floor`` bench, own rows
-       ``supply_floor`` and ``supply_floor_slow_hot``; ``logic`` bench with the supply_good cases;
-       ``flow`` bench on the larger controller.
+     - ``startup`` bench, row ``ready_margin_startup`` unchanged: 629.6 (typical), 433.6 (slow)
+       and 616.9 ns (fast), against -158.0, -1457.8 and -424.8 ns before. ``brownout`` bench:
+       ready 647.6 ns or more after the output settles, and 0 ns of ready on a wrong output.
+       ``supply_floor`` bench: 1.02 V at slow, 1.01 V at ss, 1.08 V, 125 C. ``logic`` bench with the
+       supply_good cases: 0 failures; ``flow`` bench on the larger controller: 23.84 and 0.086 ns
+       of slack, 0 violations.
    * - RV22
      - The model's in-band IM3 was about 10.5 dB below the transistors'.
      - serious
@@ -411,7 +416,8 @@ unless another run is named.
        showed that each transconductor's own curvature with its own output swing sets the product,
        not a slow state. The model's transconductor carries cross terms in the input and output
        swings, fitted from every cell at its use in the filter (model records).
-     - ``model`` bench, own row ``model_im3``.
+     - ``model`` bench, own row ``model_im3``: +1.10 dB at typical (model -58.7 against
+       transistors -59.8 dBc at -22 dBV a tone); ``model_thd`` -2.31 to +2.61 dB.
    * - RV23
      - ``make conventional-wake`` stopped because its patch no longer applied.
      - minor

@@ -26,7 +26,7 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 ## Results
 
 The figures below come from the `signoff run signoff/baffle_wake.toml` inside `.ci/run`, on a
-clean clone of commit 5aeb437 on 2026-12-25 (run CI7 of the datasheet). biquad1 is drawn, and
+clean clone of commit 66ce5c8 on 2026-12-25 (run CI8 of the datasheet). biquad1 is drawn, and
 every bench simulates its extraction (capacitance only, with the fingers merged and couplings under
 2 fF lumped to ground, `make extracted`); every other block is its schematic. The wake, power-down,
 start-up and supply-dip benches drive the filter through the controller `wake_ctrl` in d_cosim, and
@@ -94,7 +94,7 @@ that the corners above miss, and mismatch where matching decides a figure.
 | Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.11 dB (code 1) | met |
 | Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 233.3 ns | met |
 | ready after the output settles, ss, 1.08 V, 125 C | 0 ns min | 609.6 ns | met |
-| Held level from the moment the holds close, ss, 1.08 V, 125 C | 50 mV max | 29.6 mV | met |
+| Held level from the moment the holds close, ss, 1.08 V, 125 C | 50 mV max | 29.7 mV | met |
 | Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | 16.2 mV | met |
 | Held level from the moment the holds close, 8 mismatch samples, ss, 1.08 V, 125 C | 50 mV max | 26.6 to 33.6 mV | met |
 | Active common mode of the worst node pair against vcm, ss, 1.08 V, 125 C | 20 mV max | 2.66 mV | met |
@@ -118,8 +118,10 @@ corners against the transistors, the input common mode at vcm ±30 mV) were run 
 on the schematic before biquad1 was drawn; `doc/crossings.md` records every run with its command
 and commit.
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. Among it: the
-hold follower's class-A sink, the held level's design aim of 25 mV, the CMFB gate lines' held
+That run took 31.3 min of wall time on 8 cores and 207.5 min of CPU, above the aims of 25 and 180
+min (pending row `ci_time`). Everything not met or not built yet is listed in `signoff/pending`,
+which CI prints. Among it: the CI time, the hold follower's class-A sink, the held level's design
+aim of 25 mV, the CMFB gate lines' held
 level, the cell figures that miss the plan, the controller's leakage against the plan's budget,
 and the model's wake.
 

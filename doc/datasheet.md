@@ -9,7 +9,7 @@ A conventional Gm-C filter restarts its bias lines and common-mode loops from ze
 wake-up. baffle-wake keeps its reference current flowing in power-down and holds every integrating
 node, CMFB node and bias gate at its operating level, so each wake-up starts from the operating
 point. Counted from the rise of en, through the controller's 2 to 3 clock periods, it settles to
-within 1 dB of its final envelope in 167 to 200 ns at the three corners and at every crossing that
+within 1 dB of its final envelope in 167 to 233 ns at the three corners and at every crossing that
 CI runs, ss, 1.08 V, 125 C and ff, 1.32 V, -40 C among them. A 4-bit trim scales every filter
 capacitor from 0.8 to 1.25 of nominal and puts the centre within 30 MHz ±4% at every corner.
 
@@ -57,7 +57,7 @@ more than gate leakage.
 **Load.** Each output may carry 2 pF to vss. Every figure below was measured with that load and with
 25 ohm of source resistance on each side.
 
-**Trim.** The code must be chosen per die. In run CI4 the trim search chose code 7 at typical, 4
+**Trim.** The code must be chosen per die. In run CI8 the trim search chose code 7 at typical, 4
 at slow and 7 at fast, code 15 at fast process, 1.32 V and -40 C, where Gm is highest, code 1 at
 ss, 1.08 V, 125 C and code 6 at ff, 1.08 V, 125 C. The response at codes 0, 7 and 15 is shown
 below.
@@ -99,78 +99,84 @@ a supply dip the filter is enabled 4 to 5 periods after supply_good rises. The f
 against the settled output are under Performance.
 
 **Power-down.** With en low the supply current of vdd and dvdd together, without the reference
-current, is 4.49 uA at fast process, 1.32 V and 125 C (run CI4): 3.04 uA for the filter and 1.44
+current, is 4.43 uA at fast process, 1.32 V and 125 C (run CI8): 2.99 uA for the filter and 1.44
 uA for the controller's routed netlist as transistors with reset released and its clock running,
-against 1.30 uA with reset held low; the row counts the worse of the two. The integrating nodes
+against 1.28 uA with reset held low; the row counts the worse of the two. The integrating nodes
 are read against their active common mode over the whole 40 us sleep, from the moment the holds
-close. At fast the first node pair of biquad2 dips by 68.7 mV about 3 ns after the holds close,
-as the transconductors' footers give up their channel charge, so the held-level limit of 50 mV is
-missed there (pending row `hold_error`); from 50 ns after the holds close to the end of the sleep
-every node stays within 6.98 mV. Over the whole sleep the nodes stay within 25.9 mV at slow and
-47.8 mV at ss, 1.08 V, 125 C. Every wake-up after a sleep of 0.1, 2 or 20 us settles within
-200 ns at the three corners and the two wake crossings.
+close. At fast the worst is a dip of 36.5 mV of biquad2's first node pair about 7 ns after the
+holds close. Over the whole sleep the nodes stay within 32.3 mV at slow and 29.7 mV at
+ss, 1.08 V, 125 C, and at that crossing within 16.2 mV from 100 ns after the holds close. Every
+wake-up after a sleep of 40 ns to 20 us settles within 233.3 ns at the three corners and the two
+wake crossings.
 
 ## Performance
 
 Min and max are over the three corners and the crossings that CI runs as rows of their own. Every
-figure in this table comes from CI's `signoff run` on a clean clone of commit 4160d1f (run CI4
-below), with biquad1 extracted, every other block on its schematic and the controller in d_cosim
-in the wake, power-down and start-up benches, unless the table names another run. The corners are
+figure in this table comes from CI's `signoff run` on a clean clone (run CI8 below), with biquad1
+extracted, every other block on its schematic and the controller in d_cosim in the wake,
+power-down, start-up and supply-dip benches, unless the table names another run. The corners are
 typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
 bcs passives). A crossing is named by process, supply and temperature.
 
 | Row | Limit | Min | Typical | Max | Status |
 |---|---|---|---|---|---|
-| Rejection at 6 and 150 MHz against 30 MHz, code 7 | 20 dB min | 25.7 dB (fast) | 27.4 dB | 27.4 dB (typical) | met |
-| Rejection at 1 MHz against 30 MHz, code 7 (run R1) | no limit | 35.6 dB (fast) | 39.8 dB | 42.4 dB (slow) | printed |
-| Rejection at DC against 30 MHz, code 7, read at 1 Hz (run R1) | no limit | 36.2 dB (fast) | 40.6 dB | 43.6 dB (slow) | printed |
-| Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.56 MHz (slow, code 4) | 29.76 MHz (code 7) | 30.08 MHz (fast, code 7) | met |
-| Centre frequency at code 7 | no limit | 27.20 MHz (slow) | 29.76 MHz | 30.08 MHz (fast) | printed |
-| Lower -3 dB edge, chosen code | 19.2 to 20.8 MHz | 19.81 MHz (slow) | 20.15 MHz | 20.35 MHz (fast) | met |
-| Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.95 MHz (typical) | 43.95 MHz | 44.46 MHz (fast) | met |
-| Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -1.41 dB (ff, 1.08 V, 125 C) | +0.44 dB | +0.95 dB (slow) | met |
-| THD at 200 mVpp and 30 MHz | 2% max | 0.073% (fast) | 0.090% | 0.172% (slow) | met |
-| Wake-up from en to within 1 dB of the final envelope, chosen code | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 200.0 ns (slow, fast and both crossings) | met |
-| ready after the output settles, worst of four wakes | 0 ns min | 642.8 ns (fast, ss, 1.08 V, 125 C) | 651.3 ns | 651.3 ns (typical) | met |
-| ready after the output settles, worst of the power-on cases | 0 ns min | -1457.8 ns (slow) | -158.0 ns | -158.0 ns (typical) | not met, pending |
-| CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 57.0 deg (fast) | 61.4 deg | 65.6 deg (slow) | met |
-| Active power, typical only | 16 mW max | | 6.19 mW | | met |
-| Power-down current of vdd and dvdd without iref, fast only | 5 uA max | | | 4.49 uA | met |
-| Held level against active common mode, worst from the moment the holds close, fast | 50 mV max | | | 68.7 mV | not met, pending |
-| The same from 50 ns after the holds close, fast | printed | | | 6.98 mV | printed |
-| Held level, worst from the moment the holds close, slow and ss, 1.08 V, 125 C | 50 mV max | 25.9 mV (slow) | | 47.8 mV (ss, 1.08 V, 125 C) | met |
-| Active common mode of the worst node pair against vcm | 20 mV max at ss, 1.08 V, 125 C | 0.94 mV (typical) | 0.94 mV | 4.26 mV (ss, 1.08 V, 125 C) | met |
-| Dynamic range, 200 mVpp against noise from 20 to 45 MHz (stretch) | 50 dB min | 51.9 dB (fast) | 53.1 dB | 54.2 dB (slow) | met |
-| Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.3 deg (slow) | 58.8 deg | 81.4 deg (fast) | met |
-| Settling after a 10 us supply ramp with en high, worse of two reset cases | 50 us max | 0.467 us (typical) | 0.467 us | 0.500 us (slow, fast) | met |
-| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical, slow) | 166.7 ns | 200.0 ns (fast) | met |
-| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.70% (fast) | 0.79% | 1.01% (slow) | met |
-| Model against transistors, THD at 200 mVpp and 30 MHz, code 7 (model) | -3 to 3 dB | -0.53 dB (fast) | +0.25 dB | +0.69 dB (slow) | met |
+| Rejection at 6 and 150 MHz against 30 MHz, code 7 | 20 dB min | 25.6 dB (fast) | 27.4 dB | 27.4 dB (typical) | met |
+| Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.53 MHz (slow, code 4) | 29.71 MHz (code 7) | 30.23 MHz (ff, 1.08 V, 125 C, code 6) | met |
+| Centre frequency at code 7 | no limit | 24.76 MHz (ss, 1.08 V, 125 C) | 29.71 MHz | 36.17 MHz (ff, 1.32 V, -40 C) | printed |
+| Lower -3 dB edge, chosen code | 19.2 to 20.8 MHz | 19.81 MHz (slow) | 20.13 MHz | 20.34 MHz (fast) | met |
+| Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.56 MHz (ff, 1.32 V, -40 C) | 43.82 MHz | 44.91 MHz (ff, 1.08 V, 125 C) | met |
+| Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -0.88 dB (ff, 1.08 V, 125 C) | +0.33 dB | +0.81 dB (ff, 1.32 V, -40 C) | met |
+| THD at 200 mVpp and 30 MHz | 2% max | 0.049% (typical) | 0.049% | 0.148% (slow) | met |
+| Wake-up from en to within 1 dB of the final envelope, chosen code | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 233.3 ns (ss, 1.08 V, 125 C) | met |
+| ready after the output settles, worst of six wakes | 0 ns min | 609.6 ns (ss, 1.08 V, 125 C) | 651.4 ns | 651.4 ns (typical) | met |
+| ready after the output settles, worst of the power-on cases | 0 ns min | 433.6 ns (slow) | 629.6 ns | 629.6 ns (typical) | met |
+| ready after the output settles, supply dip to 0.85 V | 0 ns min | 647.6 ns (fast) | 669.6 ns | 669.6 ns (typical) | met |
+| ready high on an output more than 1 dB off, supply dip | 0 ns max | | 0 ns | 0 ns | met |
+| Lowest supply with the gain at 30 MHz within 1 dB | 1.04 V max | 0.92 V (fast) | 0.95 V | 1.02 V (slow) | met |
+| CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 56.5 deg (fast) | 60.9 deg | 64.9 deg (slow) | met |
+| Active power, typical only | 16 mW max | | 6.18 mW | | met |
+| Power-down current of vdd and dvdd without iref, fast only | 5 uA max | | | 4.43 uA | met |
+| Held level against active common mode, worst from the moment the holds close, fast | 50 mV max | | | 36.5 mV | met |
+| The same from 50 ns after the holds close, fast | printed | | | 19.5 mV | printed |
+| Held level, worst from the moment the holds close, slow and ss, 1.08 V, 125 C | 50 mV max | 29.7 mV (ss, 1.08 V, 125 C) | | 32.3 mV (slow) | met |
+| Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | | | 16.2 mV | met |
+| Active common mode of the worst node pair against vcm | 20 mV max at ss, 1.08 V, 125 C | 1.69 mV (typical) | 1.69 mV | 5.04 mV (fast) | met |
+| Dynamic range, 200 mVpp against noise from 20 to 45 MHz (stretch) | 50 dB min | 51.9 dB (fast) | 53.2 dB | 54.3 dB (slow) | met |
+| Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.3 deg (slow) | 58.6 deg | 81.9 deg (fast) | met |
+| Settling after a 10 us supply ramp with en high, worse of two reset cases | 50 us max | 0.467 us (typical, fast) | 0.467 us | 0.500 us (slow, ss, 1.08 V, 125 C) | met |
+| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 266.7 ns (slow) | met |
+| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.63% (fast) | 0.74% | 0.97% (slow) | met |
+| Model against transistors, THD at 200 mVpp and 30 MHz, code 7 (model) | -3 to 3 dB | -2.31 dB (fast) | -1.47 dB | +2.61 dB (slow) | met |
+| Model against transistors, in-band IM3 at -22 dBV a tone, typical only (model) | -3 to 3 dB | | +1.10 dB | | met |
 | Controller bench failures and unknown outputs after reset (RTL) | 0 max | | 0, 0 | | met |
-| Controller setup and hold slack, slow and fast with 5% derate (routed) | 0 ns min | 0.080 ns hold | | 23.75 ns setup | met |
+| Controller setup and hold slack, slow and fast with 5% derate (routed) | 0 ns min | 0.086 ns hold | | 23.84 ns setup | met |
 | Controller routing, DRC and antenna violations (routed) | 0 max | | 0 | | met |
 
-The wake-up figure is the worst of four wake-ups in one run, at the code that the trim search
-chooses for the corner: from the DC power-down state, and after sleeps of 0.1, 2 and 20 us. It
-runs from the rise of en, through the controller, and is counted in whole periods of the 30 MHz
-tone, so it moves in steps of 33 ns. The start-up settling runs from the end of the supply ramp
+The wake-up figure is the worst of six wake-ups in one run, at the code that the trim search
+chooses for the corner: from the DC power-down state, after sleeps of 0.1, 2 and 20 us, and after
+sleeps of 40 and 130 ns, the shortest that the controller passes and four periods, which end while
+the held nodes still recover from the sleep edge. It runs from the rise of en, through the
+controller, and is counted in whole periods of the 30 MHz tone, so it moves in steps of 33 ns. The
+start-up settling runs from the end of the supply ramp at the code that the trim search chooses,
 and is the worse of two cases: reset released at 7 us inside the 10 us ramp with the clock running
-from its start, and reset released 200 ns after the ramp. The first settles 0.033 us after the
-ramp at every corner. The dynamic range is an estimate from `.noise`, because ngspice has no
-periodic noise analysis. The filter is continuous-time, so no clocked noise is left out of it. The
-rejection at 1 MHz and at DC is measured against the gain at 30 MHz at code 7, as the rejection row
-is, and DC is read from the AC analysis at 1 Hz, where every capacitor is open.
+from its start, and reset released 200 ns after the ramp. In the supply-dip case the supply falls
+from its corner value to 0.85 V and back with en high, supply_good follows it as a supervisor with
+a 1.04 V threshold would, and ready falls 20 ns after vdd crosses 1.04 V. The supply floor steps
+vdd down by 10 mV at the chosen code until the gain at 30 MHz leaves 1 dB of its value; at slow its
+steps at 1.03 and 1.02 V took their operating points from ngspice's transient fallback. The dynamic
+range is an estimate from `.noise`, because ngspice has no periodic noise analysis. The filter is
+continuous-time, so no clocked noise is left out of it.
 
 Mismatch, with 8 fixed-seed samples in the same CI run:
 
 | Row | Corner | Samples | Limit | Status |
 |---|---|---|---|---|
-| THD at 200 mVpp | typical | 0.081 to 0.148% | 2% max | met |
-| Gain at 30 MHz | typical | +0.21 to +0.59 dB | -1.5 to 1.5 dB | met |
-| Centre frequency after trim | typical | 29.86 to 30.26 MHz | 28.8 to 31.2 MHz | met |
-| Active common mode of the worst node pair against vcm | typical | 1.69 to 16.35 mV | printed | printed |
-| Held level from the moment the holds close | fast | 66.0 to 73.0 mV | 50 mV max | not met, pending |
-| Held level from 50 ns after the holds close | fast | 10.7 to 23.3 mV | printed | printed |
+| THD at 200 mVpp | typical | 0.056 to 0.091% | 2% max | met |
+| Gain at 30 MHz | typical | +0.16 to +0.53 dB | -1.5 to 1.5 dB | met |
+| Gain at 30 MHz | ff, 1.08 V, 125 C | -0.95 to -0.71 dB | -1.5 to 1.5 dB | met |
+| Centre frequency after trim | typical | 29.76 to 30.24 MHz | 28.8 to 31.2 MHz | met |
+| Held level from the moment the holds close | fast | 30.9 to 45.1 mV | 50 mV max | met |
+| Held level from the moment the holds close | ss, 1.08 V, 125 C | 26.6 to 33.6 mV | 50 mV max | met |
 
 ### Outside the corners
 
@@ -231,7 +237,7 @@ same edge dipped by 68.7 mV (design note on the held nodes' dip).
 ![Held levels at the sleep edge](held_edge.png)
 
 Two-tone intermodulation at 29 and 31 MHz. On the transistors at typical and code 7, in the model
-bench of run CI7, the larger of the products at 27 and 33 MHz reads -59.8 dBc at -22 dBV of output
+bench of run CI8, the larger of the products at 27 and 33 MHz reads -59.8 dBc at -22 dBV of output
 per tone (differential amplitude), which gives an input intercept of 7.6 dBV. The products at 87
 and 89 MHz read -60.2 dBc. The Verilog-A model fitted in the same run reads -58.7 dBc and an input
 intercept of 6.8 dBV, within 1.1 dB of the transistors (row `model_im3`). The plot is the model's
@@ -292,7 +298,7 @@ envelopes at the three corners. The patch is `benches/conventional/conventional_
 | CI2 | the same, with the model, the controller and its flow | 271f86f | |
 | CI3 | the same, with the controller in the wake, power-down and start-up benches | 7c34673 | |
 | CI4 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the held state's repairs, the controller in reset, start-up with the filter running, ready, biquad1 alone, the wake at the chosen code and the model's distortion | 4160d1f | 101.7 min for the whole of `.ci/run` (16.8 min wall) |
-| CI7 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the split footers, the input cells that follow the node losses, supply_good, the start-up at the chosen code, the supply dip and floor, and the model's IM3 | CI7_COMMIT | CI7_CPU |
+| CI8 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the split footers, the input cells that follow the node losses, supply_good, the start-up at the chosen code, the supply dip and floor, and the model's IM3 | 66ce5c8 | 207.5 min for the whole of `.ci/run` (31.3 min wall) |
 | M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 0703f7b | |
 | T1 | `make build/datasheet/im3.log` (`... im3 --corner typical --at level=-28,-22 -j 1`) | 65406fe, cells of 4160d1f | 7.5 min |
 | R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | f55841e, cells of bfe51cc | |
@@ -309,9 +315,9 @@ applied, and R5, R6, R8 and C2 with the controller in d_cosim. R5 and R8 ran in 
 conventional-wake`, 44.1 min of CPU with a first try of the copies that stopped at once for want of
 the compiled model (fixed in 4933d02), and C2's copies then ran in 13.2 min of CPU and 3.6 min of
 wall time. R1 to R4, R6 and R7 ran in one `make -j4 plots`, 10.5 min of CPU. The cells, layout and
-design code are the same in all of them as in CI7, so they read the same figures where they
+design code are the same in all of them as in CI8, so they read the same figures where they
 overlap: 166.7 ns of first wake-up at typical and 36.5 mV of held level at fast.
 
 M1 and T1 ran on the cells of the commits they name and were not run again on the resized input
-cells. The model's IM3 of this page comes from the model bench in CI7. CI, CI2 and CI3 are of the
+cells. The model's IM3 of this page comes from the model bench in CI8. CI, CI2 and CI3 are of the
 commits they name.
