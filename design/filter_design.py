@@ -142,8 +142,9 @@ def node_loads(loads, g_in, g_damp1, g_damp2, gm=GM):
     units_in, units_damp = g_in / gm / INPUT_GM_PER_UNIT, (g_damp1 / gm, g_damp2 / gm)
     outputs = {"b1n1": units_in + units_damp[0] + 1, "b1n2": 1.0,
                "b2n1": units_in + units_damp[1] + 2, "b2n2": 0.5}
-    conductances = dict(outputs, b1n1=outputs["b1n1"] - units_in * (1 - INPUT_GO_PER_UNIT),
-                        b2n1=outputs["b2n1"] - units_in * (1 - INPUT_GO_PER_UNIT))
+    # output conductance in gm_cell units: the input cells' is lower per unit of current
+    conductances = {"b1n1": units_in * INPUT_GO_PER_UNIT + units_damp[0] + 1, "b1n2": 1.0,
+                    "b2n1": units_in * INPUT_GO_PER_UNIT + units_damp[1] + 2, "b2n2": 0.5}
     inputs = {"b1n1": units_damp[0] + 1, "b1n2": 1.0,
               "b2n1": units_damp[1] + 0.5, "b2n2": 2.0}
     g = {node: (conductances[node] * loads["g_out_unit_us"] + loads["g_other_us"][node]) * 1e-6
