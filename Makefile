@@ -42,13 +42,12 @@ response: extracted
 layout: cells | $(PYTHON)
 	$(PYTHON) layout/biquad1.py build/gds/biquad1.gds
 
-# The filter simulates this netlist. Magic writes every finger as its own device and about 900
-# couplings, which made the transient benches several times slower, so the fingers are merged
-# again and couplings under 2 fF go to ground on both nets.
+# The filter simulates this netlist. Magic writes every finger as its own device, which made the
+# transient benches several times slower, so equal fingers are merged into copies (m) of one
+# device. Every parameter and every coupling stays as extracted.
 extracted: layout
 	signoff extract signoff/biquad1.toml biquad1
-	$(PYTHON) layout/reduce_extracted.py build/extracted/biquad1.spice build/extracted/biquad1_reduced.spice \
-	  --threshold-ff 2 --keep "outp outn x2p x2n inp inn"
+	$(PYTHON) layout/reduce_extracted.py build/extracted/biquad1.spice build/extracted/biquad1_reduced.spice
 
 layout-png: layout
 	$(PYTHON) layout/render.py build/gds/biquad1.gds doc/biquad1_layout.png

@@ -1,45 +1,10 @@
-"""Reduces an extracted netlist for simulation: parallel fingers merged, small couplings to ground."""
+"""Reduces an extracted netlist for simulation: parallel fingers merged into copies of one device."""
 
 import argparse
-import collections
 import sys
 
-SUPPLIES = {"vss", "vdd", "0"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-
-
-def lump(lines, threshold, ground="vss", keep=()):
-    """Returns the lines with every coupling below threshold (F) replaced by a capacitor to ground on
-    each of its two nets. Couplings to a supply, and those between two nets of keep, stay as drawn."""
-    out, to_ground = [], collections.Counter()
-    inside = False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = True
-        if words and words[0][0] in "Cc" and inside:
-            if len(words) < 4:
-                raise ValueError(f"line {number}: capacitor without a value: {line.strip()}")
-            a, b = words[1], words[2]
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise ValueError(f"line {number}: unreadable capacitance {words[3]!r}") from None
-            if value < threshold and not {a, b} & SUPPLIES and not {a, b} <= set(keep):
-                to_ground[a] += value
-                to_ground[b] += value
-                continue
-        if words and words[0].lower() == ".ends":
-            if not inside:
-                raise ValueError(f"line {number}: .ends without .subckt")
-            for k, (net, value) in enumerate(sorted(to_ground.items())):
-                out.append(f"Clump{k} {net} {ground} {value:.6g}\n")
-            to_ground.clear()
-            inside = False
-        out.append(line)
-    if inside:
-        raise ValueError("netlist ends inside a subcircuit")
-    return out
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
 def si(text):
@@ -51,9 +16,10 @@ def si(text):
 
 
 def merge_fingers(lines):
-    """Merges MOS fingers in parallel (same gate, bulk, model and l, drain and source either way)
-    into one device with ng fingers, w and the junctions summed by net, as the schematic writes it."""
-    groups, order, out = {}, [], []
+    """Merges MOS fingers in parallel into one device with m copies. Fingers merge where gate, bulk,
+    model and every parameter but the junctions agree, with drain and source either way, and the
+    junctions are summed by net and shared among the copies."""
+    groups, out = {}, []
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not (words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS_MODELS):
@@ -61,34 +27,40 @@ def merge_fingers(lines):
             continue
         drain, gate, source, bulk, model = words[1:6]
         try:
-            params = dict(w.split("=", 1) for w in words[6:])
-            width = si(params["w"])
-            junctions = {key: si(params[key]) for key in ("ad", "as", "pd", "ps")}
+            params = dict(word.split("=", 1) for word in words[6:])
+            copies = int(params.pop("m", "1"))
+            junctions = {key: si(params.pop(key)) for key in JUNCTIONS}
         except (KeyError, ValueError):
             raise ValueError(f"line {number}: unreadable device: {line.strip()}") from None
-        key = (gate, bulk, model, params["l"], frozenset((drain, source)))
+        if "w" not in params or "l" not in params:
+            raise ValueError(f"line {number}: device without w or l: {line.strip()}")
+
+        # The kit's thin-oxide models scale the gate fringe by 1/ng, so fingers merged into one
+        # device with ng fingers lose most of it (about 16 fF on 50 um at typical). Copies by m
+        # keep each finger's own model.
+        key = (gate, bulk, model, tuple(params.items()), frozenset((drain, source)))
         if key not in groups:
-            groups[key] = {"name": words[0], "drain": drain, "source": source, "w": 0.0, "ng": 0,
+            groups[key] = {"name": words[0], "drain": drain, "source": source, "m": 0,
                            "area": {}, "perimeter": {}}
-            order.append(key)
             out.append(key)
         group = groups[key]
-        group["w"] += width
-        group["ng"] += int(params.get("ng", 1))
+        group["m"] += copies
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            group["area"][net] = group["area"].get(net, 0.0) + junctions[area]
-            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + junctions[perimeter]
+            group["area"][net] = group["area"].get(net, 0.0) + copies * junctions[area]
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + copies * junctions[perimeter]
+
     result = []
     for item in out:
         if isinstance(item, str):
             result.append(item)
             continue
         group = groups[item]
-        gate, bulk, model, length, _ = item
-        d, s = group["drain"], group["source"]
-        result.append(f"{group['name']} {d} {gate} {s} {bulk} {model} w={group['w']:.6g} l={length} "
-                      f"ng={group['ng']} ad={group['area'].get(d, 0):.6g} pd={group['perimeter'].get(d, 0):.6g} "
-                      f"as={group['area'].get(s, 0):.6g} ps={group['perimeter'].get(s, 0):.6g}\n")
+        gate, bulk, model, params, _ = item
+        d, s, m = group["drain"], group["source"], group["m"]
+        kept = " ".join(f"{name}={value}" for name, value in params)
+        result.append(f"{group['name']} {d} {gate} {s} {bulk} {model} {kept} m={m} "
+                      f"ad={group['area'].get(d, 0) / m:.6g} pd={group['perimeter'].get(d, 0) / m:.6g} "
+                      f"as={group['area'].get(s, 0) / m:.6g} ps={group['perimeter'].get(s, 0) / m:.6g}\n")
     return result
 
 
@@ -96,14 +68,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("output")
-    parser.add_argument("--threshold-ff", type=float, default=2.0)
-    parser.add_argument("--keep", default="", help="nets whose couplings among each other always stay")
     args = parser.parse_args()
     with open(args.netlist) as source:
         lines = source.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         sys.exit(f"{args.netlist}: no subcircuit")
-    result = lump(merge_fingers(lines), args.threshold_ff * 1e-15, keep=args.keep.split())
+    result = merge_fingers(lines)
     with open(args.output, "w") as target:
         target.writelines(result)
 

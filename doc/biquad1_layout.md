@@ -76,7 +76,7 @@ twice), which leaves 24 and 21 fixed units in the two banks.
 | `function`, typical, code 7 | schematic | | +0.41 | 28.9 |
 
 After gm_in was rescaled on main (Gm scale 1.769), the layout followed by itself and stays DRC
-and LVS clean. With the reduced netlist (below) `trim` at typical reads 29.77 MHz at code 7,
+and LVS clean. With the reduction of that time (fingers merged by ng, couplings under 2 fF lumped to ground) `trim` at typical read 29.77 MHz at code 7,
 +0.10 dB and band edges of 20.16 and 43.95 MHz, and `function` 27.5 dB of rejection. On the
 schematic the same runs read 29.87 MHz at code 8, +0.86 dB, edges of 20.94 and 42.61 MHz, and
 28.8 dB.
@@ -94,26 +94,31 @@ Magic's netlist of the block is slow to simulate, because it holds every finger 
 device (about 940 MOS against about 100 in the schematic) and 888 coupling capacitors. The `wake`
 testbench at typical did not finish in 30 minutes on it, against 504 s on the schematic.
 `make extracted` therefore writes `build/extracted/biquad1_reduced.spice` with
-layout/reduce_extracted.py. Fingers in parallel are merged back into one device with ng fingers,
-their widths and junctions summed by net, and every coupling under 2 fF goes to ground on both
-of its nets. Couplings to the supplies and among outp, outn, x2p, x2n, inp and inn stay as
-extracted, and the total capacitance is unchanged. The filter's configuration simulates that
-netlist, and signoff/biquad1.toml still judges Magic's own.
+layout/reduce_extracted.py. Fingers that agree in their nets and in every parameter (w, l and
+`pre_layout=0` among them) become one device with m copies, and their junctions, summed by net,
+are shared among the copies. Every other line, each coupling among them, stays as Magic wrote
+it. The filter's configuration simulates that netlist (380 devices), and signoff/biquad1.toml
+still judges Magic's own.
 
-| Run, typical | biquad1 netlist | Time (s) | Result |
+The copies go by m rather than ng, because the kit's thin-oxide models scale the gate's outer
+fringe by 1/ng. One device with ng fingers carries only a share of what the same fingers carry as
+separate devices: at typical, five 10u/0.13u NMOS fingers show 48.8 fF of gate capacitance at
+Vgs = 0 as five devices or as m = 5, and 32.8 fF as one device with ng = 5. The thick-oxide
+models show no difference.
+
+We measure the reduction's error on the held level at fast, the figure that is most sensitive to
+the load on `run` (`signoff sim signoff/baffle_wake.toml held --corner fast --samples 0`, with
+`-D biquad1_netlist=build/extracted/biquad1.spice` for Magic's netlist, on the drivers of commit
+2a8b8fa):
+
+| biquad1 netlist | Held level from the holds closing | From 50 ns after | Run time |
 |---|---|---|---|
-| `wake` | schematic | 504 | wake 100 ns |
-| `wake` | Magic's | over 1800 | no value (time-out) |
-| `wake` | reduced | 530 | wake 66.7 ns |
-| `thd`, both runs | schematic | 454 | THD 0.061% |
-| `thd`, both runs | Magic's | 866 | THD 0.094%, gain -0.324 dB at code 7 |
-| `thd`, both runs | reduced | 135 | THD 0.097%, gain -0.364 dB at code 7 |
-| `trim` | reduced | | fc 29.78 MHz at code 7, gain -0.364 dB |
+| Magic's | 52.704 mV | 36.586 mV | 341 s |
+| reduced | 52.702 mV | 36.591 mV | 91 s |
 
-The Magic and reduced runs of `wake` used the testbench before and after a change that landed on
-main meanwhile, so only their run times compare. The reduced netlist reads 0.04 dB lower in gain
-than Magic's. Most of the speed comes from merging the fingers: lumping the couplings alone took a
-`thd` run from 547 to 269 s (a trial with ngspice alone, outside signoff).
+The reduction is within 0.01 mV of Magic's netlist there. Lumping the couplings under 2 fF to
+ground on top of the merge moved the same figure by 0.4 mV in a 6 us copy of the deck, and saved
+3% of a `thd` run at typical (142 against 147 s), so every coupling stays.
 
 The figures above are the runs of the layout work, named in each row. The figures of the whole
 filter with the drawn biquad1 as it now stands are in the README's results, from the signoff run
