@@ -8,8 +8,8 @@ baffle-wake holdloop: loop gain of the vcm_hold follower in power-down, broken i
 .include cells/biquad2.spice
 
 Vdd vdd 0 {vdd}
-* The v(vdd)/vdd factor is 1 at the operating point. It stays because the power-down state at slow
-* still needs ngspice's transient fallback, which ramps the supply but not a B-source.
+* The v(vdd)/vdd factor is 1 at the operating point. It stays so that ngspice's transient
+* fallback, which ramps the supply but not a B-source, would ramp the reference too.
 Bref 0 iref i=20u*(temper+273.15)/300.15*v(vdd)/{vdd}
 Ecm cm 0 vcm 0 1
 Rsp cm inp 25

@@ -58,13 +58,13 @@ XNO2 run_b wake_n vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u
 * which does not track between NMOS and PMOS, below a tenth of the resistors. run carries only
 * the thin-oxide footer switches, about a fifth of run_b's load, and the loads still drain their
 * source nodes into the held nodes after the headers cut. XRN makes the footers cut late by
-* about that charge. At ff, 1.32 V, 125 C, where the nodes spread most, 29u left the held nodes
-* 66 mV high, 36u 38 mV high and 43u 41 mV low (shortened sleep deck, biquad1 extracted). At
-* ss, 1.08 V, 125 C the nodes stay high for longer, because the follower sinks little, and 39u
-* left them 24 mV high 100 ns on, so 42u is kept.
+* about that charge, and the balance moves with every fF on run. Set on biquad1's extraction with
+* each finger's own gate fringe: at ff, 1.32 V, 125 C 36u left the worst node 30 mV off, 38u
+* 28 mV and 42u 53 mV (a dip), while at ss, 1.08 V, 125 C, where the follower sinks little, the
+* nodes 100 ns on sat 21 mV off with 36u and 16 mV with 38u.
 XNO1 run_r sleep_n vss vss sg13_lv_nmos w=200u l=0.13u as=68p ad=68p ps=400.7u pd=400.7u
 XPO2 run_b_r sleep_p vdd vdd sg13_lv_pmos w=400u l=0.13u as=136p ad=136p ps=800.7u pd=800.7u
-XRN run run_r vss rppd w=10u l=42u b=0
+XRN run run_r vss rppd w=10u l=38u b=0
 XRP run_b run_b_r vss rppd w=10u l=3.0u b=0
 
 * hold = not (en and en_d), so hold opens after run on wake

@@ -206,3 +206,63 @@ from 100 ns after the holds close is 15.4 mV nominal and 14.8 to 25.5 mV over th
 kick of 0.15 V still takes microseconds to pull back (hold_recovery_high_kick on the pending
 list). A sink that only a kick turns on was weighed against the power-down current and not
 built, because the filter's share at fast is 2.99 uA against the 3.05 uA that the total allows.
+
+## The balance on biquad1 as drawn
+
+The run sleep resistor XRN was set to 42u on biquad1's reduced extraction, whose fingers were
+merged into one device with ng fingers. The kit's thin-oxide models scale the gate fringe by 1/ng,
+so that netlist carried only a share of the gate fringe of biquad1's footer switches on `run`, and
+it dropped `pre_layout=0` from every device as well. On Magic's own netlist the held bench at fast
+read 52.7 mV against 36.5 mV on the reduction, a dip of biquad2's first node pair about 5 ns after
+the holds close, and 47.4 to 59.8 mV over 8 mismatch samples. The extra load on `run` makes the
+footers cut later against the headers, so the loads' charge no longer balances. The reduction
+now merges fingers into m copies and keeps every parameter and coupling (note on the extracted
+netlist's run time), and the balance was set again on it.
+
+XRN was swept in 6 us copies of the held deck (the bench's deck with the sleep cut to 4 us, run
+by ngspice alone on the working tree of commit bdb85fb), as the worst deviation of any node from
+its active level after the holds close, and for ss, 1.08 V, 125 C also from 100 ns on:
+
+| XRN | ff, 1.32 V, 125 C | ff, 1.08 V, 125 C | ff, 1.32 V, -40 C | ss, 1.08 V, -40 C | ss, 1.08 V, 125 C | tt, 1.2 V, 27 C | tt, 1.2 V, 125 C |
+|---|---|---|---|---|---|---|---|
+| 30u | 49.2 mV | 47.2 mV | 57.9 mV | 51.9 mV | 50.1 mV (37.1 from 100 ns) | 43.7 mV | 43.6 mV |
+| 33u | 37.8 mV | 38.2 mV | 48.3 mV | no operating point | 43.8 mV (29.1) | 37.7 mV | 34.6 mV |
+| 36u | 29.9 mV | 29.6 mV | 38.0 mV | no operating point | 37.5 mV (21.0) | 31.9 mV | 25.6 mV |
+| 37u | 28.1 mV | 26.9 mV | 35.5 mV | 38.6 mV | 35.3 mV (18.3) | 29.9 mV | 22.7 mV |
+| 38u | 28.0 mV | 24.5 mV | 33.6 mV | 36.7 mV | 33.2 mV (15.7) | 28.0 mV | 25.3 mV |
+| 39u | 34.1 mV | 26.2 mV | 31.7 mV | 34.7 mV | 31.1 mV (12.9) | 26.0 mV | 30.6 mV |
+| 40u | 40.2 mV | 31.3 mV | 29.7 mV | no operating point | 29.0 mV (10.7) | 24.0 mV | 35.8 mV |
+| 42u | 52.7 mV | 41.7 mV | 25.7 mV | 28.7 mV | 24.8 mV (10.1) | 20.0 mV | 46.5 mV |
+
+The fast corner wants the footers to cut earlier and the slow and cold cases later, and the row
+at 100 ns at ss, 1.08 V, 125 C (20 mV) rules out 36u and below. 38u sits at the bottom of the fast
+corner's curve, where mismatch moves the figure least, so XRN is 38u. The worst of the seven
+cases is then 36.7 mV at slow, so the design aim of 25 mV is still not met.
+
+At slow the held deck found no DC operating point with XRN at 33u, 36u and 40u: gmin and source
+stepping failed, and the transient fallback stopped on "timestep too small". With 30u, 37u, 38u,
+39u and 42u it converged in gmin stepping. The resistor carries no current in power-down, so the
+solution itself does not depend on it, only the path that the solver takes to it. The holdloop
+bench's power-down state at slow did the same the other way round: with 38u its gmin and source
+stepping failed, and the transient fallback left vcm_hold 6.3 mV short of the DC solution and the
+follower's phase margin at 51.1 instead of 56.1 degrees. Each of these cases converged in dynamic
+gmin stepping once a gmin step may take 1000 Newton iterations instead of 100 (`itl1=1000` in the
+options of the filter's configuration), with the same held level where both converged (36.663 mV
+at slow with 38u). We did not trace the path further (pending row dc_operating_point).
+
+Results with XRN at 38u, from run F2 of the datasheet's run list (`signoff run
+signoff/baffle_wake.toml`, biquad1 extracted as drawn, the rest schematic):
+
+| Row | Figure | With 42u on the reduction before |
+|---|---|---|
+| hold_error, fast | 28.0 mV, 18.0 mV from 50 ns | 36.5 mV (52.7 mV as drawn) |
+| hold_error_mismatch, fast, 8 samples | 24.7 to 35.9 mV | 30.9 to 45.1 mV (47.4 to 59.8 mV as drawn) |
+| hold_error_slow | 36.7 mV | 32.3 mV |
+| hold_error_slow_hot | 33.2 mV | 29.7 mV |
+| hold_recovered_slow_hot | 15.7 mV | 16.2 mV |
+| hold_error_mismatch_slow_hot, 8 samples | 31.6 to 37.2 mV | 26.6 to 33.6 mV |
+| powerdown_current, fast | 4.430 uA (filter 2.993 uA) | 4.43 uA (2.99 uA) |
+| wake, every corner and crossing | 166.7 to 233.3 ns | 166.7 to 233.3 ns |
+
+The "before" column is run CI8, on the reduction that dropped the fingers' own gate fringe, and
+in brackets the held bench on the same cells with biquad1 as drawn.
