@@ -362,11 +362,12 @@ unless another run is named.
        thick device's charge lands between the two. The run sleep resistor is set so that the
        footers cut a little after the headers, which balances the loads' charge. The wake bench
        wakes 40 and 130 ns after a sleep edge.
-     - ``held`` and ``powerdown`` benches: ``hold_error`` 36.5 mV at fast (68.7 mV before),
-       ``hold_error_mismatch`` 30.9 to 45.1 mV, ``hold_error_slow`` 32.3 mV,
-       ``hold_error_slow_hot`` 29.7 mV, all against 50 mV. ``wake`` bench with six wakes:
-       166.7 to 233.3 ns at every corner and crossing, ready 609.6 ns or more after the output
-       settles. The design aim of 25 mV is not reached (pending note ``hold_sleep_edge_dip``).
+     - ``held`` and ``powerdown`` benches in run F3, on biquad1 as drawn (row EX1):
+       ``hold_error`` 28.0 mV at fast (68.7 mV before), ``hold_error_mismatch`` 24.7 to 35.9 mV,
+       ``hold_error_slow`` 36.7 mV, ``hold_error_slow_hot`` 33.2 mV, all against 50 mV. ``wake``
+       bench with six wakes: 166.7 to 233.3 ns at every corner and crossing, ready 609.7 ns or
+       more after the output settles. The design aim of 25 mV is not reached (pending note
+       ``hold_sleep_edge_dip``).
    * - RV18
      - At ss, 1.08 V, 125 C the held level passed by 2.2 mV, every node was still 31 to 33 mV off
        100 ns after the holds closed, and mismatch was not run there.
@@ -374,8 +375,8 @@ unless another run is named.
      - The smaller kick of the split footers leaves the nodes within 20 mV from 100 ns on. The
        hold follower is unchanged: a sink that only a kick turns on was not built, so a larger
        kick still takes microseconds (pending note ``hold_recovery_high_kick``).
-     - ``held`` bench at ss, 1.08 V, 125 C: own row ``hold_recovered_slow_hot`` 16.2 mV
-       against 20 mV, ``hold_error_mismatch_slow_hot`` 26.6 to 33.6 mV over 8 samples against 50 mV.
+     - ``held`` bench at ss, 1.08 V, 125 C in run F3: own row ``hold_recovered_slow_hot`` 15.7 mV
+       against 20 mV, ``hold_error_mismatch_slow_hot`` 31.6 to 37.2 mV over 8 samples against 50 mV.
    * - RV19
      - The gain at ff, 1.08 V, 125 C was -1.41 dB, 0.09 dB inside its row, and over 8 mismatch
        samples there it reached -1.54 dB. The span over the rows was 2.7 dB, 2.3 dB of it from the
@@ -423,3 +424,8 @@ unless another run is named.
      - minor
      - The patch follows the wake bench as it is now, and the comparison was rerun.
      - ``make conventional-wake`` at the three corners and ss, 1.08 V, 125 C (datasheet run C2).
+   * - EX1
+     - The held level at fast read 52.7 mV on biquad1 as drawn; the reduced netlist had hidden it.
+     - serious
+     - Fingers merged by m with every parameter and coupling; run sleep resistor 38u.
+     - ``held``, ``powerdown`` in run F3: 28.0 mV.

@@ -25,34 +25,35 @@ settles in a bounded time. A 4-bit trim scales every filter capacitor from 0.8 t
 
 ## Results
 
-The figures below come from the `signoff run signoff/baffle_wake.toml` inside `.ci/run`, on a
-clean clone of commit 66ce5c8 on 2026-12-25 (run CI8 of the datasheet). biquad1 is drawn, and
-every bench simulates its extraction (capacitance only, with the fingers merged and couplings under
-2 fF lumped to ground, `make extracted`); every other block is its schematic. The wake, power-down,
+The figures below come from `signoff run signoff/baffle_wake.toml` on commit d5fa35a, on
+2026-12-25 (run F3 of the datasheet). biquad1 is drawn, and every bench simulates its extraction
+(capacitance only, with equal fingers merged into copies of one device and every parameter and
+coupling kept, `make extracted`); every other block is its schematic. The wake, power-down,
 start-up and supply-dip benches drive the filter through the controller `wake_ctrl` in d_cosim, and
 the power-down current adds the controller's `dvdd` current from its routed netlist as transistors.
 Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs resistors and capacitors;
 fast is ff, 1.32 V, 125 C with bcs resistors and capacitors. Mismatch rows take 8 fixed-seed
-samples. That run ended SIGNOFF PASS for baffle_wake, with every row met, and SIGNOFF PASS for
-biquad1.
+samples. That run ended SIGNOFF PASS, with every row met and the three planted faults caught.
+biquad1's own configuration, whose netlists that commit does not change, was last run in run CI8
+of the datasheet.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Rejection at 6 and 150 MHz, code 7 | 20 dB min | 27.4 dB | 27.0 dB | 25.6 dB | met |
-| Centre frequency after trim | 28.8 to 31.2 MHz | 29.71 MHz (code 7) | 29.53 MHz (code 4) | 30.04 MHz (code 7) | met |
-| Centre frequency at code 7 | printed | 29.71 MHz | 27.16 MHz | 30.04 MHz | printed |
-| Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | +0.33 dB | +0.11 dB | -0.28 dB | met |
-| THD at 200 mVpp, 30 MHz | 2% max | 0.049% | 0.148% | 0.053% | met |
-| THD, 8 mismatch samples | 2% max | 0.056 to 0.091% | | | met |
+| Rejection at 6 and 150 MHz, code 7 | 20 dB min | 27.4 dB | 27.0 dB | 25.7 dB | met |
+| Centre frequency after trim | 28.8 to 31.2 MHz | 29.72 MHz (code 7) | 29.55 MHz (code 4) | 30.06 MHz (code 7) | met |
+| Centre frequency at code 7 | printed | 29.72 MHz | 27.17 MHz | 30.06 MHz | printed |
+| Gain at 30 MHz, trimmed code | -1.5 to 1.5 dB | +0.37 dB | +0.15 dB | -0.23 dB | met |
+| THD at 200 mVpp, 30 MHz | 2% max | 0.049% | 0.147% | 0.053% | met |
+| THD, 8 mismatch samples | 2% max | 0.047 to 0.092% | | | met |
 | Wake-up from en to 1 dB of final envelope, trimmed code | 1000 ns max | 166.7 ns | 200.0 ns | 200.0 ns | met |
-| CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 60.9 deg | 64.9 deg | 56.5 deg | met |
+| CMFB phase margin, worst of 4 loops and codes 0, 15 | 45 deg min | 61.5 deg | 65.2 deg | 58.0 deg | met |
 | Active power | 16 mW max | 6.18 mW | | | met |
 | Power-down current, vdd and dvdd, reference excluded | 5 uA max | | | 4.43 uA | met |
-| Held level against active common mode, worst from the moment the holds close | 50 mV max | | | 36.5 mV | met |
-| Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.2 dB | 54.3 dB | 51.9 dB | met |
-| Model against transistors, centre frequency at code 7 | 3% max | 0.74% | 0.97% | 0.63% | met (model) |
-| Model against transistors, THD at 200 mVpp, code 7 | -3 to 3 dB | -1.47 dB | +2.61 dB | -2.31 dB | met (model) |
-| Model against transistors, in-band IM3 at -22 dBV a tone, code 7 | -3 to 3 dB | +1.10 dB | | | met (model) |
+| Held level against active common mode, worst from the moment the holds close | 50 mV max | | | 28.0 mV | met |
+| Dynamic range, 20 to 45 MHz (stretch) | 50 dB min | 53.1 dB | 54.3 dB | 51.9 dB | met |
+| Model against transistors, centre frequency at code 7 | 3% max | 0.69% | 0.92% | 0.57% | met (model) |
+| Model against transistors, THD at 200 mVpp, code 7 | -3 to 3 dB | -1.36 dB | +2.64 dB | -2.33 dB | met (model) |
+| Model against transistors, in-band IM3 at -22 dBV a tone, code 7 | -3 to 3 dB | +0.37 dB | | | met (model) |
 | Controller bench failures: Icarus, d_cosim with the drivers, d_cosim with the model | 0 max | 0, 0, 0 | | | met (RTL) |
 | Controller outputs unknown after reset | 0 max | 0 | | | met (RTL) |
 | Controller flow, worst setup and hold slack at slow and fast, 5% derate | 0 ns min | 23.84, 0.086 ns | | | met (routed) |
@@ -66,7 +67,7 @@ before the filter is enabled, and it is counted in whole periods of the 30 MHz t
 in power-down, 2.99 uA is the filter's and 1.44 uA the controller's leakage with reset released and
 its clock running (1.28 uA with reset held low, the row counting the worse). The held level is read
 over the whole 40 us sleep from the moment the holds close. Its worst is a dip of biquad2's first
-node pair about 7 ns after the holds close, and from 50 ns on the nodes stay within 19.5 mV. The
+node pair about 9 ns after the holds close, and from 20 ns on the nodes stay within 18.0 mV. The
 dynamic range is an estimate from `.noise`, as ngspice has no periodic noise analysis; the filter
 is continuous-time, so no clocked noise is missing from it.
 
@@ -75,51 +76,51 @@ that the corners above miss, and mismatch where matching decides a figure.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Lower -3 dB edge at the chosen code | 19.2 to 20.8 MHz | 20.13 (typical), 19.81 (slow), 20.34 MHz (fast) | met |
-| Upper -3 dB edge at the chosen code | 43.2 to 46.8 MHz | 43.82 (typical), 44.02 (slow), 44.36 MHz (fast) | met |
-| Hold follower loop phase margin in power-down, codes 0 and 15 | 45 deg min | 58.6 (typical), 56.3 (slow), 81.9 deg (fast) | met |
+| Lower -3 dB edge at the chosen code | 19.2 to 20.8 MHz | 20.18 (typical), 19.86 (slow), 20.39 MHz (fast) | met |
+| Upper -3 dB edge at the chosen code | 43.2 to 46.8 MHz | 43.77 (typical), 43.96 (slow), 44.30 MHz (fast) | met |
+| Hold follower loop phase margin in power-down, codes 0 and 15 | 45 deg min | 58.5 (typical), 56.1 (slow), 81.8 deg (fast) | met |
 | Start-up: settled within 1 dB after a 10 us supply ramp, en high, worse of reset released at 0.7 of the ramp and after it | 50 us max | 0.467 (typical), 0.500 (slow), 0.467 us (fast) | met |
-| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 (typical), 266.7 (slow), 200.0 ns (fast) | met |
-| ready after the output settles, worst of six wakes | 0 ns min | 651.4 (typical), 643.0 (slow), 642.7 ns (fast) | met |
-| ready after the output settles, worst of three power-on cases | 0 ns min | 629.6 (typical), 433.6 (slow), 616.9 ns (fast) | met |
-| ready after the output settles, supply dip to 0.85 V with en high | 0 ns min | 669.6 (typical), 649.2 (slow), 647.6 ns (fast) | met |
+| Start-up: wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 (typical), 200.0 (slow), 200.0 ns (fast) | met |
+| ready after the output settles, worst of six wakes | 0 ns min | 651.1 (typical), 642.9 (slow), 642.9 ns (fast) | met |
+| ready after the output settles, worst of three power-on cases | 0 ns min | 629.4 (typical), 433.6 (slow), 616.6 ns (fast) | met |
+| ready after the output settles, supply dip to 0.85 V with en high | 0 ns min | 669.2 (typical), 683.2 (slow), 647.8 ns (fast) | met |
 | ready high while the output is more than 1 dB off, supply dip | 0 ns max | 0 ns at the three corners | met |
 | Lowest supply with the gain within 1 dB | 1.04 V max | 0.95 (typical), 1.02 (slow), 0.92 V (fast), 1.01 V (ss, 1.08 V, 125 C) | met |
-| Held level from the moment the holds close, slow | 50 mV max | 32.3 mV | met |
-| Held level from the moment the holds close, 8 mismatch samples, fast | 50 mV max | 30.9 to 45.1 mV | met |
-| Gain at 30 MHz, 8 mismatch samples, typical | -1.5 to 1.5 dB | +0.16 to +0.53 dB | met |
-| Gain at 30 MHz, 8 mismatch samples, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.95 to -0.71 dB | met |
-| Centre frequency after trim, 8 mismatch samples, typical | 28.8 to 31.2 MHz | 29.76 to 30.24 MHz | met |
+| Held level from the moment the holds close, slow | 50 mV max | 36.7 mV | met |
+| Held level from the moment the holds close, 8 mismatch samples, fast | 50 mV max | 24.7 to 35.9 mV | met |
+| Gain at 30 MHz, 8 mismatch samples, typical | -1.5 to 1.5 dB | +0.17 to +0.46 dB | met |
+| Gain at 30 MHz, 8 mismatch samples, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.98 to -0.75 dB | met |
+| Centre frequency after trim, 8 mismatch samples, typical | 28.8 to 31.2 MHz | 29.78 to 30.36 MHz | met |
 | THD at 200 mVpp, ss, 1.08 V, 125 C | 2% max | 0.139% | met |
-| Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.11 dB (code 1) | met |
+| Gain at 30 MHz, ss, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.08 dB (code 1) | met |
 | Wake-up, ss, 1.08 V, 125 C | 1000 ns max | 233.3 ns | met |
-| ready after the output settles, ss, 1.08 V, 125 C | 0 ns min | 609.6 ns | met |
-| Held level from the moment the holds close, ss, 1.08 V, 125 C | 50 mV max | 29.7 mV | met |
-| Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | 16.2 mV | met |
-| Held level from the moment the holds close, 8 mismatch samples, ss, 1.08 V, 125 C | 50 mV max | 26.6 to 33.6 mV | met |
+| ready after the output settles, ss, 1.08 V, 125 C | 0 ns min | 609.7 ns | met |
+| Held level from the moment the holds close, ss, 1.08 V, 125 C | 50 mV max | 33.2 mV | met |
+| Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | 15.7 mV | met |
+| Held level from the moment the holds close, 8 mismatch samples, ss, 1.08 V, 125 C | 50 mV max | 31.6 to 37.2 mV | met |
 | Active common mode of the worst node pair against vcm, ss, 1.08 V, 125 C | 20 mV max | 2.66 mV | met |
-| Start-up settling and ready margin, ss, 1.08 V, 125 C (code 1) | 50 us max, 0 ns min | 0.500 us, 596.3 ns | met |
-| Centre frequency after trim, ff, 1.32 V, -40 C | 28.8 to 31.2 MHz | 29.73 MHz (code 15) | met |
+| Start-up settling and ready margin, ss, 1.08 V, 125 C (code 1) | 50 us max, 0 ns min | 0.500 us, 596.4 ns | met |
+| Centre frequency after trim, ff, 1.32 V, -40 C | 28.8 to 31.2 MHz | 29.75 MHz (code 15) | met |
 | Wake-up at code 15, ff, 1.32 V, -40 C | 1000 ns max | 200.0 ns | met |
-| ready after the output settles, ff, 1.32 V, -40 C | 0 ns min | 642.8 ns | met |
-| Start-up settling and ready margin, ff, 1.32 V, -40 C (code 15) | 50 us max, 0 ns min | 0.467 us, 616.6 ns | met |
-| Gain at 30 MHz, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.88 dB (code 6) | met |
-| CMFB phase margin, ff, 1.08 V, 125 C | 45 deg min | 59.6 deg | met |
+| ready after the output settles, ff, 1.32 V, -40 C | 0 ns min | 642.9 ns | met |
+| Start-up settling and ready margin, ff, 1.32 V, -40 C (code 15) | 50 us max, 0 ns min | 0.467 us, 616.7 ns | met |
+| Gain at 30 MHz, ff, 1.08 V, 125 C | -1.5 to 1.5 dB | -0.83 dB (code 6) | met |
+| CMFB phase margin, ff, 1.08 V, 125 C | 45 deg min | 60.9 deg | met |
 
-Over every corner and crossing that the trim bench runs, the gain at the chosen code spans -0.88
-(ff, 1.08 V, 125 C) to +0.81 dB (ff, 1.32 V, -40 C), within the design aim of ±1.0 dB; it spanned
+Over every corner and crossing that the trim bench runs, the gain at the chosen code spans -0.83
+(ff, 1.08 V, 125 C) to +0.86 dB (ff, 1.32 V, -40 C), within the design aim of ±1.0 dB; it spanned
 2.7 dB before the input cells were resized. The trim bench prints the active common mode of every
 node pair against vcm at every corner and crossing row: 1.69 mV at typical, 2.19 mV at slow and
 5.04 mV at fast. ready rises 24 clock periods after the filter's enable, and `supply_good` holds
 it low while the supply is below the supervisor's threshold (see Use). In the supply-floor bench
-at slow, the steps at 1.03 and 1.02 V, below the supply range, took their operating points from
+at typical, the steps at 0.96 and 0.94 V, below the supply range, took their operating points from
 ngspice's transient fallback; no other bench of that run did. The other crossings (the passive
 corners against the transistors, the input common mode at vcm ±30 mV) were run outside CI, mostly
 on the schematic before biquad1 was drawn; `doc/crossings.md` records every run with its command
 and commit.
 
-That run took 31.3 min of wall time on 8 cores and 207.5 min of CPU, above the aims of 25 and 180
-min (pending row `ci_time`). Everything not met or not built yet is listed in `signoff/pending`,
+The last whole `.ci/run` with its timing on record, CI8, took 31.3 min of wall time on 8 cores
+and 207.5 min of CPU, above the aims of 25 and 180 min (pending row `ci_time`). Everything not met or not built yet is listed in `signoff/pending`,
 which CI prints. Among it: the CI time, the hold follower's class-A sink, the held level's design
 aim of 25 mV, the CMFB gate lines' held
 level, the cell figures that miss the plan, the controller's leakage against the plan's budget,
@@ -133,7 +134,7 @@ extracted, on the cells of commit 03cc706).
 ## biquad1 layout
 
 biquad1, the first biquad with its two capacitor banks, is drawn by `layout/biquad1.py` from the
-kit's PCells, 395 by 865 um. `signoff run signoff/biquad1.toml` in the same CI run gave: DRC zero
+kit's PCells, 395 by 865 um. `signoff run signoff/biquad1.toml` in run CI8 gave: DRC zero
 errors in the kit's deck, LVS matched, extraction capacitance only, the planted layout fault
 caught, and its own row met on the extracted block (18.0, 18.9 and 16.0 dB of band rejection at
 typical, slow and fast against 10 dB), so it ends SIGNOFF PASS. Its testbench holds biquad1 alone, with its bias lines from an NMOS diode on the reference current,

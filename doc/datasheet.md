@@ -57,7 +57,7 @@ more than gate leakage.
 **Load.** Each output may carry 2 pF to vss. Every figure below was measured with that load and with
 25 ohm of source resistance on each side.
 
-**Trim.** The code must be chosen per die. In run CI8 the trim search chose code 7 at typical, 4
+**Trim.** The code must be chosen per die. In run F3 the trim search chose code 7 at typical, 4
 at slow and 7 at fast, code 15 at fast process, 1.32 V and -40 C, where Gm is highest, code 1 at
 ss, 1.08 V, 125 C and code 6 at ff, 1.08 V, 125 C. The response at codes 0, 7 and 15 is shown
 below.
@@ -99,55 +99,55 @@ a supply dip the filter is enabled 4 to 5 periods after supply_good rises. The f
 against the settled output are under Performance.
 
 **Power-down.** With en low the supply current of vdd and dvdd together, without the reference
-current, is 4.43 uA at fast process, 1.32 V and 125 C (run CI8): 2.99 uA for the filter and 1.44
+current, is 4.43 uA at fast process, 1.32 V and 125 C (run F3): 2.99 uA for the filter and 1.44
 uA for the controller's routed netlist as transistors with reset released and its clock running,
 against 1.28 uA with reset held low; the row counts the worse of the two. The integrating nodes
 are read against their active common mode over the whole 40 us sleep, from the moment the holds
-close. At fast the worst is a dip of 36.5 mV of biquad2's first node pair about 7 ns after the
-holds close. Over the whole sleep the nodes stay within 32.3 mV at slow and 29.7 mV at
-ss, 1.08 V, 125 C, and at that crossing within 16.2 mV from 100 ns after the holds close. Every
+close. At fast the worst is a dip of 28.0 mV of biquad2's first node pair about 9 ns after the
+holds close. Over the whole sleep the nodes stay within 36.7 mV at slow and 33.2 mV at
+ss, 1.08 V, 125 C, and at that crossing within 15.7 mV from 100 ns after the holds close. Every
 wake-up after a sleep of 40 ns to 20 us settles within 233.3 ns at the three corners and the two
 wake crossings.
 
 ## Performance
 
 Min and max are over the three corners and the crossings that CI runs as rows of their own. Every
-figure in this table comes from CI's `signoff run` on a clean clone (run CI8 below), with biquad1
-extracted, every other block on its schematic and the controller in d_cosim in the wake,
+figure in this table comes from `signoff run signoff/baffle_wake.toml` on commit d5fa35a (run F3
+below), with biquad1 extracted as drawn, every other block on its schematic and the controller in d_cosim in the wake,
 power-down, start-up and supply-dip benches, unless the table names another run. The corners are
 typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C,
 bcs passives). A crossing is named by process, supply and temperature.
 
 | Row | Limit | Min | Typical | Max | Status |
 |---|---|---|---|---|---|
-| Rejection at 6 and 150 MHz against 30 MHz, code 7 | 20 dB min | 25.6 dB (fast) | 27.4 dB | 27.4 dB (typical) | met |
-| Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.53 MHz (slow, code 4) | 29.71 MHz (code 7) | 30.23 MHz (ff, 1.08 V, 125 C, code 6) | met |
-| Centre frequency at code 7 | no limit | 24.76 MHz (ss, 1.08 V, 125 C) | 29.71 MHz | 36.17 MHz (ff, 1.32 V, -40 C) | printed |
-| Lower -3 dB edge, chosen code | 19.2 to 20.8 MHz | 19.81 MHz (slow) | 20.13 MHz | 20.34 MHz (fast) | met |
-| Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.56 MHz (ff, 1.32 V, -40 C) | 43.82 MHz | 44.91 MHz (ff, 1.08 V, 125 C) | met |
-| Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -0.88 dB (ff, 1.08 V, 125 C) | +0.33 dB | +0.81 dB (ff, 1.32 V, -40 C) | met |
-| THD at 200 mVpp and 30 MHz | 2% max | 0.049% (typical) | 0.049% | 0.148% (slow) | met |
+| Rejection at 6 and 150 MHz against 30 MHz, code 7 | 20 dB min | 25.7 dB (fast) | 27.4 dB | 27.4 dB (typical) | met |
+| Centre frequency after trim, best code | 28.8 to 31.2 MHz | 29.55 MHz (slow, code 4) | 29.72 MHz (code 7) | 30.25 MHz (ff, 1.08 V, 125 C, code 6) | met |
+| Centre frequency at code 7 | no limit | 24.77 MHz (ss, 1.08 V, 125 C) | 29.72 MHz | 36.19 MHz (ff, 1.32 V, -40 C) | printed |
+| Lower -3 dB edge, chosen code | 19.2 to 20.8 MHz | 19.86 MHz (slow) | 20.18 MHz | 20.40 MHz (ff, 1.08 V, 125 C) | met |
+| Upper -3 dB edge, chosen code | 43.2 to 46.8 MHz | 43.50 MHz (ff, 1.32 V, -40 C) | 43.77 MHz | 44.86 MHz (ff, 1.08 V, 125 C) | met |
+| Gain at 30 MHz, chosen code | -1.5 to 1.5 dB | -0.83 dB (ff, 1.08 V, 125 C) | +0.37 dB | +0.86 dB (ff, 1.32 V, -40 C) | met |
+| THD at 200 mVpp and 30 MHz | 2% max | 0.049% (typical) | 0.049% | 0.147% (slow) | met |
 | Wake-up from en to within 1 dB of the final envelope, chosen code | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 233.3 ns (ss, 1.08 V, 125 C) | met |
-| ready after the output settles, worst of six wakes | 0 ns min | 609.6 ns (ss, 1.08 V, 125 C) | 651.4 ns | 651.4 ns (typical) | met |
-| ready after the output settles, worst of the power-on cases | 0 ns min | 433.6 ns (slow) | 629.6 ns | 629.6 ns (typical) | met |
-| ready after the output settles, supply dip to 0.85 V | 0 ns min | 647.6 ns (fast) | 669.6 ns | 669.6 ns (typical) | met |
+| ready after the output settles, worst of six wakes | 0 ns min | 609.7 ns (ss, 1.08 V, 125 C) | 651.1 ns | 651.1 ns (typical) | met |
+| ready after the output settles, worst of the power-on cases | 0 ns min | 433.6 ns (slow) | 629.4 ns | 629.4 ns (typical) | met |
+| ready after the output settles, supply dip to 0.85 V | 0 ns min | 647.8 ns (fast) | 669.2 ns | 683.2 ns (slow) | met |
 | ready high on an output more than 1 dB off, supply dip | 0 ns max | | 0 ns | 0 ns | met |
 | Lowest supply with the gain at 30 MHz within 1 dB | 1.04 V max | 0.92 V (fast) | 0.95 V | 1.02 V (slow) | met |
-| CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 56.5 deg (fast) | 60.9 deg | 64.9 deg (slow) | met |
+| CMFB phase margin, worst of four loops at codes 0 and 15 | 45 deg min | 58.0 deg (fast) | 61.5 deg | 65.2 deg (slow) | met |
 | Active power, typical only | 16 mW max | | 6.18 mW | | met |
 | Power-down current of vdd and dvdd without iref, fast only | 5 uA max | | | 4.43 uA | met |
-| Held level against active common mode, worst from the moment the holds close, fast | 50 mV max | | | 36.5 mV | met |
-| The same from 50 ns after the holds close, fast | printed | | | 19.5 mV | printed |
-| Held level, worst from the moment the holds close, slow and ss, 1.08 V, 125 C | 50 mV max | 29.7 mV (ss, 1.08 V, 125 C) | | 32.3 mV (slow) | met |
-| Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | | | 16.2 mV | met |
+| Held level against active common mode, worst from the moment the holds close, fast | 50 mV max | | | 28.0 mV | met |
+| The same from 50 ns after the holds close, fast | printed | | | 18.0 mV | printed |
+| Held level, worst from the moment the holds close, slow and ss, 1.08 V, 125 C | 50 mV max | 33.2 mV (ss, 1.08 V, 125 C) | | 36.7 mV (slow) | met |
+| Held level from 100 ns after the holds close, ss, 1.08 V, 125 C | 20 mV max | | | 15.7 mV | met |
 | Active common mode of the worst node pair against vcm | 20 mV max at ss, 1.08 V, 125 C | 1.69 mV (typical) | 1.69 mV | 5.04 mV (fast) | met |
-| Dynamic range, 200 mVpp against noise from 20 to 45 MHz (stretch) | 50 dB min | 51.9 dB (fast) | 53.2 dB | 54.3 dB (slow) | met |
-| Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.3 deg (slow) | 58.6 deg | 81.9 deg (fast) | met |
+| Dynamic range, 200 mVpp against noise from 20 to 45 MHz (stretch) | 50 dB min | 51.9 dB (fast) | 53.1 dB | 54.3 dB (slow) | met |
+| Phase margin of the vcm_hold follower in power-down | 45 deg min | 56.1 deg (slow) | 58.5 deg | 81.8 deg (fast) | met |
 | Settling after a 10 us supply ramp with en high, worse of two reset cases | 50 us max | 0.467 us (typical, fast) | 0.467 us | 0.500 us (slow, ss, 1.08 V, 125 C) | met |
-| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 266.7 ns (slow) | met |
-| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.63% (fast) | 0.74% | 0.97% (slow) | met |
-| Model against transistors, THD at 200 mVpp and 30 MHz, code 7 (model) | -3 to 3 dB | -2.31 dB (fast) | -1.47 dB | +2.61 dB (slow) | met |
-| Model against transistors, in-band IM3 at -22 dBV a tone, typical only (model) | -3 to 3 dB | | +1.10 dB | | met |
+| Wake-up after 50 us with en low from power-on | 1000 ns max | 166.7 ns (typical) | 166.7 ns | 200.0 ns (slow, fast) | met |
+| Model against transistors, centre frequency at code 7 (model) | 3% max | 0.57% (fast) | 0.69% | 0.92% (slow) | met |
+| Model against transistors, THD at 200 mVpp and 30 MHz, code 7 (model) | -3 to 3 dB | -2.33 dB (fast) | -1.36 dB | +2.64 dB (slow) | met |
+| Model against transistors, in-band IM3 at -22 dBV a tone, typical only (model) | -3 to 3 dB | | +0.37 dB | | met |
 | Controller bench failures and unknown outputs after reset (RTL) | 0 max | | 0, 0 | | met |
 | Controller setup and hold slack, slow and fast with 5% derate (routed) | 0 ns min | 0.086 ns hold | | 23.84 ns setup | met |
 | Controller routing, DRC and antenna violations (routed) | 0 max | | 0 | | met |
@@ -163,20 +163,21 @@ from its start, and reset released 200 ns after the ramp. In the supply-dip case
 from its corner value to 0.85 V and back with en high, supply_good follows it as a supervisor with
 a 1.04 V threshold would, and ready falls 20 ns after vdd crosses 1.04 V. The supply floor steps
 vdd down by 10 mV at the chosen code until the gain at 30 MHz leaves 1 dB of its value; at slow its
-steps at 1.03 and 1.02 V took their operating points from ngspice's transient fallback. The dynamic
+steps at 0.96 and 0.94 V at typical, below the supply range, took their operating points from
+ngspice's transient fallback. The dynamic
 range is an estimate from `.noise`, because ngspice has no periodic noise analysis. The filter is
 continuous-time, so no clocked noise is left out of it.
 
-Mismatch, with 8 fixed-seed samples in the same CI run:
+Mismatch, with 8 fixed-seed samples in the same run:
 
 | Row | Corner | Samples | Limit | Status |
 |---|---|---|---|---|
-| THD at 200 mVpp | typical | 0.056 to 0.091% | 2% max | met |
-| Gain at 30 MHz | typical | +0.16 to +0.53 dB | -1.5 to 1.5 dB | met |
-| Gain at 30 MHz | ff, 1.08 V, 125 C | -0.95 to -0.71 dB | -1.5 to 1.5 dB | met |
-| Centre frequency after trim | typical | 29.76 to 30.24 MHz | 28.8 to 31.2 MHz | met |
-| Held level from the moment the holds close | fast | 30.9 to 45.1 mV | 50 mV max | met |
-| Held level from the moment the holds close | ss, 1.08 V, 125 C | 26.6 to 33.6 mV | 50 mV max | met |
+| THD at 200 mVpp | typical | 0.047 to 0.092% | 2% max | met |
+| Gain at 30 MHz | typical | +0.17 to +0.46 dB | -1.5 to 1.5 dB | met |
+| Gain at 30 MHz | ff, 1.08 V, 125 C | -0.98 to -0.75 dB | -1.5 to 1.5 dB | met |
+| Centre frequency after trim | typical | 29.78 to 30.36 MHz | 28.8 to 31.2 MHz | met |
+| Held level from the moment the holds close | fast | 24.7 to 35.9 mV | 50 mV max | met |
+| Held level from the moment the holds close | ss, 1.08 V, 125 C | 31.6 to 37.2 mV | 50 mV max | met |
 
 ### Outside the corners
 
@@ -207,7 +208,7 @@ capacitors and the highest band) to code 15.
 ![Response at three codes](response_codes.png)
 
 THD at 30 MHz against the differential output level, at typical with the trimmed code (run R4). It
-reads 0.0036% at 50 mVpp, 0.049% at 200 mVpp and 0.22% at 400 mVpp. It grows 3.5 times from 50 to
+reads 0.0034% at 50 mVpp, 0.049% at 200 mVpp and 0.22% at 400 mVpp. It grows 3.6 times from 50 to
 100 mVpp and 4.5 times from 200 to 400 mVpp, so it is third order over the range.
 
 ![THD against output level](thd_level.png)
@@ -222,32 +223,33 @@ at ss, 1.08 V, 125 C (code 1), where the wakes after a sleep of 2 or 20 us take 
 
 Each integrating node against the active common mode of its pair, from the moment the holds close
 through the rest of a 40 us sleep at fast (run R6). en falls at 2.0 us and the holds close 82 ns
-later, after the controller. The dashed lines are the 50 mV limit. From 50 ns after the holds
-close the nodes stay within 19.5 mV, and they settle 6 to 8 mV above their active level by the end
+later, after the controller. The dashed lines are the 50 mV limit. From 20 ns after the holds
+close the nodes stay within 18.0 mV, and they settle 6 to 8 mV above their active level by the end
 of the sleep.
 
 ![Held levels over a sleep](held_level.png)
 
 The same nodes over the first 300 ns after the holds close (run R6). Within 3 ns the second node
-pair of biquad2 kicks up by 25.1 mV, and about 7 ns after the holds close the first node pair of
-biquad2 (m2p, m2n) dips by 36.5 mV, the worst of the sleep, which sets the held-level figure at
-fast. From 20 ns on every node lies within 19 mV of its level. Before the footers were split the
-same edge dipped by 68.7 mV (design note on the held nodes' dip).
+pair of biquad2 kicks up by 26.5 mV, and about 9 ns after the holds close the first node pair of
+biquad2 (m2p, m2n) dips by 28.0 mV, the worst of the sleep, which sets the held-level figure at
+fast. From 20 ns on every node lies within 18.0 mV of its level. The footers cut against the
+headers through the run sleep resistor, set on biquad1 as drawn (design note on the held nodes'
+dip).
 
 ![Held levels at the sleep edge](held_edge.png)
 
 Two-tone intermodulation at 29 and 31 MHz. On the transistors at typical and code 7, in the model
-bench of run CI8, the larger of the products at 27 and 33 MHz reads -59.8 dBc at -22 dBV of output
-per tone (differential amplitude), which gives an input intercept of 7.6 dBV. The products at 87
-and 89 MHz read -60.2 dBc. The Verilog-A model fitted in the same run reads -58.7 dBc and an input
-intercept of 6.8 dBV, within 1.1 dB of the transistors (row `model_im3`). The plot is the model's
+bench of run F3, the larger of the products at 27 and 33 MHz reads -59.5 dBc at -22 dBV of output
+per tone (differential amplitude), which gives an input intercept of 7.4 dBV. The products at 87
+and 89 MHz read -60.2 dBc. The Verilog-A model fitted in the same run reads -59.2 dBc and an input
+intercept of 7.0 dBV, within 0.4 dB of the transistors (row `model_im3`). The plot is the model's
 sweep against level (model records). The datasheet's own im3 bench (run T1) was not run again on
 the resized input cells, and its figures of -56.0 dBc and 5.5 dBV are of the cells before.
 
 ![IM3 on the model](model_im3.png)
 
 Differential output noise density at the trimmed code over the passband (run R7). At 30 MHz it is
-31.9 nV/rtHz at typical, 27.4 at slow and 37.4 at fast.
+32.0 nV/rtHz at typical, 27.5 at slow and 37.5 at fast.
 
 ![Output noise density](noise_density.png)
 
@@ -299,25 +301,26 @@ envelopes at the three corners. The patch is `benches/conventional/conventional_
 | CI3 | the same, with the controller in the wake, power-down and start-up benches | 7c34673 | |
 | CI4 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the held state's repairs, the controller in reset, start-up with the filter running, ready, biquad1 alone, the wake at the chosen code and the model's distortion | 4160d1f | 101.7 min for the whole of `.ci/run` (16.8 min wall) |
 | CI8 | the whole `.ci/run` on a clean clone, with CI=true and an empty HOME, on 8 cores: the split footers, the input cells that follow the node losses, supply_good, the start-up at the chosen code, the supply dip and floor, and the model's IM3 | 66ce5c8 | 207.5 min for the whole of `.ci/run` (31.3 min wall) |
+| F3 | `signoff run signoff/baffle_wake.toml` on 8 cores, with biquad1's extraction merged by m and the run sleep resistor at 38u | d5fa35a | 197 min (28.3 min wall), that configuration alone |
 | M1 | `make model-im3` (the model bench at typical for the cards, then the model alone) | 0703f7b | |
 | T1 | `make build/datasheet/im3.log` (`... im3 --corner typical --at level=-28,-22 -j 1`) | 65406fe, cells of 4160d1f | 7.5 min |
-| R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | f55841e, cells of bfe51cc | |
-| R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | f55841e, cells of bfe51cc | |
-| R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | f55841e, cells of bfe51cc | |
-| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner, the trim search and then the wake at its code) | 4933d02, cells of bfe51cc | |
-| R6 | `make doc/held_level.png doc/held_edge.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | f55841e, cells of bfe51cc | |
-| R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | f55841e, cells of bfe51cc | |
-| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | 4933d02, cells of bfe51cc | |
-| C2 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | 4933d02 and f55841e, cells of bfe51cc | 13.2 min for the four copies |
+| R1, R2 | `make doc/response_corners.png`, which runs `signoff sim benches/datasheet/datasheet.toml response --corner typical,slow,fast -j 1` | b406365 | |
+| R3 | `make doc/response_codes.png` (`... response --corner typical --at code=0,7,15 -j 1`) | b406365 | |
+| R4 | `make doc/thd_level.png` (`... thd --corner typical --at level=0.05,0.1,0.2,0.3,0.4 -j 1`) | b406365 | |
+| R5 | `make doc/wake_envelope.png` (`... wake --corner C -j 1` for each corner, the trim search and then the wake at its code) | b406365 | |
+| R6 | `make doc/held_level.png doc/held_edge.png` (`... powerdown --corner fast -j 1`, the filter's deck alone) | b406365 | |
+| R7 | `make doc/noise_density.png` (`... noise --corner C -j 1` for each corner) | b406365 | |
+| R8 | `make build/datasheet/wake_slow_hot.log` (`... wake --corner slow --at temp=125 -j 1`) | b406365 | |
+| C2 | `make conventional-wake`, the patched copy's `... wake --corner C -j 1` for each corner, and with `--corner slow --at temp=125` | b406365 | |
 
 Every run simulates biquad1 extracted and every other block on its schematic, C2 with the patch
-applied, and R5, R6, R8 and C2 with the controller in d_cosim. R5 and R8 ran in one `make -j4
-conventional-wake`, 44.1 min of CPU with a first try of the copies that stopped at once for want of
-the compiled model (fixed in 4933d02), and C2's copies then ran in 13.2 min of CPU and 3.6 min of
-wall time. R1 to R4, R6 and R7 ran in one `make -j4 plots`, 10.5 min of CPU. The cells, layout and
-design code are the same in all of them as in CI8, so they read the same figures where they
-overlap: 166.7 ns of first wake-up at typical and 36.5 mV of held level at fast.
+applied, and R5, R6, R8 and C2 with the controller in d_cosim. R1 to R8 and C2 ran in one `make
+-j8 plots conventional-wake`, 101.6 min of CPU and 17.8 min of wall time on 8 cores. They ran with
+`itl1=1000` alone in the options, before `noopiter` joined it in d5fa35a, which changes how an
+operating point is reached and not the point itself (the trim bench at typical read the same
+figures with both). Where they overlap with F3 they read the same figures: 166.7 ns of first
+wake-up at typical and 28.0 mV of held level at fast.
 
 M1 and T1 ran on the cells of the commits they name and were not run again on the resized input
-cells. The model's IM3 of this page comes from the model bench in CI8. CI, CI2 and CI3 are of the
+cells. The model's IM3 of this page comes from the model bench in F3. CI, CI2 and CI3 are of the
 commits they name.

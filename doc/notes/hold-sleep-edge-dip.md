@@ -245,12 +245,18 @@ stepping failed, and the transient fallback stopped on "timestep too small". Wit
 solution itself does not depend on it, only the path that the solver takes to it. The holdloop
 bench's power-down state at slow did the same the other way round: with 38u its gmin and source
 stepping failed, and the transient fallback left vcm_hold 6.3 mV short of the DC solution and the
-follower's phase margin at 51.1 instead of 56.1 degrees. Each of these cases converged in dynamic
-gmin stepping once a gmin step may take 1000 Newton iterations instead of 100 (`itl1=1000` in the
-options of the filter's configuration), with the same held level where both converged (36.663 mV
-at slow with 38u). We did not trace the path further (pending row dc_operating_point).
+follower's phase margin at 51.1 instead of 56.1 degrees. In each of these cases the gmin steps
+themselves succeed and the last step, at the final gmin, runs out of the 100 Newton iterations
+that itl1 allows. With `itl1=1000` every one of them converged in dynamic gmin stepping, with the
+same held level where both converged (36.663 mV at slow with 38u). itl1 also bounds the plain
+Newton attempt before any stepping, which fails in most states of this filter, so it cost the
+signoff run 9% more CPU time (228.5 against 209.2 min) and the trim bench at typical 128 against
+86 s. The filter's configuration therefore also sets `noopiter`, which starts with gmin stepping:
+the trim bench then takes 75 s with the same figures, and the held deck at slow with 36u and 40u
+still converges (with `noopiter` alone 40u does not). We did not trace the path further (pending
+row dc_operating_point).
 
-Results with XRN at 38u, from run F2 of the datasheet's run list (`signoff run
+Results with XRN at 38u, from run F3 of the datasheet's run list (`signoff run
 signoff/baffle_wake.toml`, biquad1 extracted as drawn, the rest schematic):
 
 | Row | Figure | With 42u on the reduction before |
