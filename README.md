@@ -61,15 +61,16 @@ of the datasheet.
 
 The wake figure is the worst of six wake-ups in one run, at the code that the trim search chooses
 for the corner: from the power-down operating point, after sleeps of 0.1, 2 and 20 us, and after
-sleeps of 40 and 130 ns, which end while the held nodes still recover from the sleep edge. It
-runs from the rise of `en`, so it includes the controller's 2 to 3 clock periods (62.5 to 94 ns)
-before the filter is enabled, and it is counted in whole periods of the 30 MHz tone. Of the 4.43 uA
-in power-down, 2.99 uA is the filter's and 1.44 uA the controller's leakage with reset released and
-its clock running (1.28 uA with reset held low, the row counting the worse). The held level is read
-over the whole 40 us sleep from the moment the holds close. Its worst is a dip of biquad2's first
-node pair about 9 ns after the holds close, and from 20 ns on the nodes stay within 18.0 mV. The
-dynamic range is an estimate from `.noise`, as ngspice has no periodic noise analysis; the filter
-is continuous-time, so no clocked noise is missing from it.
+sleeps of 40 and 130 ns, which end while the held nodes still recover from the sleep edge. It runs
+from the rise of `en`, so it includes the controller's 2 to 3 clock periods (62.5 to 94 ns) before
+the filter is enabled, and it is counted in whole periods of the 30 MHz tone. Of the 4.43 uA in
+power-down, 2.99 uA is the filter's and 1.44 uA the controller's leakage with reset released and its
+clock running (1.28 uA with reset held low and the count at zero; reset does not clear the count,
+and its state moves this figure). The held level is read over the whole 40 us sleep from the moment
+the holds close. Its worst is a dip of biquad2's first node pair about 9 ns after the holds close,
+and from 20 ns on the nodes stay within 18.0 mV. The dynamic range is an estimate from `.noise`, as
+ngspice has no periodic noise analysis; the filter is continuous-time, so no clocked noise is
+missing from it.
 
 Rows that the project adds, from the same run and on the same netlists: review cases, crossings
 that the corners above miss, and mismatch where matching decides a figure.
@@ -211,8 +212,8 @@ has these pins of its own:
 
 The filter wakes and sleeps 2 to 3 clock periods after `en` moves. A trim code written while the
 filter runs is taken when it goes to sleep. While `rst_n` is low the controller holds the filter
-powered down and stops its own clock, so a chip that keeps it in reset draws no more than in an
-ordinary sleep.
+powered down and stops its own clock, so a chip that keeps it in reset draws only the controller's
+leakage, which moves with the state that the count powered up in (Results).
 
 The chip's supply supervisor drives `supply_good`. Its rising and falling thresholds must lie
 within 1.04 to 1.08 V (falling at or below rising), because the filter keeps its gain within 1 dB

@@ -66,7 +66,8 @@ below.
 clock, which the benches drive through 200 ohm with 1 ns edges (0.2 ns in the controller's own
 current runs). rst_n must be low until dvdd is up, and its release takes two clock edges. While
 rst_n is low the controller holds the filter powered down and shuts its own clock gate, so every
-flop stays in reset whether the clock runs or not. en is synchronised by two flops, so the filter
+flop that drives an output stays in reset and the count keeps its state, whether the clock runs or
+not. en is synchronised by two flops, so the filter
 wakes and sleeps 2 to 3 clock periods (62.5 to 94 ns) after en moves. A pulse or gap of en shorter
 than a clock period is either taken as one period or ignored. The trim pins pass to the capacitor
 banks while the filter is powered down and are latched while it runs, so a change of the trim pins
@@ -99,12 +100,13 @@ a supply dip the filter is enabled 4 to 5 periods after supply_good rises. The f
 against the settled output are under Performance.
 
 **Power-down.** With en low the supply current of vdd and dvdd together, without the reference
-current, is 4.43 uA at fast process, 1.32 V and 125 C (run F3): 2.99 uA for the filter and 1.44
-uA for the controller's routed netlist as transistors with reset released and its clock running,
-against 1.28 uA with reset held low; the row counts the worse of the two. The integrating nodes
-are read against their active common mode over the whole 40 us sleep, from the moment the holds
-close. At fast the worst is a dip of 28.0 mV of biquad2's first node pair about 9 ns after the
-holds close. Over the whole sleep the nodes stay within 36.7 mV at slow and 33.2 mV at
+current, is 4.43 uA at fast process, 1.32 V and 125 C (run F3): 2.99 uA for the filter and 1.44 uA
+for the controller's routed netlist as transistors with reset released and its clock running,
+against 1.28 uA with reset held low and the count at zero. Reset does not clear the count, and its
+state moves the current with reset held, so the row counts the reset-released case and this one. The
+integrating nodes are read against their active common mode over the whole 40 us sleep, from the
+moment the holds close. At fast the worst is a dip of 28.0 mV of biquad2's first node pair about 9
+ns after the holds close. Over the whole sleep the nodes stay within 36.7 mV at slow and 33.2 mV at
 ss, 1.08 V, 125 C, and at that crossing within 15.7 mV from 100 ns after the holds close. Every
 wake-up after a sleep of 40 ns to 20 us settles within 233.3 ns at the three corners and the two
 wake crossings.

@@ -131,8 +131,10 @@ The figures below come from `signoff sim signoff/baffle_wake.toml BENCH` with `-
 | routing DRC, kit deck without density, antennas | 0 | routed | the same |
 | cells | 48, of which 11 flops, 4 latches, 2 clock buffers and 6 tie cells | routed | the same |
 | `dvdd` in power-down at fast, reset released | 1.437 uA | routed netlist | `benches/wake_ctrl_sleep.sp` at fast, db08747, 2.4 min |
-| `dvdd` in power-down at fast, reset held, clock running | 1.284 uA | routed netlist | the same |
+| `dvdd` in power-down at fast, reset held, clock running, count at zero | 1.284 uA | routed netlist | the same |
 | power-down current at fast, `vdd` and `dvdd` (`idd_ua`) | 4.481 uA (3.044 filter, 1.437 controller) | filter and routed netlist | `powerdown --corner fast`, ff1747c, 5.2 min |
+
+Reset does not clear the count, so with reset held it keeps the state it powered up in, and that state moves the reset-held figure above.
 
 The `dvdd` currents come from the powerdown bench's controller deck run on its own, through a configuration that adds it as a bench beside `signoff/baffle_wake.toml` (`build/ctrl_sleep.toml`, not committed). The same deck on the netlist of commit 86f45a6 read 1.443 and 1.302 uA. The whole powerdown bench at fast on commit ff1747c (5.2 min) read the same 1.437 and 1.284 uA, the filter's 3.044 uA, and `idd_ua` of 4.481 uA against 4.49 uA in CI4.
 
